@@ -1,0 +1,35 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+export PDK_ROOT ?= /opt/pdk
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := $(basename $(notdir $(CONFIGS)))
+
+.PHONY: all build test signoff $(addprefix signoff-,$(BLOCKS))
+
+all: signoff
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $(PYTHON)
+
+# BUILD
+build: $(PYTHON)
+	$(PYTHON) -m laven.build --out build
+
+# TESTS
+test: build
+	$(PYTHON) -m pytest -q
+
+# SIGNOFF, one run a configuration, started together
+signoff: build
+	$(MAKE) --no-print-directory -j $(words $(BLOCKS)) $(addprefix signoff-,$(BLOCKS))
+
+$(addprefix signoff-,$(BLOCKS)): signoff-%:
+	mkdir -p build/logs
+	TIMEFORMAT='signoff $*: %U s user, %S s system, %R s wall'; \
+	time (signoff run signoff/$*.toml | tee build/logs/signoff-$*.txt)

@@ -1,0 +1,193 @@
+Design review
+=============
+
+The architecture was checked once before any design work, and the nine
+findings (R1 to R9) are set out in "Design review of the LAVEN plan". Each
+one changed the architecture as its fix says, and no limit was eased. This
+table gives every finding with the test or signoff run that holds it.
+
+Release 0.1 part 1 lands the MOS generator and its size grid only. R3, R5,
+R7 and R8 therefore have a test or run now. The others name the part that
+will cover them, and their blocks stay in ``signoff/pending`` as
+``laven_cells:*`` and ``laven_opamp:*`` until that part lands.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 29 29 27
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - With the budget values and the Miller capacitance split equally
+       between the PMOS-side and NMOS-side cascode sources, PSRR at 100 kHz
+       is 44 dB at tt and 42 dB at ss_hot. Plain Miller gives 45 and 42 dB.
+       Both miss the 50 dB row.
+     - At least 80 % of the Miller capacitance returns to VSS-referenced
+       nodes, or the PMOS-side cascode bias is referenced to VSS. Plain
+       Miller is no fall-back. The psrr bench runs on the schematic at every
+       corner before layout (LAVEN architecture, sections Topology and
+       Budgets).
+     - Not built yet. Will be covered by the psrr bench on the amplifier
+       schematic and on the extracted layout.
+   * - R2
+     - blocker
+     - A swing gap taken where the open-loop gain falls to 60 dB lies deep
+       in triode and hardly moves with the output PMOS L. The
+       output_pmos_long copy then passes and the fault is never caught.
+     - The gap is taken at the first output level, going outward from
+       mid-supply, where the gain is 6 dB below its mid-supply value. The
+       patched copy is run through the swing bench during sizing (LAVEN
+       architecture, section Benches). See also S4.
+     - Not built yet. Will be covered by the swing bench and the
+       output_pmos_long fault.
+   * - R3
+     - blocker
+     - A laven_mos configuration with only stretch gamma rows ends in
+       SIGNOFF ERROR, because no binding row is measured by a bench. signoff
+       also skips a bench that no row uses, so the gamma bench would never
+       run in CI.
+     - Locked binding rows for the primitives. laven_mos holds
+       drain_current (at most 2 % from the kit model of the same size) and
+       gamma_arithmetic (0.99 to 1.01 for a resistor in place of the
+       device). laven_cells holds mirror_error, cap_ratio and rppd_ratio
+       (LAVEN architecture, section Specification).
+     - ``signoff run signoff/laven_mos.toml``, whose binding rows are
+       drain_current (bench ``grid``, figure ``grid.id_error_pct``, at tt,
+       ss_hot and ff_cold) and gamma_arithmetic. gamma_arithmetic stays
+       pending until the noise work builds the gamma bench. The laven_cells
+       binding rows come with the composite cells, which are not built yet.
+   * - R4
+     - serious
+     - At 125 C a constant-gm reference gives 26 to 34 % more current with
+       typical rppd and up to 61 % more with rppd bcs, which takes the
+       240 uA budget past the 300 uA row. The only hot CI corner, ss_hot,
+       pairs 125 C with high rppd, which cancels half the rise.
+     - A sixth corner, ff_hot (ff, 125 C, rppd bcs, MIM bcs), holds the
+       quiescent-current row. The tt budget is 190 uA so that ff_hot stays
+       at or below 250 uA. tt at 125 C with rppd bcs joins the crossings.
+     - Not built yet. Will be covered by the ff_hot corner in the locked
+       laven_opamp limits and by the dc bench.
+   * - R5
+     - serious
+     - An outer dummy at the poly pitch shares a signal diffusion (a pair
+       drain or the tail). Tied to the body it shorts that net to a rail,
+       and left with two nets it stays in the extracted netlist as a device
+       the schematic lacks.
+     - The gate and both diffusions of each dummy sit on the net of the
+       diffusion it shares, which LVS drops as a shorted dummy. Each cell
+       states its dummy net, and the finger-count and centroid checks skip
+       dummies (LAVEN architecture, section MOS primitive).
+     - ``tests/test_mos.py`` checks that the dummy fingers are present and
+       that gate, source and drain of each dummy are on the net of the
+       diffusion it shares. The LVS of the grid cells with dummies in
+       ``signoff run signoff/laven_mos.toml`` covers the netlist side,
+       because LVS drops only shorted dummies.
+   * - R6
+     - serious
+     - A ring cell on its own holds no device. It passes DRC and fails LVS
+       with "the schematic holds no device".
+     - Rings are signed off inside the cells they guard, and the ring check
+       runs on those cells (LAVEN architecture, section Composite
+       primitives).
+     - Not built yet. Will be covered by the pair and mirror cells of
+       laven_cells together with the ring check.
+   * - R7
+     - serious
+     - While a wildcard such as ``laven_opamp:*`` is pending, a later
+       landing that cuts phase margin or adds a DRC error still ends in
+       SIGNOFF OPEN, and CI passes.
+     - At the first signoff run on a real layout each wildcard is replaced
+       by one row for each failing item, and each row is dropped in the
+       landing that meets it (LAVEN architecture, section Verification
+       flow).
+     - ``signoff/pending``, where ``laven_mos:*`` was replaced after the
+       first run on real layouts by one row for each failing item (only
+       ``laven_mos:spec:gamma_arithmetic``), and ``signoff lock``. ``laven_cells:*`` and ``laven_opamp:*``
+       stay wildcards only because those blocks have no layout yet. They
+       are replaced at their first run.
+   * - R8
+     - serious
+     - The 2-core step times come to about 62 min once the three parallel
+       signoff runs share two cores, before the fault copies are counted.
+       The CI limit is 60 min.
+     - The three signoff runs are held within 90 core-minutes together
+       (about 45 min on 2 cores). Each issue records its measured CI wall
+       time and signoff CPU time (LAVEN architecture, section CI).
+     - ``.ci/run``, which records its wall time, and the closing note of
+       each issue, which gives the CI wall time and the signoff CPU time.
+   * - R9
+     - minor
+     - A working follower can settle before the 100 us ramp ends, so the
+       time after the ramp is negative. signoff fails a lone max met only
+       by a negative figure, or the measure finds no crossing and voids the
+       run.
+     - settle_us is printed as 0 when the output settles during the ramp,
+       with a test for that case. A startup_removed fault must fail the
+       row, and ff_cold catches a reference that starts only from leakage.
+       See also S1.
+     - Not built yet. Will be covered by the startup bench and the
+       startup_removed fault.
+
+Cases of the second review
+--------------------------
+
+A second review of the architecture raised four more cases (S1 to S4).
+Nothing was simulated for them, because the amplifier is not built. Each
+adds a rule for the part it touches, and the pending row beside it carries
+the case until that part lands and meets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 33 33 20
+
+   * - Case
+     - Severity
+     - What goes wrong
+     - Rule for the part
+     - Status
+   * - S1
+     - blocker
+     - The startup bench holds inp at 1.65 V, and the 10 kOhm load to VDD/2
+       pulls the output of a dead amplifier to that same level. settle_us
+       then prints 0 and the row passes for an amplifier that never starts.
+       The startup_removed fault can pass in the same way.
+     - The startup bench holds inp at 1.0 V, well away from VDD/2, with
+       the load still returned to VDD/2. Only a working amplifier then
+       settles within 10 mV of inp.
+     - Not built yet. Held in ``signoff/pending`` by
+       ``laven:bench:startup``.
+   * - S2
+     - serious
+     - Phase margin is measured only at mid-supply with no load current,
+       so an amplifier that rings near a rail passes every binding row.
+     - The loop bench runs the follower at about 0.3 V, VDD/2 and
+       VDD - 0.3 V with the load connected, and prints the least phase
+       margin and the least bandwidth of the three as pm_deg and ugb_mhz.
+     - Not built yet. Held in ``signoff/pending`` by
+       ``laven:bench:loop``.
+   * - S3
+     - serious
+     - The crossings run only the shortest bench (the dc operating point),
+       never at 3.6 V, and never at 3.0 V with ss at -40 C.
+     - The crossings of the amplifier run every bench that has a binding
+       row, at 3.0 and 3.6 V, for ss and ff at -40 and 125 C. They are
+       repeated before each release.
+     - Not built yet. Held in ``signoff/pending`` by
+       ``laven:crossings``.
+   * - S4
+     - serious
+     - The 0.15 V lower bound on the worst-corner swing gap (LAVEN
+       architecture, section Budgets) exists only so that output_pmos_long
+       trips. It asks for a weaker output stage than the circuit needs.
+     - There is no lower bound on the gap. The output PMOS is sized for the
+       needs of the circuit alone. If output_pmos_long then does not trip,
+       it stays a listed miss with the analysis.
+     - Not built yet. Held in ``signoff/pending`` by
+       ``laven:fault:output-pmos-long``.

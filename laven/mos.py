@@ -1,0 +1,249 @@
+"""Multi-finger sg13_hv_nmos and sg13_hv_pmos with gate straps, dummies and a body tie."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from laven import shapes, tech
+from laven.shapes import contacts, rect, vias1
+
+DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+MIN_LENGTH = {"nmos": "Gat.a3", "pmos": "Gat.a4"}
+CONTACT_STYLES = ("one", "two")
+FINGER_WIDTH_NM = (300, 10000)  # model range of the HV devices
+
+# VERTICAL PLAN, nm from the Activ edge outward
+GATE_BAR = (140, 440)  # poly bar joining the fingers
+GATE_STRAP = (160, 420)  # Metal1 over the gate contacts
+BAR_GAP = 640  # Activ edge to the Metal2 drain or source bar
+BAR_HEIGHT = 600
+STRIP_WIDTH = 290  # Metal1 and Metal2 over each diffusion, wide enough for Via1 endcaps
+TIE_HEIGHT = 300
+TIE_GAP = 360  # Metal2 bar to the tie Activ
+
+
+class MosError(ValueError):
+    pass
+
+
+@dataclass
+class MosRecord:
+    """What the schematic and the checks need to know of a drawn device."""
+
+    name: str
+    device: str
+    model: str
+    w: float
+    l: float
+    nf: int
+    contacts: str
+    dummies: bool
+    tie: bool
+    dummy_nets: list = field(default_factory=list)
+    fingers: list = field(default_factory=list)  # (x_left_nm, x_right_nm, kind) of every gate finger
+    pins: dict = field(default_factory=dict)  # pin name to (metal, box)
+
+    @property
+    def finger_width(self):
+        return round(self.w / self.nf, 6)
+
+
+def dummy_nets(nf):
+    """Nets of the left and right dummies: the outer diffusions are sources, or S and D for an odd nf."""
+    return ["S", "S" if nf % 2 == 0 else "D"]
+
+
+def _nm(value_um):
+    return round(value_um * 1000)
+
+
+def validate(device, w, l, nf, contacts="one"):
+    """Raise MosError naming the parameter and its legal range; return (w_nm, l_nm, wf_nm)."""
+    if device not in DEVICES:
+        raise MosError(f"device {device!r} is unknown; the legal devices are {', '.join(DEVICES)}")
+    if contacts not in CONTACT_STYLES:
+        raise MosError(f"contacts {contacts!r} is unknown; the legal styles are {', '.join(CONTACT_STYLES)}")
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+        raise MosError(f"nf = {nf!r} is illegal; nf must be a whole number of 1 or more")
+    grid = tech.grid_nm()
+    w_nm, l_nm = _nm(w), _nm(l)
+    if abs(w_nm - w * 1000) > 1e-6 or w_nm % grid:
+        raise MosError(f"w = {w} um is off the {grid} nm grid")
+    if abs(l_nm - l * 1000) > 1e-6 or l_nm % grid:
+        raise MosError(f"l = {l} um is off the {grid} nm grid")
+    l_min = tech.rule_nm(MIN_LENGTH[device])
+    if l_nm < l_min:
+        raise MosError(f"l = {l} um is below the {DEVICES[device]} minimum of {l_min / 1000} um")
+    low, high = FINGER_WIDTH_NM
+    if w_nm % nf or (w_nm // nf) % grid:
+        raise MosError(f"finger width w/nf = {w}/{nf} um is off the {grid} nm grid")
+    wf_nm = w_nm // nf
+    if not low <= wf_nm <= high:
+        raise MosError(f"finger width w/nf = {wf_nm / 1000} um is outside the model range {low / 1000} to {high / 1000} um")
+    return w_nm, l_nm, wf_nm
+
+
+def draw(layout, name, device, w, l, nf, contacts="one", dummies=False, tie=True):
+    """Draw one device into a new cell of `layout`; return (cell, MosRecord)."""
+    w_nm, l_nm, wf = validate(device, w, l, nf, contacts)
+    cell = layout.create_cell(name)
+    record = MosRecord(name, device, DEVICES[device], w_nm / 1000, l_nm / 1000, nf, contacts, dummies, tie)
+    _Drawing(cell, record, l_nm, wf).draw()
+    return cell, record
+
+
+class _Drawing:
+    def __init__(self, cell, record, l_nm, wf):
+        self.cell, self.record, self.l, self.wf = cell, record, l_nm, wf
+        self.cnt = tech.rule_nm("Cnt.a")
+        self.cnt_act = tech.rule_nm("Cnt.c")
+        self.cnt_poly = tech.rule_nm("Cnt.d")
+        self.cnt_to_gate = tech.rule_nm("Cnt.f")
+        self.end_diff = self.cnt_act + self.cnt + self.cnt_to_gate
+        self.inner_diff = 2 * self.cnt_to_gate + self.cnt
+        self.pitch = self.l + self.inner_diff
+        self.m1_end = tech.rule_nm("M1.c1")
+        self.v1_enc = tech.rule_nm("V1.c")
+
+    # GEOMETRY
+    def strip_width(self, height):
+        """Metal1 strip width; short strips of narrow fingers are widened to the minimum Metal1 area."""
+        grid = 2 * tech.grid_nm()
+        area_nm2 = round(tech.rule("M1.d") * 1e6)
+        needed = -(-area_nm2 // height)
+        return max(STRIP_WIDTH, -(-needed // grid) * grid)
+
+    def fingers(self):
+        dummy = 1 if self.record.dummies else 0
+        total = self.record.nf + 2 * dummy
+        kinds = ["dummy"] * dummy + ["active"] * self.record.nf + ["dummy"] * dummy
+        return [(self.end_diff + index * self.pitch, kinds[index]) for index in range(total)]
+
+    def strips(self, fingers):
+        """Contact column (x_left) and net of every diffusion strip, left to right."""
+        columns = [self.cnt_act]
+        columns += [x + self.l + self.cnt_to_gate for x, _ in fingers]
+        dummy = 1 if self.record.dummies else 0
+        nets = []
+        for index in range(len(columns)):
+            active_index = min(max(index - dummy, 0), self.record.nf)
+            nets.append("S" if active_index % 2 == 0 else "D")
+        return list(zip(columns, nets))
+
+    def draw(self):
+        cell, wf, l = self.cell, self.wf, self.l
+        fingers = self.fingers()
+        strips = self.strips(fingers)
+        two = self.record.contacts == "two"
+        activ_right = strips[-1][0] + self.cnt + self.cnt_act
+        rect(cell, "Activ", 0, 0, activ_right, wf)
+
+        # DIFFUSION STRIPS
+        top_bar = (wf + BAR_GAP, wf + BAR_GAP + BAR_HEIGHT)
+        bottom_bar = (-BAR_GAP - BAR_HEIGHT, -BAR_GAP)
+        strip_boxes = []
+        m1_low, m1_high = self.cnt_act - self.m1_end, wf - self.cnt_act + self.m1_end
+        half_strip = self.strip_width(m1_high - m1_low) // 2
+        for x_cont, net in strips:
+            centre = x_cont + self.cnt // 2
+            x1, x2 = centre - half_strip, centre + half_strip
+            contacts(cell, x_cont, self.cnt_act, x_cont + self.cnt, wf - self.cnt_act)
+            rect(cell, "Metal1", x1, m1_low, x2, m1_high)
+            vias1(cell, x1, m1_low + self.v1_enc, x2, m1_high - self.v1_enc)
+            if net == "D":
+                rect(cell, "Metal2", x1, m1_low, x2, top_bar[0])
+            else:
+                rect(cell, "Metal2", x1, bottom_bar[1], x2, m1_high)
+            strip_boxes.append(kdb.Box(x1, m1_low, x2, m1_high))
+
+        # GATE FINGERS AND STRAPS
+        actives = [x for x, kind in fingers if kind == "active"]
+        gate_low = -GATE_BAR[1] if two else -tech.rule_nm("Gat.c")
+        gate_x1, gate_x2 = actives[0], actives[-1] + l
+        strap_x2 = gate_x2
+        if two:
+            rail_x1 = strip_boxes[-1].right + tech.rule_nm("M1.e")
+            strap_x2 = rail_x1 + STRIP_WIDTH
+            rect(cell, "Metal1", rail_x1, -GATE_STRAP[1], strap_x2, wf + GATE_STRAP[1])
+        for x in actives:
+            rect(cell, "GatPoly", x, gate_low, x + l, wf + GATE_BAR[1])
+        sides = [(wf + GATE_BAR[0], wf + GATE_BAR[1], wf + GATE_STRAP[0], wf + GATE_STRAP[1])]
+        if two:
+            sides.append((-GATE_BAR[1], -GATE_BAR[0], -GATE_STRAP[1], -GATE_STRAP[0]))
+        for bar_low, bar_high, strap_low, strap_high in sides:
+            rect(cell, "GatPoly", gate_x1, bar_low, gate_x2, bar_high)
+            for x in actives:
+                contacts(cell, x + self.cnt_poly, bar_low + self.cnt_poly, x + l - self.cnt_poly, bar_high - self.cnt_poly)
+            rect(cell, "Metal1", gate_x1, strap_low, strap_x2, strap_high)
+        gate_pin = kdb.Box(gate_x1, wf + GATE_STRAP[0], strap_x2, wf + GATE_STRAP[1])
+
+        # DUMMIES, each on the net of the diffusion it shares
+        for index, (x, kind) in enumerate(fingers):
+            if kind != "dummy":
+                continue
+            shared = strips[index + 1][1] if index == 0 else strips[index][1]
+            self.record.dummy_nets.append(shared)
+            bar = top_bar if shared == "D" else bottom_bar
+            centre_y = (bar[0] + bar[1]) // 2
+            half_pad = (self.cnt + 2 * self.cnt_poly) // 2
+            if shared == "D":
+                rect(cell, "GatPoly", x, -tech.rule_nm("Gat.c"), x + l, centre_y + half_pad)
+            else:
+                rect(cell, "GatPoly", x, centre_y - half_pad, x + l, wf + tech.rule_nm("Gat.c"))
+            centre_x = shapes.snap_down(x + l // 2)
+            contacts(cell, x + self.cnt_poly, centre_y - half_pad + self.cnt_poly,
+                     x + l - self.cnt_poly, centre_y + half_pad - self.cnt_poly)
+            pad = STRIP_WIDTH // 2 + 5
+            pad_x1, pad_x2 = min(centre_x - pad, x + self.cnt_poly - self.m1_end), max(centre_x + pad, x + l - self.cnt_poly + self.m1_end)
+            rect(cell, "Metal1", pad_x1, centre_y - pad, pad_x2, centre_y + pad)
+            vias1(cell, pad_x1, centre_y - pad + self.v1_enc, pad_x2, centre_y + pad - self.v1_enc)
+
+        # METAL2 BARS
+        bar_x1 = strip_boxes[0].left
+        bar_x2 = strip_boxes[-1].right
+        drain_bar = rect(cell, "Metal2", bar_x1, top_bar[0], bar_x2, top_bar[1])
+        source_bar = rect(cell, "Metal2", bar_x1, bottom_bar[0], bar_x2, bottom_bar[1])
+
+        self.record.fingers = [(x, x + l, kind) for x, kind in fingers]
+        self.record.pins = {"D": ("Metal2", drain_bar), "G": ("Metal1", gate_pin), "S": ("Metal2", source_bar)}
+        device_box = kdb.Box(0, 0, activ_right, wf)
+        extent_x2 = max(activ_right, strap_x2)
+        if self.record.tie:
+            tie_box = self.draw_tie(bar_x1, min(0, bar_x1), extent_x2, bottom_bar[0] - TIE_GAP)
+        else:
+            tie_box = None
+        self.draw_wells(device_box, tie_box)
+        for pin_name, (metal, box) in self.record.pins.items():
+            shapes.pin(cell, metal, pin_name, box)
+
+    # BODY TIE
+    def draw_tie(self, _, x1, x2, top):
+        cell = self.cell
+        bottom = top - TIE_HEIGHT
+        rect(cell, "Activ", x1, bottom, x2, top)
+        contacts(cell, x1 + self.cnt_act, bottom + self.cnt_act, x2 - self.cnt_act, top - self.cnt_act)
+        metal = rect(cell, "Metal1", x1, bottom + self.cnt_act - self.m1_end, x2, top - self.cnt_act + self.m1_end)
+        if self.record.device == "nmos":
+            enclosure = tech.rule_nm("pSD.c1")
+            rect(cell, "pSD", x1 - enclosure, bottom - enclosure, x2 + enclosure, top + enclosure)
+        self.record.pins["B"] = ("Metal1", metal)
+        return kdb.Box(x1, bottom, x2, top)
+
+    # IMPLANTS, WELL AND THICK OXIDE
+    def draw_wells(self, device_box, tie_box):
+        cell = self.cell
+        gate_margin = tech.rule_nm("TGO.c")
+        activ_margin = tech.rule_nm("TGO.a")
+        oxide = device_box.enlarged(activ_margin, gate_margin)
+        if tie_box is not None:
+            oxide += tie_box.enlarged(activ_margin, activ_margin)
+        if self.record.device == "pmos":
+            implant_x, implant_y = tech.rule_nm("pSD.c"), tech.rule_nm("pSD.i1")
+            rect(cell, "pSD", device_box.left - implant_x, device_box.bottom - implant_y,
+                 device_box.right + implant_x, device_box.top + implant_y)
+            well = device_box.enlarged(tech.rule_nm("NW.c1"), tech.rule_nm("NW.c1"))
+            if tie_box is not None:
+                well += tie_box.enlarged(tech.rule_nm("NW.e1"), tech.rule_nm("NW.e1"))
+            rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
+            oxide += well
+        rect(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)

@@ -1,0 +1,32 @@
+# LAVEN
+
+LAVEN (Layout Analog Verified Elements, Noise-aware) is a Python library that draws IHP SG13G2 3.3 V layout primitives with klayout.db, and a rail-to-rail class-AB operational amplifier laid out whole from them. The amplifier is meant as a buffer on mixed-signal chips whose analog parts sit next to noisy 1.2 V logic, so every primitive carries its body ties and the sizing code knows the excess channel noise and gate resistance of the devices it draws.
+
+The first primitive is the multi-finger sg13_hv_nmos and sg13_hv_pmos generator (`laven/mos.py`). It draws total W, L and nf with the gate contacted on one or both ends, optional dummy fingers on the net of the diffusion they share, and a body tie.
+
+```
+python -m laven mos nmos --w 4 --l 0.5 --nf 4 --contacts two --dummies -o build/x.gds
+```
+
+## Set-up
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice, Magic, Netgen and KLayout, and the `signoff` command. The Makefile makes its own virtual environment in `.venv`.
+
+| command | what it does |
+|---|---|
+| `make` | builds every GDS into `build/` and runs `signoff run` on every configuration in `signoff/`, in parallel |
+| `make test` | builds, then runs the tests (pytest) |
+
+`signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every part of the specification that is not built or not met yet.
+
+## Results
+
+The size grid of `laven_mos` is twenty cells, ten NMOS and ten PMOS, listed in `cells/mos_grid/grid.py`. Every cell passes the kit's DRC, LVS against its typed netlist, and Magic extraction with wire resistance. The largest drain-current difference of an extracted grid cell from the kit model of the same W, L and nf (row drain_current, limit 2 %) is:
+
+| corner | id_error_pct |
+|---|---|
+| tt | 0.32 % |
+| ss_hot | 0.21 % |
+| ff_cold | 0.49 % |
+
+These figures come from `signoff run signoff/laven_mos.toml`, which ended in SIGNOFF OPEN with only the gamma_arithmetic row pending.
