@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: all build test signoff $(addprefix signoff-,$(BLOCKS))
+.PHONY: all build test signoff doc $(addprefix signoff-,$(BLOCKS))
 
 all: signoff
 
@@ -33,3 +33,7 @@ $(addprefix signoff-,$(BLOCKS)): signoff-%:
 	mkdir -p build/logs
 	TIMEFORMAT='signoff $*: %U s user, %S s system, %R s wall'; \
 	time (signoff run signoff/$*.toml | tee build/logs/signoff-$*.txt)
+
+# DOCUMENTS, typed from the last signoff run
+doc: $(PYTHON)
+	$(PYTHON) doc/mos_grid.py

@@ -12,11 +12,15 @@ from laven import mos, tech
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_grid():
-    spec = importlib.util.spec_from_file_location("mos_grid", ROOT / "cells" / "mos_grid" / "grid.py")
+def load_script(relative, name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / relative)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_grid():
+    return load_script("cells/mos_grid/grid.py", "mos_grid")
 
 
 def new_layout():
@@ -34,11 +38,17 @@ def write_mos(path, name, **parameters):
     return record
 
 
-def build_grid(folder):
+def build_grid(out):
+    """Every grid cell's GDS, and the grid netlist and bench typed again beside them for [[rebuilt]]."""
+    grid = load_grid()
     records = []
-    for cell in load_grid().cells():
+    for cell in grid.cells():
         parameters = {key: value for key, value in cell.items() if key != "name"}
-        records.append(write_mos(folder / f"{cell['name']}.gds", cell["name"], **parameters))
+        records.append(write_mos(out / "gds" / f"{cell['name']}.gds", cell["name"], **parameters))
+    (out / "netlist").mkdir(parents=True, exist_ok=True)
+    (out / "netlist" / "mos_grid.spice").write_text(grid.netlist(records))
+    (out / "benches").mkdir(parents=True, exist_ok=True)
+    (out / "benches" / "grid.sp").write_text(load_script("benches/grid.py", "grid_bench").deck(grid.cells()))
     return records
 
 
@@ -46,9 +56,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m laven.build")
     parser.add_argument("--out", default=str(ROOT / "build"), help="build folder")
     arguments = parser.parse_args(argv)
-    folder = Path(arguments.out) / "gds"
-    records = build_grid(folder)
-    print(f"{len(records)} grid cells written to {folder}")
+    out = Path(arguments.out)
+    records = build_grid(out)
+    print(f"{len(records)} grid cells written to {out / 'gds'}")
 
 
 if __name__ == "__main__":

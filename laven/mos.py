@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from laven import shapes, tech
+from laven import shapes, taps, tech
 from laven.shapes import contacts, rect, vias1
 
 DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
@@ -12,14 +12,8 @@ MIN_LENGTH = {"nmos": "Gat.a3", "pmos": "Gat.a4"}
 CONTACT_STYLES = ("one", "two")
 FINGER_WIDTH_NM = (300, 10000)  # model range of the HV devices
 
-# VERTICAL PLAN, nm from the Activ edge outward
-GATE_BAR = (140, 440)  # poly bar joining the fingers
-GATE_STRAP = (160, 420)  # Metal1 over the gate contacts
-BAR_GAP = 640  # Activ edge to the Metal2 drain or source bar
-BAR_HEIGHT = 600
-STRIP_WIDTH = 290  # Metal1 and Metal2 over each diffusion, wide enough for Via1 endcaps
-TIE_HEIGHT = 300
-TIE_GAP = 360  # Metal2 bar to the tie Activ
+BAR_HEIGHT = 600  # nm, Metal2 drain and source bars
+STRIP_WIDTH = 290  # nm, Metal1 and Metal2 over each diffusion, wide enough for Via1 endcaps
 
 
 class MosError(ValueError):
@@ -104,6 +98,18 @@ class _Drawing:
         self.pitch = self.l + self.inner_diff
         self.m1_end = tech.rule_nm("M1.c1")
         self.v1_enc = tech.rule_nm("V1.c")
+        self.plan()
+
+    # VERTICAL PLAN, nm outward from the Activ edge on the drain (top) and source (bottom) sides
+    def plan(self):
+        strip_end = self.m1_end - self.cnt_act
+        self.strap = [strip_end + tech.rule_nm("M1.b")]
+        contact_low = max(self.strap[0] + self.m1_end, tech.rule_nm("Cnt.e"))
+        self.strap.append(contact_low + self.cnt + self.m1_end)
+        self.bar = (contact_low - self.cnt_poly, contact_low + self.cnt + self.cnt_poly)
+        self.pad = max(tech.rule_nm("V1.a") // 2 + tech.rule_nm("V1.c1"), self.cnt // 2 + self.cnt_poly)
+        self.metal2_centre = self.strap[1] + tech.rule_nm("M1.b") + self.pad
+        self.tie_top = self.metal2_centre + BAR_HEIGHT // 2 + tech.rule_nm("M1.b")
 
     # GEOMETRY
     def strip_width(self, height):
@@ -139,8 +145,9 @@ class _Drawing:
         rect(cell, "Activ", 0, 0, activ_right, wf)
 
         # DIFFUSION STRIPS
-        top_bar = (wf + BAR_GAP, wf + BAR_GAP + BAR_HEIGHT)
-        bottom_bar = (-BAR_GAP - BAR_HEIGHT, -BAR_GAP)
+        half_bar = BAR_HEIGHT // 2
+        top_bar = (wf + self.metal2_centre - half_bar, wf + self.metal2_centre + half_bar)
+        bottom_bar = (-self.metal2_centre - half_bar, -self.metal2_centre + half_bar)
         strip_boxes = []
         m1_low, m1_high = self.cnt_act - self.m1_end, wf - self.cnt_act + self.m1_end
         half_strip = self.strip_width(m1_high - m1_low) // 2
@@ -158,24 +165,24 @@ class _Drawing:
 
         # GATE FINGERS AND STRAPS
         actives = [x for x, kind in fingers if kind == "active"]
-        gate_low = -GATE_BAR[1] if two else -tech.rule_nm("Gat.c")
+        gate_low = -self.bar[1] if two else -tech.rule_nm("Gat.c")
         gate_x1, gate_x2 = actives[0], actives[-1] + l
         strap_x2 = gate_x2
         if two:
             rail_x1 = strip_boxes[-1].right + tech.rule_nm("M1.e")
             strap_x2 = rail_x1 + STRIP_WIDTH
-            rect(cell, "Metal1", rail_x1, -GATE_STRAP[1], strap_x2, wf + GATE_STRAP[1])
+            rect(cell, "Metal1", rail_x1, -self.strap[1], strap_x2, wf + self.strap[1])
         for x in actives:
-            rect(cell, "GatPoly", x, gate_low, x + l, wf + GATE_BAR[1])
-        sides = [(wf + GATE_BAR[0], wf + GATE_BAR[1], wf + GATE_STRAP[0], wf + GATE_STRAP[1])]
+            rect(cell, "GatPoly", x, gate_low, x + l, wf + self.bar[1])
+        sides = [(wf + self.bar[0], wf + self.bar[1], wf + self.strap[0], wf + self.strap[1])]
         if two:
-            sides.append((-GATE_BAR[1], -GATE_BAR[0], -GATE_STRAP[1], -GATE_STRAP[0]))
+            sides.append((-self.bar[1], -self.bar[0], -self.strap[1], -self.strap[0]))
         for bar_low, bar_high, strap_low, strap_high in sides:
             rect(cell, "GatPoly", gate_x1, bar_low, gate_x2, bar_high)
             for x in actives:
                 contacts(cell, x + self.cnt_poly, bar_low + self.cnt_poly, x + l - self.cnt_poly, bar_high - self.cnt_poly)
             rect(cell, "Metal1", gate_x1, strap_low, strap_x2, strap_high)
-        gate_pin = kdb.Box(gate_x1, wf + GATE_STRAP[0], strap_x2, wf + GATE_STRAP[1])
+        gate_pin = kdb.Box(gate_x1, wf + self.strap[0], strap_x2, wf + self.strap[1])
 
         # DUMMIES, each on the net of the diffusion it shares
         for index, (x, kind) in enumerate(fingers):
@@ -185,18 +192,15 @@ class _Drawing:
             self.record.dummy_nets.append(shared)
             bar = top_bar if shared == "D" else bottom_bar
             centre_y = (bar[0] + bar[1]) // 2
-            half_pad = (self.cnt + 2 * self.cnt_poly) // 2
             if shared == "D":
-                rect(cell, "GatPoly", x, -tech.rule_nm("Gat.c"), x + l, centre_y + half_pad)
+                rect(cell, "GatPoly", x, -tech.rule_nm("Gat.c"), x + l, centre_y + self.pad)
             else:
-                rect(cell, "GatPoly", x, centre_y - half_pad, x + l, wf + tech.rule_nm("Gat.c"))
-            centre_x = shapes.snap_down(x + l // 2)
-            contacts(cell, x + self.cnt_poly, centre_y - half_pad + self.cnt_poly,
-                     x + l - self.cnt_poly, centre_y + half_pad - self.cnt_poly)
-            pad = STRIP_WIDTH // 2 + 5
-            pad_x1, pad_x2 = min(centre_x - pad, x + self.cnt_poly - self.m1_end), max(centre_x + pad, x + l - self.cnt_poly + self.m1_end)
-            rect(cell, "Metal1", pad_x1, centre_y - pad, pad_x2, centre_y + pad)
-            vias1(cell, pad_x1, centre_y - pad + self.v1_enc, pad_x2, centre_y + pad - self.v1_enc)
+                rect(cell, "GatPoly", x, centre_y - self.pad, x + l, wf + tech.rule_nm("Gat.c"))
+            contacts(cell, x + self.cnt_poly, centre_y - self.pad + self.cnt_poly,
+                     x + l - self.cnt_poly, centre_y + self.pad - self.cnt_poly)
+            pad_x1, pad_x2 = x + self.cnt_poly - self.m1_end, x + l - self.cnt_poly + self.m1_end
+            rect(cell, "Metal1", pad_x1, centre_y - self.pad, pad_x2, centre_y + self.pad)
+            vias1(cell, pad_x1, centre_y - self.pad + self.v1_enc, pad_x2, centre_y + self.pad - self.v1_enc)
 
         # METAL2 BARS
         bar_x1 = strip_boxes[0].left
@@ -208,26 +212,14 @@ class _Drawing:
         self.record.pins = {"D": ("Metal2", drain_bar), "G": ("Metal1", gate_pin), "S": ("Metal2", source_bar)}
         device_box = kdb.Box(0, 0, activ_right, wf)
         extent_x2 = max(activ_right, strap_x2)
+        tie_box = None
         if self.record.tie:
-            tie_box = self.draw_tie(bar_x1, min(0, bar_x1), extent_x2, bottom_bar[0] - TIE_GAP)
-        else:
-            tie_box = None
+            well = "p" if self.record.device == "nmos" else "n"
+            tie_box, tie_metal = taps.tie_strip(cell, well, min(0, bar_x1), extent_x2, -self.tie_top)
+            self.record.pins["B"] = ("Metal1", tie_metal)
         self.draw_wells(device_box, tie_box)
         for pin_name, (metal, box) in self.record.pins.items():
             shapes.pin(cell, metal, pin_name, box)
-
-    # BODY TIE
-    def draw_tie(self, _, x1, x2, top):
-        cell = self.cell
-        bottom = top - TIE_HEIGHT
-        rect(cell, "Activ", x1, bottom, x2, top)
-        contacts(cell, x1 + self.cnt_act, bottom + self.cnt_act, x2 - self.cnt_act, top - self.cnt_act)
-        metal = rect(cell, "Metal1", x1, bottom + self.cnt_act - self.m1_end, x2, top - self.cnt_act + self.m1_end)
-        if self.record.device == "nmos":
-            enclosure = tech.rule_nm("pSD.c1")
-            rect(cell, "pSD", x1 - enclosure, bottom - enclosure, x2 + enclosure, top + enclosure)
-        self.record.pins["B"] = ("Metal1", metal)
-        return kdb.Box(x1, bottom, x2, top)
 
     # IMPLANTS, WELL AND THICK OXIDE
     def draw_wells(self, device_box, tie_box):

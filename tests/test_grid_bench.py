@@ -1,4 +1,4 @@
-import importlib.util
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -8,27 +8,21 @@ from laven import build, spice
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("grid_bench", ROOT / "benches" / "grid.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-BENCH = load_bench()
+BENCH = build.load_script("benches/grid.py", "grid_bench")
 GRID = build.load_grid()
 CELLS = {cell["name"]: cell for cell in GRID.cells()}
+RECORDS = {record.name: record for record in GRID.records()}
 
 
 def dut_netlist(folder, scale=None, drop=(), open_drain=()):
     """Schematic subcircuits of the grid, with chosen devices drawn wider or narrower, left out or broken."""
     scale = scale or {}
     text = []
-    for name, cell in CELLS.items():
+    for name, record in RECORDS.items():
         if name in drop:
             continue
-        cell = dict(cell, w=round(cell["w"] * scale.get(name, 1.0), 6))
-        subckt = GRID.subckt(cell)
+        record = dataclasses.replace(record, w=round(record.w * scale.get(name, 1.0), 6))
+        subckt = GRID.subckt(record)
         if name in open_drain:
             subckt = subckt.replace("XM1 D ", "XM1 floating ")
         text.append(subckt)

@@ -271,5 +271,5 @@ def test_grid_coverage(grid):
 
 def test_grid_netlist(grid):
     committed = grid.NETLIST.read_text()
-    assert committed == grid.netlist()
+    assert committed == grid.netlist(grid.records())
     assert "generated" in committed.splitlines()[0]

@@ -1,0 +1,75 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from laven import build
+
+DOC = build.load_script("doc/mos_grid.py", "mos_grid_doc")
+CASE = Path(__file__).resolve().parent / "cases" / "mos_grid_run"
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+CELLS = [cell for cell in build.load_grid().cells() if cell["name"] in ("grid_n01", "grid_p01")]
+
+
+def copy(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE, run)
+    return run
+
+
+def test_rows_carry_each_corner_and_the_worst():
+    report, table = DOC.rows(CASE, CELLS, CORNERS)
+    by_name = {row["name"]: row for row in table}
+    assert by_name["grid_n01"]["errors"] == [-0.2, 0.5, -0.1]
+    assert by_name["grid_n01"]["worst"] == 0.5
+    assert by_name["grid_p01"]["worst"] == -0.6
+    assert by_name["grid_p01"]["area_um2"] == 9.25
+
+
+def test_worst_does_not_depend_on_order():
+    _, forward = DOC.rows(CASE, CELLS, CORNERS)
+    _, backward = DOC.rows(CASE, CELLS[::-1], CORNERS[::-1])
+    assert {row["name"]: row["worst"] for row in forward} == {row["name"]: row["worst"] for row in backward}
+
+
+def test_markdown_names_the_largest_error():
+    report, table = DOC.rows(CASE, CELLS, CORNERS)
+    text = DOC.markdown(report, table, CORNERS, "2026-01-01")
+    assert "The largest error is -0.600 % in grid_p01" in text
+    assert "verdict OPEN" in text
+    assert "| grid_n01 | nmos |" in text
+
+
+def test_missing_cell_fails(tmp_path):
+    run = copy(tmp_path)
+    log = run / "spec" / "grid" / "ss_hot" / "run.log"
+    log.write_text(log.read_text().replace("err_grid_p01 = -0.1\n", ""))
+    with pytest.raises(DOC.RunError, match="grid_p01"):
+        DOC.rows(run, CELLS, CORNERS)
+
+
+def test_garbled_number_fails(tmp_path):
+    run = copy(tmp_path)
+    log = run / "spec" / "grid" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("= -0.2", "= -0.2.1"))
+    with pytest.raises(DOC.RunError, match="no number"):
+        DOC.rows(run, CELLS, CORNERS)
+
+
+def test_missing_corner_fails(tmp_path):
+    run = copy(tmp_path)
+    shutil.rmtree(run / "spec" / "grid" / "ff_cold")
+    with pytest.raises(DOC.RunError, match="missing"):
+        DOC.rows(run, CELLS, CORNERS)
+
+
+def test_missing_figure_fails(tmp_path):
+    run = copy(tmp_path)
+    report = run / "report.json"
+    report.write_text(report.read_text().replace('"grid_p01.wiring_fF": 0.5', '"other": 0.5'))
+    with pytest.raises(DOC.RunError, match="grid_p01.wiring_fF"):
+        DOC.rows(run, CELLS, CORNERS)
+
+
+def test_corners_come_from_the_limits():
+    assert DOC.corners() == CORNERS

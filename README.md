@@ -27,6 +27,6 @@ The size grid of `laven_mos` is twenty cells, ten NMOS and ten PMOS, listed in `
 |---|---|
 | tt | 0.32 % |
 | ss_hot | 0.21 % |
-| ff_cold | 0.49 % |
+| ff_cold | 0.48 % |
 
-These figures come from `signoff run signoff/laven_mos.toml`, which ended in SIGNOFF OPEN with only the gamma_arithmetic row pending.
+These figures come from `signoff run signoff/laven_mos.toml`, which ended in SIGNOFF OPEN with only the gamma_arithmetic row pending. `doc/mos_grid.md` gives every cell's parameters, area, wiring capacitance and error at each corner from the same run, typed by `make doc`.
