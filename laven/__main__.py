@@ -17,7 +17,7 @@ def main(argv=None):
     draw.add_argument("--nf", type=int, default=1, help="number of gate fingers")
     draw.add_argument("--contacts", default="one", help="gate contacted on one or two ends")
     draw.add_argument("--dummies", action="store_true", help="one dummy finger at each end")
-    draw.add_argument("--no-tie", action="store_true", help="leave out the body tie")
+    draw.add_argument("--no-tie", action="store_true", help="leave out the body tie; the cell then needs a ring or tie beside it for LU.a and LU.b")
     draw.add_argument("--name", default="mos", help="cell name")
     draw.add_argument("-o", "--output", required=True, help="GDS file to write")
     arguments = parser.parse_args(argv)

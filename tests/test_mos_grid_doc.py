@@ -40,19 +40,16 @@ def test_markdown_names_the_largest_error():
     assert "| grid_n01 | nmos |" in text
 
 
-def test_missing_cell_fails(tmp_path):
+@pytest.mark.parametrize("corner, old, new, message", [
+    ("ss_hot", "err_grid_p01 = -0.1\n", "", "no error printed for grid_p01"),
+    ("tt", "= -0.2", "= -0.2.1", "no number"),
+    ("ff_cold", "= -0.6", "= nan", "not finite"),
+])
+def test_broken_log_fails(tmp_path, corner, old, new, message):
     run = copy(tmp_path)
-    log = run / "spec" / "grid" / "ss_hot" / "run.log"
-    log.write_text(log.read_text().replace("err_grid_p01 = -0.1\n", ""))
-    with pytest.raises(DOC.RunError, match="grid_p01"):
-        DOC.rows(run, CELLS, CORNERS)
-
-
-def test_garbled_number_fails(tmp_path):
-    run = copy(tmp_path)
-    log = run / "spec" / "grid" / "tt" / "run.log"
-    log.write_text(log.read_text().replace("= -0.2", "= -0.2.1"))
-    with pytest.raises(DOC.RunError, match="no number"):
+    log = run / "spec" / "grid" / corner / "run.log"
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(DOC.RunError, match=message):
         DOC.rows(run, CELLS, CORNERS)
 
 

@@ -30,3 +30,10 @@ The size grid of `laven_mos` is twenty cells, ten NMOS and ten PMOS, listed in `
 | ff_cold | 0.48 % |
 
 These figures come from `signoff run signoff/laven_mos.toml`, which ended in SIGNOFF OPEN with only the gamma_arithmetic row pending. `doc/mos_grid.md` gives every cell's parameters, area, wiring capacitance and error at each corner from the same run, typed by `make doc`.
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/mos_grid.md` | the size grid, cell by cell, with the figures of the last signoff run |
+| `doc/design_review.rst` | every finding of the design review, with the test or run that covers it |
