@@ -12,13 +12,19 @@ CELLS = [cell for cell in build.load_grid().cells() if cell["name"] in ("grid_n0
 
 
 def copy(tmp_path):
+    """A run folder laid out as signoff leaves it; the logs are kept as .out because .log is not committed."""
     run = tmp_path / "run"
-    shutil.copytree(CASE, run)
+    run.mkdir(parents=True)
+    shutil.copy(CASE / "report.json", run / "report.json")
+    for corner in CORNERS:
+        folder = run / "spec" / "grid" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(CASE / f"grid_{corner}.out", folder / "run.log")
     return run
 
 
-def test_rows_carry_each_corner_and_the_worst():
-    report, table = DOC.rows(CASE, CELLS, CORNERS)
+def test_rows_carry_each_corner_and_the_worst(tmp_path):
+    report, table = DOC.rows(copy(tmp_path), CELLS, CORNERS)
     by_name = {row["name"]: row for row in table}
     assert by_name["grid_n01"]["errors"] == [-0.2, 0.5, -0.1]
     assert by_name["grid_n01"]["worst"] == 0.5
@@ -26,14 +32,14 @@ def test_rows_carry_each_corner_and_the_worst():
     assert by_name["grid_p01"]["area_um2"] == 9.25
 
 
-def test_worst_does_not_depend_on_order():
-    _, forward = DOC.rows(CASE, CELLS, CORNERS)
-    _, backward = DOC.rows(CASE, CELLS[::-1], CORNERS[::-1])
+def test_worst_does_not_depend_on_order(tmp_path):
+    _, forward = DOC.rows(copy(tmp_path), CELLS, CORNERS)
+    _, backward = DOC.rows(copy(tmp_path / "again"), CELLS[::-1], CORNERS[::-1])
     assert {row["name"]: row["worst"] for row in forward} == {row["name"]: row["worst"] for row in backward}
 
 
-def test_markdown_names_the_largest_error():
-    report, table = DOC.rows(CASE, CELLS, CORNERS)
+def test_markdown_names_the_largest_error(tmp_path):
+    report, table = DOC.rows(copy(tmp_path), CELLS, CORNERS)
     text = DOC.markdown(report, table, CORNERS, "2026-01-01")
     assert "The largest error is -0.600 % in grid_p01" in text
     assert "verdict OPEN" in text
