@@ -1,6 +1,6 @@
 # LAVEN
 
-LAVEN (Layout Analog Verified Elements, Noise-aware) is a Python library that draws IHP SG13G2 3.3 V layout primitives with klayout.db, and a rail-to-rail class-AB operational amplifier laid out whole from them. The amplifier is meant as a buffer on mixed-signal chips whose analog parts sit next to noisy 1.2 V logic, so every primitive carries its body ties and the sizing code knows the excess channel noise and gate resistance of the devices it draws.
+LAVEN (Layout Analog Verified Elements, Noise-aware) is a Python library that draws IHP SG13G2 3.3 V layout primitives with klayout.db. A rail-to-rail class-AB operational amplifier, laid out whole from these primitives, is to follow. It is meant as a buffer on mixed-signal chips whose analog parts sit next to noisy 1.2 V logic, so every primitive carries its body ties. The noise models, the composite cells and the amplifier are not built yet, and `signoff/pending` lists them.
 
 The first primitive is the multi-finger sg13_hv_nmos and sg13_hv_pmos generator (`laven/mos.py`). It draws total W, L and nf with the gate contacted on one or both ends, optional dummy fingers on the net of the diffusion they share, and a body tie.
 
