@@ -103,9 +103,9 @@ class _Drawing:
     # VERTICAL PLAN, nm outward from the Activ edge on the drain (top) and source (bottom) sides
     def plan(self):
         strip_end = self.m1_end - self.cnt_act
-        self.strap = [strip_end + tech.rule_nm("M1.b")]
-        contact_low = max(self.strap[0] + self.m1_end, tech.rule_nm("Cnt.e"))
-        self.strap.append(contact_low + self.cnt + self.m1_end)
+        strap_low = strip_end + tech.rule_nm("M1.b")
+        contact_low = max(strap_low + self.m1_end, tech.rule_nm("Cnt.e"))
+        self.strap = (strap_low, contact_low + self.cnt + self.m1_end)
         self.bar = (contact_low - self.cnt_poly, contact_low + self.cnt + self.cnt_poly)
         self.pad = max(tech.rule_nm("V1.a") // 2 + tech.rule_nm("V1.c1"), self.cnt // 2 + self.cnt_poly)
         self.metal2_centre = self.strap[1] + tech.rule_nm("M1.b") + self.pad

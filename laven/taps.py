@@ -5,11 +5,10 @@ import klayout.db as kdb
 from laven import tech
 from laven.shapes import contacts, rect
 
-TIE_HEIGHT = 300  # nm, one contact with its Activ enclosure
 
 
-def tie_strip(cell, well, x1, x2, top, height=TIE_HEIGHT):
-    """A horizontal tie from x1 to x2 with its top edge at `top`; returns (Activ box, Metal1 box).
+def tie_strip(cell, well, x1, x2, top):
+    """A horizontal tie, one contact high, from x1 to x2 with its top edge at `top`; returns (Activ box, Metal1 box).
 
     A substrate tie ("p") carries its own pSD. An n-well tie ("n") gets no implant, and the
     caller draws the NWell around it.
@@ -18,7 +17,7 @@ def tie_strip(cell, well, x1, x2, top, height=TIE_HEIGHT):
         raise ValueError(f"tie well {well!r} is unknown; the legal ones are p and n")
     enclosure = tech.rule_nm("Cnt.c")
     metal_end = tech.rule_nm("M1.c1")
-    bottom = top - height
+    bottom = top - tech.rule_nm("Cnt.a") - 2 * enclosure
     activ = rect(cell, "Activ", x1, bottom, x2, top)
     contacts(cell, x1 + enclosure, bottom + enclosure, x2 - enclosure, top - enclosure)
     metal = rect(cell, "Metal1", x1, bottom + enclosure - metal_end, x2, top - enclosure + metal_end)
