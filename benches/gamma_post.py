@@ -84,12 +84,13 @@ def quiet_point(columns, channel, flicker):
             flickers.append(values)
     if not picked:
         raise BenchError("no channel noise term in the spectra")
-    for point, frequency in enumerate(scale):
+    for point in sorted(range(len(scale)), key=scale.__getitem__):
+        frequency = scale[point]
         thermal = sum(values[point] ** 2 for values in picked)
         excess = sum(values[point] ** 2 for values in flickers)
         if thermal > 0 and excess < FLICKER_SHARE * thermal:
             return frequency, math.sqrt(thermal)
-    raise BenchError(f"flicker noise is not below {FLICKER_SHARE:.0%} of the channel noise up to {scale[-1]:g} Hz")
+    raise BenchError(f"flicker noise is not below {FLICKER_SHARE:.0%} of the channel noise up to {max(scale):g} Hz")
 
 
 def device_terms(instance):
@@ -115,7 +116,7 @@ def figure(values, name):
     return values[name]
 
 
-def figures(folder, log, temp):
+def figures(folder, log, temp, device=DEVICE):
     """Every figure of the bench, in print order; the resistor comes first and gates the rest."""
     folder = Path(folder)
     log = Path(log)
@@ -129,7 +130,9 @@ def figures(folder, log, temp):
     if not low < found["resistor"] < high:
         return found, BenchError(f"a 10 kOhm resistor gives gamma = {found['resistor']:.4g}; the spectra are not "
                                  "amplitude densities or the arithmetic is wrong, so no device figure is printed")
-    cell = next(cell for cell in load_grid().cells() if cell["name"] == DEVICE)
+    cell = next((cell for cell in load_grid().cells() if cell["name"] == device), None)
+    if cell is None:
+        raise BenchError(f"{device} is not a grid cell")
     mu0, vsat = noise.velocity_saturation(cell["device"], cell["l"], figure(values, "thesat"))
     found["mu0"], found["vsat"] = mu0, vsat
     for overdrive in OVERDRIVES:
