@@ -37,3 +37,6 @@ $(addprefix signoff-,$(BLOCKS)): signoff-%:
 # DOCUMENTS, typed from the last signoff run
 doc: $(PYTHON)
 	$(PYTHON) doc/mos_grid.py
+	$(PYTHON) doc/gamma_table.py
+	signoff extract signoff/laven_mos.toml $$($(PYTHON) doc/gate_resistance.py --cells)
+	$(PYTHON) doc/gate_resistance.py

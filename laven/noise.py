@@ -181,10 +181,14 @@ def gate_resistance_of(record, **options):
 
 
 def model_gate_resistance(device, wf, l, nf):
-    """PSP's gate resistance with the card's rshg and rgo and ngcon = 2: rshg (Wf / 6 + xgw) / (2 L nf) + rgo."""
+    """PSP's gate resistance with the card's values and ngcon = 2, drawn sizes in um.
+
+    rshg (Wf / 6 + xgw) / (2 L) + (rint + rvpoly) / (Wf L) a finger, over nf, plus rgo.
+    """
     wf, l = _positive("finger width", wf), _positive("L", l)
     card = kit_card(device)
     per_finger = card.get("rshg", 0.0) * (wf / 6.0 + PSP_GATE_OVERHANG) / (2.0 * l)
+    per_finger += (card.get("rint", 0.0) + card.get("rvpoly", 0.0)) / (wf * l * 1e-12)
     return per_finger / nf + card.get("rgo", 0.0)
 
 

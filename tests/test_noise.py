@@ -159,7 +159,7 @@ def test_drawn_device_strap_counts_its_squares():
 
 def test_psp_gate_resistance_by_hand():
     card = noise.kit_card("nmos")
-    expected = card["rshg"] * (10 / 6 + 0.1) / (2 * 0.45) + card["rgo"]
+    expected = card["rshg"] * (10 / 6 + 0.1) / (2 * 0.45) + card["rint"] / (10e-6 * 0.45e-6) + card["rgo"]
     assert noise.model_gate_resistance("nmos", 10, 0.45, 1) == pytest.approx(expected)
 
 
@@ -213,3 +213,9 @@ def test_finger_choice_skips_widths_outside_the_model_range():
 def test_finger_choice_bad_input_fails(arguments, message):
     with pytest.raises(noise.NoiseError, match=message):
         noise.choose_fingers(*arguments)
+
+
+def test_rise_at_the_papers_length():
+    # L = 0.18 um with mu0 = 0.04 m2/Vs and vsat = 1e5 m/s (Ec L = 0.45 V), from 0.1 to 0.5 V of overdrive
+    rise = noise.gamma(0.5, 0.18, 0.04, 1e5) / noise.gamma(0.1, 0.18, 0.04, 1e5)
+    assert rise == pytest.approx(1.576, abs=0.001)
