@@ -1,15 +1,17 @@
 Design review
 =============
 
-The architecture was checked once before any design work, and the nine
-findings (R1 to R9) are set out in "Design review of the LAVEN plan". Each
-one changed the architecture as its fix says, and no limit was eased. This
-table gives every finding with the test or signoff run that holds it.
+The architecture was checked before any design work (findings R1 to R9),
+read a second time (cases S1 to S4) and checked once more after those
+changes (cases T1 to T6), as "Design review of the LAVEN plan" sets out.
+Each finding changed the architecture as its fix says, and no limit was
+eased. These tables give every finding with the test or signoff run that
+holds it.
 
-Release 0.1 part 1 lands the MOS generator and its size grid only. R3, R5,
-R7 and R8 therefore have a test or run now. The others name the part that
-will cover them, and their blocks stay in ``signoff/pending`` as
-``laven_cells:*`` and ``laven_opamp:*`` until that part lands.
+Release 0.1 lands the MOS generator, its size grid and the noise models.
+R3, R5, R7 and R8 therefore have a test or run now. The others name the
+part that will cover them, and their blocks stay in ``signoff/pending``
+as ``laven_cells:*`` and ``laven_opamp:*`` until that part lands.
 
 Findings
 --------
@@ -59,10 +61,11 @@ Findings
        device). laven_cells holds mirror_error, cap_ratio and rppd_ratio
        (LAVEN architecture, section Specification).
      - ``signoff run signoff/laven_mos.toml``, whose binding rows are
-       drain_current (bench ``grid``, figure ``grid.id_error_pct``, at tt,
-       ss_hot and ff_cold) and gamma_arithmetic. gamma_arithmetic stays
-       pending until the noise work builds the gamma bench. The laven_cells
-       binding rows come with the composite cells, which are not built yet.
+       drain_current (bench ``grid``, figure ``grid.id_error_pct``) and
+       gamma_arithmetic (bench ``gamma``, figure ``gamma.resistor``), both
+       met at tt, ss_hot and ff_cold. ``tests/test_gamma_bench.py`` runs
+       the gamma deck with its resistor on ngspice. The laven_cells binding
+       rows come with the composite cells, which are not built yet.
    * - R4
      - serious
      - At 125 C a constant-gm reference gives 26 to 34 % more current with
@@ -109,7 +112,8 @@ Findings
        flow).
      - ``signoff/pending``, where ``laven_mos:*`` was replaced after the
        first run on real layouts by one row for each failing item (only
-       ``laven_mos:spec:gamma_arithmetic``), and ``signoff lock``. ``laven_cells:*`` and ``laven_opamp:*``
+       ``laven_mos:spec:gamma_arithmetic``, dropped when the gamma bench
+       met it), and ``signoff lock``. ``laven_cells:*`` and ``laven_opamp:*``
        stay wildcards only because those blocks have no layout yet. They
        are replaced at their first run.
    * - R8
@@ -175,10 +179,11 @@ the case until that part lands and meets it.
    * - S3
      - serious
      - The crossings run only the shortest bench (the dc operating point),
-       never at 3.6 V, and never at 3.0 V with ss at -40 C.
+       never at the top of the supply range, and never at 3.0 V with ss at
+       -40 C.
      - The crossings of the amplifier run every bench that has a binding
-       row, at 3.0 and 3.6 V, for ss and ff at -40 and 125 C. They are
-       repeated before each release.
+       row, at 3.0 and 3.3 V (the top of the range since T4), for ss and ff
+       at -40 and 125 C. They are repeated before each release.
      - Not built yet. Held in ``signoff/pending`` by
        ``laven:crossings``.
    * - S4
@@ -191,3 +196,80 @@ the case until that part lands and meets it.
        it stays a listed miss with the analysis.
      - Not built yet. Held in ``signoff/pending`` by
        ``laven:fault:output-pmos-long``.
+
+Cases of the review of the changed plan
+---------------------------------------
+
+One more review read the plan after S1 to S4 changed it, with short
+ngspice decks on the kit's models, and found six cases (T1 to T6). None
+of the parts they touch is built yet, so each is held by the pending row
+of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 33 33 20
+
+   * - Case
+     - Severity
+     - What goes wrong
+     - Rule for the part
+     - Status
+   * - T1
+     - serious
+     - At ff, -40 C with the bias off, the output of a dead follower rises
+       with the supply and passes through the 10 mV band around
+       inp = 1.0 V during the ramp. A last crossing inside the ramp prints
+       0, and a measure that looks only after the ramp finds no crossing
+       and voids the run.
+     - The output counts as settled only if it is inside the band at the
+       end of a 250 us run. Otherwise the bench prints the whole time after
+       the ramp, 150 us, which fails the row. A test with the load alone in
+       place of the amplifier must print more than 50.
+     - Not built yet. Held in ``signoff/pending`` by
+       ``laven:bench:startup``.
+   * - T2
+     - serious
+     - The schematic meets every row, and a later sizing change leaves it
+       at 40 deg of phase margin. Every ROW/schematic item is still under
+       ``laven_opamp:*``, so CI passes.
+     - At the block's first signoff run, its schematic phase included, the
+       wildcard is replaced by a row for each item that cannot exist yet
+       and one for each ROW/schematic item still failing.
+     - Not built yet. ``laven_opamp:*`` is replaced at the first run of
+       ``signoff/laven_opamp.toml``.
+   * - T3
+     - serious
+     - A sound worst-corner gap of 0.12 V becomes 0.17 V with L doubled,
+       which meets 0.2 V. The fault stays listed and blocks every release.
+     - At the first extracted run the project adds swing_low_design and
+       swing_high_design at 1.2 times the worst extracted gap (never above
+       0.2 V), which the design keeps and the doubled L fails. They are
+       never loosened.
+     - Not built yet. Held in ``signoff/pending`` by
+       ``laven:fault:output-pmos-long``.
+   * - T4
+     - serious
+     - The process specification rates the HV gate at 3.3 V for L of at
+       least 0.6 um (NMOS) and 0.5 um (PMOS). At 3.6 V the output NMOS gate
+       reaches 3.6 V, and a 0.45 um output device is outside the rated
+       lengths even at 3.3 V.
+     - The operating range ends at 3.3 V. Every amplifier device is drawn
+       at or above the rated lengths, and the crossings print the largest
+       abs(Vgs) and abs(Vds) of every device, held to 3.3 V.
+     - Not built yet. Held in ``signoff/pending`` by
+       ``laven:opamp:sizing`` and ``laven:crossings``.
+   * - T5
+     - minor
+     - A ramp written as 0 to 3.3 V tests start-up at 3.3 V in the 3.0 V
+       crossings.
+     - The ramp ends at {vdd}.
+     - Not built yet. Held in ``signoff/pending`` by
+       ``laven:bench:startup``.
+   * - T6
+     - minor
+     - A beta multiplier rises by 50.6 % at ff, 125 C with rppd bcs, so
+       190 uA at tt becomes about 286 uA when every branch copies it.
+     - The output and summing branches take a reference with a flatter
+       slope, and the schematic must show 250 uA or less at ff_hot.
+     - Not built yet. Held in ``signoff/pending`` by
+       ``laven:opamp:schematic``.

@@ -1,6 +1,6 @@
 # LAVEN
 
-LAVEN (Layout Analog Verified Elements, Noise-aware) is a Python library that draws IHP SG13G2 3.3 V layout primitives with klayout.db. A rail-to-rail class-AB operational amplifier, laid out whole from these primitives, is to follow. It is meant as a buffer on mixed-signal chips whose analog parts sit next to noisy 1.2 V logic, so every primitive carries its body ties. The noise models, the composite cells and the amplifier are not built yet, and `signoff/pending` lists them.
+LAVEN (Layout Analog Verified Elements, Noise-aware) is a Python library that draws IHP SG13G2 3.3 V layout primitives with klayout.db. A rail-to-rail class-AB operational amplifier, laid out whole from these primitives, is to follow. It is meant as a buffer on mixed-signal chips whose analog parts sit next to noisy 1.2 V logic, so every primitive carries its body ties, and the sizing code knows the excess channel noise and the gate resistance of the devices it draws. The composite cells and the amplifier are not built yet, and `signoff/pending` lists them.
 
 The first primitive is the multi-finger sg13_hv_nmos and sg13_hv_pmos generator (`laven/mos.py`). It draws total W, L and nf with the gate contacted on one or both ends, optional dummy fingers on the net of the diffusion they share, and a body tie.
 
@@ -16,6 +16,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt
 |---|---|
 | `make` | builds every GDS into `build/` and runs `signoff run` on every configuration in `signoff/`, in parallel |
 | `make test` | builds, then runs the tests (pytest) |
+| `make doc` | types the tables of `doc/` from the last signoff run and a fresh extraction |
 
 `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every part of the specification that is not built or not met yet.
 
@@ -29,11 +30,15 @@ The size grid of `laven_mos` is twenty cells, ten NMOS and ten PMOS, listed in `
 | ss_hot | 0.21 % |
 | ff_cold | 0.48 % |
 
-These figures come from `signoff run signoff/laven_mos.toml`, which ended in SIGNOFF OPEN with only the gamma_arithmetic row pending. `doc/mos_grid.md` gives every cell's parameters, area, wiring capacitance and error at each corner from the same run, typed by `make doc`.
+These figures come from `signoff run signoff/laven_mos.toml`. `doc/mos_grid.md` gives every cell's parameters, area, wiring capacitance and error at each corner from the same run, typed by `make doc`.
+
+`laven/noise.py` holds the two noise models of the sizing: van der Ziel's excess noise factor with hot electrons, and the gate resistance of nf fingers contacted on one or both ends, with the finger choice that keeps the gate-resistance noise below a stated share of the channel noise. The gamma bench reads the channel thermal noise of the extracted cell grid_n07 from `.noise` at 0.1, 0.2, 0.3 and 0.5 V of overdrive and prints it beside the model. The same arithmetic on a 10 kOhm resistor gives 1.0000 at every corner (row gamma_arithmetic, 0.99 to 1.01).
 
 ## Documents
 
 | document | contents |
 |---|---|
 | `doc/mos_grid.md` | the size grid, cell by cell, with the figures of the last signoff run |
+| `doc/noise_model.md` | the derivation of the gamma model, gamma from `.noise` beside it at each corner, and the gate-resistance comparison |
+| `doc/gate_resistance.md` | the gate resistance of six grid cells by hand, in the PSP card and in the "rc" extraction |
 | `doc/design_review.rst` | every finding of the design review, with the test or run that covers it |

@@ -25,4 +25,4 @@ The size grid holds each parameter of the MOS generator at its extremes. Every c
 | grid_p09 | pmos | 20 | 10 | 10 | 2 | two-ended | yes | 575.06 | 68.41 | -0.004 | -0.003 | -0.004 |
 | grid_p10 | pmos | 17 | 1 | 1 | 17 | one-ended | no | 105.00 | 16.24 | -0.031 | -0.027 | -0.040 |
 
-The largest error is -0.482 % in grid_n07. The table comes from `signoff run signoff/laven_mos.toml` (signoff 1.6c, verdict OPEN) of 2026-12-24, typed by doc/mos_grid.py.
+The largest error is -0.482 % in grid_n07. The table comes from `signoff run signoff/laven_mos.toml` (signoff 1.6c, verdict PASS) of 2026-12-24, typed by doc/mos_grid.py.

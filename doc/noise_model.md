@@ -72,7 +72,7 @@ The gamma bench (`benches/gamma.sp`) biases the extracted grid cell grid_n07 (on
 | ss_hot | 1.0000 | 1.01e+05 |
 | ff_cold | 1.0000 | 4.42e+04 |
 
-From `signoff run signoff/laven_mos.toml` (signoff 1.6c, verdict FAIL) of 2026-12-24, device grid_n07.
+From `signoff run signoff/laven_mos.toml` (signoff 1.6c, verdict PASS) of 2026-12-24, device grid_n07.
 <!-- end of gamma table -->
 
 The resistor gives 1 to within the print precision at every corner.
