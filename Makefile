@@ -21,8 +21,11 @@ $(PYTHON): pyproject.toml
 build: $(PYTHON)
 	$(PYTHON) -m laven.build --out build
 
-# TESTS
+# TESTS, with the finger count and the rule measurements on every built cell
 test: build
+	signoff extract signoff/laven_mos.toml > build/extract.txt
+	signoff extract signoff/laven_cells.toml >> build/extract.txt
+	$(PYTHON) -m laven.checks
 	$(PYTHON) -m pytest -q
 
 # SIGNOFF, one run a configuration, started together
@@ -40,3 +43,4 @@ doc: $(PYTHON)
 	$(PYTHON) doc/gamma_table.py
 	signoff extract signoff/laven_mos.toml $$($(PYTHON) doc/gate_resistance.py --cells)
 	$(PYTHON) doc/gate_resistance.py
+	$(PYTHON) doc/mos_peer.py

@@ -8,10 +8,11 @@ Each finding changed the architecture as its fix says, and no limit was
 eased. These tables give every finding with the test or signoff run that
 holds it.
 
-Release 0.1 lands the MOS generator, its size grid and the noise models.
-R3, R5, R7 and R8 therefore have a test or run now. The others name the
-part that will cover them, and their blocks stay in ``signoff/pending``
-as ``laven_cells:*`` and ``laven_opamp:*`` until that part lands.
+The MOS generator, its size grid, the noise models and the pairs and
+mirrors of release 0.2 are built. R3, R5, R6, R7 and R8 therefore have a
+test or run now. The others name the part that will cover them, and the
+amplifier stays in ``signoff/pending`` as ``laven_opamp:*`` until it has
+its first signoff run.
 
 Findings
 --------
@@ -89,9 +90,14 @@ Findings
        dummies (LAVEN architecture, section MOS primitive).
      - ``tests/test_mos.py`` checks that the dummy fingers are present and
        that gate, source and drain of each dummy are on the net of the
-       diffusion it shares. The LVS of the grid cells with dummies in
-       ``signoff run signoff/laven_mos.toml`` covers the netlist side,
-       because LVS drops only shorted dummies.
+       diffusion it shares. ``tests/test_composites.py`` refuses a row
+       whose dummy sits off the net of its diffusion. In the pairs the
+       outer diffusion is DA, and the dummies sit on DA. The LVS of the
+       grid cells and of the six laven_cells cells in
+       ``signoff run signoff/laven_mos.toml`` and
+       ``signoff run signoff/laven_cells.toml`` covers the netlist side,
+       because LVS drops only shorted dummies, and ``tests/test_fingers.py``
+       holds that the finger count skips them.
    * - R6
      - serious
      - A ring cell on its own holds no device. It passes DRC and fails LVS
@@ -99,8 +105,11 @@ Findings
      - Rings are signed off inside the cells they guard, and the ring check
        runs on those cells (LAVEN architecture, section Composite
        primitives).
-     - Not built yet. Will be covered by the pair and mirror cells of
-       laven_cells together with the ring check.
+     - ``signoff run signoff/laven_cells.toml`` signs off each ring inside
+       the pair or mirror it guards (drc, lvs and pex of pair_n, pair_p,
+       mirror_n, mirror_p, cascode_n, cascode_p). ``tests/test_ring.py``
+       holds the ring check, which ``make test`` runs on those cells, and
+       the faults ring_removed and ring_opened of that run must fail it.
    * - R7
      - serious
      - While a wildcard such as ``laven_opamp:*`` is pending, a later
@@ -113,9 +122,11 @@ Findings
      - ``signoff/pending``, where ``laven_mos:*`` was replaced after the
        first run on real layouts by one row for each failing item (only
        ``laven_mos:spec:gamma_arithmetic``, dropped when the gamma bench
-       met it), and ``signoff lock``. ``laven_cells:*`` and ``laven_opamp:*``
-       stay wildcards only because those blocks have no layout yet. They
-       are replaced at their first run.
+       met it), and ``signoff lock``. ``laven_cells:*`` was replaced at the
+       first run of ``signoff/laven_cells.toml`` by the rows of its two
+       arrays, which are not built. ``laven_opamp:*`` stays a wildcard only
+       because the amplifier has no configuration yet, and it is replaced
+       at its first run.
    * - R8
      - serious
      - The 2-core step times come to about 62 min once the three parallel

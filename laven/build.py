@@ -1,4 +1,4 @@
-"""python -m laven.build: every GDS of the project from source, into build/."""
+"""python -m laven.build: every GDS and schematic netlist of the project from source, into build/."""
 
 import argparse
 import importlib.util
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from laven import mos, tech
+from laven import mos, tech, xschem
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -52,6 +52,24 @@ def build_grid(out):
     return records
 
 
+def cell_scripts():
+    """Every cells/NAME/NAME.py, the script that draws the cell NAME."""
+    return sorted(path for path in (ROOT / "cells").glob("*/*.py") if path.stem == path.parent.name)
+
+
+def build_cells(out):
+    """The GDS of every drawn cell, and the netlist of its xschem schematic."""
+    records = []
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    for script in cell_scripts():
+        layout = new_layout()
+        cell, record = load_script(script.relative_to(ROOT), script.stem).draw(layout)
+        layout.write(str(out / "gds" / f"{cell.name}.gds"))
+        records.append(record)
+    xschem.netlist_all([script.stem for script in cell_scripts()], out / "netlist")
+    return records
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m laven.build")
     parser.add_argument("--out", default=str(ROOT / "build"), help="build folder")
@@ -59,6 +77,8 @@ def main(argv=None):
     out = Path(arguments.out)
     records = build_grid(out)
     print(f"{len(records)} grid cells written to {out / 'gds'}")
+    cells = build_cells(out)
+    print(f"{len(cells)} composite cells written to {out / 'gds'}, their schematics to {out / 'netlist'}")
 
 
 if __name__ == "__main__":

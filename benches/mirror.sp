@@ -1,0 +1,143 @@
+* mirror: output-current error of the plain and cascode mirrors against their drawn ratio
+* written by hand
+
+* SUPPLY
+VDD vdd 0 {vdd}
+
+* CURRENTS
+* Each reference and output current is read through a 0 V source turned so that the meant direction
+* reads positive, and the ratio is taken of the signed currents: one current the wrong way round gives an
+* error beyond -100 %. A reference fed the wrong way drives REF outside the rails, which the checks catch.
+* The NMOS mirrors take 10 uA. The PMOS mirrors give 5 uA: at the 2.7 V output level the PMOS cascode
+* has 0.6 V across its two devices, which at 10 uA and ss 125 C leaves them 30 mV or less above saturation.
+
+* MIRROR_N, 1:4, output held at the reference's drain voltage
+IREF_MN vdd src_mn 10u
+VREF_MN src_mn ref_mn 0
+Xmirror_n ref_mn out_mn 0 mirror_n
+EOUT_MN hold_mn 0 ref_mn 0 1
+VOUT_MN hold_mn out_mn 0
+
+* MIRROR_P, 1:1, output held at the reference's drain voltage
+IREF_MP src_mp 0 5u
+VREF_MP ref_mp src_mp 0
+Xmirror_p ref_mp out_mp vdd mirror_p
+EOUT_MP hold_mp 0 ref_mp 0 1
+VOUT_MP out_mp hold_mp 0
+
+* CASCODE BIAS
+* CASC follows REF, the bottom gates, by a fixed step, so the bottom drains sit at the step less the
+* cascodes' extra Vgs from body effect, whatever the corner does to Vgs: 0.5 V above REF for NMOS,
+* 0.45 V below it for PMOS. On kit devices of these sizes, every device then keeps its Vds at least
+* 80 mV above the model's saturation voltage at tt, ss 125 C and ff -40 C, at both output levels.
+
+* CASCODE_N, 1:2, output at 1.2 V and at 2.7 V
+IREF_CN12 vdd src_cn12 10u
+VREF_CN12 src_cn12 ref_cn12 0
+VCASC_CN12 casc_cn12 ref_cn12 0.5
+Xcascode_n_1v2 ref_cn12 out_cn12 casc_cn12 0 cascode_n
+VLEV_CN12 lev_cn12 0 1.2
+VOUT_CN12 lev_cn12 out_cn12 0
+
+IREF_CN27 vdd src_cn27 10u
+VREF_CN27 src_cn27 ref_cn27 0
+VCASC_CN27 casc_cn27 ref_cn27 0.5
+Xcascode_n_2v7 ref_cn27 out_cn27 casc_cn27 0 cascode_n
+VLEV_CN27 lev_cn27 0 2.7
+VOUT_CN27 lev_cn27 out_cn27 0
+
+* CASCODE_P, 1:1, output at 1.2 V and at 2.7 V
+IREF_CP12 src_cp12 0 5u
+VREF_CP12 ref_cp12 src_cp12 0
+VCASC_CP12 ref_cp12 casc_cp12 0.45
+Xcascode_p_1v2 ref_cp12 out_cp12 casc_cp12 vdd cascode_p
+VLEV_CP12 lev_cp12 0 1.2
+VOUT_CP12 out_cp12 lev_cp12 0
+
+IREF_CP27 src_cp27 0 5u
+VREF_CP27 ref_cp27 src_cp27 0
+VCASC_CP27 ref_cp27 casc_cp27 0.45
+Xcascode_p_2v7 ref_cp27 out_cp27 casc_cp27 vdd cascode_p
+VLEV_CP27 lev_cp27 0 2.7
+VOUT_CP27 out_cp27 lev_cp27 0
+
+.control
+op
+let worst = 0
+let counted = 0
+
+* ERRORS, each counted only where its reference sits inside the rails
+let err_mirror_n = 100 * (i(vout_mn) / (4 * i(vref_mn)) - 1)
+if v(ref_mn) > 0 and v(ref_mn) < v(vdd)
+  echo "err_mirror_n = $&err_mirror_n"
+  if abs(err_mirror_n) > worst
+    let worst = abs(err_mirror_n)
+  end
+  let counted = counted + 1 + 0 * err_mirror_n
+else
+  echo "mirror_n: REF outside the rails, not measured"
+end
+
+let err_mirror_p = 100 * (i(vout_mp) / (1 * i(vref_mp)) - 1)
+if v(ref_mp) > 0 and v(ref_mp) < v(vdd)
+  echo "err_mirror_p = $&err_mirror_p"
+  if abs(err_mirror_p) > worst
+    let worst = abs(err_mirror_p)
+  end
+  let counted = counted + 1 + 0 * err_mirror_p
+else
+  echo "mirror_p: REF outside the rails, not measured"
+end
+
+let err_cascode_n_1v2 = 100 * (i(vout_cn12) / (2 * i(vref_cn12)) - 1)
+if v(ref_cn12) > 0 and v(ref_cn12) < v(vdd)
+  echo "err_cascode_n_1v2 = $&err_cascode_n_1v2"
+  if abs(err_cascode_n_1v2) > worst
+    let worst = abs(err_cascode_n_1v2)
+  end
+  let counted = counted + 1 + 0 * err_cascode_n_1v2
+else
+  echo "cascode_n_1v2: REF outside the rails, not measured"
+end
+
+let err_cascode_n_2v7 = 100 * (i(vout_cn27) / (2 * i(vref_cn27)) - 1)
+if v(ref_cn27) > 0 and v(ref_cn27) < v(vdd)
+  echo "err_cascode_n_2v7 = $&err_cascode_n_2v7"
+  if abs(err_cascode_n_2v7) > worst
+    let worst = abs(err_cascode_n_2v7)
+  end
+  let counted = counted + 1 + 0 * err_cascode_n_2v7
+else
+  echo "cascode_n_2v7: REF outside the rails, not measured"
+end
+
+let err_cascode_p_1v2 = 100 * (i(vout_cp12) / (1 * i(vref_cp12)) - 1)
+if v(ref_cp12) > 0 and v(ref_cp12) < v(vdd)
+  echo "err_cascode_p_1v2 = $&err_cascode_p_1v2"
+  if abs(err_cascode_p_1v2) > worst
+    let worst = abs(err_cascode_p_1v2)
+  end
+  let counted = counted + 1 + 0 * err_cascode_p_1v2
+else
+  echo "cascode_p_1v2: REF outside the rails, not measured"
+end
+
+let err_cascode_p_2v7 = 100 * (i(vout_cp27) / (1 * i(vref_cp27)) - 1)
+if v(ref_cp27) > 0 and v(ref_cp27) < v(vdd)
+  echo "err_cascode_p_2v7 = $&err_cascode_p_2v7"
+  if abs(err_cascode_p_2v7) > worst
+    let worst = abs(err_cascode_p_2v7)
+  end
+  let counted = counted + 1 + 0 * err_cascode_p_2v7
+else
+  echo "cascode_p_2v7: REF outside the rails, not measured"
+end
+
+if counted = 6
+  echo "error_pct = $&worst"
+else
+  echo "mirror: only $&counted of 6 mirrors measured, no figure"
+end
+.endc
+
+.end

@@ -1,0 +1,7 @@
+"""Draws pair_n: the NMOS differential pair, two ABBA groups of 2 um by 1 um fingers."""
+
+from laven import pair
+
+
+def draw(layout):
+    return pair.draw(layout, "pair_n", "nmos", finger_width=2.0, length=1.0, groups=2)

@@ -1,0 +1,68 @@
+"""python -m laven.checks: finger count, ring, centroid, latch-up and wide-metal checks on every built cell."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from laven.build import ROOT, cell_scripts, load_grid, load_script, new_layout
+from laven.checks import CheckError, centroid, fingers, latchup, ring, widemetal
+
+
+def composite_records():
+    """The record of every cell a cells/NAME/NAME.py script draws, drawn into a scratch layout."""
+    records = {}
+    for script in cell_scripts():
+        _, record = load_script(script.relative_to(ROOT), script.stem).draw(new_layout())
+        records[record.name] = record
+    return records
+
+
+def run(gds_folder, extracted_folder):
+    """Print a report line for each check of each cell; return the number of failures."""
+    paths = sorted(Path(gds_folder).glob("*.gds"))
+    if not paths:
+        raise CheckError(f"no GDS in {gds_folder}; run make build first")
+    finger_counts = {cell["name"]: cell["nf"] for cell in load_grid().cells()}
+    composites = composite_records()
+    failures = 0
+    for path in paths:
+        name = path.stem
+        try:
+            results = latchup.measure(path) + widemetal.measure(path)
+            netlist = Path(extracted_folder) / f"{name}.spice"
+            if name in finger_counts:
+                results.append(fingers.count(path, netlist, finger_counts[name]))
+            if name in composites:
+                record = composites[name]
+                results.append(ring.check(path, kind=record.ring))
+                results.append(centroid.check(path, netlist, record.matched))
+        except CheckError as error:
+            print(f"{name:16} ERROR {error}")
+            failures += 1
+            continue
+        for result in results:
+            print(result.line())
+            failures += not result.passed
+    missing = sorted((set(finger_counts) | set(composites)) - {path.stem for path in paths})
+    for name in missing:
+        print(f"{name:16} ERROR no GDS in {gds_folder}")
+    return failures + len(missing)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m laven.checks")
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"), help="folder of built GDS files")
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"),
+                        help="folder of the netlists that signoff extract wrote")
+    arguments = parser.parse_args(argv)
+    try:
+        failures = run(arguments.gds, arguments.extracted)
+    except CheckError as error:
+        print(f"checks: {error}", file=sys.stderr)
+        return 1
+    print(f"checks: {failures} failing")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+* stand-ins for the laven_cells schematics, from the kit devices, until build/netlist holds the real ones
+* finger width 2 um, L = 1 um
+
+.subckt mirror_n REF OUT VSS
+XMR REF REF VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XMO OUT REF VSS VSS sg13_hv_nmos w=16u l=1u ng=8
+.ends mirror_n
+
+.subckt mirror_p REF OUT VDD
+XMR REF REF VDD VDD sg13_hv_pmos w=8u l=1u ng=4
+XMO OUT REF VDD VDD sg13_hv_pmos w=8u l=1u ng=4
+.ends mirror_p
+
+.subckt cascode_n REF OUT CASC VSS
+XMR XR REF VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XMO XO REF VSS VSS sg13_hv_nmos w=8u l=1u ng=4
+XMCR REF CASC XR VSS sg13_hv_nmos w=4u l=1u ng=2
+XMCO OUT CASC XO VSS sg13_hv_nmos w=8u l=1u ng=4
+.ends cascode_n
+
+.subckt cascode_p REF OUT CASC VDD
+XMR XR REF VDD VDD sg13_hv_pmos w=8u l=1u ng=4
+XMO XO REF VDD VDD sg13_hv_pmos w=8u l=1u ng=4
+XMCR REF CASC XR VDD sg13_hv_pmos w=8u l=1u ng=4
+XMCO OUT CASC XO VDD sg13_hv_pmos w=8u l=1u ng=4
+.ends cascode_p
+
+.subckt pair_n INP INN DA DB TAIL VSS
+XMA DA INP TAIL VSS sg13_hv_nmos w=8u l=1u ng=4
+XMB DB INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=4
+.ends pair_n
+
+.subckt pair_p INP INN DA DB TAIL VDD
+XMA DA INP TAIL VDD sg13_hv_pmos w=8u l=1u ng=4
+XMB DB INN TAIL VDD sg13_hv_pmos w=8u l=1u ng=4
+.ends pair_p
