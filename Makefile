@@ -44,3 +44,4 @@ doc: $(PYTHON)
 	signoff extract signoff/laven_mos.toml $$($(PYTHON) doc/gate_resistance.py --cells)
 	$(PYTHON) doc/gate_resistance.py
 	$(PYTHON) doc/mos_peer.py
+	$(PYTHON) doc/primitives.py

@@ -89,8 +89,9 @@ def test_euclidean_not_manhattan(tmp_path):
 
 
 def test_farthest_point_between_corners(tmp_path):
-    # Midway between two ties, (15, 11) is 14 across and 10 up from both; every corner of the area is 10 or less.
-    path = write(tmp_path / "dut.gds", substrate_tie(0, 0, 1, 1) + substrate_tie(29, 0, 30, 1) + n_plus(1, 10, 29, 11))
+    # Midway between two ties, (15, 11) is 14 across and 10 up from both; no corner of the area is over 10.
+    ties = substrate_tie(0, 0, 1, 1) + substrate_tie(29, 0, 30, 1)
+    path = write(tmp_path / "dut.gds", ties + n_plus(1, 10, 29, 11))
     found = result(path, "LU.b")
     assert found.value == pytest.approx(math.hypot(14, 10), abs=0.0015)
     assert found.where == pytest.approx((15, 11), abs=0.005)
@@ -109,7 +110,10 @@ def test_n_plus_inside_a_well_is_not_held_to_lu_b(tmp_path):
     assert found.note == "no N+ active outside an n-well"
 
 
-@pytest.mark.parametrize("tie", [[], [("Activ", (0, 0, 1, 10)), ("pSD", (0, 0, 1, 10))]], ids=["none", "no contact"])
+UNCONTACTED = [("Activ", (0, 0, 1, 10)), ("pSD", (0, 0, 1, 10))]
+
+
+@pytest.mark.parametrize("tie", [[], UNCONTACTED], ids=["none", "no contact"])
 def test_no_substrate_tie_fails(tmp_path, tie):
     path = write(tmp_path / "dut.gds", tie + n_plus(3, 0, 5, 10))
     found = result(path, "LU.b")

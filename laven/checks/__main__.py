@@ -32,8 +32,8 @@ def run(gds_folder, extracted_folder):
             netlist = Path(extracted_folder) / f"{name}.spice"
             if name in finger_counts:
                 results.append(fingers.count(path, netlist, finger_counts[name]))
-            if name in composites:
-                record = composites[name]
+            record = composites.get(name)
+            if hasattr(record, "matched"):
                 results.append(ring.check(path, kind=record.ring))
                 results.append(centroid.check(path, netlist, record.matched))
         except CheckError as error:

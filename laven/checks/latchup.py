@@ -10,10 +10,10 @@ import numpy as np
 from laven import tech
 from laven.checks import CheckError, Measurement, load, region
 
-FINE = 10  # working units per database unit, so circle points round to 0.1 nm
-EXCESS = 1  # working units the grown ties may reach past the exact distance
-COARSE = 64  # database units of bracket above which coarser circles are used
-BATCH = 1_000_000  # point-edge pairs per distance batch
+FINE = 10  # working units per database unit
+EXCESS = 1  # working units, finest circle
+COARSE = 64  # bracket over excess
+BATCH = 1_000_000  # point-edge pairs per batch
 
 
 # EXACT DISTANCE
@@ -50,13 +50,15 @@ def farthest_corner(polygons, edges):
 # GROWN TIES
 # A point outside a polygon is nearest to an edge, and then lies in the band drawn
 # outward from that edge, or to a convex corner, and then lies in the fan between
-# the two edge normals there; concave corners need nothing.
+# the two edge normals there; concave corners need nothing. This draws far fewer
+# points than Region.minkowski_sum with the whole circle, which took 0.1 s for one
+# rectangle at 20 um.
 def circle(radius, excess):
     """Corners (x, y) of a polygon around the circle of `radius` that reaches at most `excess` past it."""
     count = 4 * math.ceil(math.pi / math.acos(radius / (radius + excess)) / 4)
     outer = radius / math.cos(math.pi / count)
-    return [(round(outer * math.cos(2 * math.pi * step / count)), round(outer * math.sin(2 * math.pi * step / count)))
-            for step in range(count)]
+    angles = [2 * math.pi * step / count for step in range(count)]
+    return [(round(outer * math.cos(angle)), round(outer * math.sin(angle))) for angle in angles]
 
 
 def fan(points, start, end):
@@ -69,15 +71,16 @@ def fan(points, start, end):
 
 
 def grown(ties, distance, excess):
-    """The ties grown by `distance`."""
+    """The ties grown by `distance`, reaching at most `excess` farther."""
     points = circle(distance, excess)
     fans = {}
     result = ties.dup()
     for polygon in ties.each():
         for contour in range(polygon.holes() + 1):
+            # KLayout runs every contour, hull or hole, with the polygon on its right.
             edges = list(polygon.each_edge(contour))
             for before, after in zip(edges[-1:] + edges[:-1], edges):
-                # band outside the edge, whose inside is on its right
+                # outward band
                 length = math.hypot(after.dx(), after.dy())
                 x, y = round(-after.dy() / length * distance), round(after.dx() / length * distance)
                 result.insert(kdb.Polygon([after.p1, after.p2, kdb.Point(after.p2.x + x, after.p2.y + y),
@@ -99,15 +102,17 @@ def uncovered(areas, ties, distance, excess):
 
 
 # FARTHEST POINT
-# A bisection on the distance d, in whole database units, with the ties grown by a
-# polygon drawn around a circle of radius d. Whatever that leaves uncovered is
-# farther than d; whatever it covers is within d plus the polygon's excess, which
-# is 0.1 nm once the bracket is under COARSE and up to 1/64 of it before. With
-# circle points rounded to 0.1 nm, the value is within 0.2 nm below and 1 nm
-# above the exact Euclidean distance, and the point is a corner of what was left
-# uncovered at the bracket's lower end.
+# A bisection on the distance d, in whole database units (1 nm), with the ties
+# grown by a polygon drawn around a circle of radius d. Whatever that leaves
+# uncovered is farther than d; whatever it covers is within d plus the polygon's
+# excess, 1/64 of the bracket on d and never under 0.1 nm. Coordinates round to
+# 0.1 nm, so the value lies between 0.2 nm below and 1.1 nm above the exact
+# Euclidean distance, and the point is the corner, farthest from the ties, of what
+# was left uncovered at the bracket's lower end. Every point farther than d plus
+# the excess lies in what a test left uncovered, so later tests look only there.
 def farthest(areas, ties):
     """(distance, (x, y)) in database units: the point of `areas` farthest from `ties`."""
+    # tenths of a nanometre
     scale = kdb.ICplxTrans(float(FINE))
     areas, ties = areas.transformed(scale), ties.transformed(scale)
     edges = edge_array(ties)
@@ -116,9 +121,6 @@ def farthest(areas, ties):
     reach, spot = farthest_corner(areas, edges)
     low, high = math.ceil(reach / FINE) - 1, None
     step = 1
-
-    # Each test that leaves something uncovered at d, with excess e, bounds every
-    # point farther than d + e; later tests grow only the ties near those parts.
     suspects = [(0, areas)]
     lowest = None
 
@@ -129,7 +131,9 @@ def farthest(areas, ties):
             step *= 2
         else:
             distance, width = (low + high) // 2, high - low
-        excess = EXCESS if width <= COARSE else width * FINE // COARSE
+        excess = max(EXCESS, width * FINE // COARSE)
+
+        # only what is still uncovered
         _, candidates = max((pair for pair in suspects if pair[0] <= distance), key=lambda pair: pair[0])
         near = ties.interacting(candidates.extents(distance * FINE + excess + 1))
         left = uncovered(candidates, near, distance * FINE, excess)
@@ -152,6 +156,7 @@ def tie_distance(cell, rule, bodies, dbu, untied, absent):
     for areas, ties in bodies:
         if areas.is_empty():
             continue
+        # untied body
         if ties.is_empty():
             x, y = min(tuple(point) for point in corner_array(areas))
             return Measurement(cell, rule, math.inf, limit, "max", where=(x * dbu, y * dbu), note=untied)
