@@ -66,8 +66,13 @@ def build_cells(out):
         cell, record = load_script(script.relative_to(ROOT), script.stem).draw(layout)
         layout.write(str(out / "gds" / f"{cell.name}.gds"))
         records.append(record)
-    xschem.netlist_all([script.stem for script in cell_scripts()], out / "netlist")
+    xschem.netlist_all(schematics(), out / "netlist")
     return records
+
+
+def schematics():
+    """Every cell with a schematic cells/NAME/NAME.sch, drawn or not yet drawn."""
+    return sorted(path.stem for path in (ROOT / "cells").glob("*/*.sch") if path.stem == path.parent.name)
 
 
 def main(argv=None):
@@ -78,7 +83,7 @@ def main(argv=None):
     records = build_grid(out)
     print(f"{len(records)} grid cells written to {out / 'gds'}")
     cells = build_cells(out)
-    print(f"{len(cells)} composite cells written to {out / 'gds'}, their schematics to {out / 'netlist'}")
+    print(f"{len(cells)} composite cells written to {out / 'gds'}, {len(schematics())} schematics to {out / 'netlist'}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,696 @@
+"""Types doc/primitives.md, the datasheet of the release 0.2 primitives (python doc/primitives.py)."""
+
+import collections
+import csv
+import datetime
+import json
+import math
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+
+from laven import mirror, spice, taps, tech
+from laven.build import ROOT, cell_scripts, load_script, new_layout
+from laven.checks import CheckError, latchup, load, region, ring
+
+COMMAND = "signoff run signoff/laven_cells.toml"
+CONFIG = ROOT / "signoff" / "laven_cells.toml"
+LIMITS = ROOT / "signoff" / "laven_cells.limits.toml"
+RUN = ROOT / "build" / "signoff" / "laven_cells"
+TARGET = ROOT / "doc" / "primitives.md"
+PAIRS = ("pair_n", "pair_p")
+MIRRORS = ("mirror_n", "mirror_p", "cascode_n", "cascode_p")
+ARRAYS = ("rppd_array", "cmim_array")
+MIRROR_RUNS = {
+    "mirror_n": "mirror_n",
+    "mirror_p": "mirror_p",
+    "cascode_n_1v2": "cascode_n at 1.2 V",
+    "cascode_n_2v7": "cascode_n at 2.7 V",
+    "cascode_p_1v2": "cascode_p at 1.2 V",
+    "cascode_p_2v7": "cascode_p at 2.7 V",
+}
+OFFSETS = ("vos_n_mv", "vos_p_mv", "vos_mv")
+RATIOS = {
+    "rppd": ("rppd_ratio", "r_a_ohm", "r_b_ohm"),
+    "cmim": ("cap_ratio", "c_a_ff", "c_b_ff"),
+}
+CHECKED_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
+AGREEMENT = 1e-6  # relative, between two copies of one figure
+SYMBOL_PIN = re.compile(r"\{name=(\S+) dir=(\w+)\}")
+DIRECTIONS = {"in": "input", "out": "output", "inout": "inout"}
+RING_KINDS = {"p": "p+ substrate ring", "n": "n-well guard ring"}
+
+PAIR_PINS = {
+    "INP": "gate of device A",
+    "INN": "gate of device B",
+    "DA": "drain of device A, and both end dummies",
+    "DB": "drain of device B",
+    "TAIL": "source of both devices",
+    "VSS": "p+ substrate ring, the body of the NMOS devices",
+    "VDD": "n-well guard ring, the body of the PMOS devices",
+}
+MIRROR_PINS = {
+    "REF": "reference current, at the drain of the reference devices (of the reference cascode in a cascode "
+           "mirror) and the gates of all mirror devices",
+    "OUT": "output current, the drain of the output devices or of the output cascode",
+    "CASC": "gates of the cascodes, biased from outside",
+    "VSS": "sources of the mirror devices, the end dummies of the mirror row and the p+ substrate ring",
+    "VDD": "sources of the mirror devices, the end dummies of the mirror row and the n-well guard ring",
+}
+RPPD_PINS = {
+    "RA1": "first end of RA",
+    "RA2": "second end of RA",
+    "RB1": "first end of RB",
+    "RB2": "second end of RB",
+    "VSS": "p+ substrate ring, and both ends of every dummy segment",
+}
+CMIM_PINS = {
+    "CA_TOP": "top plate of CA, the TopMetal1 spine left of the array",
+    "CA_BOT": "bottom plate of CA, the Metal4 header above the array",
+    "CB_TOP": "top plate of CB, the TopMetal1 spine right of the array",
+    "CB_BOT": "bottom plate of CB, the Metal4 header below the array",
+    "VSS": "p+ substrate ring, and both plates of every dummy unit",
+}
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# SPECIFICATION
+def library(config=CONFIG):
+    """(cells, layout pattern) of the [library] of the configuration."""
+    found = tomllib.loads(Path(config).read_text())["library"]
+    return found["cells"], found["layout"]
+
+
+def specification(limits=LIMITS):
+    """(corners, spec rows by name) of the limits file."""
+    found = tomllib.loads(Path(limits).read_text())
+    return found["corner"], {row["name"]: row for row in found["spec"]}
+
+
+def typical(corners):
+    """The corner of process tt, where signoff runs the mismatch samples."""
+    for corner in corners:
+        if corner["process"] == "tt":
+            return corner["name"]
+    raise RunError("the limits name no corner of process tt")
+
+
+# RUN FOLDER
+def read_report(run):
+    if not run.is_dir():
+        raise RunError(f"{run} is missing; run `{COMMAND}` first")
+    path = run / "report.json"
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"{path} cannot be read: {error}") from None
+    for key in ("version", "verdict", "figures"):
+        if key not in report:
+            raise RunError(f"{path} gives no {key}")
+    return report
+
+
+def report_figure(report, name, run):
+    if name not in report["figures"]:
+        raise RunError(f"{run / 'report.json'}: figure {name} is missing")
+    value = report["figures"][name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RunError(f"{run / 'report.json'}: figure {name} is {value!r}, not a finite number")
+    return value
+
+
+def read_values(run):
+    """Every row of spec/values.csv as (row, where) to (value, netlist)."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    table = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not {"row", "where", "value", "netlist"} <= set(reader.fieldnames or ()):
+            raise RunError(f"{path} lacks one of the columns row, where, value and netlist")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise RunError(f"{path}: row {line['row']} at {line['where']} has no number in "
+                               f"{line['value']!r}") from None
+            if not math.isfinite(value):
+                raise RunError(f"{path}: row {line['row']} at {line['where']} is not finite")
+            table[(line["row"], line["where"])] = (value, line["netlist"])
+    return table
+
+
+def row_value(values, row, where, run):
+    if (row, where) not in values:
+        raise RunError(f"{run / 'spec' / 'values.csv'}: no row {row} at {where}")
+    value, netlist = values[(row, where)]
+    if netlist != "layout":
+        raise RunError(f"{run / 'spec' / 'values.csv'}: row {row} at {where} ran on the {netlist} netlist, "
+                       "not on the extracted layout")
+    return value
+
+
+def log_figures(path, names):
+    """The named figures that a bench printed into one run.log."""
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    try:
+        found = spice.figures(path.read_text())
+    except spice.SpiceError as error:
+        raise RunError(f"{path}: {error}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def agree(value, expected, what):
+    if not math.isclose(value, expected, rel_tol=AGREEMENT):
+        raise RunError(f"{what} ({value:g} against {expected:g})")
+
+
+def largest(errors):
+    """(name, signed value) of the error of the largest magnitude; the first named wins a tie."""
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, errors[name]
+
+
+# BENCHES
+def mirror_results(run, corner_names, values):
+    results = {}
+    for corner in corner_names:
+        path = run / "spec" / "mirror" / corner / "run.log"
+        found = log_figures(path, [f"err_{name}" for name in MIRROR_RUNS] + ["error_pct"])
+        errors = {name: found[f"err_{name}"] for name in MIRROR_RUNS}
+        worst = largest(errors)
+        agree(abs(worst[1]), found["error_pct"], f"{path}: error_pct is not the largest magnitude of the errors")
+        row = row_value(values, "mirror_error", corner, run)
+        agree(row, found["error_pct"], f"{run / 'spec' / 'values.csv'}: mirror_error at {corner} is not the "
+                                       f"error_pct of {path}")
+        results[corner] = {"errors": errors, "worst": worst, "row": row}
+    return results
+
+
+def ratio_results(run, bench, corner_names, values):
+    row_name, first, second = RATIOS[bench]
+    results = {}
+    for corner in corner_names:
+        path = run / "spec" / bench / corner / "run.log"
+        found = log_figures(path, [first, second, "ratio_error_signed_pct", "ratio_error_pct"])
+        row = row_value(values, row_name, corner, run)
+        agree(row, found["ratio_error_pct"], f"{run / 'spec' / 'values.csv'}: {row_name} at {corner} is not the "
+                                             f"ratio_error_pct of {path}")
+        results[corner] = {"a": found[first], "b": found[second], "signed": found["ratio_error_signed_pct"],
+                           "error": found["ratio_error_pct"], "row": row}
+    return results
+
+
+def pair_results(run, corner, samples, values):
+    """Each pair's offsets over the mismatch samples, their sigma and mean, and the row pair_offset_sigma."""
+    if samples < 2:
+        raise RunError(f"a sigma wants 2 samples or more, not {samples}")
+    row = row_value(values, "pair_offset_sigma", f"{corner}, sigma of {samples} samples", run)
+    series = {name: [] for name in OFFSETS}
+    for sample in range(1, samples + 1):
+        path = run / "spec" / "pair" / f"{corner}_sample_{sample}" / "run.log"
+        found = log_figures(path, OFFSETS)
+        _, larger = largest({"pair_n": found["vos_n_mv"], "pair_p": found["vos_p_mv"]})
+        agree(found["vos_mv"], larger, f"{path}: vos_mv is not the offset of the larger magnitude")
+        for name in OFFSETS:
+            series[name].append(found[name])
+    sigma = {name: statistics.stdev(series[name]) for name in OFFSETS}
+    agree(sigma["vos_mv"], row, f"{run / 'spec' / 'values.csv'}: pair_offset_sigma is not the sigma of vos_mv "
+                                f"over {samples} samples")
+    return {"corner": corner, "samples": samples, "series": series, "sigma": sigma,
+            "mean": {name: statistics.fmean(series[name]) for name in OFFSETS}, "row": row}
+
+
+def run_results(run, cells, corners, samples):
+    """Every figure of the run that the document gives, each checked against its other copies in the run."""
+    report = read_report(run)
+    values = read_values(run)
+    names = [corner["name"] for corner in corners]
+    results = {
+        "report": report,
+        "cells": {cell: {figure: report_figure(report, f"{cell}.{figure}", run)
+                         for figure in ("area_um2", "wiring_fF")} for cell in cells},
+        "mirror": mirror_results(run, names, values),
+        "rppd": ratio_results(run, "rppd", names, values),
+        "cmim": ratio_results(run, "cmim", names, values),
+        "pair": pair_results(run, typical(corners), samples, values),
+    }
+    for row, bench in (("mirror_error", "mirror"), ("rppd_ratio", "rppd"), ("cap_ratio", "cmim")):
+        worst = max(entry["row"] for entry in results[bench].values())
+        agree(report_figure(report, f"spec.{row}", run), worst,
+              f"{run / 'report.json'}: spec.{row} is not the worst of its rows in spec/values.csv")
+    agree(report_figure(report, "spec.pair_offset_sigma", run), results["pair"]["row"],
+          f"{run / 'report.json'}: spec.pair_offset_sigma is not its row in spec/values.csv")
+    return results
+
+
+# LAYOUT
+def drawn(names):
+    """(layout, cell, record) of each named cell, drawn by its script cells/NAME/NAME.py."""
+    scripts = {path.stem: path for path in cell_scripts()}
+    found = {}
+    for name in names:
+        if name not in scripts:
+            raise RunError(f"cells/{name}/{name}.py is missing")
+        layout = new_layout()
+        cell, record = load_script(scripts[name].relative_to(ROOT), name).draw(layout)
+        found[name] = (layout, cell, record)
+    return found
+
+
+def layout_paths(names, pattern, root=ROOT):
+    """Each cell's GDS, by the layout path of the configuration."""
+    return {name: Path(root) / pattern.format(cell=name) for name in names}
+
+
+def as_run(paths, run):
+    """Each GDS holds, on every layer that the checks read, the layout that the run extracted."""
+    for name, path in paths.items():
+        extracted = run / "cells" / name / "flat.gds"
+        try:
+            ours, theirs = load(path), load(extracted)
+        except CheckError as error:
+            raise RunError(str(error)) from None
+        for layer in CHECKED_LAYERS:
+            if not (region(ours[1], layer) ^ region(theirs[1], layer)).is_empty():
+                raise RunError(f"{path} differs in {layer} from {extracted}, which the run extracted; "
+                               f"run `{COMMAND}` again")
+
+
+def layout_results(cells, paths):
+    """Latch-up distances of each cell, and its ring where the record names one, measured on its GDS."""
+    results = {}
+    for name, (layout, _, record) in cells.items():
+        path = paths[name]
+        try:
+            written, _ = load(path)
+            if not kdb.LayoutDiff().compare(layout, written, kdb.LayoutDiff.SmartCellMapping):
+                raise RunError(f"{path} is not what cells/{name}/{name}.py draws now")
+            results[name] = {
+                "latchup": {measured.rule: measured for measured in latchup.measure(path)},
+                "ring": ring.check(path, kind=record.ring) if hasattr(record, "ring") else None,
+            }
+        except CheckError as error:
+            raise RunError(str(error)) from None
+    return results
+
+
+# TEXT
+def listed(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def corner_text(corner):
+    parts = [corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+    if "res" in corner and corner.get("res") == corner.get("cap"):
+        parts.append(f"res and cap {corner['res']}")
+    else:
+        parts += [f"{key} {corner[key]}" for key in ("res", "cap") if key in corner]
+    return f"{corner['name']} ({', '.join(parts)})"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    bounds = [f"at least {row['min']:g}{unit}"] if "min" in row else []
+    bounds += [f"at most {row['max']:g}{unit}"] if "max" in row else []
+    return " and ".join(bounds) or "no limit"
+
+
+def symbol_pins(name, root=ROOT):
+    path = Path(root) / "cells" / name / f"{name}.sym"
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    pins = dict(SYMBOL_PIN.findall(path.read_text()))
+    if not pins:
+        raise RunError(f"{path} has no pins")
+    return pins
+
+
+def pin_table(names, meanings):
+    """Pin, direction and meaning of the pins of the named cells, from their xschem symbols."""
+    rows = {}
+    for name in names:
+        for pin, direction in symbol_pins(name).items():
+            if pin not in meanings:
+                raise RunError(f"pin {pin} of {name} has no meaning in doc/primitives.py")
+            if direction not in DIRECTIONS:
+                raise RunError(f"pin {pin} of {name} has the unknown direction {direction!r}")
+            rows.setdefault(pin, []).append((name, direction))
+    lines = ["| pin | direction | meaning |", "|---|---|---|"]
+    for pin, found in rows.items():
+        directions = {direction for _, direction in found}
+        if len(directions) != 1:
+            raise RunError(f"pin {pin} has the directions {', '.join(sorted(directions))} in {listed(names)}")
+        owners = "" if len(found) == len(names) else f" ({listed(name for name, _ in found)})"
+        lines.append(f"| {pin}{owners} | {DIRECTIONS[directions.pop()]} | {meanings[pin]} |")
+    return lines
+
+
+def box(cell):
+    size = cell.dbbox()
+    return f"{size.width():.2f} x {size.height():.2f}"
+
+
+def figures_of(results, name):
+    return f"{results['cells'][name]['area_um2']:.2f} | {results['cells'][name]['wiring_fF']:.2f}"
+
+
+def pair_section(cells, results, rows):
+    records = [cells[name][2] for name in PAIRS]
+    groups = {record.nf // 2 for record in records}
+    pair = results["pair"]
+    lines = [
+        "## Differential pairs pair_n and pair_p",
+        "",
+        "pair_n and pair_p are common-centroid differential pairs of sg13_hv devices, drawn by laven/pair.py. "
+        "Device A (gate INP, drain DA) and device B (gate INN, drain DB) share the source TAIL. Their fingers lie "
+        f"in one row as {listed(str(count) for count in sorted(groups))} groups of A B B A with the tail between A "
+        "and B, so that both devices have one centroid, and a dummy at each row end sits on DA, the diffusion it "
+        "shares. The NMOS pair sits inside a p+ substrate ring on VSS, the PMOS pair inside an n-well guard ring "
+        "on VDD.",
+        "",
+        *pin_table(PAIRS, PAIR_PINS),
+        "",
+        "| cell | device | finger W (um) | L (um) | fingers of each device | W of each device (um) | row | dummies | "
+        "ring | width x height (um) | area (um2) | wiring (fF) |",
+        "|" + "---|" * 12,
+    ]
+    for name, record in zip(PAIRS, records):
+        row = "D " + " ".join([record.pattern] * (record.nf // 2)) + " D"
+        lines.append(f"| {name} | {record.model} | {record.finger_width:g} | {record.l:g} | {record.nf} | "
+                     f"{record.w:g} | {row} | 2 on {record.dummy_net} | {RING_KINDS[record.ring]}, {record.supply} | "
+                     f"{box(cells[name][1])} | {figures_of(results, name)} |")
+    lines += [
+        "",
+        "The bench benches/pair.sp gives each pair an ideal 20 uA tail and two 100 kOhm loads, holds INP at VDD/2 "
+        "and sweeps INN from 50 mV below INP to 50 mV above it in steps of 0.5 mV. The offset is V(INP) minus "
+        "V(INN) where the two drain voltages cross, interpolated between the sweep points, and is taken only with "
+        "5 to 15 uA in each side. A stronger device A gives a negative offset in pair_n and a positive one in "
+        f"pair_p. signoff runs the bench on the extracted cells for {pair['samples']} mismatch samples with fixed "
+        f"seeds at {pair['corner']}. In each sample vos_mv is the offset of the pair with the larger magnitude, "
+        "with its sign, and the stretch row pair_offset_sigma is the sigma of vos_mv over the samples. "
+        f"{stretch_text(rows['pair_offset_sigma'])} We give each pair's own sigma and mean from the same samples. "
+        "The sigma is the sample standard deviation (n - 1), which gives the row's value from vos_mv.",
+        "",
+        "| offset | samples | sigma (mV) | mean (mV) |",
+        "|---|---|---|---|",
+        f"| pair_n, vos_n_mv | {pair['samples']} | {pair['sigma']['vos_n_mv']:.3f} | {pair['mean']['vos_n_mv']:+.3f} |",
+        f"| pair_p, vos_p_mv | {pair['samples']} | {pair['sigma']['vos_p_mv']:.3f} | {pair['mean']['vos_p_mv']:+.3f} |",
+        f"| the larger, vos_mv (row pair_offset_sigma) | {pair['samples']} | {pair['row']:.3f} | "
+        f"{pair['mean']['vos_mv']:+.3f} |",
+    ]
+    return lines
+
+
+def stretch_text(row):
+    if "min" not in row and "max" not in row:
+        return "No limit applies to it."
+    return f"It is printed against {limit_text(row)} and gates nothing."
+
+
+def dummy_text(record):
+    """Where the end dummies of each row of a mirror sit."""
+    text = f"2 on {record.supply}"
+    if record.cascode:
+        order = mirror.units(record.ratio)
+        middles = collections.Counter({"R": "XR", "O": "XO"}[unit] for unit in (order[0], order[-1]))
+        text += ", and " + " and ".join(f"{count} on {net}" for net, count in sorted(middles.items()))
+        text += " in the cascode row"
+    return text
+
+
+def mirror_section(cells, results, corners, rows):
+    records = [cells[name][2] for name in MIRRORS]
+    lines = [
+        "## Current mirrors mirror_n, mirror_p, cascode_n and cascode_p",
+        "",
+        "mirror_n, mirror_p, cascode_n and cascode_p are current mirrors of sg13_hv devices, drawn by "
+        "laven/mirror.py. The mirror row holds units of two fingers, R of the reference and O of the output, "
+        "placed symmetric about the middle of the row. The units share the supply as their source, the gates of "
+        "all mirror devices join REF, and a dummy at each row end sits on the supply. In a cascode mirror a second "
+        "row above holds the cascodes in the same order, one island a unit, and REF is the drain of the reference "
+        "cascode, a low-voltage cascode. Its gates CASC want a bias from outside near Vgs + Vdsat + 0.1 V from the "
+        "supply, which keeps the mirror devices just in saturation. XR and XO are the nodes between mirror device "
+        "and cascode of the reference and of the output. The NMOS mirrors sit inside a p+ substrate ring on VSS, "
+        "the PMOS mirrors inside an n-well guard ring on VDD.",
+        "",
+        *pin_table(MIRRORS, MIRROR_PINS),
+        "",
+        "| cell | device | ratio | finger W (um) | L (um) | reference fingers | output fingers | units | cascodes | "
+        "dummies | ring | width x height (um) | area (um2) | wiring (fF) |",
+        "|" + "---|" * 14,
+    ]
+    for name, record in zip(MIRRORS, records):
+        lines.append(f"| {name} | {record.model} | 1:{record.ratio} | {record.finger_width:g} | {record.l:g} | "
+                     f"{record.reference_fingers} | {record.output_fingers} | {' '.join(mirror.units(record.ratio))} | "
+                     f"{'yes' if record.cascode else 'no'} | {dummy_text(record)} | "
+                     f"{RING_KINDS[record.ring]}, {record.supply} | {box(cells[name][1])} | "
+                     f"{figures_of(results, name)} |")
+    names = [corner["name"] for corner in corners]
+    lines += [
+        "",
+        "The bench benches/mirror.sp feeds each NMOS mirror 10 uA and draws 5 uA from each PMOS mirror. It holds "
+        "the output of a plain mirror at the drain voltage of its reference, and puts the output of a cascode "
+        "mirror at 1.2 V and at 2.7 V with CASC 0.5 V above REF (NMOS) or 0.45 V below it (PMOS). The error is "
+        "100 (I_OUT / (ratio I_REF) - 1) in %, positive where the output carries more than the drawn ratio, on "
+        f"the extracted cells at each corner. The row mirror_error holds its largest magnitude to "
+        f"{limit_text(rows['mirror_error'])}.",
+        "",
+        "| corner | " + " | ".join(f"{label} (%)" for label in MIRROR_RUNS.values())
+        + f" | mirror_error ({rows['mirror_error'].get('unit', '%')}) |",
+        "|" + "---|" * (len(MIRROR_RUNS) + 2),
+    ]
+    for corner in names:
+        entry = results["mirror"][corner]
+        lines.append(f"| {corner} | " + " | ".join(f"{entry['errors'][run]:+.3f}" for run in MIRROR_RUNS)
+                     + f" | {entry['row']:.3f} |")
+    worst = [f"{results['mirror'][corner]['worst'][1]:+.3f} % at {corner} "
+             f"({MIRROR_RUNS[results['mirror'][corner]['worst'][0]]})" for corner in names]
+    lines += ["", f"The error of the largest magnitude is {listed(worst)}."]
+    return lines
+
+
+def ring_section(cells, results, layouts):
+    guarded = [name for name in cells if layouts[name]["ring"] is not None]
+    limit = tech.rule(ring.GAP_RULE)
+    lines = [
+        "## Guard rings",
+        "",
+        "The rings are drawn by laven/taps.py and are signed off inside the cells they guard, not as cells of "
+        "their own. A ring is one closed loop of tie Activ with contacts under Metal1, its inner edge "
+        f"{taps.RING_CLEARANCE / 1000:g} um outside the box of what it holds, and its Metal1 reaches "
+        f"{taps.RING_METAL_MARGIN / 1000:g} um past the Activ on each side so that via stacks can land on it. The "
+        "pairs and mirrors are ringed whole. An NMOS cell gets a p+ substrate ring in pSD, labelled VSS, and a "
+        "PMOS cell an n-well guard ring inside an NWell over everything, labelled VDD. ThickGateOx covers the "
+        "ring and all it holds. The rppd and cap_cmim arrays carry a p+ substrate ring on VSS without thick "
+        "oxide, as they hold no gate.",
+        "",
+        "laven.checks.ring finds the ring as the polygon of tie diffusion with one hole, and asks that every gate "
+        "finger of the cell lie in that hole, that the Metal1 over the ring form a loop of its own, and that no gap "
+        f"between neighbouring contacts along it exceed the {limit:g} um of {ring.GAP_RULE}.",
+        "",
+        "| cell | ring | gate fingers inside | longest contact gap (um) | result |",
+        "|---|---|---|---|---|",
+    ]
+    for name in guarded:
+        found = layouts[name]["ring"]
+        gap = f"{found.gap:.3f}" if found.gap is not None else "not measured"
+        result = f"closed, gap within {found.limit:g} um" if found.passed else f"fails, {found.reason}"
+        lines.append(f"| {name} | {RING_KINDS[found.kind]}, {cells[name][2].supply} | {found.fingers} | {gap} | "
+                     f"{result} |")
+    rules = {rule: next(iter(layouts.values()))["latchup"][rule].limit for rule in ("LU.a", "LU.b")}
+    lines += [
+        "",
+        "laven.checks.latchup measures the distance from every point of P+ active in an n-well to the nearest "
+        "contacted tie of that well (LU.a), and from every point of N+ active outside an n-well to the nearest "
+        "contacted substrate tie (LU.b), channels under the gates included, and names the farthest point. The "
+        "margin is the kit's maximum less the distance. A rule is not applicable to a cell that holds no such "
+        "active.",
+        "",
+        f"| cell | LU.a, max {rules['LU.a']:g} um | LU.b, max {rules['LU.b']:g} um |",
+        "|---|---|---|",
+    ]
+    for name in cells:
+        lines.append(f"| {name} | " + " | ".join(latchup_text(layouts[name]["latchup"][rule])
+                                                  for rule in ("LU.a", "LU.b")) + " |")
+    return lines
+
+
+def latchup_text(measured):
+    if measured.value is None:
+        return f"not applicable, {measured.note}"
+    return (f"{measured.value:.3f} um, margin {measured.margin:+.3f} um at "
+            f"({measured.where[0]:.3f}, {measured.where[1]:.3f})")
+
+
+def ratio_table(results, bench, corners, row, quantity, unit, form):
+    lines = [
+        f"| corner | {quantity}_A ({unit}) | {quantity}_B ({unit}) | signed error (%) | ratio error (%) | "
+        f"{row['name']} ({row.get('unit', '%')}) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        entry = results[bench][corner["name"]]
+        lines.append(f"| {corner['name']} | {entry['a']:{form}} | {entry['b']:{form}} | {entry['signed']:+.3g} | "
+                     f"{entry['error']:.3g} | {entry['row']:.3g} |")
+    worst = max(corners, key=lambda corner: results[bench][corner["name"]]["row"])["name"]
+    lines += ["", f"The largest ratio error is {results[bench][worst]['row']:.3g} % at {worst}."]
+    return lines
+
+
+def rppd_section(cells, results, corners, rows):
+    record = cells["rppd_array"][2]
+    joined = ("joined end to end in Metal1 at alternate ends, and a link that a riser of the other resistor "
+              "crosses runs in Metal2" if record.connection == "series" else
+              "joined by a bus at each end, and a bus that a riser of the other resistor crosses runs in Metal2")
+    lines = [
+        "## rppd segment array rppd_array",
+        "",
+        "rppd_array holds two matched resistors RA and RB, drawn by draw_rppd of laven/passives.py. They are "
+        "straight rppd segments side by side, all of one width and length, in the order A B B A, A B B A, and so "
+        "on, so that both have one centroid. An odd count ends in one more A B. "
+        f"The segments of each resistor are {joined}. Dummy segments at both ends of the row have both ends on the "
+        "substrate ring, so that LVS drops them as shorted and the schematic leaves them out. One SalBlock covers "
+        "every body, pSD and EXTBlock cover the whole row, and a p+ substrate ring on VSS surrounds the array.",
+        "",
+        *pin_table(["rppd_array"], RPPD_PINS),
+        "",
+        "| segment W (um) | segment L (um) | segments of each resistor | connection | dummies at each end | row | "
+        "nominal R of each resistor (kOhm) | width x height (um) | area (um2) | wiring (fF) |",
+        "|" + "---|" * 10,
+        f"| {record.width:g} | {record.length:g} | {record.segments} | {record.connection} | {record.dummies} | "
+        f"{' '.join(record.pattern)} | {record.resistance() / 1000:.2f} | {box(cells['rppd_array'][1])} | "
+        f"{figures_of(results, 'rppd_array')} |",
+        "",
+        "The row lists the segments from left to right, dummies as D. The nominal resistance comes from the "
+        "sheet resistance, the end resistance and the width bias that the process specification gives as "
+        "targets. The process spreads it by about 10 %.",
+        "",
+        "The bench benches/rppd.sp puts 1 V across each resistor, from RA1 and RB1 down to RA2 and RB2, which sit "
+        "at 0 V with VSS, and reads each current. The ratio error is 100 (max / min - 1) of the two resistances, "
+        "the signed error 100 (R_A / R_B - 1). The bench runs once at each corner on the extracted cell, without "
+        f"mismatch samples. The row rppd_ratio holds the ratio error to {limit_text(rows['rppd_ratio'])}.",
+        "",
+        *ratio_table(results, "rppd", corners, rows["rppd_ratio"], "R", "ohm", ".1f"),
+    ]
+    return lines
+
+
+def cmim_section(cells, results, corners, rows):
+    record = cells["cmim_array"][2]
+    rings = "one ring" if record.dummy_ring == 1 else f"{record.dummy_ring} rings"
+    lines = [
+        "## cap_cmim array cmim_array",
+        "",
+        "cmim_array holds two matched capacitors CA and CB of equal square cap_cmim units, drawn by draw_cmim of "
+        "laven/passives.py. Rows of A B B A and B A A B take turns, so that every row holds as many A as B units "
+        "and both centroids lie on the middle of the array, and CB is CA turned half round about that middle. "
+        "Each unit's top plate is TopMetal1 over Vmim. The buses of CA's top plates join a spine left of the "
+        "array, those of CB one right of it. Each unit has its own Metal5 bottom plate, and Metal4 lines under "
+        f"the columns join them, CA's to a header above the array and CB's to one below. {rings.capitalize()} of "
+        "dummy units surrounds the array with both plates on VSS, and their Metal5 frame joins the p+ substrate "
+        "ring at the four corners.",
+        "",
+        *pin_table(["cmim_array"], CMIM_PINS),
+        "",
+        "| unit (um) | inner rows x columns | dummy rings | rows from the bottom | units of each capacitor | "
+        "MIM area of each capacitor (um2) | nominal C of each capacitor (pF) | width x height (um) | area (um2) | "
+        "wiring (fF) |",
+        "|" + "---|" * 10,
+        f"| {record.unit:g} x {record.unit:g} | {record.rows} x {record.columns} | {record.dummy_ring} | "
+        f"{' '.join(record.arrangement)} | {record.units} | {record.area_um2:g} | {record.capacitance() * 1e12:.3f} | "
+        f"{box(cells['cmim_array'][1])} | {figures_of(results, 'cmim_array')} |",
+        "",
+        "The nominal capacitance comes from the MIM area alone at the area capacitance that the process "
+        "specification gives as its target. The process spreads it by about 10 %.",
+        "",
+        "The bench benches/cmim.sp measures each capacitor in its own copy of the array, its top plate driven by "
+        "1 V AC at 1 MHz and every other pin at ground, so that C_A and C_B are the whole capacitance of each top "
+        "plate net, units and wiring. The ratio error is 100 (max / min - 1) of the two capacitances, the signed "
+        "error 100 (C_A / C_B - 1). The bench runs once at each corner on the extracted cell, without mismatch "
+        f"samples. The row cap_ratio holds the ratio error to {limit_text(rows['cap_ratio'])}.",
+        "",
+        *ratio_table(results, "cmim", corners, rows["cap_ratio"], "C", "fF", ".2f"),
+    ]
+    if all(entry["a"] == entry["b"] for entry in results["cmim"].values()):
+        lines[-1] += (" C_A and C_B agree to every printed digit at each corner. CB is drawn as CA turned half "
+                      "round, so the extraction meets the same shapes in both.")
+    return lines
+
+
+def markdown(cells, results, layouts, corners, rows, made):
+    report = results["report"]
+    lines = [
+        "# Primitives of release 0.2",
+        "",
+        "Release 0.2 of LAVEN holds six primitives in eight cells. They are the common-centroid differential "
+        "pairs, the plain and the low-voltage cascode current mirrors, the guard rings they sit in, the rppd "
+        "segment array and the cap_cmim array. Each cell is drawn by its script in cells/CELL/ with an xschem schematic beside "
+        f"it, and `{COMMAND}` signs them off together with the kit's DRC, LVS against the schematics, extraction "
+        "with wire resistance and the benches below on the extracted netlists, at the corners "
+        f"{listed(corner_text(corner) for corner in corners)}. The sizes are those of the records that the cell "
+        "scripts return. Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF, the wiring being "
+        "the capacitance of the extracted wires.",
+        "",
+        *pair_section(cells, results, rows),
+        "",
+        *mirror_section(cells, results, corners, rows),
+        "",
+        *ring_section(cells, results, layouts),
+        "",
+        *rppd_section(cells, results, corners, rows),
+        "",
+        *cmim_section(cells, results, corners, rows),
+        "",
+        "## The run",
+        "",
+        "The rings and the latch-up distances were measured by laven.checks.ring and laven.checks.latchup on the "
+        "GDS files in build/gds. On every layer that those checks read, these files hold the layouts that the run "
+        "extracted, and the cell scripts draw them again unchanged. The figures come from "
+        f"`{COMMAND}` (signoff {report['version']}, verdict {report['verdict']}) of {made}, typed by "
+        "doc/primitives.py.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        names, pattern = library()
+        sections = PAIRS + MIRRORS + ARRAYS
+        if sorted(names) != sorted(sections):
+            raise RunError(f"{CONFIG} lists {listed(names)}, where the document has sections for {listed(sections)}")
+        corners, rows = specification()
+        samples = rows.get("pair_offset_sigma", {}).get("samples")
+        if isinstance(samples, bool) or not isinstance(samples, int):
+            raise RunError(f"{LIMITS} gives no sample count for the row pair_offset_sigma")
+        results = run_results(RUN, sections, corners, samples)
+        paths = layout_paths(sections, pattern)
+        as_run(paths, RUN)
+        cells = drawn(sections)
+        layouts = layout_results(cells, paths)
+        made = datetime.date.fromtimestamp((RUN / "report.json").stat().st_mtime).isoformat()
+        text = markdown(cells, results, layouts, corners, rows, made)
+    except (RunError, tech.KitError) as error:
+        print(f"primitives: {error}", file=sys.stderr)
+        return 1
+    TARGET.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 # LAVEN
 
-LAVEN (Layout Analog Verified Elements, Noise-aware) is a Python library that draws IHP SG13G2 3.3 V layout primitives with klayout.db. A rail-to-rail class-AB operational amplifier, laid out whole from these primitives, is to follow. It is meant as a buffer on mixed-signal chips whose analog parts sit next to noisy 1.2 V logic, so every primitive carries its body ties or guard ring, and the sizing code knows the excess channel noise and the gate resistance of the devices it draws. The rppd and cap_cmim arrays and the amplifier are not built yet, and `signoff/pending` lists them.
+LAVEN (Layout Analog Verified Elements, Noise-aware) is a Python library that draws IHP SG13G2 3.3 V layout primitives with klayout.db. A rail-to-rail class-AB operational amplifier, laid out whole from these primitives, is to follow. It is meant as a buffer on mixed-signal chips whose analog parts sit next to noisy 1.2 V logic, so every primitive carries its body ties or guard ring, and the sizing code knows the excess channel noise and the gate resistance of the devices it draws. The amplifier is designed on its schematic and not laid out yet, and `signoff/pending` lists what is missing.
 
 The first primitive is the multi-finger sg13_hv_nmos and sg13_hv_pmos generator (`laven/mos.py`). It draws total W, L and nf with the gate contacted on one or both ends, optional dummy fingers on the net of the diffusion they share, and a body tie.
 
@@ -34,7 +34,7 @@ These figures come from `signoff run signoff/laven_mos.toml`. `doc/mos_grid.md` 
 
 `laven/noise.py` holds the two noise models of the sizing: van der Ziel's excess noise factor with hot electrons, and the gate resistance of nf fingers contacted on one or both ends, with the finger choice that keeps the gate-resistance noise below a stated share of the channel noise. The gamma bench reads the channel thermal noise of the extracted cell grid_n07 from `.noise` at 0.1, 0.2, 0.3 and 0.5 V of overdrive and prints it beside the model. The same arithmetic on a 10 kOhm resistor gives 1.0000 at every corner (row gamma_arithmetic, 0.99 to 1.01).
 
-The composite primitives of `laven_cells` are common-centroid differential pairs (`laven/pair.py`, fingers ABBA ABBA in one row, a dummy at each end on DA) and plain and low-voltage cascode current mirrors (`laven/mirror.py`, ratios 1:1 to 1:8, reference and output units interleaved about the middle), each inside its own p+ substrate ring (NMOS) or n-well guard ring (PMOS) from `laven/taps.py`. Six cells are drawn by the scripts in `cells/<cell>/`, with xschem schematics beside them: pair_n, pair_p, mirror_n (1:4), mirror_p (1:1), cascode_n (1:2) and cascode_p (1:1). `signoff run signoff/laven_cells.toml` passes drc, lvs and pex on all six and catches the faults finger_moved, ring_removed and ring_opened. The largest mirror error (row mirror_error, limit 2 %) is 0.41 % at tt, 0.45 % at ss_hot and 0.45 % at ff_cold (cascode_n at 2.7 V is the worst), and the pair offset over 30 mismatch samples has a sigma of 3.98 mV (stretch row, printed). The rows cap_ratio and rppd_ratio wait for the arrays.
+The composite primitives of `laven_cells` are common-centroid differential pairs (`laven/pair.py`, fingers ABBA ABBA in one row, a dummy at each end on DA) and plain and low-voltage cascode current mirrors (`laven/mirror.py`, ratios 1:1 to 1:8, reference and output units interleaved about the middle), each inside its own p+ substrate ring (NMOS) or n-well guard ring (PMOS) from `laven/taps.py`, and two passive arrays (`laven/passives.py`): an rppd segment array of two matched series resistors, ABBA with grounded dummy segments, and a cap_cmim array of two matched capacitors, rows ABBA over BAAB in a ring of dummy units, the second capacitor drawn as the first turned half round so that both top plates see the same wiring. Eight cells are drawn by the scripts in `cells/<cell>/`, with xschem schematics beside them: pair_n, pair_p, mirror_n (1:4), mirror_p (1:1), cascode_n (1:2), cascode_p (1:1), rppd_array and cmim_array. `signoff run signoff/laven_cells.toml` passes drc, lvs and pex on all eight, meets every binding row and catches the faults finger_moved, ring_removed and ring_opened (SIGNOFF PASS). The largest mirror error (row mirror_error, limit 2 %) is 0.41 % at tt, 0.45 % at ss_hot and 0.45 % at ff_cold (cascode_n at 2.7 V is the worst), and the pair offset over 30 mismatch samples has a sigma of 3.98 mV (stretch row, printed). The ratio error of the two resistors (row rppd_ratio, limit 0.5 %) is at most 0.0077 %, and that of the two capacitors (row cap_ratio) is below 1e-9 %, because both extract with the same wiring and the corner runs hold no mismatch. `doc/primitives.md` is the datasheet of these primitives, typed from the same run.
 
 `make test` runs our own checks on every built cell (`python -m laven.checks`): the finger count of each grid cell against its nf, the ring and the centroid of each composite, and the latch-up distance (LU.a, LU.b) and the wide-metal spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with their margins and locations. These measure the kit's rules, and the verdict on them stays signoff's.
 
@@ -46,4 +46,5 @@ The composite primitives of `laven_cells` are common-centroid differential pairs
 | `doc/noise_model.md` | the derivation of the gamma model, gamma from `.noise` beside it at each corner, and the gate-resistance comparison |
 | `doc/gate_resistance.md` | the gate resistance of six grid cells by hand, in the PSP card and in the "rc" extraction |
 | `doc/mos_peer.md` | the grid cells against the kit's SG13_dev PCells of the same size, extracted the same way |
+| `doc/primitives.md` | the datasheet of the pairs, mirrors, rings and passive arrays, with their measured rows |
 | `doc/design_review.rst` | every finding of the design review, with the test or run that covers it |

@@ -1,0 +1,147 @@
+# Primitives of release 0.2
+
+Release 0.2 of LAVEN holds six primitives in eight cells. They are the common-centroid differential pairs, the plain and the low-voltage cascode current mirrors, the guard rings they sit in, the rppd segment array and the cap_cmim array. Each cell is drawn by its script in cells/CELL/ with an xschem schematic beside it, and `signoff run signoff/laven_cells.toml` signs them off together with the kit's DRC, LVS against the schematics, extraction with wire resistance and the benches below on the extracted netlists, at the corners tt (tt, 3.3 V, 27 C), ss_hot (ss, 3.3 V, 125 C, res and cap wcs) and ff_cold (ff, 3.3 V, -40 C, res and cap bcs). The sizes are those of the records that the cell scripts return. Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF, the wiring being the capacitance of the extracted wires.
+
+## Differential pairs pair_n and pair_p
+
+pair_n and pair_p are common-centroid differential pairs of sg13_hv devices, drawn by laven/pair.py. Device A (gate INP, drain DA) and device B (gate INN, drain DB) share the source TAIL. Their fingers lie in one row as 2 groups of A B B A with the tail between A and B, so that both devices have one centroid, and a dummy at each row end sits on DA, the diffusion it shares. The NMOS pair sits inside a p+ substrate ring on VSS, the PMOS pair inside an n-well guard ring on VDD.
+
+| pin | direction | meaning |
+|---|---|---|
+| INP | input | gate of device A |
+| INN | input | gate of device B |
+| DA | output | drain of device A, and both end dummies |
+| DB | output | drain of device B |
+| TAIL | inout | source of both devices |
+| VSS (pair_n) | inout | p+ substrate ring, the body of the NMOS devices |
+| VDD (pair_p) | inout | n-well guard ring, the body of the PMOS devices |
+
+| cell | device | finger W (um) | L (um) | fingers of each device | W of each device (um) | row | dummies | ring | width x height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pair_n | sg13_hv_nmos | 2 | 1 | 4 | 8 | D ABBA ABBA D | 2 on DA | p+ substrate ring, VSS | 17.24 x 8.57 | 147.75 | 15.42 |
+| pair_p | sg13_hv_pmos | 2 | 1 | 4 | 8 | D ABBA ABBA D | 2 on DA | n-well guard ring, VDD | 18.30 x 9.27 | 169.64 | 16.90 |
+
+The bench benches/pair.sp gives each pair an ideal 20 uA tail and two 100 kOhm loads, holds INP at VDD/2 and sweeps INN from 50 mV below INP to 50 mV above it in steps of 0.5 mV. The offset is V(INP) minus V(INN) where the two drain voltages cross, interpolated between the sweep points, and is taken only with 5 to 15 uA in each side. A stronger device A gives a negative offset in pair_n and a positive one in pair_p. signoff runs the bench on the extracted cells for 30 mismatch samples with fixed seeds at tt. In each sample vos_mv is the offset of the pair with the larger magnitude, with its sign, and the stretch row pair_offset_sigma is the sigma of vos_mv over the samples. No limit applies to it. We give each pair's own sigma and mean from the same samples. The sigma is the sample standard deviation (n - 1), which gives the row's value from vos_mv.
+
+| offset | samples | sigma (mV) | mean (mV) |
+|---|---|---|---|
+| pair_n, vos_n_mv | 30 | 3.824 | +0.213 |
+| pair_p, vos_p_mv | 30 | 1.961 | -0.317 |
+| the larger, vos_mv (row pair_offset_sigma) | 30 | 3.978 | +0.037 |
+
+## Current mirrors mirror_n, mirror_p, cascode_n and cascode_p
+
+mirror_n, mirror_p, cascode_n and cascode_p are current mirrors of sg13_hv devices, drawn by laven/mirror.py. The mirror row holds units of two fingers, R of the reference and O of the output, placed symmetric about the middle of the row. The units share the supply as their source, the gates of all mirror devices join REF, and a dummy at each row end sits on the supply. In a cascode mirror a second row above holds the cascodes in the same order, one island a unit, and REF is the drain of the reference cascode, a low-voltage cascode. Its gates CASC want a bias from outside near Vgs + Vdsat + 0.1 V from the supply, which keeps the mirror devices just in saturation. XR and XO are the nodes between mirror device and cascode of the reference and of the output. The NMOS mirrors sit inside a p+ substrate ring on VSS, the PMOS mirrors inside an n-well guard ring on VDD.
+
+| pin | direction | meaning |
+|---|---|---|
+| REF | input | reference current, at the drain of the reference devices (of the reference cascode in a cascode mirror) and the gates of all mirror devices |
+| OUT | output | output current, the drain of the output devices or of the output cascode |
+| VSS (mirror_n and cascode_n) | inout | sources of the mirror devices, the end dummies of the mirror row and the p+ substrate ring |
+| VDD (mirror_p and cascode_p) | inout | sources of the mirror devices, the end dummies of the mirror row and the n-well guard ring |
+| CASC (cascode_n and cascode_p) | input | gates of the cascodes, biased from outside |
+
+| cell | device | ratio | finger W (um) | L (um) | reference fingers | output fingers | units | cascodes | dummies | ring | width x height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mirror_n | sg13_hv_nmos | 1:4 | 2 | 1 | 2 | 8 | O O R O O | no | 2 on VSS | p+ substrate ring, VSS | 20.94 x 8.13 | 170.24 | 13.35 |
+| mirror_p | sg13_hv_pmos | 1:1 | 2 | 1 | 4 | 4 | O R R O | no | 2 on VDD | n-well guard ring, VDD | 19.06 x 8.83 | 168.30 | 11.81 |
+| cascode_n | sg13_hv_nmos | 1:2 | 2 | 1 | 2 | 4 | O R O | yes | 2 on VSS, and 2 on XO in the cascode row | p+ substrate ring, VSS | 18.40 x 14.40 | 264.96 | 25.05 |
+| cascode_p | sg13_hv_pmos | 1:1 | 2 | 1 | 4 | 4 | O R R O | yes | 2 on VDD, and 2 on XO in the cascode row | n-well guard ring, VDD | 22.46 x 15.10 | 339.15 | 32.83 |
+
+The bench benches/mirror.sp feeds each NMOS mirror 10 uA and draws 5 uA from each PMOS mirror. It holds the output of a plain mirror at the drain voltage of its reference, and puts the output of a cascode mirror at 1.2 V and at 2.7 V with CASC 0.5 V above REF (NMOS) or 0.45 V below it (PMOS). The error is 100 (I_OUT / (ratio I_REF) - 1) in %, positive where the output carries more than the drawn ratio, on the extracted cells at each corner. The row mirror_error holds its largest magnitude to at most 2 %.
+
+| corner | mirror_n (%) | mirror_p (%) | cascode_n at 1.2 V (%) | cascode_n at 2.7 V (%) | cascode_p at 1.2 V (%) | cascode_p at 2.7 V (%) | mirror_error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | +0.038 | +0.019 | +0.152 | +0.415 | +0.029 | +0.014 | 0.415 |
+| ss_hot | +0.030 | +0.016 | +0.160 | +0.446 | +0.038 | +0.001 | 0.446 |
+| ff_cold | +0.044 | +0.022 | +0.174 | +0.452 | +0.029 | +0.019 | 0.452 |
+
+The error of the largest magnitude is +0.415 % at tt (cascode_n at 2.7 V), +0.446 % at ss_hot (cascode_n at 2.7 V) and +0.452 % at ff_cold (cascode_n at 2.7 V).
+
+## Guard rings
+
+The rings are drawn by laven/taps.py and are signed off inside the cells they guard, not as cells of their own. A ring is one closed loop of tie Activ with contacts under Metal1, its inner edge 1 um outside the box of what it holds, and its Metal1 reaches 0.07 um past the Activ on each side so that via stacks can land on it. The pairs and mirrors are ringed whole. An NMOS cell gets a p+ substrate ring in pSD, labelled VSS, and a PMOS cell an n-well guard ring inside an NWell over everything, labelled VDD. ThickGateOx covers the ring and all it holds. The rppd and cap_cmim arrays carry a p+ substrate ring on VSS without thick oxide, as they hold no gate.
+
+laven.checks.ring finds the ring as the polygon of tie diffusion with one hole, and asks that every gate finger of the cell lie in that hole, that the Metal1 over the ring form a loop of its own, and that no gap between neighbouring contacts along it exceed the 6 um of LU.d.
+
+| cell | ring | gate fingers inside | longest contact gap (um) | result |
+|---|---|---|---|---|
+| pair_n | p+ substrate ring, VSS | 10 | 0.305 | closed, gap within 6 um |
+| pair_p | n-well guard ring, VDD | 10 | 0.305 | closed, gap within 6 um |
+| mirror_n | p+ substrate ring, VSS | 12 | 0.255 | closed, gap within 6 um |
+| mirror_p | n-well guard ring, VDD | 10 | 0.255 | closed, gap within 6 um |
+| cascode_n | p+ substrate ring, VSS | 16 | 0.330 | closed, gap within 6 um |
+| cascode_p | n-well guard ring, VDD | 20 | 0.330 | closed, gap within 6 um |
+
+laven.checks.latchup measures the distance from every point of P+ active in an n-well to the nearest contacted tie of that well (LU.a), and from every point of N+ active outside an n-well to the nearest contacted substrate tie (LU.b), channels under the gates included, and names the farthest point. The margin is the kit's maximum less the distance. A rule is not applicable to a cell that holds no such active.
+
+| cell | LU.a, max 20 um | LU.b, max 20 um |
+|---|---|---|
+| pair_n | not applicable, no P+ active in an n-well | 3.715 um, margin +16.285 um at (2.714, 1.104) |
+| pair_p | 3.715 um, margin +16.285 um at (2.534, 1.104) | not applicable, no N+ active outside an n-well |
+| mirror_n | not applicable, no P+ active in an n-well | 3.495 um, margin +16.505 um at (1.554, 1.324) |
+| mirror_p | 3.495 um, margin +16.505 um at (1.554, 1.324) | not applicable, no N+ active outside an n-well |
+| cascode_n | not applicable, no P+ active in an n-well | 4.820 um, margin +15.180 um at (3.840, 6.270) |
+| cascode_p | 4.820 um, margin +15.180 um at (3.540, 6.270) | not applicable, no N+ active outside an n-well |
+| rppd_array | not applicable, no P+ active in an n-well | not applicable, no N+ active outside an n-well |
+| cmim_array | not applicable, no P+ active in an n-well | not applicable, no N+ active outside an n-well |
+
+## rppd segment array rppd_array
+
+rppd_array holds two matched resistors RA and RB, drawn by draw_rppd of laven/passives.py. They are straight rppd segments side by side, all of one width and length, in the order A B B A, A B B A, and so on, so that both have one centroid. An odd count ends in one more A B. The segments of each resistor are joined end to end in Metal1 at alternate ends, and a link that a riser of the other resistor crosses runs in Metal2. Dummy segments at both ends of the row have both ends on the substrate ring, so that LVS drops them as shorted and the schematic leaves them out. One SalBlock covers every body, pSD and EXTBlock cover the whole row, and a p+ substrate ring on VSS surrounds the array.
+
+| pin | direction | meaning |
+|---|---|---|
+| RA1 | inout | first end of RA |
+| RA2 | inout | second end of RA |
+| RB1 | inout | first end of RB |
+| RB2 | inout | second end of RB |
+| VSS | inout | p+ substrate ring, and both ends of every dummy segment |
+
+| segment W (um) | segment L (um) | segments of each resistor | connection | dummies at each end | row | nominal R of each resistor (kOhm) | width x height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.5 | 7.5 | 4 | series | 1 | D A B B A A B B A D | 15.98 | 11.74 x 13.46 | 158.02 | 12.81 |
+
+The row lists the segments from left to right, dummies as D. The nominal resistance comes from the sheet resistance, the end resistance and the width bias that the process specification gives as targets. The process spreads it by about 10 %.
+
+The bench benches/rppd.sp puts 1 V across each resistor, from RA1 and RB1 down to RA2 and RB2, which sit at 0 V with VSS, and reads each current. The ratio error is 100 (max / min - 1) of the two resistances, the signed error 100 (R_A / R_B - 1). The bench runs once at each corner on the extracted cell, without mismatch samples. The row rppd_ratio holds the ratio error to at most 0.5 %.
+
+| corner | R_A (ohm) | R_B (ohm) | signed error (%) | ratio error (%) | rppd_ratio (%) |
+|---|---|---|---|---|---|
+| tt | 15847.4 | 15846.3 | +0.00694 | 0.00694 | 0.00694 |
+| ss_hot | 17669.0 | 17667.9 | +0.00623 | 0.00623 | 0.00623 |
+| ff_cold | 14223.5 | 14222.4 | +0.00773 | 0.00773 | 0.00773 |
+
+The largest ratio error is 0.00773 % at ff_cold.
+
+## cap_cmim array cmim_array
+
+cmim_array holds two matched capacitors CA and CB of equal square cap_cmim units, drawn by draw_cmim of laven/passives.py. Rows of A B B A and B A A B take turns, so that every row holds as many A as B units and both centroids lie on the middle of the array, and CB is CA turned half round about that middle. Each unit's top plate is TopMetal1 over Vmim. The buses of CA's top plates join a spine left of the array, those of CB one right of it. Each unit has its own Metal5 bottom plate, and Metal4 lines under the columns join them, CA's to a header above the array and CB's to one below. One ring of dummy units surrounds the array with both plates on VSS, and their Metal5 frame joins the p+ substrate ring at the four corners.
+
+| pin | direction | meaning |
+|---|---|---|
+| CA_TOP | inout | top plate of CA, the TopMetal1 spine left of the array |
+| CA_BOT | inout | bottom plate of CA, the Metal4 header above the array |
+| CB_TOP | inout | top plate of CB, the TopMetal1 spine right of the array |
+| CB_BOT | inout | bottom plate of CB, the Metal4 header below the array |
+| VSS | inout | p+ substrate ring, and both plates of every dummy unit |
+
+| unit (um) | inner rows x columns | dummy rings | rows from the bottom | units of each capacitor | MIM area of each capacitor (um2) | nominal C of each capacitor (pF) | width x height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 x 10 | 4 x 4 | 1 | ABBA BAAB ABBA BAAB | 8 | 800 | 1.200 | 76.22 x 99.74 | 7602.18 | 279.90 |
+
+The nominal capacitance comes from the MIM area alone at the area capacitance that the process specification gives as its target. The process spreads it by about 10 %.
+
+The bench benches/cmim.sp measures each capacitor in its own copy of the array, its top plate driven by 1 V AC at 1 MHz and every other pin at ground, so that C_A and C_B are the whole capacitance of each top plate net, units and wiring. The ratio error is 100 (max / min - 1) of the two capacitances, the signed error 100 (C_A / C_B - 1). The bench runs once at each corner on the extracted cell, without mismatch samples. The row cap_ratio holds the ratio error to at most 0.5 %.
+
+| corner | C_A (fF) | C_B (fF) | signed error (%) | ratio error (%) | cap_ratio (%) |
+|---|---|---|---|---|---|
+| tt | 1284.96 | 1284.96 | +6.31e-11 | 6.31e-11 | 6.31e-11 |
+| ss_hot | 1405.46 | 1405.46 | +6.99e-11 | 6.99e-11 | 6.99e-11 |
+| ff_cold | 1164.71 | 1164.71 | +5.64e-11 | 5.64e-11 | 5.64e-11 |
+
+The largest ratio error is 6.99e-11 % at ss_hot. C_A and C_B agree to every printed digit at each corner. CB is drawn as CA turned half round, so the extraction meets the same shapes in both.
+
+## The run
+
+The rings and the latch-up distances were measured by laven.checks.ring and laven.checks.latchup on the GDS files in build/gds. On every layer that those checks read, these files hold the layouts that the run extracted, and the cell scripts draw them again unchanged. The figures come from `signoff run signoff/laven_cells.toml` (signoff 1.6c, verdict PASS) of 2026-12-24, typed by doc/primitives.py.
