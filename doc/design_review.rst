@@ -8,11 +8,12 @@ Each finding changed the architecture as its fix says, and no limit was
 eased. These tables give every finding with the test or signoff run that
 holds it.
 
-The MOS generator, its size grid, the noise models and the pairs and
-mirrors of release 0.2 are built. R3, R5, R6, R7 and R8 therefore have a
-test or run now. The others name the part that will cover them, and the
-amplifier stays in ``signoff/pending`` as ``laven_opamp:*`` until it has
-its first signoff run.
+The MOS generator, its size grid, the noise models, the primitives of
+release 0.2 and the amplifier on its schematic are built. R1, R3, R4, R5,
+R6, R7, R8, S2, T2, T4 and T6 therefore have a test or run now. The
+others name the part that will cover them, held in ``signoff/pending``.
+The figures below come from ``signoff run signoff/laven_opamp.toml`` of
+2026-12-24 on the schematic (signoff 1.6c, verdict OPEN).
 
 Findings
 --------
@@ -37,8 +38,11 @@ Findings
        Miller is no fall-back. The psrr bench runs on the schematic at every
        corner before layout (LAVEN architecture, sections Topology and
        Budgets).
-     - Not built yet. Will be covered by the psrr bench on the amplifier
-       schematic and on the extracted layout.
+     - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
+       ``psrr``. 90 % of the Miller capacitance (CMN, 3.6 pF) returns to
+       b2, the source of the bottom cascode. psrr_vdd is 56.7 dB at
+       ss_hot, the least of the six corners, and 61.2 dB at tt. The row on
+       the extracted layout waits for the layout.
    * - R2
      - blocker
      - A swing gap taken where the open-loop gain falls to 60 dB lies deep
@@ -76,8 +80,13 @@ Findings
      - A sixth corner, ff_hot (ff, 125 C, rppd bcs, MIM bcs), holds the
        quiescent-current row. The tt budget is 190 uA so that ff_hot stays
        at or below 250 uA. tt at 125 C with rppd bcs joins the crossings.
-     - Not built yet. Will be covered by the ff_hot corner in the locked
-       laven_opamp limits and by the dc bench.
+     - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
+       ``dc`` at ff_hot. The summing circuit and the output take their
+       current from a threshold-referenced source (I = Vgs/RB), and only
+       the input tails copy the beta multiplier. iq_ua is 178.4 uA at
+       ff_hot and 181.1 uA at tt, the most 184.4 uA at fs, and at most
+       189.4 uA over the 30 mismatch samples. The crossing of tt at 125 C
+       with rppd bcs waits for ``make crossings``.
    * - R5
      - serious
      - An outer dummy at the poly pitch shares a signal diffusion (a pair
@@ -185,8 +194,11 @@ the case until that part lands and meets it.
      - The loop bench runs the follower at about 0.3 V, VDD/2 and
        VDD - 0.3 V with the load connected, and prints the least phase
        margin and the least bandwidth of the three as pm_deg and ugb_mhz.
-     - Not built yet. Held in ``signoff/pending`` by
-       ``laven:bench:loop``.
+     - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
+       ``loop`` (Middlebrook's double injection). The loaded follower runs
+       at 0.3 V, VDD/2 and VDD - 0.3 V, and pm_deg and ugb_mhz print the
+       least of the three. The least phase margin is 58.4 deg (ff_hot) and
+       the least bandwidth 6.13 MHz (ss_hot).
    * - S3
      - serious
      - The crossings run only the shortest bench (the dc operating point),
@@ -246,8 +258,12 @@ of its part.
      - At the block's first signoff run, its schematic phase included, the
        wildcard is replaced by a row for each item that cannot exist yet
        and one for each ROW/schematic item still failing.
-     - Not built yet. ``laven_opamp:*`` is replaced at the first run of
-       ``signoff/laven_opamp.toml``.
+     - ``signoff/pending``. At the first run of
+       ``signoff/laven_opamp.toml``, on the schematic, ``laven_opamp:*`` was
+       replaced by one row for each row that waits for the layout (met on
+       the schematic) and one for each row whose bench is not built yet. No
+       ROW/schematic item fails, so none is listed, and a schematic
+       regression fails CI.
    * - T3
      - serious
      - A sound worst-corner gap of 0.12 V becomes 0.17 V with L doubled,
@@ -267,8 +283,11 @@ of its part.
      - The operating range ends at 3.3 V. Every amplifier device is drawn
        at or above the rated lengths, and the crossings print the largest
        abs(Vgs) and abs(Vds) of every device, held to 3.3 V.
-     - Not built yet. Held in ``signoff/pending`` by
-       ``laven:opamp:sizing`` and ``laven:crossings``.
+     - ``tests/test_opamp_design.py`` holds every device of the amplifier
+       at or above 0.6 um (NMOS) or 0.5 um (PMOS), and the sizing step
+       refuses a shorter one (``tests/test_sizing.py``). The printout of the
+       largest abs(Vgs) and abs(Vds) waits for ``make crossings``, held in
+       ``signoff/pending`` by ``laven:crossings``.
    * - T5
      - minor
      - A ramp written as 0 to 3.3 V tests start-up at 3.3 V in the 3.0 V
@@ -282,5 +301,7 @@ of its part.
        190 uA at tt becomes about 286 uA when every branch copies it.
      - The output and summing branches take a reference with a flatter
        slope, and the schematic must show 250 uA or less at ff_hot.
-     - Not built yet. Held in ``signoff/pending`` by
-       ``laven:opamp:schematic``.
+     - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
+       ``dc``: 178.4 uA at ff_hot, below the 250 uA the plan asks of the
+       schematic, because the summing and output branches take the
+       threshold-referenced source.

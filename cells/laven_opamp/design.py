@@ -24,7 +24,7 @@ BUDGET = [
     pmos("MA4", "beta multiplier, mirror", "vna", "pad", "vdd", ratio=("MA3", 1)),
     nmos("MS1", "start-up, injects into the reference", "pad", "st", "vss", l=1, width=1.0, startup=True),
     nmos("MS2", "start-up, turns MS1 off once running", "st", "vna", "vss", l=1, width=2.0, startup=True),
-    pmos("MS3", "start-up, weak pull-up", "st", "vss", "vdd", l=20, width=0.5, startup=True),
+    pmos("MS3", "start-up, weak pull-up", "st", "vss", "vdd", l=80, width=0.5, startup=True),
 
     # input tails and the current switch that steers them
     pmos("MTP", "PMOS pair tail", "tailp", "pad", "vdd", ratio=("MA3", 5)),

@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 1220 200 1260 200 {lab=vss}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 200 0 0 {name=MS3
-l=20u
+l=80u
 w=0.5u
 ng=1
 m=1

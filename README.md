@@ -1,6 +1,6 @@
 # LAVEN
 
-LAVEN (Layout Analog Verified Elements, Noise-aware) is a Python library that draws IHP SG13G2 3.3 V layout primitives with klayout.db. A rail-to-rail class-AB operational amplifier, laid out whole from these primitives, is to follow. It is meant as a buffer on mixed-signal chips whose analog parts sit next to noisy 1.2 V logic, so every primitive carries its body ties or guard ring, and the sizing code knows the excess channel noise and the gate resistance of the devices it draws. The amplifier is designed on its schematic and not laid out yet, and `signoff/pending` lists what is missing.
+LAVEN (Layout Analog Verified Elements, Noise-aware) is a Python library that draws IHP SG13G2 3.3 V layout primitives with klayout.db. A rail-to-rail class-AB operational amplifier, to be laid out whole from these primitives, is designed on its schematic. It is meant as a buffer on mixed-signal chips whose analog parts sit next to noisy 1.2 V logic, so every primitive carries its body ties or guard ring, and the sizing code knows the excess channel noise and the gate resistance of the devices it draws. The amplifier is designed on its schematic and not laid out yet, and `signoff/pending` lists what is missing.
 
 The first primitive is the multi-finger sg13_hv_nmos and sg13_hv_pmos generator (`laven/mos.py`). It draws total W, L and nf with the gate contacted on one or both ends, optional dummy fingers on the net of the diffusion they share, and a body tie.
 
@@ -38,6 +38,8 @@ The composite primitives of `laven_cells` are common-centroid differential pairs
 
 `make test` runs our own checks on every built cell (`python -m laven.checks`): the finger count of each grid cell against its nf, the ring and the centroid of each composite, and the latch-up distance (LU.a, LU.b) and the wide-metal spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with their margins and locations. These measure the kit's rules, and the verdict on them stays signoff's.
 
+The amplifier `laven_opamp` is designed on its schematic (`cells/laven_opamp/`), a rail-to-rail class-AB buffer of complementary input pairs with a current switch, a folded-cascode summing circuit, floating class-AB control and common-source outputs, compensated by cascoded Miller capacitors with 90 % of the capacitance on the VSS side. `laven/sizing.py` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos on the kit models and turns the budget of `cells/laven_opamp/design.py` into W, L and nf; `cells/laven_opamp/schematic.py` types the xschem schematic from that table. `signoff run signoff/laven_opamp.toml` holds the schematic to the specification at six corners: DC gain at least 84.4 dB (ff_hot), unity-gain bandwidth at least 6.13 MHz (ss_hot), phase margin at least 58.4 deg (ff_hot), PSRR from VDD at 100 kHz at least 56.7 dB (ss_hot), quiescent current at most 184.4 uA (fs) and 189.4 uA over 30 mismatch samples, offset sigma 1.48 mV, and the fault miller_quarter fails the phase margin (SIGNOFF OPEN: the rows wait for the layout, and the swing, noise and start-up benches are not built yet). `doc/opamp_design.md` is the design note.
+
 ## Documents
 
 | document | contents |
@@ -47,4 +49,5 @@ The composite primitives of `laven_cells` are common-centroid differential pairs
 | `doc/gate_resistance.md` | the gate resistance of six grid cells by hand, in the PSP card and in the "rc" extraction |
 | `doc/mos_peer.md` | the grid cells against the kit's SG13_dev PCells of the same size, extracted the same way |
 | `doc/primitives.md` | the datasheet of the pairs, mirrors, rings and passive arrays, with their measured rows |
+| `doc/opamp_design.md` | the amplifier's topology, sizing table, current budget, hand estimates and rows at every corner |
 | `doc/design_review.rst` | every finding of the design review, with the test or run that covers it |
