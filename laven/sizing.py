@@ -216,7 +216,9 @@ def region(gm_id):
 class Budget:
     """One device of the budget, sized by exactly one of current with gm_id, ratio or width.
 
-    A ratio entry takes the L of the device it copies; startup allows a length below the rated one.
+    A ratio entry takes the L of the device it copies; a current given with it is the device's own
+    where it differs from the copy's, as in the K device of a beta multiplier. startup allows a
+    length below the rated one.
     """
 
     name: str
@@ -237,7 +239,9 @@ class Budget:
                               f"the legal ones are {', '.join(mos.DEVICES)}")
         if len(self.nets) != 4:
             raise SizingError(f"{self.name}: nets must be (d, g, s, b), not {self.nets!r}")
-        ways = [self.current is not None or self.gm_id is not None, self.ratio is not None, self.width is not None]
+        carried = self.ratio is not None and self.current is not None and self.gm_id is None
+        ways = [(self.current is not None or self.gm_id is not None) and not carried, self.ratio is not None,
+                self.width is not None]
         if sum(ways) != 1:
             raise SizingError(f"{self.name}: give exactly one of current with gm_id, ratio or width")
         if ways[0] and (self.current is None or self.gm_id is None):
@@ -364,7 +368,7 @@ def size_entry(entry, rows, table_lookup):
     name, l = entry.name, entry.l
     current = gm_id = drain_saturation = table = other = None
 
-    if entry.current is not None:
+    if entry.gm_id is not None:
         table = table_lookup(entry.model, l)
         current, gm_id = entry.current, entry.gm_id
         try:
@@ -381,7 +385,9 @@ def size_entry(entry, rows, table_lookup):
         l = other.l
         w_nm = grid_up(k * other.w * 1000)
         gm_id, drain_saturation = other.gm_id, other.vdsat
-        if other.current is not None:
+        if entry.current is not None:
+            current = entry.current
+        elif other.current is not None:
             current = k * other.current
     else:
         w_nm = grid_up(entry.width * 1000)
@@ -403,7 +409,7 @@ def size_entry(entry, rows, table_lookup):
     else:
         nf, w_nm = plain_fingers(name, w_nm)
 
-    if other is not None and current is not None:
+    if other is not None and current is not None and entry.current is None:
         # drawn ratio of the widths
         current = other.current * w_nm / (other.w * 1000)
 

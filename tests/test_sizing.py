@@ -293,3 +293,14 @@ def test_netlist_line_and_table():
     assert head.split()[:4] == ["device", "role", "W", "(um)"]
     assert first.split() == ["MN1", "input", "40", "0.6", "10", "10", "15", "100", "moderate", "0.4"]
     assert second.split() == ["MS", "start-up", "0.455", "0.45", "1", "-", "-", "-", "-", "-"]
+
+
+def test_ratio_with_its_own_current_keeps_that_current():
+    lookup = lookup_of(hand_table("nmos", 2.0))
+    budget = [
+        sizing.Budget("MA1", "diode", "nmos", ("a", "a", "0", "0"), l=2.0, current=4e-6, gm_id=15),
+        sizing.Budget("MA2", "K device", "nmos", ("b", "a", "s", "0"), ratio=("MA1", 4), current=4e-6),
+    ]
+    first, second = sizing.size(budget, lookup)
+    assert second.w == pytest.approx(4 * first.w, rel=1e-3)
+    assert second.current == 4e-6

@@ -19,7 +19,7 @@ def pmos(name, role, d, g, s, **sizing_values):
 BUDGET = [
     # constant-gm reference for the input tails, with its start-up
     nmos("MA1", "beta multiplier, diode", "vna", "vna", "vss", l=2, current=3.57 * A, gm_id=9.0),
-    nmos("MA2", "beta multiplier, K = 4", "pad", "vna", "nas", ratio=("MA1", 4)),
+    nmos("MA2", "beta multiplier, K = 4", "pad", "vna", "nas", ratio=("MA1", 4), current=3.57 * A),
     pmos("MA3", "beta multiplier, mirror diode", "pad", "pad", "vdd", l=2, current=3.55 * A, gm_id=7.4),
     pmos("MA4", "beta multiplier, mirror", "vna", "pad", "vdd", ratio=("MA3", 1)),
     nmos("MS1", "start-up, injects into the reference", "pad", "st", "vss", l=1, width=1.0, startup=True),
@@ -83,9 +83,9 @@ BUDGET = [
     pmos("MQNS", "NMOS stack, source", "vabn", "pbd", "vdd", ratio=("MB3", 0.4)),
 
     # cascode bias
-    pmos("MCP", "top cascode bias, diode", "vbpc", "vbpc", "vdd", l=2, width=0.8),
+    pmos("MCP", "top cascode bias, diode", "vbpc", "vbpc", "vdd", l=2, width=0.9),
     nmos("MCPS", "top cascode bias, sink", "vbpc", "nbb2", "vss", ratio=("MBN", 1)),
-    nmos("MCN", "bottom cascode bias, diode", "vbnc", "vbnc", "vss", l=4, width=0.5),
+    nmos("MCN", "bottom cascode bias, diode", "vbnc", "vbnc", "vss", l=4, width=0.8),
     pmos("MCNS", "bottom cascode bias, source", "vbnc", "pbd", "vdd", ratio=("MB3", 0.4)),
 ]
 
