@@ -45,3 +45,6 @@ doc: $(PYTHON)
 	$(PYTHON) doc/gate_resistance.py
 	$(PYTHON) doc/mos_peer.py
 	$(PYTHON) doc/primitives.py
+	$(PYTHON) doc/opamp_design.py
+	xschem -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --svg \
+	  --plotfile doc/laven_opamp.svg cells/laven_opamp/laven_opamp.sch > /dev/null

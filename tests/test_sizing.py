@@ -91,7 +91,8 @@ def test_table_point_equals_an_operating_point_of_the_sweep_device(tmp_path):
         assert getattr(table, name)[point] == pytest.approx(value, rel=1e-4), name
 
 
-def test_pmos_sweep_reads_magnitudes(tmp_path):
+def test_pmos_sweep_reads_magnitudes(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "SWEEP_CACHE", {})
     table = sizing.sweep("pmos", 0.5, folder=tmp_path)
     assert (tmp_path / "pmos_l0.5_tt_27" / sizing.SWEEP_FILE).is_file()
     assert sizing.sweep("pmos", 0.5) is table
