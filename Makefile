@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: all build test signoff doc $(addprefix signoff-,$(BLOCKS))
+.PHONY: all build test signoff doc crossings mc $(addprefix signoff-,$(BLOCKS))
 
 all: signoff
 
@@ -36,6 +36,15 @@ $(addprefix signoff-,$(BLOCKS)): signoff-%:
 	mkdir -p build/logs
 	TIMEFORMAT='signoff $*: %U s user, %S s system, %R s wall'; \
 	time (signoff run signoff/$*.toml | tee build/logs/signoff-$*.txt)
+
+# STUDIES of the amplifier on its schematic: every bench at every crossing of the kit's
+# corners, and the spreads of its Monte Carlo samples
+SAMPLES ?= 300
+crossings: build
+	$(PYTHON) -m laven.crossings
+
+mc: build
+	$(PYTHON) -m laven.montecarlo --samples $(SAMPLES)
 
 # DOCUMENTS, typed from the last signoff run
 doc: $(PYTHON)

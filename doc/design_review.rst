@@ -9,11 +9,14 @@ eased. These tables give every finding with the test or signoff run that
 holds it.
 
 The MOS generator, its size grid, the noise models, the primitives of
-release 0.2 and the amplifier on its schematic are built. R1, R3, R4, R5,
-R6, R7, R8, S2, T2, T4 and T6 therefore have a test or run now. The
-others name the part that will cover them, held in ``signoff/pending``.
-The figures below come from ``signoff run signoff/laven_opamp.toml`` of
-2026-12-24 on the schematic (signoff 1.6c, verdict OPEN).
+release 0.2 and the amplifier on its schematic with all its benches are
+built. Every finding and case therefore has a test or run now. T3 names
+design rows that come with the first extracted run, and until then the
+fault it guards stays listed in ``signoff/pending``. The amplifier's
+figures below come from ``signoff run signoff/laven_opamp.toml`` of
+2026-12-24 on the schematic (signoff 1.6c, verdict OPEN), from
+``make crossings`` (14 crossings) and from ``make mc SAMPLES=300`` of the
+same day, as the amplifier's design note gives them.
 
 Findings
 --------
@@ -40,9 +43,11 @@ Findings
        Budgets).
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
        ``psrr``. 90 % of the Miller capacitance (CMN, 3.6 pF) returns to
-       b2, the source of the bottom cascode. psrr_vdd is 56.7 dB at
-       ss_hot, the least of the six corners, and 61.2 dB at tt. The row on
-       the extracted layout waits for the layout.
+       b2, the source of the bottom cascode. psrr_vdd is 56.5 dB at
+       ss_hot, the least of the six corners, and 61.6 dB at tt. Over the 14
+       crossings of ``make crossings`` the least is 55.1 dB (ff with rppd
+       and MIM wcs, 3.3 V). The row on the extracted layout waits for the
+       layout.
    * - R2
      - blocker
      - A swing gap taken where the open-loop gain falls to 60 dB lies deep
@@ -52,8 +57,12 @@ Findings
        mid-supply, where the gain is 6 dB below its mid-supply value. The
        patched copy is run through the swing bench during sizing (LAVEN
        architecture, section Benches). See also S4.
-     - Not built yet. Will be covered by the swing bench and the
-       output_pmos_long fault.
+     - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
+       ``swing``, which takes each gap at the first 6 dB drop going outward
+       (``tests/test_swing_startup.py`` runs its measure on synthetic
+       curves with known 6 dB points and on a curve that never drops). The
+       largest gaps are 0.169 V low (ss_hot) and 0.154 V high (ff_hot).
+       output_pmos_long is not caught, see S4 and T3.
    * - R3
      - blocker
      - A laven_mos configuration with only stretch gamma rows ends in
@@ -69,8 +78,10 @@ Findings
        drain_current (bench ``grid``, figure ``grid.id_error_pct``) and
        gamma_arithmetic (bench ``gamma``, figure ``gamma.resistor``), both
        met at tt, ss_hot and ff_cold. ``tests/test_gamma_bench.py`` runs
-       the gamma deck with its resistor on ngspice. The laven_cells binding
-       rows come with the composite cells, which are not built yet.
+       the gamma deck with its resistor on ngspice.
+       ``signoff run signoff/laven_cells.toml`` holds the binding rows
+       mirror_error (bench ``mirror``), cap_ratio (``cmim``) and rppd_ratio
+       (``rppd``) at its three corners, and ends in SIGNOFF PASS.
    * - R4
      - serious
      - At 125 C a constant-gm reference gives 26 to 34 % more current with
@@ -83,10 +94,12 @@ Findings
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
        ``dc`` at ff_hot. The summing circuit and the output take their
        current from a threshold-referenced source (I = Vgs/RB), and only
-       the input tails copy the beta multiplier. iq_ua is 178.4 uA at
-       ff_hot and 181.1 uA at tt, the most 184.4 uA at fs, and at most
-       189.4 uA over the 30 mismatch samples. The crossing of tt at 125 C
-       with rppd bcs waits for ``make crossings``.
+       the input tails copy the beta multiplier. iq_ua is 178.7 uA at
+       ff_hot and 181.5 uA at tt, the most 185.4 uA at fs, and at most
+       190.0 uA over the 30 mismatch samples (213.1 uA over the 300 of
+       ``make mc``). ``make crossings`` gives 193.2 uA for tt at 125 C with
+       rppd bcs at 3.3 V and 240.1 uA, the most of its 14 crossings, for ss
+       with rppd and MIM bcs at 3.3 V.
    * - R5
      - serious
      - An outer dummy at the poly pitch shares a signal diffusion (a pair
@@ -133,9 +146,9 @@ Findings
        ``laven_mos:spec:gamma_arithmetic``, dropped when the gamma bench
        met it), and ``signoff lock``. ``laven_cells:*`` was replaced at the
        first run of ``signoff/laven_cells.toml`` by the rows of its two
-       arrays, which are not built. ``laven_opamp:*`` stays a wildcard only
-       because the amplifier has no configuration yet, and it is replaced
-       at its first run.
+       arrays, dropped when the arrays met them. ``laven_opamp:*`` was
+       replaced at the first run of ``signoff/laven_opamp.toml`` by one row
+       for each row that waits for the layout, see T2.
    * - R8
      - serious
      - The 2-core step times come to about 62 min once the three parallel
@@ -156,16 +169,20 @@ Findings
        with a test for that case. A startup_removed fault must fail the
        row, and ff_cold catches a reference that starts only from leakage.
        See also S1.
-     - Not built yet. Will be covered by the startup bench and the
-       startup_removed fault.
+     - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
+       ``startup``: settle_us is 0 at all six corners and at all 14
+       crossings, since the follower settles during the ramp.
+       ``tests/test_swing_startup.py`` holds that a waveform settling in
+       the ramp prints 0. The fault startup_removed is caught at four of
+       the six corners, ff_cold among them, with 150 us.
 
 Cases of the second review
 --------------------------
 
 A second review of the architecture raised four more cases (S1 to S4).
-Nothing was simulated for them, because the amplifier is not built. Each
-adds a rule for the part it touches, and the pending row beside it carries
-the case until that part lands and meets it.
+Nothing was simulated for them at the time, because the amplifier was not
+built. Each added a rule for the part it touches, and the status gives
+the run that now holds it.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +202,11 @@ the case until that part lands and meets it.
      - The startup bench holds inp at 1.0 V, well away from VDD/2, with
        the load still returned to VDD/2. Only a working amplifier then
        settles within 10 mV of inp.
-     - Not built yet. Held in ``signoff/pending`` by
-       ``laven:bench:startup``.
+     - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
+       ``startup``, with inp at 1.0 V and the load returned to VDD/2.
+       ``tests/test_swing_startup.py`` runs the bench's measure with the
+       load alone in place of the amplifier and needs more than 50 us. The
+       fault startup_removed fails the row with 150 us.
    * - S2
      - serious
      - Phase margin is measured only at mid-supply with no load current,
@@ -197,8 +217,10 @@ the case until that part lands and meets it.
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
        ``loop`` (Middlebrook's double injection). The loaded follower runs
        at 0.3 V, VDD/2 and VDD - 0.3 V, and pm_deg and ugb_mhz print the
-       least of the three. The least phase margin is 58.4 deg (ff_hot) and
-       the least bandwidth 6.13 MHz (ss_hot).
+       least of the three. The least phase margin is 61.3 deg (ff_hot) and
+       the least bandwidth 6.14 MHz (ss_hot). Over the 14 crossings the
+       least are 59.6 deg (ff_hot at 3.0 V) and 6.07 MHz (ss_hot at
+       3.0 V).
    * - S3
      - serious
      - The crossings run only the shortest bench (the dc operating point),
@@ -207,8 +229,12 @@ the case until that part lands and meets it.
      - The crossings of the amplifier run every bench that has a binding
        row, at 3.0 and 3.3 V (the top of the range since T4), for ss and ff
        at -40 and 125 C. They are repeated before each release.
-     - Not built yet. Held in ``signoff/pending`` by
-       ``laven:crossings``.
+     - ``make crossings`` (``laven/crossings.py``, through
+       ``signoff sim --schematic``): the benches dc, loop, noise, psrr,
+       startup and swing at 14 crossings, 3.0 and 3.3 V for ss and ff at
+       -40 and 125 C among them. Every binding row is met at every
+       crossing; the design note gives the table. It is run by hand before
+       each release, outside CI.
    * - S4
      - serious
      - The 0.15 V lower bound on the worst-corner swing gap (LAVEN
@@ -217,16 +243,27 @@ the case until that part lands and meets it.
      - There is no lower bound on the gap. The output PMOS is sized for the
        needs of the circuit alone. If output_pmos_long then does not trip,
        it stays a listed miss with the analysis.
-     - Not built yet. Held in ``signoff/pending`` by
-       ``laven:fault:output-pmos-long``.
+     - The output PMOS is sized by its own budget (77 uA at gm/ID 17.2,
+       L = 0.5 um), with no bound on the gap. output_pmos_long is not
+       caught, and ``signoff/pending`` lists it as
+       ``laven_opamp:faults:output_pmos_long``. signoff cannot catch it
+       before the layout, because spec:swing_high waits for the layout.
+       On the schematic the doubled L makes the gap smaller, not larger:
+       ``signoff sim signoff/laven_opamp.toml swing --schematic`` on the
+       patched copy gives a largest high gap of 0.127 V (ff_hot) against
+       0.154 V for the design, and a largest low gap of 0.143 V against
+       0.169 V. The class-AB stacks hold the output PMOS's gate at the
+       drop of its replica MQP1, which the patch leaves alone, so the
+       longer device idles at less current. The mid-supply open-loop gain
+       falls (41 478 against 61 902 at tt), and the 6 dB point that
+       defines the gap moves outward with it.
 
 Cases of the review of the changed plan
 ---------------------------------------
 
 One more review read the plan after S1 to S4 changed it, with short
-ngspice decks on the kit's models, and found six cases (T1 to T6). None
-of the parts they touch is built yet, so each is held by the pending row
-of its part.
+ngspice decks on the kit's models, and found six cases (T1 to T6). The
+status gives the run that now holds each.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +285,13 @@ of its part.
        end of a 250 us run. Otherwise the bench prints the whole time after
        the ramp, 150 us, which fails the row. A test with the load alone in
        place of the amplifier must print more than 50.
-     - Not built yet. Held in ``signoff/pending`` by
-       ``laven:bench:startup``.
+     - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
+       ``startup``, 250 us long, which counts the output as settled only
+       inside the band at the end and prints 150 otherwise.
+       ``tests/test_swing_startup.py`` runs the measure with the load
+       alone in place of the amplifier (more than 50 us) and on an output
+       that passes through the band during the ramp and leaves it. The
+       fault startup_removed prints 150 us at ff_cold.
    * - T2
      - serious
      - The schematic meets every row, and a later sizing change leaves it
@@ -261,9 +303,9 @@ of its part.
      - ``signoff/pending``. At the first run of
        ``signoff/laven_opamp.toml``, on the schematic, ``laven_opamp:*`` was
        replaced by one row for each row that waits for the layout (met on
-       the schematic) and one for each row whose bench is not built yet. No
-       ROW/schematic item fails, so none is listed, and a schematic
-       regression fails CI.
+       the schematic), with its worst figure. The benches built since took
+       their rows out. No ROW/schematic item fails, so none is listed, and
+       a schematic regression fails CI.
    * - T3
      - serious
      - A sound worst-corner gap of 0.12 V becomes 0.17 V with L doubled,
@@ -272,8 +314,11 @@ of its part.
        swing_high_design at 1.2 times the worst extracted gap (never above
        0.2 V), which the design keeps and the doubled L fails. They are
        never loosened.
-     - Not built yet. Held in ``signoff/pending`` by
-       ``laven:fault:output-pmos-long``.
+     - Listed until the first extracted run, which adds the two design
+       rows. ``signoff/pending`` holds
+       ``laven_opamp:faults:output_pmos_long`` with the figures of S4. The
+       design rows will need to catch a smaller gap, not a larger one, on
+       the schematic's evidence.
    * - T4
      - serious
      - The process specification rates the HV gate at 3.3 V for L of at
@@ -285,16 +330,19 @@ of its part.
        abs(Vgs) and abs(Vds) of every device, held to 3.3 V.
      - ``tests/test_opamp_design.py`` holds every device of the amplifier
        at or above 0.6 um (NMOS) or 0.5 um (PMOS), and the sizing step
-       refuses a shorter one (``tests/test_sizing.py``). The printout of the
-       largest abs(Vgs) and abs(Vds) waits for ``make crossings``, held in
-       ``signoff/pending`` by ``laven:crossings``.
+       refuses a shorter one (``tests/test_sizing.py``). ``make crossings``
+       prints the largest abs(Vgs) and abs(Vds) of every device over the
+       loop, swing and startup runs at 14 crossings: 3.300 V of gate
+       voltage on the start-up pull-up MS3, whose gate sits at VSS, and
+       3.299 V across the output PMOS MOP at the end of the swing sweep.
+       None passes 3.3 V.
    * - T5
      - minor
      - A ramp written as 0 to 3.3 V tests start-up at 3.3 V in the 3.0 V
        crossings.
      - The ramp ends at {vdd}.
-     - Not built yet. Held in ``signoff/pending`` by
-       ``laven:bench:startup``.
+     - ``benches/startup.sp`` ramps VDD to ``{vdd}``, and ``make crossings``
+       runs it at 3.0 and 3.3 V: settle_us is 0 at all 14 crossings.
    * - T6
      - minor
      - A beta multiplier rises by 50.6 % at ff, 125 C with rppd bcs, so
@@ -302,6 +350,6 @@ of its part.
      - The output and summing branches take a reference with a flatter
        slope, and the schematic must show 250 uA or less at ff_hot.
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
-       ``dc``: 178.4 uA at ff_hot, below the 250 uA the plan asks of the
+       ``dc``: 178.7 uA at ff_hot, below the 250 uA the plan asks of the
        schematic, because the summing and output branches take the
        threshold-referenced source.

@@ -27,7 +27,8 @@ def header(process="tt", temp=27, vdd=3.3):
 
 def spiceinit():
     osdi = tech.kit_root() / "libs.tech" / "ngspice" / "osdi"
-    return "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+    models = "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+    return "set num_threads=1\n" + models
 
 
 def run(deck, folder, includes=(), process="tt", temp=27, vdd=3.3):

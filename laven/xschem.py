@@ -9,7 +9,6 @@ from laven import tech
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 XSCHEMRC = "libs.tech/xschem/xschemrc"
-TIMEOUT = 120  # seconds a cell
 
 # Undo buffer in memory: runs started in the same second otherwise clash on disk and exit 1
 SETTINGS = "set undo_type memory; set top_is_subckt 1"
@@ -67,11 +66,9 @@ def netlist(cell_folder, out_path):
                "-o", str(out_path.parent), "-N", out_path.name, str(schematic)]
     try:
         result = subprocess.run(command, cwd=out_path.parent, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=TIMEOUT, check=False)
+                                capture_output=True, text=True, check=False)
     except FileNotFoundError:
         raise XschemError("xschem is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise XschemError(f"xschem did not finish {cell} within {TIMEOUT} s") from None
 
     if result.returncode != 0:
         messages = [line for line in result.stderr.splitlines() if re.search(r"error|warning|not found|unable", line, re.I)]

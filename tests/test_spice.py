@@ -10,6 +10,12 @@ def test_header_names_the_corner_section():
     assert ".param vdd=3.0" in text
 
 
+def test_each_run_asks_for_one_thread():
+    lines = spice.spiceinit().splitlines()
+    assert lines[0] == "set num_threads=1"
+    assert sum(line.startswith("osdi ") for line in lines) == 3
+
+
 def test_unknown_process_fails():
     with pytest.raises(spice.SpiceError, match="'xx'"):
         spice.header("xx")

@@ -83,9 +83,9 @@ BUDGET = [
     pmos("MQNS", "NMOS stack, source", "vabn", "pbd", "vdd", ratio=("MB3", 0.4)),
 
     # cascode bias
-    pmos("MCP", "top cascode bias, diode", "vbpc", "vbpc", "vdd", l=2, width=0.9),
+    pmos("MCP", "top cascode bias, diode", "vbpc", "vbpc", "vdd", l=2, width=1.6),
     nmos("MCPS", "top cascode bias, sink", "vbpc", "nbb2", "vss", ratio=("MBN", 1)),
-    nmos("MCN", "bottom cascode bias, diode", "vbnc", "vbnc", "vss", l=4, width=0.8),
+    nmos("MCN", "bottom cascode bias, diode", "vbnc", "vbnc", "vss", l=4, width=1.2),
     pmos("MCNS", "bottom cascode bias, source", "vbnc", "pbd", "vdd", ratio=("MB3", 0.4)),
 ]
 

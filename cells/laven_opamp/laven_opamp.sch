@@ -796,7 +796,7 @@ N 20 1400 60 1400 {lab=vdd}
 C {devices/lab_pin.sym} 60 1400 0 1 {name=l196 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1400 0 0 {name=MCP
 l=2u
-w=0.9u
+w=1.6u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -828,7 +828,7 @@ N 500 1400 540 1400 {lab=vss}
 C {devices/lab_pin.sym} 540 1400 0 1 {name=l204 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1400 0 0 {name=MCN
 l=4u
-w=0.8u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_nmos

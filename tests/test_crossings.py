@@ -1,0 +1,268 @@
+import math
+
+import numpy
+import pytest
+
+from laven import crossings, montecarlo
+from laven.crossings import BenchRun, Crossing, Peaks
+
+HOT = Crossing("ss_hot_3v0", "ss", "wcs", "wcs", 125, 3.0)
+GAIN = {"name": "dc_gain", "figure": "loop.dc_gain_db", "min": 80}
+CURRENT = {"name": "quiescent_current", "figure": "dc.iq_ua", "max": 300}
+
+NETLIST = """** sch_path: laven_opamp.sch
+.subckt laven_opamp inp inn out vdd vss
+*.PININFO inp:I inn:I out:O vdd:B vss:B
+XMOP out gp vdd vdd sg13_hv_pmos w=462.245u l=0.5u ng=47 m=1
+XMON out gn vss
++ vss sg13_hv_nmos w=171.36u l=0.6u ng=18 m=1
+XRA nas vss vss rppd w=0.5e-6 l=53.85e-6 m=1 b=0
+XCMN out b2 cap_cmim w=49e-6 l=49e-6 m=1
+.ends
+"""
+
+DECK = """* bench: two followers
+VDD vdd 0 {vdd}
+.lib /somewhere/models.lib mos_tt
+Xlow inp_low fb_low out_low vdd 0 laven_opamp
+Xmid inp_mid fb_mid out_mid vdd 0 laven_opamp
+RL out_low 0 10k
+.control
+op
+echo "done = 1"
+quit
+.endc
+.end
+"""
+
+RAW = """Title: * bench
+Date: today
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(vdd)\tvoltage
+\t2\tv(out_low)\tvoltage
+\t3\tv(xlow.gp)\tvoltage
+Values:
+ 0\t0.000000e+00
+\t3.300000e+00
+\t1.000000e-01
+\t2.500000e+00
+ 1\t1.000000e+00
+\t3.300000e+00
+\t3.200000e+00
+\t1.000000e-01
+"""
+
+
+# LIMITS
+def test_min_limit_just_past_and_inside():
+    assert crossings.hold(GAIN, (79.999, 90.0)) == "missed"
+    assert crossings.hold(GAIN, (80.0, 90.0)) == "met"
+    assert crossings.hold(GAIN, (80.001, 80.001)) == "met"
+
+
+def test_max_limit_just_past_and_inside():
+    assert crossings.hold(CURRENT, (150.0, 300.001)) == "missed"
+    assert crossings.hold(CURRENT, (150.0, 300.0)) == "met"
+    assert crossings.hold(CURRENT, (299.999, 299.999)) == "met"
+
+
+def test_range_of_values_is_held_at_its_worst_end():
+    both = {"name": "band", "figure": "x.y", "min": 1, "max": 2}
+    assert crossings.hold(both, (1.5, 2.5)) == "missed"
+    assert crossings.hold(both, (0.5, 1.5)) == "missed"
+    assert crossings.hold(both, (1.2, 1.8)) == "met"
+
+
+# FIGURES
+def test_printout_gives_figures_ranges_and_verdicts():
+    output = ("loop ss_hot_3v0: dc_gain_db=98.09, ugb_mhz=6.097, pm_deg=55..70.4\n"
+              "row dc_gain, met on the schematic: 98.09 dB (at least 80) at ss_hot_3v0\n"
+              "Not a sign-off.\n")
+    figures, verdicts = crossings.parse_printout(output, "loop", "ss_hot_3v0")
+    assert figures == {"dc_gain_db": (98.09, 98.09), "ugb_mhz": (6.097, 6.097), "pm_deg": (55.0, 70.4)}
+    assert verdicts == {"dc_gain": "met on the schematic"}
+    assert crossings.parse_value("181.04..204.99(sigma 6.69)") == (181.04, 204.99)
+
+
+@pytest.mark.parametrize("printed", ["dc_gain_db=none", "dc_gain_db=abc", "dc_gain_db=nan", "ugb_mhz=6.1"])
+def test_missing_or_garbled_figure_fails(printed):
+    figures, verdicts = crossings.parse_printout(f"loop ss_hot_3v0: {printed}\n", "loop", "ss_hot_3v0")
+    run = BenchRun("loop", HOT, figures, verdicts)
+    holding = crossings.judge(GAIN, HOT, {("loop", HOT.name): run})
+    assert not holding.met
+    assert holding.status == "no figure"
+
+
+def test_failed_run_and_absent_bench_fail():
+    run = BenchRun("loop", HOT, {"dc_gain_db": (100.0, 100.0)}, {}, failure="signoff sim exited 2")
+    assert not crossings.judge(GAIN, HOT, {("loop", HOT.name): run}).met
+    assert not crossings.judge(GAIN, HOT, {}).met
+
+
+def test_signoff_miss_overrides_own_hold():
+    run = BenchRun("loop", HOT, {"dc_gain_db": (100.0, 100.0)}, {"dc_gain": "missed on the schematic"})
+    holding = crossings.judge(GAIN, HOT, {("loop", HOT.name): run})
+    assert not holding.met
+    assert "signoff" in holding.status
+
+
+# NETLIST
+def test_netlist_terminals_are_parsed():
+    pins, devices = crossings.parse_netlist(NETLIST)
+    assert pins == ("inp", "inn", "out", "vdd", "vss")
+    assert [(device.name, device.model, device.terminals) for device in devices] == [
+        ("XMOP", "sg13_hv_pmos", ("out", "gp", "vdd", "vdd")),
+        ("XMON", "sg13_hv_nmos", ("out", "gn", "vss", "vss")),
+        ("XRA", "rppd", ("nas", "vss", "vss")),
+        ("XCMN", "cap_cmim", ("out", "b2")),
+    ]
+    assert [device.is_mos for device in devices] == [True, True, False, False]
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(crossings.CrossingError, match="no .subckt"):
+        crossings.parse_netlist(NETLIST.replace("laven_opamp", "other"))
+
+
+def test_instances_and_node_names():
+    assert crossings.cell_instances(DECK) == [("xlow", ("inp_low", "fb_low", "out_low", "vdd", "0")),
+                                              ("xmid", ("inp_mid", "fb_mid", "out_mid", "vdd", "0"))]
+    pins, _ = crossings.parse_netlist(NETLIST)
+    nets = ("inp_low", "fb_low", "out_low", "vdd", "0")
+    assert crossings.node_vector("xlow", nets, pins, "out") == "v(out_low)"
+    assert crossings.node_vector("xlow", nets, pins, "vss") is None
+    assert crossings.node_vector("xlow", nets, pins, "gp") == "v(xlow.gp)"
+
+
+def test_voltage_deck_writes_plots_before_quit():
+    deck = crossings.voltage_deck(DECK, HOT)
+    lines = deck.splitlines()
+    assert "/somewhere/models.lib" not in deck
+    assert "cornerRES.lib res_wcs" in deck and "cornerCAP.lib cap_wcs" in deck
+    assert lines.index("  write voltages_{$plot_name}.raw") < lines.index("quit") < lines.index(".endc")
+
+
+def test_stresses_from_a_raw_file(tmp_path):
+    path = tmp_path / "voltages_dc1.raw"
+    path.write_text(RAW)
+    plot, names, values = crossings.read_raw(path)
+    assert plot == "DC transfer characteristic"
+    pins, devices = crossings.parse_netlist(NETLIST)
+    nets = ("inp_low", "fb_low", "out_low", "vdd", "0")
+    found = {(device.name, quantity): series
+             for device, quantity, series in crossings.stresses(devices[:1], pins, "xlow", nets, names, values)}
+    assert numpy.allclose(found[("XMOP", "vgs")], [2.5 - 3.3, 0.1 - 3.3])
+    assert numpy.allclose(found[("XMOP", "vds")], [0.1 - 3.3, 3.2 - 3.3])
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "voltages_dc1.raw"
+    path.write_text(RAW)
+    _, names, values = crossings.read_raw(path)
+    pins, devices = crossings.parse_netlist(NETLIST)
+    nets = ("inp_low", "fb_low", "out_low", "vdd", "0")
+    with pytest.raises(crossings.CrossingError, match="xlow.gn"):
+        list(crossings.stresses(devices[1:2], pins, "xlow", nets, names, values))
+
+
+# LARGEST VOLTAGES
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_pick_in_both_orders(order):
+    entries = [("XMOP", "vgs", -3.1, "ss_cold_3v3 swing"), ("XMOP", "vgs", 2.4, "ff_hot loop")]
+    others = [("XMON", "vds", 2.9, "ff_cold loop"), ("XMON", "vds", -3.05, "ss_hot startup")]
+    peaks = Peaks()
+    for index in order:
+        peaks.add(*entries[index])
+        peaks.add(*others[index])
+    assert peaks.found[("XMOP", "vgs")] == (3.1, "ss_cold_3v3 swing")
+    assert peaks.found[("XMON", "vds")] == (3.05, "ss_hot startup")
+    peaks.add("XMA1", "vgs", 0.9, "tt loop")
+    assert peaks.largest("vgs") == ("XMOP", 3.1, "ss_cold_3v3 swing")
+    assert peaks.largest("vds") == ("XMON", 3.05, "ss_hot startup")
+
+
+def test_series_peak_names_its_point():
+    peaks = Peaks()
+    peaks.add_series("XMON", "vgs", numpy.array([0.5, -3.2, 1.0]), "ff_cold swing xdut",
+                     numpy.array([0.0, 1.5, 3.0]), "v-sweep")
+    assert peaks.found[("XMON", "vgs")] == (3.2, "ff_cold swing xdut, v-sweep = 1.5")
+
+
+def test_voltage_hold_at_the_rating():
+    assert crossings.over_rating(3.3001)
+    assert crossings.over_rating(-3.3001)
+    assert not crossings.over_rating(3.3)
+    assert not crossings.over_rating(3.2999)
+
+
+# CONFIGURATION
+def test_locked_corner_stands_in_for_its_crossing():
+    locked = [{"name": "ss_hot", "process": "ss", "vdd": 3.3, "temp": 125, "res": "wcs", "cap": "wcs"}]
+    found = {crossing.name: crossing for crossing in crossings.crossings(locked)}
+    assert found["ss_hot"].locked and found["ss_hot"].vdd == 3.3
+    assert not found["ss_hot_3v0"].locked
+    assert len(found) == 2 * len(crossings.RANGE)
+    text = crossings.crossing_configuration(list(found.values()))
+    assert 'name = "ss_hot"' not in text and 'name = "ss_hot_3v0"' in text
+    assert 'name = "tt_hot_rbcs_3v3"\nprocess = "tt"\nvdd = 3.3\ntemp = 125\nres = "bcs"\n\n' in text
+
+
+def test_section_goes_to_the_fallback_without_markers(tmp_path):
+    target = tmp_path / "design.md"
+    fallback = tmp_path / "crossings.md"
+    target.write_text("# design\n")
+    assert crossings.write_section("crossings", "table", "crossings", target, fallback) == fallback
+    written = fallback.read_text()
+    assert "<!-- crossings, typed by laven/crossings.py -->\ntable\n<!-- end of crossings -->" in written
+    start, end = "<!-- crossings, typed by laven/crossings.py -->", "<!-- end of crossings -->"
+    target.write_text(f"a\n{start}\nold\n{end}\nb\n")
+    assert crossings.write_section("crossings", "new", "crossings", target, fallback) == target
+    assert target.read_text() == f"a\n{start}\nnew\n{end}\nb\n"
+
+
+# MONTE CARLO
+def test_statistics_at_one_point():
+    spread = montecarlo.Spread("dc", "iq_ua", "uA", [1.0, 2.0, 3.0, 6.0], limit=2.5, side="max")
+    assert spread.mean == 3.0
+    assert math.isclose(spread.sigma, math.sqrt((4 + 1 + 0 + 9) / 3))
+    assert (spread.least, spread.greatest) == (1.0, 6.0)
+    assert spread.beyond == 2
+    below = montecarlo.Spread("cmrr", "dc_db", "dB", [69.9, 70.0, 85.0], limit=70, side="min")
+    assert below.beyond == 1
+
+
+def sample_runs(tmp_path, logs):
+    for number, text in enumerate(logs, start=1):
+        folder = tmp_path / "spec" / "dc" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    return tmp_path
+
+
+def test_sample_values_in_order(tmp_path):
+    out = sample_runs(tmp_path, [f"Circuit: dc\niq_ua = {value}\nvos_mv = 0.1\n" for value in (180, 190, 170)])
+    assert montecarlo.sample_values(out, "dc", "iq_ua", 3) == ("tt", [180.0, 190.0, 170.0])
+
+
+@pytest.mark.parametrize("log", ["vos_mv = 0.1\n", "iq_ua = none\n", "dc: the follower does not follow its input\n"])
+def test_missing_or_garbled_sample_fails(tmp_path, log):
+    out = sample_runs(tmp_path, ["iq_ua = 180\n", log])
+    with pytest.raises(montecarlo.MonteCarloError, match="sample 2"):
+        montecarlo.sample_values(out, "dc", "iq_ua", 2)
+
+
+def test_missing_sample_run_fails(tmp_path):
+    out = sample_runs(tmp_path, ["iq_ua = 180\n"])
+    with pytest.raises(montecarlo.MonteCarloError, match="1 sample runs"):
+        montecarlo.sample_values(out, "dc", "iq_ua", 2)
+
+
+def test_printed_spread_is_read():
+    output = "dc tt mismatch: iq_ua=181.04..204.99(sigma 6.69), vos_mv=-2.2159..3.059(sigma 1.44)\n"
+    assert montecarlo.printed_spread(output, "dc", "tt", "vos_mv") == (-2.2159, 3.059, 1.44)
+    assert montecarlo.printed_spread(output, "dc", "tt", "dc_db") is None
