@@ -293,7 +293,7 @@ The cmrr row (stretch, at least 70 dB in every mismatch sample) is missed. signo
 
 ## Input gm over the common mode
 
-The gm_variation row (stretch, at most 15 %) is met at five corners, 10.7 % (ff_hot) to 13.5 % (tt), and missed at ff_cold with 15.55 %. The gm bench reads the loop's crossover with the output held at VDD/2 while the common mode runs from VSS to VDD, so the figure follows the pairs' gm, each near weak inversion at its own tail current. The bench prints no gm of each pair, so which end moves at ff_cold was not measured. The switched current is copied 1:1 (MNM1 to MNM2), and a ratio other than 1 shifts the NMOS-only end against the PMOS-only end. No other ratio was tried, because a ratio chosen for ff_cold also moves the spread at the other five corners. signoff prints the miss as a note of every run. `signoff/pending` cannot hold it, because signoff refuses a pending row under which no item fails and a stretch row is no item, so this note and the README list it.
+The gm_variation row (stretch, at most 15 %) is met at five corners, 10.7 % (ff_hot) to 13.5 % (tt), and missed at ff_cold with 15.55 %. The gm bench reads the loop's crossover with the output held at VDD/2 while the common mode runs from VSS to VDD, so the figure follows the pairs' gm, each near weak inversion at its own tail current. The bench's log of that signoff run (build/signoff/laven_opamp/spec/gm/CORNER/run.log) gives the least crossover at 1.4 V and the most at 1.7 V at both tt and ff_cold, at 1.5 V and 1.8 V at ss_hot, and at 1.7 V and 2.0 V at ff_hot. The spread is therefore made inside the current switch's takeover, not between the NMOS-only and PMOS-only ends: the least lies just below the common mode where `python doc/tail_share.py` shows the NMOS pair starting to conduct, and the most near the middle of the takeover, where both pairs conduct. Mending it means shaping the takeover (the switch's gm against the pairs', or the 1:1 copy of MNM1 to MNM2), which moves the spread at every corner at once, and was not tried. signoff prints the miss as a note of every run. `signoff/pending` cannot hold it, because signoff refuses a pending row under which no item fails and a stretch row is no item, so this note and the README list it.
 
 ## The output_pmos_long fault
 
