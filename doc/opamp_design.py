@@ -2,10 +2,8 @@
 
 import argparse
 import csv
-import datetime
 import fnmatch
 import hashlib
-import json
 import math
 import re
 import sys
@@ -16,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laven import mos, noise, passives, sizing, spice, tech
+from laven import mos, noise, passives, runfolder, sizing, spice, tech
 from laven.build import ROOT, load_script
 
 COMMAND = "signoff run signoff/laven_opamp.toml"
@@ -57,8 +55,7 @@ WHERE_SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 WHERE_STATISTIC = re.compile(r"^(\S+), (\w+) of (\d+) samples$")
 
 
-class RunError(RuntimeError):
-    pass
+RunError = runfolder.RunError
 
 
 # MARKERS
@@ -98,20 +95,7 @@ def limit_text(row):
 
 # RUN FOLDER
 def read_report(run):
-    if not run.is_dir():
-        raise RunError(f"{run} is missing; run `{COMMAND}` first")
-    path = run / "report.json"
-    if not path.is_file():
-        raise RunError(f"{path} is missing")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise RunError(f"{path} cannot be read: {error}") from None
-    for key in ("version", "verdict"):
-        if key not in report:
-            raise RunError(f"{path} gives no {key}")
-    made = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
-    return report, made
+    return runfolder.read_report(run, COMMAND)
 
 
 def read_values(run, specs):

@@ -3,7 +3,6 @@
 import collections
 import csv
 import datetime
-import json
 import math
 import re
 import statistics
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from laven import mirror, spice, taps, tech
+from laven import mirror, runfolder, spice, taps, tech
 from laven.build import ROOT, cell_scripts, load_script, new_layout
 from laven.checks import CheckError, latchup, load, region, ring
 
@@ -77,8 +76,7 @@ CMIM_PINS = {
 }
 
 
-class RunError(RuntimeError):
-    pass
+RunError = runfolder.RunError
 
 
 # SPECIFICATION
@@ -104,19 +102,7 @@ def typical(corners):
 
 # RUN FOLDER
 def read_report(run):
-    if not run.is_dir():
-        raise RunError(f"{run} is missing; run `{COMMAND}` first")
-    path = run / "report.json"
-    if not path.is_file():
-        raise RunError(f"{path} is missing")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise RunError(f"{path} cannot be read: {error}") from None
-    for key in ("version", "verdict", "figures"):
-        if key not in report:
-            raise RunError(f"{path} gives no {key}")
-    return report
+    return runfolder.read_report(run, COMMAND, ("version", "verdict", "figures"))[0]
 
 
 def report_figure(report, name, run):

@@ -7,7 +7,7 @@ which the design note estimates the common-mode rejection of a mismatched input 
 
 import sys
 
-from laven import spice, tech
+from laven import spice
 from laven.build import ROOT
 
 NETLIST = ROOT / "build" / "netlist" / "laven_opamp.spice"
@@ -16,10 +16,8 @@ VDD = 3.3
 
 
 def deck():
-    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
     return f"""tail_share: NMOS tail current of laven_opamp against the common mode
-.lib {models / 'cornerRES.lib'} res_typ
-.lib {models / 'cornerCAP.lib'} cap_typ
+{spice.passive_libraries().rstrip()}
 VDD vdd 0 {VDD}
 VMID mid 0 {VDD / 2}
 VIN inp 0 {VDD / 2}

@@ -356,9 +356,7 @@ def cell_instances(deck, cell=CELL):
 
 # VOLTAGE RUNS
 def passive_libraries(crossing):
-    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
-    return (f".lib {models / 'cornerRES.lib'} res_{crossing.res}\n"
-            f".lib {models / 'cornerCAP.lib'} cap_{crossing.cap}\n")
+    return spice.passive_libraries(crossing.res, crossing.cap)
 
 
 def voltage_deck(deck, crossing, cell=CELL):

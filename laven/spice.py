@@ -51,6 +51,22 @@ def run(deck, folder, includes=(), process="tt", temp=27, vdd=3.3):
     return output
 
 
+def passive_libraries(res="typ", cap="typ"):
+    """The kit's rppd and MIM corner sections, which signoff adds to a bench itself."""
+    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+    return f".lib {models / 'cornerRES.lib'} res_{res}\n.lib {models / 'cornerCAP.lib'} cap_{cap}\n"
+
+
+def run_bench(deck, folder, cells, res="typ", cap="typ", **corner):
+    """Run a bench deck on the cell netlist `cells` (text) as signoff would, with the passive corners added."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    path.write_text(cells)
+    title, _, body = deck.partition("\n")
+    return run(title + "\n" + passive_libraries(res, cap) + body, folder, includes=[path], **corner)
+
+
 def figures(output):
     """Every `name = number` line of an ngspice output; a value that is not a finite number is an error."""
     found = {}

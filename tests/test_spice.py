@@ -39,3 +39,9 @@ def test_resistor_divider_by_hand(tmp_path):
     deck = "* divider\nV1 a 0 {vdd}\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet vb = v(b)\necho \"vb = $&vb\"\n.endc\n.end\n"
     found = spice.figures(spice.run(deck, tmp_path, vdd=2.0))
     assert found["vb"] == pytest.approx(1.5)
+
+
+def test_passive_libraries_name_both_corners():
+    text = spice.passive_libraries("bcs", "wcs")
+    assert "cornerRES.lib res_bcs" in text
+    assert "cornerCAP.lib cap_wcs" in text

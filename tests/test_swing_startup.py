@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from laven import spice, tech
+from laven import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "opamp"
@@ -35,14 +35,7 @@ def changed(text, old, new):
 
 def simulate(folder, deck, cells):
     """Run a bench on the given cells, with the resistor and capacitor models that signoff adds itself."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cells.spice"
-    path.write_text(cells)
-    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
-    title, _, body = deck.partition("\n")
-    libraries = f".lib {models / 'cornerRES.lib'} res_typ\n.lib {models / 'cornerCAP.lib'} cap_typ\n"
-    output = spice.run(title + "\n" + libraries + body, folder, includes=[path], vdd=VDD)
+    output = spice.run_bench(deck, folder, cells, vdd=VDD)
     return output, spice.figures(output)
 
 
