@@ -7,7 +7,7 @@ VMID mid 0 {vdd/2}
 
 * INVERTING AMPLIFIER OF GAIN -1
 * inp is held at VDD/2, so the open-loop gain is -dVout / d(v(inn) - v(inp)) along the sweep.
-VIN in 0 0
+VIN in 0 {vdd/2}
 RIN in inn 100k
 RFB inn out 100k
 Xdut mid inn out vdd 0 laven_opamp
@@ -15,53 +15,64 @@ RL out mid 10k
 CL out mid 10p
 
 .control
+* OPERATING POINT
+* VIN rests at VDD/2, where a working amplifier is linear and its operating point converges. Each sweep
+* then steps outward from just inside mid-supply, one point from the last, so no operating point is
+* sought with the amplifier driven into a rail.
 op
-let rail = v(vdd)
+let into_high = v(vdd) / 2 + 5m
 
-* SWEEP
-* Input steps of 1 mV move the output by 1 mV while the amplifier holds its gain, from VDD down to VSS.
-dc vin 0 $&rail 1m
+* TOWARD VDD
+* VIN falls in 1 mV steps from 5 mV above VDD/2 to VSS, and the output rises from VDD/2 to VDD.
+dc vin $&into_high 0 -1m
 let top = v(vdd)[0]
 let half = top / 2
 let gain = -deriv(v(out)) / deriv(v(inn) - v(mid))
 let closed = deriv(v(out))
 
-* MID-SUPPLY GAIN
 * A dead or absent amplifier also passes VDD/2 on the output, so the figures count only where the
-* closed-loop gain at VDD/2 lies within 10 % of -1.
-let vin_mid = -1
-meas dc vin_mid when v(out) = $&half cross = 1
+* closed-loop gain at VDD/2 lies within 10 % of -1. The gap is the first 6 dB point going outward, and a
+* side whose gain never falls 6 dB has no crossing and prints nothing.
 let closed_mid = 0
-if vin_mid >= 0
-  meas dc closed_mid find closed at = $&vin_mid
-  meas dc gain_mid find gain at = $&vin_mid
-end
-
-* GAPS
-* Going outward from VDD/2: the low side is the first 6 dB point above vin_mid in the sweep, the high
-* side the last one below it. A side whose gain never falls 6 dB has no crossing and prints nothing.
+meas dc closed_mid find closed when v(out) = $&half cross = 1
 if closed_mid < -0.9 and closed_mid > -1.1
+  meas dc gain_mid find gain when v(out) = $&half cross = 1
   let floor = gain_mid * 10^(-6 / 20)
-  let vin_low = -1
-  let vin_high = -1
-  meas dc vin_low when gain = $&floor cross = 1 from = $&vin_mid
-  meas dc vin_high when gain = $&floor cross = last to = $&vin_mid
-  if vin_low >= 0
-    meas dc out_low find v(out) at = $&vin_low
-    let low_gap_v = out_low
-    echo "low_gap_v = $&low_gap_v"
-  else
-    echo "swing: the gain never falls 6 dB between VDD/2 and VSS, no low_gap_v"
-  end
-  if vin_high >= 0
-    meas dc out_high find v(out) at = $&vin_high
+  let out_high = -1
+  meas dc out_high find v(out) when gain = $&floor cross = 1
+  if out_high >= 0
     let high_gap_v = top - out_high
     echo "high_gap_v = $&high_gap_v"
   else
     echo "swing: the gain never falls 6 dB between VDD/2 and VDD, no high_gap_v"
   end
 else
-  echo "swing: the closed-loop gain at VDD/2 is not within 10 % of -1, no figure"
+  echo "swing: the closed-loop gain at VDD/2 is not within 10 % of -1, no high_gap_v"
+end
+
+* TOWARD VSS
+* VIN rises in 1 mV steps from 5 mV below VDD/2 to VDD, and the output falls from VDD/2 to VSS.
+let into_low = half - 5m
+dc vin $&into_low $&top 1m
+let top = v(vdd)[0]
+let half = top / 2
+let gain = -deriv(v(out)) / deriv(v(inn) - v(mid))
+let closed = deriv(v(out))
+let closed_mid_low = 0
+meas dc closed_mid_low find closed when v(out) = $&half cross = 1
+if closed_mid_low < -0.9 and closed_mid_low > -1.1
+  meas dc gain_mid_low find gain when v(out) = $&half cross = 1
+  let floor = gain_mid_low * 10^(-6 / 20)
+  let out_low = -1
+  meas dc out_low find v(out) when gain = $&floor cross = 1
+  if out_low >= 0
+    let low_gap_v = out_low
+    echo "low_gap_v = $&low_gap_v"
+  else
+    echo "swing: the gain never falls 6 dB between VDD/2 and VSS, no low_gap_v"
+  end
+else
+  echo "swing: the closed-loop gain at VDD/2 is not within 10 % of -1, no low_gap_v"
 end
 .endc
 

@@ -43,10 +43,10 @@ Findings
        Budgets).
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
        ``psrr``. 90 % of the Miller capacitance (CMN, 3.6 pF) returns to
-       b2, the source of the bottom cascode. psrr_vdd is 56.5 dB at
-       ss_hot, the least of the six corners, and 61.6 dB at tt. Over the 14
-       crossings of ``make crossings`` the least is 55.1 dB (ff with rppd
-       and MIM wcs, 3.3 V). The row on the extracted layout waits for the
+       b2, the source of the bottom cascode. psrr_vdd is 54.2 dB at
+       ss_hot, the least of the six corners, and 56.4 dB at tt. Over the 14
+       crossings of ``make crossings`` the least is the same 54.2 dB
+       (ss_hot). The row on the extracted layout waits for the
        layout.
    * - R2
      - blocker
@@ -61,7 +61,11 @@ Findings
        ``swing``, which takes each gap at the first 6 dB drop going outward
        (``tests/test_swing_startup.py`` runs its measure on synthetic
        curves with known 6 dB points and on a curve that never drops). The
-       largest gaps are 0.169 V low (ss_hot) and 0.154 V high (ff_hot).
+       largest gaps are 0.170 V low (ss_hot) and 0.154 V high (ff_hot).
+       Each sweep steps outward from mid-supply, so no operating point is
+       sought with the amplifier driven into a rail; the first bench swept
+       from VSS and failed to find one at ss, -40 C, 3.3 V in
+       ``make crossings``.
        output_pmos_long is not caught, see S4 and T3.
    * - R3
      - blocker
@@ -94,11 +98,11 @@ Findings
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
        ``dc`` at ff_hot. The summing circuit and the output take their
        current from a threshold-referenced source (I = Vgs/RB), and only
-       the input tails copy the beta multiplier. iq_ua is 178.7 uA at
-       ff_hot and 181.5 uA at tt, the most 185.4 uA at fs, and at most
-       190.0 uA over the 30 mismatch samples (213.1 uA over the 300 of
-       ``make mc``). ``make crossings`` gives 193.2 uA for tt at 125 C with
-       rppd bcs at 3.3 V and 240.1 uA, the most of its 14 crossings, for ss
+       the input tails copy the beta multiplier. iq_ua is 179.1 uA at
+       ff_hot, the most of the six corners, and 171.0 uA at tt, and at most
+       188.4 uA over the 30 mismatch samples (211.2 uA over the 300 of
+       ``make mc``). ``make crossings`` gives 192.8 uA for tt at 125 C with
+       rppd bcs at 3.3 V and 201.5 uA, the most of its 14 crossings, for ss
        with rppd and MIM bcs at 3.3 V.
    * - R5
      - serious
@@ -217,9 +221,9 @@ the run that now holds it.
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
        ``loop`` (Middlebrook's double injection). The loaded follower runs
        at 0.3 V, VDD/2 and VDD - 0.3 V, and pm_deg and ugb_mhz print the
-       least of the three. The least phase margin is 61.3 deg (ff_hot) and
-       the least bandwidth 6.14 MHz (ss_hot). Over the 14 crossings the
-       least are 59.6 deg (ff_hot at 3.0 V) and 6.07 MHz (ss_hot at
+       least of the three. The least phase margin is 59.3 deg (ff_hot) and
+       the least bandwidth 5.80 MHz (ss_hot). Over the 14 crossings the
+       least are 57.9 deg (ff_hot at 3.0 V) and 5.79 MHz (ss_hot at
        3.0 V).
    * - S3
      - serious
@@ -233,7 +237,10 @@ the run that now holds it.
        ``signoff sim --schematic``): the benches dc, loop, noise, psrr,
        startup and swing at 14 crossings, 3.0 and 3.3 V for ss and ff at
        -40 and 125 C among them. Every binding row is met at every
-       crossing; the design note gives the table. It is run by hand before
+       crossing; the design note gives the table. Its first run on the
+       present sizing found no figure for the swing rows at ss, -40 C,
+       3.3 V, where the swing bench's first operating point did not
+       converge, and the bench was mended as R2 says. It is run by hand before
        each release, outside CI.
    * - S4
      - serious
@@ -252,10 +259,10 @@ the run that now holds it.
        ``signoff sim signoff/laven_opamp.toml swing --schematic`` on the
        patched copy gives a largest high gap of 0.127 V (ff_hot) against
        0.154 V for the design, and a largest low gap of 0.143 V against
-       0.169 V. The class-AB stacks hold the output PMOS's gate at the
+       0.170 V. The class-AB stacks hold the output PMOS's gate at the
        drop of its replica MQP1, which the patch leaves alone, so the
        longer device idles at less current. The mid-supply open-loop gain
-       falls (41 478 against 61 902 at tt), and the 6 dB point that
+       falls (35 629 against 52 734 at tt), and the 6 dB point that
        defines the gap moves outward with it.
 
 Cases of the review of the changed plan
@@ -350,6 +357,6 @@ status gives the run that now holds each.
      - The output and summing branches take a reference with a flatter
        slope, and the schematic must show 250 uA or less at ff_hot.
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
-       ``dc``: 178.7 uA at ff_hot, below the 250 uA the plan asks of the
+       ``dc``: 179.1 uA at ff_hot, below the 250 uA the plan asks of the
        schematic, because the summing and output branches take the
        threshold-referenced source.

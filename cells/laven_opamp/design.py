@@ -36,13 +36,12 @@ BUDGET = [
     pmos("MPX1", "top make-up into a1", "a1", "px", "vdd", ratio=("MPX", 0.5)),
     pmos("MPX2", "top make-up into a2", "a2", "px", "vdd", ratio=("MPX", 0.5)),
     pmos("MVS1", "switch level, diode", "vs1", "vs1", "vdd", l=1, current=3.68 * A, gm_id=10.7),
-    pmos("MVS2", "switch level, diode", "vsw", "vsw", "vs1", ratio=("MVS1", 1)),
     nmos("MVS3", "switch level, sink", "vsw", "vna", "vss", ratio=("MA1", 1)),
 
     # complementary input pairs
     nmos("MN1", "NMOS input, inp", "a2", "inp", "tailn", l=0.6, current=4.08 * A, gm_id=27.2, fingers="noise"),
     nmos("MN2", "NMOS input, inn", "a1", "inn", "tailn", ratio=("MN1", 1)),
-    pmos("MP1", "PMOS input, inp", "b2", "inp", "tailp", l=0.5, current=4.81 * A, gm_id=24.0, fingers="noise"),
+    pmos("MP1", "PMOS input, inp", "b2", "inp", "tailp", l=1.0, current=4.81 * A, gm_id=24.0, fingers="noise"),
     pmos("MP2", "PMOS input, inn", "b1", "inn", "tailp", ratio=("MP1", 1)),
 
     # threshold-referenced current for the summing circuit and the output, kicked by the beta multiplier
@@ -93,9 +92,10 @@ BUDGET = [
 RPPD_SHEET = 260.0  # ohm/sq
 PASSIVES = [
     {"kind": "rppd", "name": "RA", "w": 0.5, "l": 53.85, "body": "vss", "plus": "nas", "minus": "vss"},  # 28 kOhm
+    {"kind": "rppd", "name": "RS", "w": 0.5, "l": 394.0, "body": "vss", "plus": "vs1", "minus": "vsw"},  # 205 kOhm
     {"kind": "rppd", "name": "RB", "w": 0.5, "l": 288.45, "body": "vss", "plus": "nba", "minus": "vss"},  # 150 kOhm
-    {"kind": "cmim", "name": "CMN", "w": 49.0, "l": 49.0, "plus": "out", "minus": "b2"},  # 3.6 pF, 90 % to VSS side
-    {"kind": "cmim", "name": "CMP", "w": 16.33, "l": 16.33, "plus": "out", "minus": "a2"},  # 0.4 pF
+    {"kind": "cmim", "name": "CMN", "w": 50.5, "l": 50.5, "plus": "out", "minus": "b2"},  # 3.83 pF, 90 % to VSS side
+    {"kind": "cmim", "name": "CMP", "w": 16.83, "l": 16.83, "plus": "out", "minus": "a2"},  # 0.42 pF
 ]
 
 

@@ -266,23 +266,7 @@ N 1700 430 1700 470 {lab=vs1}
 C {devices/lab_pin.sym} 1700 470 0 1 {name=l63 sig_type=std_logic lab=vs1}
 N 1700 400 1740 400 {lab=vdd}
 C {devices/lab_pin.sym} 1740 400 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MVS2
-l=1u
-w=10.05u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 20 570 20 530 {lab=vs1}
-C {devices/lab_pin.sym} 20 530 0 1 {name=l65 sig_type=std_logic lab=vs1}
-N -20 600 -60 600 {lab=vsw}
-C {devices/lab_pin.sym} -60 600 0 0 {name=l66 sig_type=std_logic lab=vsw}
-N 20 630 20 670 {lab=vsw}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l67 sig_type=std_logic lab=vsw}
-N 20 600 60 600 {lab=vdd}
-C {devices/lab_pin.sym} 60 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 600 0 0 {name=MVS3
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MVS3
 l=2u
 w=4u
 ng=1
@@ -290,15 +274,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 260 570 260 530 {lab=vsw}
-C {devices/lab_pin.sym} 260 530 0 1 {name=l69 sig_type=std_logic lab=vsw}
-N 220 600 180 600 {lab=vna}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l70 sig_type=std_logic lab=vna}
-N 260 630 260 670 {lab=vss}
-C {devices/lab_pin.sym} 260 670 0 1 {name=l71 sig_type=std_logic lab=vss}
-N 260 600 300 600 {lab=vss}
-C {devices/lab_pin.sym} 300 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 600 0 0 {name=MN1
+N 20 570 20 530 {lab=vsw}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l65 sig_type=std_logic lab=vsw}
+N -20 600 -60 600 {lab=vna}
+C {devices/lab_pin.sym} -60 600 0 0 {name=l66 sig_type=std_logic lab=vna}
+N 20 630 20 670 {lab=vss}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l67 sig_type=std_logic lab=vss}
+N 20 600 60 600 {lab=vss}
+C {devices/lab_pin.sym} 60 600 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 600 0 0 {name=MN1
 l=0.6u
 w=80.955u
 ng=9
@@ -306,63 +290,63 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 500 570 500 530 {lab=a2}
-C {devices/lab_pin.sym} 500 530 0 1 {name=l73 sig_type=std_logic lab=a2}
-N 460 600 420 600 {lab=inp}
-C {devices/lab_pin.sym} 420 600 0 0 {name=l74 sig_type=std_logic lab=inp}
+N 260 570 260 530 {lab=a2}
+C {devices/lab_pin.sym} 260 530 0 1 {name=l69 sig_type=std_logic lab=a2}
+N 220 600 180 600 {lab=inp}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l70 sig_type=std_logic lab=inp}
+N 260 630 260 670 {lab=tailn}
+C {devices/lab_pin.sym} 260 670 0 1 {name=l71 sig_type=std_logic lab=tailn}
+N 260 600 300 600 {lab=vss}
+C {devices/lab_pin.sym} 300 600 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 600 0 0 {name=MN2
+l=0.6u
+w=80.955u
+ng=9
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 500 570 500 530 {lab=a1}
+C {devices/lab_pin.sym} 500 530 0 1 {name=l73 sig_type=std_logic lab=a1}
+N 460 600 420 600 {lab=inn}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l74 sig_type=std_logic lab=inn}
 N 500 630 500 670 {lab=tailn}
 C {devices/lab_pin.sym} 500 670 0 1 {name=l75 sig_type=std_logic lab=tailn}
 N 500 600 540 600 {lab=vss}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=MN2
-l=0.6u
-w=80.955u
-ng=9
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 600 0 0 {name=MP1
+l=1u
+w=614.11u
+ng=62
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-N 740 570 740 530 {lab=a1}
-C {devices/lab_pin.sym} 740 530 0 1 {name=l77 sig_type=std_logic lab=a1}
-N 700 600 660 600 {lab=inn}
-C {devices/lab_pin.sym} 660 600 0 0 {name=l78 sig_type=std_logic lab=inn}
-N 740 630 740 670 {lab=tailn}
-C {devices/lab_pin.sym} 740 670 0 1 {name=l79 sig_type=std_logic lab=tailn}
-N 740 600 780 600 {lab=vss}
-C {devices/lab_pin.sym} 780 600 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 600 0 0 {name=MP1
-l=0.5u
-w=243.625u
-ng=25
+N 740 570 740 530 {lab=tailp}
+C {devices/lab_pin.sym} 740 530 0 1 {name=l77 sig_type=std_logic lab=tailp}
+N 700 600 660 600 {lab=inp}
+C {devices/lab_pin.sym} 660 600 0 0 {name=l78 sig_type=std_logic lab=inp}
+N 740 630 740 670 {lab=b2}
+C {devices/lab_pin.sym} 740 670 0 1 {name=l79 sig_type=std_logic lab=b2}
+N 740 600 780 600 {lab=vdd}
+C {devices/lab_pin.sym} 780 600 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 600 0 0 {name=MP2
+l=1u
+w=614.11u
+ng=62
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 N 980 570 980 530 {lab=tailp}
 C {devices/lab_pin.sym} 980 530 0 1 {name=l81 sig_type=std_logic lab=tailp}
-N 940 600 900 600 {lab=inp}
-C {devices/lab_pin.sym} 900 600 0 0 {name=l82 sig_type=std_logic lab=inp}
-N 980 630 980 670 {lab=b2}
-C {devices/lab_pin.sym} 980 670 0 1 {name=l83 sig_type=std_logic lab=b2}
+N 940 600 900 600 {lab=inn}
+C {devices/lab_pin.sym} 900 600 0 0 {name=l82 sig_type=std_logic lab=inn}
+N 980 630 980 670 {lab=b1}
+C {devices/lab_pin.sym} 980 670 0 1 {name=l83 sig_type=std_logic lab=b1}
 N 980 600 1020 600 {lab=vdd}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MP2
-l=0.5u
-w=243.625u
-ng=25
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 1220 570 1220 530 {lab=tailp}
-C {devices/lab_pin.sym} 1220 530 0 1 {name=l85 sig_type=std_logic lab=tailp}
-N 1180 600 1140 600 {lab=inn}
-C {devices/lab_pin.sym} 1140 600 0 0 {name=l86 sig_type=std_logic lab=inn}
-N 1220 630 1220 670 {lab=b1}
-C {devices/lab_pin.sym} 1220 670 0 1 {name=l87 sig_type=std_logic lab=b1}
-N 1220 600 1260 600 {lab=vdd}
-C {devices/lab_pin.sym} 1260 600 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=MB1
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MB1
 l=2u
 w=20.19u
 ng=3
@@ -370,15 +354,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1460 570 1460 530 {lab=nbb}
-C {devices/lab_pin.sym} 1460 530 0 1 {name=l89 sig_type=std_logic lab=nbb}
-N 1420 600 1380 600 {lab=nba}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l90 sig_type=std_logic lab=nba}
-N 1460 630 1460 670 {lab=vss}
-C {devices/lab_pin.sym} 1460 670 0 1 {name=l91 sig_type=std_logic lab=vss}
-N 1460 600 1500 600 {lab=vss}
-C {devices/lab_pin.sym} 1500 600 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=MB2
+N 1220 570 1220 530 {lab=nbb}
+C {devices/lab_pin.sym} 1220 530 0 1 {name=l85 sig_type=std_logic lab=nbb}
+N 1180 600 1140 600 {lab=nba}
+C {devices/lab_pin.sym} 1140 600 0 0 {name=l86 sig_type=std_logic lab=nba}
+N 1220 630 1220 670 {lab=vss}
+C {devices/lab_pin.sym} 1220 670 0 1 {name=l87 sig_type=std_logic lab=vss}
+N 1220 600 1260 600 {lab=vss}
+C {devices/lab_pin.sym} 1260 600 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=MB2
 l=2u
 w=8.035u
 ng=1
@@ -386,15 +370,31 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1700 570 1700 530 {lab=pbd}
-C {devices/lab_pin.sym} 1700 530 0 1 {name=l93 sig_type=std_logic lab=pbd}
-N 1660 600 1620 600 {lab=nbb}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l94 sig_type=std_logic lab=nbb}
-N 1700 630 1700 670 {lab=nba}
-C {devices/lab_pin.sym} 1700 670 0 1 {name=l95 sig_type=std_logic lab=nba}
-N 1700 600 1740 600 {lab=vss}
-C {devices/lab_pin.sym} 1740 600 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MB3
+N 1460 570 1460 530 {lab=pbd}
+C {devices/lab_pin.sym} 1460 530 0 1 {name=l89 sig_type=std_logic lab=pbd}
+N 1420 600 1380 600 {lab=nbb}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l90 sig_type=std_logic lab=nbb}
+N 1460 630 1460 670 {lab=nba}
+C {devices/lab_pin.sym} 1460 670 0 1 {name=l91 sig_type=std_logic lab=nba}
+N 1460 600 1500 600 {lab=vss}
+C {devices/lab_pin.sym} 1500 600 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MB3
+l=3u
+w=70.52u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1700 570 1700 530 {lab=vdd}
+C {devices/lab_pin.sym} 1700 530 0 1 {name=l93 sig_type=std_logic lab=vdd}
+N 1660 600 1620 600 {lab=pbd}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l94 sig_type=std_logic lab=pbd}
+N 1700 630 1700 670 {lab=pbd}
+C {devices/lab_pin.sym} 1700 670 0 1 {name=l95 sig_type=std_logic lab=pbd}
+N 1700 600 1740 600 {lab=vdd}
+C {devices/lab_pin.sym} 1740 600 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MB4
 l=3u
 w=70.52u
 ng=8
@@ -406,27 +406,11 @@ N 20 770 20 730 {lab=vdd}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l97 sig_type=std_logic lab=vdd}
 N -20 800 -60 800 {lab=pbd}
 C {devices/lab_pin.sym} -60 800 0 0 {name=l98 sig_type=std_logic lab=pbd}
-N 20 830 20 870 {lab=pbd}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l99 sig_type=std_logic lab=pbd}
+N 20 830 20 870 {lab=nbb}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l99 sig_type=std_logic lab=nbb}
 N 20 800 60 800 {lab=vdd}
 C {devices/lab_pin.sym} 60 800 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=MB4
-l=3u
-w=70.52u
-ng=8
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 260 770 260 730 {lab=vdd}
-C {devices/lab_pin.sym} 260 730 0 1 {name=l101 sig_type=std_logic lab=vdd}
-N 220 800 180 800 {lab=pbd}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l102 sig_type=std_logic lab=pbd}
-N 260 830 260 870 {lab=nbb}
-C {devices/lab_pin.sym} 260 870 0 1 {name=l103 sig_type=std_logic lab=nbb}
-N 260 800 300 800 {lab=vdd}
-C {devices/lab_pin.sym} 300 800 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 800 0 0 {name=MBK
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=MBK
 l=2u
 w=0.5u
 ng=1
@@ -434,15 +418,31 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+N 260 770 260 730 {lab=vdd}
+C {devices/lab_pin.sym} 260 730 0 1 {name=l101 sig_type=std_logic lab=vdd}
+N 220 800 180 800 {lab=pad}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l102 sig_type=std_logic lab=pad}
+N 260 830 260 870 {lab=nbb}
+C {devices/lab_pin.sym} 260 870 0 1 {name=l103 sig_type=std_logic lab=nbb}
+N 260 800 300 800 {lab=vdd}
+C {devices/lab_pin.sym} 300 800 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 800 0 0 {name=MP3
+l=3u
+w=352.62u
+ng=36
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
 N 500 770 500 730 {lab=vdd}
 C {devices/lab_pin.sym} 500 730 0 1 {name=l105 sig_type=std_logic lab=vdd}
-N 460 800 420 800 {lab=pad}
-C {devices/lab_pin.sym} 420 800 0 0 {name=l106 sig_type=std_logic lab=pad}
-N 500 830 500 870 {lab=nbb}
-C {devices/lab_pin.sym} 500 870 0 1 {name=l107 sig_type=std_logic lab=nbb}
+N 460 800 420 800 {lab=pbd}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l106 sig_type=std_logic lab=pbd}
+N 500 830 500 870 {lab=a1}
+C {devices/lab_pin.sym} 500 870 0 1 {name=l107 sig_type=std_logic lab=a1}
 N 500 800 540 800 {lab=vdd}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 800 0 0 {name=MP3
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 800 0 0 {name=MP4
 l=3u
 w=352.62u
 ng=36
@@ -454,27 +454,27 @@ N 740 770 740 730 {lab=vdd}
 C {devices/lab_pin.sym} 740 730 0 1 {name=l109 sig_type=std_logic lab=vdd}
 N 700 800 660 800 {lab=pbd}
 C {devices/lab_pin.sym} 660 800 0 0 {name=l110 sig_type=std_logic lab=pbd}
-N 740 830 740 870 {lab=a1}
-C {devices/lab_pin.sym} 740 870 0 1 {name=l111 sig_type=std_logic lab=a1}
+N 740 830 740 870 {lab=a2}
+C {devices/lab_pin.sym} 740 870 0 1 {name=l111 sig_type=std_logic lab=a2}
 N 740 800 780 800 {lab=vdd}
 C {devices/lab_pin.sym} 780 800 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MP4
-l=3u
-w=352.62u
-ng=36
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MP5
+l=2u
+w=162.01u
+ng=17
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 980 770 980 730 {lab=vdd}
-C {devices/lab_pin.sym} 980 730 0 1 {name=l113 sig_type=std_logic lab=vdd}
-N 940 800 900 800 {lab=pbd}
-C {devices/lab_pin.sym} 900 800 0 0 {name=l114 sig_type=std_logic lab=pbd}
-N 980 830 980 870 {lab=a2}
-C {devices/lab_pin.sym} 980 870 0 1 {name=l115 sig_type=std_logic lab=a2}
+N 980 770 980 730 {lab=a1}
+C {devices/lab_pin.sym} 980 730 0 1 {name=l113 sig_type=std_logic lab=a1}
+N 940 800 900 800 {lab=vbpc}
+C {devices/lab_pin.sym} 900 800 0 0 {name=l114 sig_type=std_logic lab=vbpc}
+N 980 830 980 870 {lab=lt}
+C {devices/lab_pin.sym} 980 870 0 1 {name=l115 sig_type=std_logic lab=lt}
 N 980 800 1020 800 {lab=vdd}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l116 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MP5
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MP6
 l=2u
 w=162.01u
 ng=17
@@ -482,31 +482,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 1220 770 1220 730 {lab=a1}
-C {devices/lab_pin.sym} 1220 730 0 1 {name=l117 sig_type=std_logic lab=a1}
+N 1220 770 1220 730 {lab=a2}
+C {devices/lab_pin.sym} 1220 730 0 1 {name=l117 sig_type=std_logic lab=a2}
 N 1180 800 1140 800 {lab=vbpc}
 C {devices/lab_pin.sym} 1140 800 0 0 {name=l118 sig_type=std_logic lab=vbpc}
-N 1220 830 1220 870 {lab=lt}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=l119 sig_type=std_logic lab=lt}
+N 1220 830 1220 870 {lab=gp}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l119 sig_type=std_logic lab=gp}
 N 1220 800 1260 800 {lab=vdd}
 C {devices/lab_pin.sym} 1260 800 0 1 {name=l120 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 800 0 0 {name=MP6
-l=2u
-w=162.01u
-ng=17
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 1460 770 1460 730 {lab=a2}
-C {devices/lab_pin.sym} 1460 730 0 1 {name=l121 sig_type=std_logic lab=a2}
-N 1420 800 1380 800 {lab=vbpc}
-C {devices/lab_pin.sym} 1380 800 0 0 {name=l122 sig_type=std_logic lab=vbpc}
-N 1460 830 1460 870 {lab=gp}
-C {devices/lab_pin.sym} 1460 870 0 1 {name=l123 sig_type=std_logic lab=gp}
-N 1460 800 1500 800 {lab=vdd}
-C {devices/lab_pin.sym} 1500 800 0 1 {name=l124 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MN5
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=MN5
 l=2u
 w=40.35u
 ng=5
@@ -514,31 +498,31 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1700 770 1700 730 {lab=lb}
-C {devices/lab_pin.sym} 1700 730 0 1 {name=l125 sig_type=std_logic lab=lb}
+N 1460 770 1460 730 {lab=lb}
+C {devices/lab_pin.sym} 1460 730 0 1 {name=l121 sig_type=std_logic lab=lb}
+N 1420 800 1380 800 {lab=vbnc}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l122 sig_type=std_logic lab=vbnc}
+N 1460 830 1460 870 {lab=b1}
+C {devices/lab_pin.sym} 1460 870 0 1 {name=l123 sig_type=std_logic lab=b1}
+N 1460 800 1500 800 {lab=vss}
+C {devices/lab_pin.sym} 1500 800 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MN6
+l=2u
+w=40.35u
+ng=5
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1700 770 1700 730 {lab=gn}
+C {devices/lab_pin.sym} 1700 730 0 1 {name=l125 sig_type=std_logic lab=gn}
 N 1660 800 1620 800 {lab=vbnc}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l126 sig_type=std_logic lab=vbnc}
-N 1700 830 1700 870 {lab=b1}
-C {devices/lab_pin.sym} 1700 870 0 1 {name=l127 sig_type=std_logic lab=b1}
+N 1700 830 1700 870 {lab=b2}
+C {devices/lab_pin.sym} 1700 870 0 1 {name=l127 sig_type=std_logic lab=b2}
 N 1700 800 1740 800 {lab=vss}
 C {devices/lab_pin.sym} 1740 800 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MN6
-l=2u
-w=40.35u
-ng=5
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 20 970 20 930 {lab=gn}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l129 sig_type=std_logic lab=gn}
-N -20 1000 -60 1000 {lab=vbnc}
-C {devices/lab_pin.sym} -60 1000 0 0 {name=l130 sig_type=std_logic lab=vbnc}
-N 20 1030 20 1070 {lab=b2}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l131 sig_type=std_logic lab=b2}
-N 20 1000 60 1000 {lab=vss}
-C {devices/lab_pin.sym} 60 1000 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 1000 0 0 {name=MN3
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MN3
 l=3u
 w=116.4u
 ng=12
@@ -546,63 +530,63 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 260 970 260 930 {lab=b1}
-C {devices/lab_pin.sym} 260 930 0 1 {name=l133 sig_type=std_logic lab=b1}
+N 20 970 20 930 {lab=b1}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l129 sig_type=std_logic lab=b1}
+N -20 1000 -60 1000 {lab=lb}
+C {devices/lab_pin.sym} -60 1000 0 0 {name=l130 sig_type=std_logic lab=lb}
+N 20 1030 20 1070 {lab=vss}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l131 sig_type=std_logic lab=vss}
+N 20 1000 60 1000 {lab=vss}
+C {devices/lab_pin.sym} 60 1000 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1000 0 0 {name=MN4
+l=3u
+w=116.4u
+ng=12
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 260 970 260 930 {lab=b2}
+C {devices/lab_pin.sym} 260 930 0 1 {name=l133 sig_type=std_logic lab=b2}
 N 220 1000 180 1000 {lab=lb}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l134 sig_type=std_logic lab=lb}
 N 260 1030 260 1070 {lab=vss}
 C {devices/lab_pin.sym} 260 1070 0 1 {name=l135 sig_type=std_logic lab=vss}
 N 260 1000 300 1000 {lab=vss}
 C {devices/lab_pin.sym} 300 1000 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1000 0 0 {name=MN4
-l=3u
-w=116.4u
-ng=12
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 500 970 500 930 {lab=b2}
-C {devices/lab_pin.sym} 500 930 0 1 {name=l137 sig_type=std_logic lab=b2}
-N 460 1000 420 1000 {lab=lb}
-C {devices/lab_pin.sym} 420 1000 0 0 {name=l138 sig_type=std_logic lab=lb}
-N 500 1030 500 1070 {lab=vss}
-C {devices/lab_pin.sym} 500 1070 0 1 {name=l139 sig_type=std_logic lab=vss}
-N 500 1000 540 1000 {lab=vss}
-C {devices/lab_pin.sym} 540 1000 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1000 0 0 {name=MABP
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 1000 0 0 {name=MABP
 l=1u
 w=7.92u
 ng=1
 m=1
 model=sg13_hv_pmos
+spiceprefix=X
+}
+N 500 970 500 930 {lab=gp}
+C {devices/lab_pin.sym} 500 930 0 1 {name=l137 sig_type=std_logic lab=gp}
+N 460 1000 420 1000 {lab=vabp}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l138 sig_type=std_logic lab=vabp}
+N 500 1030 500 1070 {lab=gn}
+C {devices/lab_pin.sym} 500 1070 0 1 {name=l139 sig_type=std_logic lab=gn}
+N 500 1000 540 1000 {lab=vdd}
+C {devices/lab_pin.sym} 540 1000 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MABN
+l=1u
+w=3.975u
+ng=1
+m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
 N 740 970 740 930 {lab=gp}
 C {devices/lab_pin.sym} 740 930 0 1 {name=l141 sig_type=std_logic lab=gp}
-N 700 1000 660 1000 {lab=vabp}
-C {devices/lab_pin.sym} 660 1000 0 0 {name=l142 sig_type=std_logic lab=vabp}
+N 700 1000 660 1000 {lab=vabn}
+C {devices/lab_pin.sym} 660 1000 0 0 {name=l142 sig_type=std_logic lab=vabn}
 N 740 1030 740 1070 {lab=gn}
 C {devices/lab_pin.sym} 740 1070 0 1 {name=l143 sig_type=std_logic lab=gn}
-N 740 1000 780 1000 {lab=vdd}
-C {devices/lab_pin.sym} 780 1000 0 1 {name=l144 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1000 0 0 {name=MABN
-l=1u
-w=3.975u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 980 970 980 930 {lab=gp}
-C {devices/lab_pin.sym} 980 930 0 1 {name=l145 sig_type=std_logic lab=gp}
-N 940 1000 900 1000 {lab=vabn}
-C {devices/lab_pin.sym} 900 1000 0 0 {name=l146 sig_type=std_logic lab=vabn}
-N 980 1030 980 1070 {lab=gn}
-C {devices/lab_pin.sym} 980 1070 0 1 {name=l147 sig_type=std_logic lab=gn}
-N 980 1000 1020 1000 {lab=vss}
-C {devices/lab_pin.sym} 1020 1000 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MFP
+N 740 1000 780 1000 {lab=vss}
+C {devices/lab_pin.sym} 780 1000 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1000 0 0 {name=MFP
 l=1u
 w=7.92u
 ng=1
@@ -610,15 +594,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 1220 970 1220 930 {lab=lt}
-C {devices/lab_pin.sym} 1220 930 0 1 {name=l149 sig_type=std_logic lab=lt}
-N 1180 1000 1140 1000 {lab=vabp}
-C {devices/lab_pin.sym} 1140 1000 0 0 {name=l150 sig_type=std_logic lab=vabp}
-N 1220 1030 1220 1070 {lab=lb}
-C {devices/lab_pin.sym} 1220 1070 0 1 {name=l151 sig_type=std_logic lab=lb}
-N 1220 1000 1260 1000 {lab=vdd}
-C {devices/lab_pin.sym} 1260 1000 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=MFN
+N 980 970 980 930 {lab=lt}
+C {devices/lab_pin.sym} 980 930 0 1 {name=l145 sig_type=std_logic lab=lt}
+N 940 1000 900 1000 {lab=vabp}
+C {devices/lab_pin.sym} 900 1000 0 0 {name=l146 sig_type=std_logic lab=vabp}
+N 980 1030 980 1070 {lab=lb}
+C {devices/lab_pin.sym} 980 1070 0 1 {name=l147 sig_type=std_logic lab=lb}
+N 980 1000 1020 1000 {lab=vdd}
+C {devices/lab_pin.sym} 1020 1000 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MFN
 l=1u
 w=3.975u
 ng=1
@@ -626,15 +610,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1460 970 1460 930 {lab=lt}
-C {devices/lab_pin.sym} 1460 930 0 1 {name=l153 sig_type=std_logic lab=lt}
-N 1420 1000 1380 1000 {lab=vabn}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l154 sig_type=std_logic lab=vabn}
-N 1460 1030 1460 1070 {lab=lb}
-C {devices/lab_pin.sym} 1460 1070 0 1 {name=l155 sig_type=std_logic lab=lb}
-N 1460 1000 1500 1000 {lab=vss}
-C {devices/lab_pin.sym} 1500 1000 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1000 0 0 {name=MOP
+N 1220 970 1220 930 {lab=lt}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l149 sig_type=std_logic lab=lt}
+N 1180 1000 1140 1000 {lab=vabn}
+C {devices/lab_pin.sym} 1140 1000 0 0 {name=l150 sig_type=std_logic lab=vabn}
+N 1220 1030 1220 1070 {lab=lb}
+C {devices/lab_pin.sym} 1220 1070 0 1 {name=l151 sig_type=std_logic lab=lb}
+N 1220 1000 1260 1000 {lab=vss}
+C {devices/lab_pin.sym} 1260 1000 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1000 0 0 {name=MOP
 l=0.5u
 w=462.245u
 ng=47
@@ -642,15 +626,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 1700 970 1700 930 {lab=vdd}
-C {devices/lab_pin.sym} 1700 930 0 1 {name=l157 sig_type=std_logic lab=vdd}
-N 1660 1000 1620 1000 {lab=gp}
-C {devices/lab_pin.sym} 1620 1000 0 0 {name=l158 sig_type=std_logic lab=gp}
-N 1700 1030 1700 1070 {lab=out}
-C {devices/lab_pin.sym} 1700 1070 0 1 {name=l159 sig_type=std_logic lab=out}
-N 1700 1000 1740 1000 {lab=vdd}
-C {devices/lab_pin.sym} 1740 1000 0 1 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MON
+N 1460 970 1460 930 {lab=vdd}
+C {devices/lab_pin.sym} 1460 930 0 1 {name=l153 sig_type=std_logic lab=vdd}
+N 1420 1000 1380 1000 {lab=gp}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l154 sig_type=std_logic lab=gp}
+N 1460 1030 1460 1070 {lab=out}
+C {devices/lab_pin.sym} 1460 1070 0 1 {name=l155 sig_type=std_logic lab=out}
+N 1460 1000 1500 1000 {lab=vdd}
+C {devices/lab_pin.sym} 1500 1000 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=MON
 l=0.6u
 w=171.36u
 ng=18
@@ -658,15 +642,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 20 1170 20 1130 {lab=out}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l161 sig_type=std_logic lab=out}
-N -20 1200 -60 1200 {lab=gn}
-C {devices/lab_pin.sym} -60 1200 0 0 {name=l162 sig_type=std_logic lab=gn}
-N 20 1230 20 1270 {lab=vss}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l163 sig_type=std_logic lab=vss}
-N 20 1200 60 1200 {lab=vss}
-C {devices/lab_pin.sym} 60 1200 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 1200 0 0 {name=MBN
+N 1700 970 1700 930 {lab=out}
+C {devices/lab_pin.sym} 1700 930 0 1 {name=l157 sig_type=std_logic lab=out}
+N 1660 1000 1620 1000 {lab=gn}
+C {devices/lab_pin.sym} 1620 1000 0 0 {name=l158 sig_type=std_logic lab=gn}
+N 1700 1030 1700 1070 {lab=vss}
+C {devices/lab_pin.sym} 1700 1070 0 1 {name=l159 sig_type=std_logic lab=vss}
+N 1700 1000 1740 1000 {lab=vss}
+C {devices/lab_pin.sym} 1740 1000 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MBN
 l=2u
 w=3.95u
 ng=1
@@ -674,15 +658,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 260 1170 260 1130 {lab=nbb2}
-C {devices/lab_pin.sym} 260 1130 0 1 {name=l165 sig_type=std_logic lab=nbb2}
-N 220 1200 180 1200 {lab=nbb2}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l166 sig_type=std_logic lab=nbb2}
-N 260 1230 260 1270 {lab=vss}
-C {devices/lab_pin.sym} 260 1270 0 1 {name=l167 sig_type=std_logic lab=vss}
-N 260 1200 300 1200 {lab=vss}
-C {devices/lab_pin.sym} 300 1200 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 1200 0 0 {name=MBNS
+N 20 1170 20 1130 {lab=nbb2}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l161 sig_type=std_logic lab=nbb2}
+N -20 1200 -60 1200 {lab=nbb2}
+C {devices/lab_pin.sym} -60 1200 0 0 {name=l162 sig_type=std_logic lab=nbb2}
+N 20 1230 20 1270 {lab=vss}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l163 sig_type=std_logic lab=vss}
+N 20 1200 60 1200 {lab=vss}
+C {devices/lab_pin.sym} 60 1200 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 1200 0 0 {name=MBNS
 l=3u
 w=28.215u
 ng=3
@@ -690,15 +674,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 500 1170 500 1130 {lab=vdd}
-C {devices/lab_pin.sym} 500 1130 0 1 {name=l169 sig_type=std_logic lab=vdd}
-N 460 1200 420 1200 {lab=pbd}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l170 sig_type=std_logic lab=pbd}
-N 500 1230 500 1270 {lab=nbb2}
-C {devices/lab_pin.sym} 500 1270 0 1 {name=l171 sig_type=std_logic lab=nbb2}
-N 500 1200 540 1200 {lab=vdd}
-C {devices/lab_pin.sym} 540 1200 0 1 {name=l172 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1200 0 0 {name=MQP1
+N 260 1170 260 1130 {lab=vdd}
+C {devices/lab_pin.sym} 260 1130 0 1 {name=l165 sig_type=std_logic lab=vdd}
+N 220 1200 180 1200 {lab=pbd}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l166 sig_type=std_logic lab=pbd}
+N 260 1230 260 1270 {lab=nbb2}
+C {devices/lab_pin.sym} 260 1270 0 1 {name=l167 sig_type=std_logic lab=nbb2}
+N 260 1200 300 1200 {lab=vdd}
+C {devices/lab_pin.sym} 300 1200 0 1 {name=l168 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 1200 0 0 {name=MQP1
 l=0.5u
 w=8.555u
 ng=1
@@ -706,15 +690,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 740 1170 740 1130 {lab=vdd}
-C {devices/lab_pin.sym} 740 1130 0 1 {name=l173 sig_type=std_logic lab=vdd}
-N 700 1200 660 1200 {lab=q1}
-C {devices/lab_pin.sym} 660 1200 0 0 {name=l174 sig_type=std_logic lab=q1}
-N 740 1230 740 1270 {lab=q1}
-C {devices/lab_pin.sym} 740 1270 0 1 {name=l175 sig_type=std_logic lab=q1}
-N 740 1200 780 1200 {lab=vdd}
-C {devices/lab_pin.sym} 780 1200 0 1 {name=l176 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MQP2
+N 500 1170 500 1130 {lab=vdd}
+C {devices/lab_pin.sym} 500 1130 0 1 {name=l169 sig_type=std_logic lab=vdd}
+N 460 1200 420 1200 {lab=q1}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l170 sig_type=std_logic lab=q1}
+N 500 1230 500 1270 {lab=q1}
+C {devices/lab_pin.sym} 500 1270 0 1 {name=l171 sig_type=std_logic lab=q1}
+N 500 1200 540 1200 {lab=vdd}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l172 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1200 0 0 {name=MQP2
 l=1u
 w=1.29u
 ng=1
@@ -722,15 +706,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 980 1170 980 1130 {lab=q1}
-C {devices/lab_pin.sym} 980 1130 0 1 {name=l177 sig_type=std_logic lab=q1}
-N 940 1200 900 1200 {lab=vabp}
-C {devices/lab_pin.sym} 900 1200 0 0 {name=l178 sig_type=std_logic lab=vabp}
-N 980 1230 980 1270 {lab=vabp}
-C {devices/lab_pin.sym} 980 1270 0 1 {name=l179 sig_type=std_logic lab=vabp}
-N 980 1200 1020 1200 {lab=vdd}
-C {devices/lab_pin.sym} 1020 1200 0 1 {name=l180 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MQPS
+N 740 1170 740 1130 {lab=q1}
+C {devices/lab_pin.sym} 740 1130 0 1 {name=l173 sig_type=std_logic lab=q1}
+N 700 1200 660 1200 {lab=vabp}
+C {devices/lab_pin.sym} 660 1200 0 0 {name=l174 sig_type=std_logic lab=vabp}
+N 740 1230 740 1270 {lab=vabp}
+C {devices/lab_pin.sym} 740 1270 0 1 {name=l175 sig_type=std_logic lab=vabp}
+N 740 1200 780 1200 {lab=vdd}
+C {devices/lab_pin.sym} 780 1200 0 1 {name=l176 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1200 0 0 {name=MQPS
 l=2u
 w=3.95u
 ng=1
@@ -738,15 +722,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1220 1170 1220 1130 {lab=vabp}
-C {devices/lab_pin.sym} 1220 1130 0 1 {name=l181 sig_type=std_logic lab=vabp}
-N 1180 1200 1140 1200 {lab=nbb2}
-C {devices/lab_pin.sym} 1140 1200 0 0 {name=l182 sig_type=std_logic lab=nbb2}
-N 1220 1230 1220 1270 {lab=vss}
-C {devices/lab_pin.sym} 1220 1270 0 1 {name=l183 sig_type=std_logic lab=vss}
-N 1220 1200 1260 1200 {lab=vss}
-C {devices/lab_pin.sym} 1260 1200 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=MQN1
+N 980 1170 980 1130 {lab=vabp}
+C {devices/lab_pin.sym} 980 1130 0 1 {name=l177 sig_type=std_logic lab=vabp}
+N 940 1200 900 1200 {lab=nbb2}
+C {devices/lab_pin.sym} 900 1200 0 0 {name=l178 sig_type=std_logic lab=nbb2}
+N 980 1230 980 1270 {lab=vss}
+C {devices/lab_pin.sym} 980 1270 0 1 {name=l179 sig_type=std_logic lab=vss}
+N 980 1200 1020 1200 {lab=vss}
+C {devices/lab_pin.sym} 1020 1200 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MQN1
 l=0.6u
 w=3.515u
 ng=1
@@ -754,15 +738,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1460 1170 1460 1130 {lab=q2}
-C {devices/lab_pin.sym} 1460 1130 0 1 {name=l185 sig_type=std_logic lab=q2}
-N 1420 1200 1380 1200 {lab=q2}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l186 sig_type=std_logic lab=q2}
-N 1460 1230 1460 1270 {lab=vss}
-C {devices/lab_pin.sym} 1460 1270 0 1 {name=l187 sig_type=std_logic lab=vss}
-N 1460 1200 1500 1200 {lab=vss}
-C {devices/lab_pin.sym} 1500 1200 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1200 0 0 {name=MQN2
+N 1220 1170 1220 1130 {lab=q2}
+C {devices/lab_pin.sym} 1220 1130 0 1 {name=l181 sig_type=std_logic lab=q2}
+N 1180 1200 1140 1200 {lab=q2}
+C {devices/lab_pin.sym} 1140 1200 0 0 {name=l182 sig_type=std_logic lab=q2}
+N 1220 1230 1220 1270 {lab=vss}
+C {devices/lab_pin.sym} 1220 1270 0 1 {name=l183 sig_type=std_logic lab=vss}
+N 1220 1200 1260 1200 {lab=vss}
+C {devices/lab_pin.sym} 1260 1200 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=MQN2
 l=1u
 w=0.65u
 ng=1
@@ -770,15 +754,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 1700 1170 1700 1130 {lab=vabn}
-C {devices/lab_pin.sym} 1700 1130 0 1 {name=l189 sig_type=std_logic lab=vabn}
-N 1660 1200 1620 1200 {lab=vabn}
-C {devices/lab_pin.sym} 1620 1200 0 0 {name=l190 sig_type=std_logic lab=vabn}
-N 1700 1230 1700 1270 {lab=q2}
-C {devices/lab_pin.sym} 1700 1270 0 1 {name=l191 sig_type=std_logic lab=q2}
-N 1700 1200 1740 1200 {lab=vss}
-C {devices/lab_pin.sym} 1740 1200 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MQNS
+N 1460 1170 1460 1130 {lab=vabn}
+C {devices/lab_pin.sym} 1460 1130 0 1 {name=l185 sig_type=std_logic lab=vabn}
+N 1420 1200 1380 1200 {lab=vabn}
+C {devices/lab_pin.sym} 1380 1200 0 0 {name=l186 sig_type=std_logic lab=vabn}
+N 1460 1230 1460 1270 {lab=q2}
+C {devices/lab_pin.sym} 1460 1270 0 1 {name=l187 sig_type=std_logic lab=q2}
+N 1460 1200 1500 1200 {lab=vss}
+C {devices/lab_pin.sym} 1500 1200 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MQNS
 l=3u
 w=28.215u
 ng=3
@@ -786,15 +770,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 20 1370 20 1330 {lab=vdd}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l193 sig_type=std_logic lab=vdd}
-N -20 1400 -60 1400 {lab=pbd}
-C {devices/lab_pin.sym} -60 1400 0 0 {name=l194 sig_type=std_logic lab=pbd}
-N 20 1430 20 1470 {lab=vabn}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l195 sig_type=std_logic lab=vabn}
-N 20 1400 60 1400 {lab=vdd}
-C {devices/lab_pin.sym} 60 1400 0 1 {name=l196 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 1400 0 0 {name=MCP
+N 1700 1170 1700 1130 {lab=vdd}
+C {devices/lab_pin.sym} 1700 1130 0 1 {name=l189 sig_type=std_logic lab=vdd}
+N 1660 1200 1620 1200 {lab=pbd}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l190 sig_type=std_logic lab=pbd}
+N 1700 1230 1700 1270 {lab=vabn}
+C {devices/lab_pin.sym} 1700 1270 0 1 {name=l191 sig_type=std_logic lab=vabn}
+N 1700 1200 1740 1200 {lab=vdd}
+C {devices/lab_pin.sym} 1740 1200 0 1 {name=l192 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MCP
 l=2u
 w=1.6u
 ng=1
@@ -802,15 +786,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 260 1370 260 1330 {lab=vdd}
-C {devices/lab_pin.sym} 260 1330 0 1 {name=l197 sig_type=std_logic lab=vdd}
-N 220 1400 180 1400 {lab=vbpc}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l198 sig_type=std_logic lab=vbpc}
-N 260 1430 260 1470 {lab=vbpc}
-C {devices/lab_pin.sym} 260 1470 0 1 {name=l199 sig_type=std_logic lab=vbpc}
-N 260 1400 300 1400 {lab=vdd}
-C {devices/lab_pin.sym} 300 1400 0 1 {name=l200 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1400 0 0 {name=MCPS
+N 20 1370 20 1330 {lab=vdd}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l193 sig_type=std_logic lab=vdd}
+N -20 1400 -60 1400 {lab=vbpc}
+C {devices/lab_pin.sym} -60 1400 0 0 {name=l194 sig_type=std_logic lab=vbpc}
+N 20 1430 20 1470 {lab=vbpc}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l195 sig_type=std_logic lab=vbpc}
+N 20 1400 60 1400 {lab=vdd}
+C {devices/lab_pin.sym} 60 1400 0 1 {name=l196 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1400 0 0 {name=MCPS
 l=2u
 w=3.95u
 ng=1
@@ -818,15 +802,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 500 1370 500 1330 {lab=vbpc}
-C {devices/lab_pin.sym} 500 1330 0 1 {name=l201 sig_type=std_logic lab=vbpc}
-N 460 1400 420 1400 {lab=nbb2}
-C {devices/lab_pin.sym} 420 1400 0 0 {name=l202 sig_type=std_logic lab=nbb2}
-N 500 1430 500 1470 {lab=vss}
-C {devices/lab_pin.sym} 500 1470 0 1 {name=l203 sig_type=std_logic lab=vss}
-N 500 1400 540 1400 {lab=vss}
-C {devices/lab_pin.sym} 540 1400 0 1 {name=l204 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1400 0 0 {name=MCN
+N 260 1370 260 1330 {lab=vbpc}
+C {devices/lab_pin.sym} 260 1330 0 1 {name=l197 sig_type=std_logic lab=vbpc}
+N 220 1400 180 1400 {lab=nbb2}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l198 sig_type=std_logic lab=nbb2}
+N 260 1430 260 1470 {lab=vss}
+C {devices/lab_pin.sym} 260 1470 0 1 {name=l199 sig_type=std_logic lab=vss}
+N 260 1400 300 1400 {lab=vss}
+C {devices/lab_pin.sym} 300 1400 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1400 0 0 {name=MCN
 l=4u
 w=1.2u
 ng=1
@@ -834,15 +818,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 740 1370 740 1330 {lab=vbnc}
-C {devices/lab_pin.sym} 740 1330 0 1 {name=l205 sig_type=std_logic lab=vbnc}
-N 700 1400 660 1400 {lab=vbnc}
-C {devices/lab_pin.sym} 660 1400 0 0 {name=l206 sig_type=std_logic lab=vbnc}
-N 740 1430 740 1470 {lab=vss}
-C {devices/lab_pin.sym} 740 1470 0 1 {name=l207 sig_type=std_logic lab=vss}
-N 740 1400 780 1400 {lab=vss}
-C {devices/lab_pin.sym} 780 1400 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1400 0 0 {name=MCNS
+N 500 1370 500 1330 {lab=vbnc}
+C {devices/lab_pin.sym} 500 1330 0 1 {name=l201 sig_type=std_logic lab=vbnc}
+N 460 1400 420 1400 {lab=vbnc}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l202 sig_type=std_logic lab=vbnc}
+N 500 1430 500 1470 {lab=vss}
+C {devices/lab_pin.sym} 500 1470 0 1 {name=l203 sig_type=std_logic lab=vss}
+N 500 1400 540 1400 {lab=vss}
+C {devices/lab_pin.sym} 540 1400 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1400 0 0 {name=MCNS
 l=3u
 w=28.215u
 ng=3
@@ -850,15 +834,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 980 1370 980 1330 {lab=vdd}
-C {devices/lab_pin.sym} 980 1330 0 1 {name=l209 sig_type=std_logic lab=vdd}
-N 940 1400 900 1400 {lab=pbd}
-C {devices/lab_pin.sym} 900 1400 0 0 {name=l210 sig_type=std_logic lab=pbd}
-N 980 1430 980 1470 {lab=vbnc}
-C {devices/lab_pin.sym} 980 1470 0 1 {name=l211 sig_type=std_logic lab=vbnc}
-N 980 1400 1020 1400 {lab=vdd}
-C {devices/lab_pin.sym} 1020 1400 0 1 {name=l212 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RA
+N 740 1370 740 1330 {lab=vdd}
+C {devices/lab_pin.sym} 740 1330 0 1 {name=l205 sig_type=std_logic lab=vdd}
+N 700 1400 660 1400 {lab=pbd}
+C {devices/lab_pin.sym} 660 1400 0 0 {name=l206 sig_type=std_logic lab=pbd}
+N 740 1430 740 1470 {lab=vbnc}
+C {devices/lab_pin.sym} 740 1470 0 1 {name=l207 sig_type=std_logic lab=vbnc}
+N 740 1400 780 1400 {lab=vdd}
+C {devices/lab_pin.sym} 780 1400 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 960 1400 0 0 {name=RA
 w=0.5e-6
 l=53.85e-6
 model=rppd
@@ -867,10 +851,23 @@ spiceprefix=X
 b=0
 m=1
 }
-N 1200 1370 1200 1330 {lab=nas}
-C {devices/lab_pin.sym} 1200 1330 0 1 {name=l213 sig_type=std_logic lab=nas}
-N 1200 1430 1200 1470 {lab=vss}
-C {devices/lab_pin.sym} 1200 1470 0 1 {name=l214 sig_type=std_logic lab=vss}
+N 960 1370 960 1330 {lab=nas}
+C {devices/lab_pin.sym} 960 1330 0 1 {name=l209 sig_type=std_logic lab=nas}
+N 960 1430 960 1470 {lab=vss}
+C {devices/lab_pin.sym} 960 1470 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RS
+w=0.5e-6
+l=394e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1200 1370 1200 1330 {lab=vs1}
+C {devices/lab_pin.sym} 1200 1330 0 1 {name=l211 sig_type=std_logic lab=vs1}
+N 1200 1430 1200 1470 {lab=vsw}
+C {devices/lab_pin.sym} 1200 1470 0 1 {name=l212 sig_type=std_logic lab=vsw}
 C {sg13g2_pr/rppd.sym} 1440 1400 0 0 {name=RB
 w=0.5e-6
 l=288.45e-6
@@ -881,28 +878,28 @@ b=0
 m=1
 }
 N 1440 1370 1440 1330 {lab=nba}
-C {devices/lab_pin.sym} 1440 1330 0 1 {name=l215 sig_type=std_logic lab=nba}
+C {devices/lab_pin.sym} 1440 1330 0 1 {name=l213 sig_type=std_logic lab=nba}
 N 1440 1430 1440 1470 {lab=vss}
-C {devices/lab_pin.sym} 1440 1470 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 1470 0 1 {name=l214 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1680 1400 0 0 {name=CMN
 model=cap_cmim
-w=49e-6
-l=49e-6
+w=50.5e-6
+l=50.5e-6
 m=1
 spiceprefix=X
 }
 N 1680 1370 1680 1330 {lab=out}
-C {devices/lab_pin.sym} 1680 1330 0 1 {name=l217 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1680 1330 0 1 {name=l215 sig_type=std_logic lab=out}
 N 1680 1430 1680 1470 {lab=b2}
-C {devices/lab_pin.sym} 1680 1470 0 1 {name=l218 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 1680 1470 0 1 {name=l216 sig_type=std_logic lab=b2}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CMP
 model=cap_cmim
-w=16.33e-6
-l=16.33e-6
+w=16.83e-6
+l=16.83e-6
 m=1
 spiceprefix=X
 }
 N 0 1570 0 1530 {lab=out}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l219 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 0 1530 0 1 {name=l217 sig_type=std_logic lab=out}
 N 0 1630 0 1670 {lab=a2}
-C {devices/lab_pin.sym} 0 1670 0 1 {name=l220 sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 0 1670 0 1 {name=l218 sig_type=std_logic lab=a2}

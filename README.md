@@ -40,7 +40,7 @@ The composite primitives of `laven_cells` are common-centroid differential pairs
 
 `make test` runs our own checks on every built cell (`python -m laven.checks`): the finger count of each grid cell against its nf, the ring and the centroid of each composite, and the latch-up distance (LU.a, LU.b) and the wide-metal spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with their margins and locations. These measure the kit's rules, and the verdict on them stays signoff's.
 
-The amplifier `laven_opamp` is designed on its schematic (`cells/laven_opamp/`), a rail-to-rail class-AB buffer of complementary input pairs with a current switch, a folded-cascode summing circuit, floating class-AB control and common-source outputs, compensated by cascoded Miller capacitors with 90 % of the capacitance on the VSS side. `laven/sizing.py` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos on the kit models and turns the budget of `cells/laven_opamp/design.py` into W, L and nf; `cells/laven_opamp/schematic.py` types the xschem schematic from that table. `signoff run signoff/laven_opamp.toml` holds the schematic to the specification at six corners, with the worst corner of each row: DC gain at least 88.5 dB (ff_hot), unity-gain bandwidth at least 6.14 MHz (ss_hot), phase margin at least 61.3 deg (ff_hot), PSRR from VDD at 100 kHz at least 56.5 dB (ss_hot), swing gaps at most 0.169 V to VSS (ss_hot) and 0.154 V to VDD (ff_hot), quiescent current at most 185.4 uA (fs) and 190.0 uA over 30 mismatch samples, input noise at 100 kHz at most 29.1 nV/rtHz (ss_hot), and start-up within the supply ramp at every corner. Of the stretch rows, offset sigma is 1.48 mV and the slew rate at least 4.20 V/us (fs); CMRR (37.7 dB in the worst mismatch sample) and gm variation (15.55 % at ff_cold) miss their 70 dB and 15 %; signoff prints them as notes, and the design note gives the analysis. The faults miller_quarter and startup_removed are caught; output_pmos_long is not, because the swing rows wait for the layout, and it stays listed. The verdict is SIGNOFF OPEN: every row waits for the layout. `make crossings` met every binding row at all 14 crossings (3.0 and 3.3 V, ss and ff at -40 and 125 C, and the passive corners), with no device past 3.3 V; `make mc SAMPLES=300` gave an offset sigma of 1.55 mV and a largest quiescent current of 213.1 uA. `doc/opamp_design.md` is the design note.
+The amplifier `laven_opamp` is designed on its schematic (`cells/laven_opamp/`), a rail-to-rail class-AB buffer of complementary input pairs with a current switch, a folded-cascode summing circuit, floating class-AB control and common-source outputs, compensated by cascoded Miller capacitors with 90 % of the capacitance on the VSS side. `laven/sizing.py` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos on the kit models and turns the budget of `cells/laven_opamp/design.py` into W, L and nf; `cells/laven_opamp/schematic.py` types the xschem schematic from that table. `signoff run signoff/laven_opamp.toml` holds the schematic to the specification at six corners, with the worst corner of each row: DC gain at least 89.1 dB (ff_hot), unity-gain bandwidth at least 5.80 MHz (ss_hot), phase margin at least 59.3 deg (ff_hot), PSRR from VDD at 100 kHz at least 54.2 dB (ss_hot), swing gaps at most 0.170 V to VSS (ss_hot) and 0.154 V to VDD (ff_hot), quiescent current at most 179.1 uA (ff_hot) and 188.4 uA over 30 mismatch samples, input noise at 100 kHz at most 30.0 nV/rtHz (ss_hot), and start-up within the supply ramp at every corner. Every stretch row measured on the schematic is met: offset sigma 0.82 mV, gm variation at most 14.0 % (fs), CMRR at least 71.9 dB in the 30 mismatch samples, and slew rate at least 3.88 V/us (fs). The faults miller_quarter and startup_removed are caught; output_pmos_long is not, because the swing rows wait for the layout, and it stays listed. The verdict is SIGNOFF OPEN: every row waits for the layout. `make crossings` met every binding row at all 14 crossings (3.0 and 3.3 V, ss and ff at -40 and 125 C, and the passive corners), with no device past 3.3 V; `make mc SAMPLES=300` gave an offset sigma of 0.99 mV, a largest quiescent current of 211.2 uA, and 11 of the 300 samples below 70 dB of CMRR (least 55.9 dB). `doc/opamp_design.md` is the design note.
 
 ## Documents
 

@@ -1,17 +1,17 @@
 # laven_opamp design
 
-laven_opamp is a rail-to-rail class-AB operational amplifier of 53 sg13_hv transistors, two rppd resistors and two cap_cmim capacitors. It follows the compact structure of the architecture: complementary input pairs whose tail current is steered by a current switch, a folded-cascode summing circuit, floating class-AB control, and common-source output transistors compensated by cascoded Miller capacitors. This note covers its schematic. The layout is not drawn yet.
+laven_opamp is a rail-to-rail class-AB operational amplifier of 52 sg13_hv transistors, three rppd resistors and two cap_cmim capacitors. It follows the compact structure of the architecture: complementary input pairs whose tail current is steered by a current switch, a folded-cascode summing circuit, floating class-AB control, and common-source output transistors compensated by cascoded Miller capacitors. This note covers its schematic. The layout is not drawn yet.
 
 The schematic `cells/laven_opamp/laven_opamp.sch` is typed by `cells/laven_opamp/schematic.py` from the sizing table of `laven/sizing.py`, which sizes the budget in `cells/laven_opamp/design.py`. Each device is placed with a net label on each pin, so the picture (`doc/laven_opamp.svg`, exported by xschem in `make doc`) is a grid of kit symbols rather than a drawn circuit. `tests/test_opamp_design.py` holds every device of the netlist that xschem writes equal to the sizing table.
 
 ## Topology
 
 - **Bias.** A beta multiplier (MA1 to MA4, K = 4, RA of 28 kOhm in rppd) sets the input tails, so that the input gm follows 1/RA rather than the temperature. Its start-up (MS1 to MS3) pulls the mirror gate down until the reference conducts, after which MS2 holds MS1 off and the weak pull-up MS3 (0.5 um by 80 um) draws about 0.6 uA. A second, threshold-referenced source (MB1 to MB4, RB of 150 kOhm, I = Vgs/RB) feeds the summing circuit, the class-AB stacks and the cascode bias. Its current falls with temperature where the beta multiplier's rises, so the quiescent current at ff_hot stays below tt (R4, T6). MBK, a 0.5 um copy of the beta multiplier's mirror, keeps a small current in the second source so that it cannot rest at zero.
-- **Input stage.** An NMOS pair (MN1, MN2, L = 0.6 um) and a PMOS pair (MP1, MP2, L = 0.5 um) share the inputs. The PMOS tail MTP carries five times the beta-multiplier current. The current switch MSW, whose gate sits two PMOS diode drops below VDD (MVS1, MVS2), takes that current away from the PMOS pair as the common mode rises and hands it through the mirror MNM1/MNM2 to the NMOS pair. Both pairs run near weak inversion, so a constant total tail keeps gm near constant.
+- **Input stage.** An NMOS pair (MN1, MN2, L = 0.6 um) and a PMOS pair (MP1, MP2, L = 1 um) share the inputs. The PMOS tail MTP carries five times the beta-multiplier current. The current switch MSW takes that current away from the PMOS pair as the common mode rises and hands it through the mirror MNM1/MNM2 to the NMOS pair. Both pairs run near weak inversion, so a constant total tail keeps gm near constant. The switch's gate vsw sits one PMOS diode drop (MVS1) and the drop of RS (205 kOhm of rppd, carrying the beta multiplier's current through MVS3) below VDD. The diode's drop falls with temperature and RS's drop rises with the beta multiplier's current, so the takeover stays above mid-supply at every corner and the PMOS pair alone works at VDD/2 (section Common-mode rejection). The PMOS pair is 1 um long for the same reason: at VDD/2 its drain conductance, and the mismatch of it, sets the common-mode rejection.
 - **Summing circuit.** The NMOS pair folds into the sources of the top cascodes MP5 and MP6, fed by MP3 and MP4. The PMOS pair folds into the sources of the bottom cascodes MN5 and MN6 above the mirror MN3/MN4, whose gates join the left branch's bottom node. The current that the NMOS pair draws from the top is made up by MNM3, MPX, MPX1 and MPX2, which return a copy of the switched current to both top nodes. The branch current through the cascodes, and with it the class-AB bias, then stays the same over the common-mode range.
 - **Class-AB control.** MABP and MABN sit between the gates of the output transistors, gp and gn, and MFP/MFN are their copies in the left branch. Their gates are held by the stacks MQP1/MQP2 and MQN1/MQN2, replicas of the output and control transistors at a fixed current density, so that the translinear loops set the output quiescent current near 77 uA at tt and keep the idle output transistor at a minimum current near rail.
 - **Output stage.** MOP and MON in common source, sized in the device table below. Both are drawn at the shortest length the process specification rates for 3.3 V (T4). A longer output device costs gate capacitance, and the gate capacitance of the output devices sets the second pole together with the Miller capacitance and the load.
-- **Compensation.** CMN (3.6 pF) returns from the output to b2, the source of the bottom cascode MN6, a node referenced to VSS. CMP (0.4 pF) returns to a2, the source of the top cascode MP6. 90 % of the Miller capacitance is on the VSS side, which R1 asks to be at least 80 %. With all 4 pF on the VSS side, a study run during sizing (an inductor-broken follower, not kept) gave about 20 deg of phase margin at ff_hot with the output at 3.0 V, so the small CMP stays.
+- **Compensation.** CMN (3.83 pF) returns from the output to b2, the source of the bottom cascode MN6, a node referenced to VSS. CMP (0.42 pF) returns to a2, the source of the top cascode MP6. 90 % of the Miller capacitance is on the VSS side, which R1 asks to be at least 80 %. The capacitors are 6 % larger than the first sizing's 3.6 and 0.4 pF, which the longer PMOS pair needed: its drain capacitance at b2 cut the least phase margin to 57.8 deg at ff_hot, and 56.1 deg at ff_hot with VDD = 3.0 V in the crossings, and the larger capacitors give 59.3 deg at ff_hot for a least bandwidth of 5.80 MHz at ss_hot (`signoff sim signoff/laven_opamp.toml loop --schematic` on both). With all of the first 4 pF on the VSS side, a study run during sizing (an inductor-broken follower, not kept) gave about 20 deg of phase margin at ff_hot with the output at 3.0 V, so the small CMP stays.
 
 ## Devices
 
@@ -26,20 +26,19 @@ The schematic `cells/laven_opamp/laven_opamp.sch` is typed by `cells/laven_opamp
 | MS2 | start-up, turns MS1 off once running | 2 | 1 | 1 | - | - | - | - | - | 0.572 | 6.6 |
 | MS3 | start-up, weak pull-up | 0.5 | 80 | 1 | - | - | - | - | - | 0.572 | 0.674 |
 | MTP | PMOS pair tail | 40.675 | 2 | 5 | 17.7 | 7.4 | 197 | strong | - | 17.7 | 7.41 |
-| MSW | current switch to the NMOS pair | 20.49 | 1 | 3 | 8.1 | 10.4 | 155 | moderate | - | 5.31 | 12.3 |
-| MNM1 | switched current, diode | 7.8 | 2 | 1 | 8.1 | 8.5 | 203 | strong | - | 5.31 | 9.94 |
-| MNM2 | NMOS pair tail | 7.8 | 2 | 1 | 8.1 | 8.5 | 203 | strong | - | 5.35 | 9.92 |
-| MNM3 | switched current to the top | 7.8 | 2 | 1 | 8.1 | 8.5 | 203 | strong | - | 5.68 | 9.76 |
-| MPX | top make-up, diode | 16.2 | 2 | 2 | 8.6 | 6.8 | 210 | strong | - | 5.69 | 8.12 |
-| MPX1 | top make-up into a1 | 8.1 | 2 | 1 | 4.3 | 6.8 | 210 | strong | - | 2.79 | 7.93 |
-| MPX2 | top make-up into a2 | 8.1 | 2 | 1 | 4.3 | 6.8 | 210 | strong | - | 2.79 | 7.93 |
-| MVS1 | switch level, diode | 10.05 | 1 | 2 | 3.68 | 10.7 | 152 | moderate | - | 3.67 | 10.8 |
-| MVS2 | switch level, diode | 10.05 | 1 | 2 | 3.68 | 10.7 | 152 | moderate | - | 3.67 | 10.8 |
-| MVS3 | switch level, sink | 4 | 2 | 1 | 3.57 | 9 | 194 | strong | - | 3.67 | 8.9 |
-| MN1 | NMOS input, inp | 80.955 | 0.6 | 9 | 4.08 | 27.2 | 106 | weak | 0.041 | 2.68 | 30.2 |
-| MN2 | NMOS input, inn | 80.955 | 0.6 | 9 | 4.08 | 27.2 | 106 | weak | - | 2.68 | 30.2 |
-| MP1 | PMOS input, inp | 243.625 | 0.5 | 25 | 4.81 | 24 | 104 | weak | 0.04 | 6.2 | 25.2 |
-| MP2 | PMOS input, inn | 243.625 | 0.5 | 25 | 4.81 | 24 | 104 | weak | - | 6.2 | 25.2 |
+| MSW | current switch to the NMOS pair | 20.49 | 1 | 3 | 8.1 | 10.4 | 155 | moderate | - | 0.00861 | 27.7 |
+| MNM1 | switched current, diode | 7.8 | 2 | 1 | 8.1 | 8.5 | 203 | strong | - | 0.00861 | 28.4 |
+| MNM2 | NMOS pair tail | 7.8 | 2 | 1 | 8.1 | 8.5 | 203 | strong | - | 0.00896 | 28.4 |
+| MNM3 | switched current to the top | 7.8 | 2 | 1 | 8.1 | 8.5 | 203 | strong | - | 0.00996 | 28.6 |
+| MPX | top make-up, diode | 16.2 | 2 | 2 | 8.6 | 6.8 | 210 | strong | - | 0.01 | 25 |
+| MPX1 | top make-up into a1 | 8.1 | 2 | 1 | 4.3 | 6.8 | 210 | strong | - | 0.00498 | 25 |
+| MPX2 | top make-up into a2 | 8.1 | 2 | 1 | 4.3 | 6.8 | 210 | strong | - | 0.00498 | 25 |
+| MVS1 | switch level, diode | 10.05 | 1 | 2 | 3.68 | 10.7 | 152 | moderate | - | 3.72 | 10.7 |
+| MVS3 | switch level, sink | 4 | 2 | 1 | 3.57 | 9 | 194 | strong | - | 3.72 | 8.87 |
+| MN1 | NMOS input, inp | 80.955 | 0.6 | 9 | 4.08 | 27.2 | 106 | weak | 0.041 | 0.00448 | 31.9 |
+| MN2 | NMOS input, inn | 80.955 | 0.6 | 9 | 4.08 | 27.2 | 106 | weak | - | 0.00448 | 31.9 |
+| MP1 | PMOS input, inp | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | 0.11 | 8.84 | 24.6 |
+| MP2 | PMOS input, inn | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | - | 8.84 | 24.6 |
 | MB1 | Vgs/R reference | 20.19 | 2 | 3 | 4.79 | 14.4 | 139 | moderate | - | 4.78 | 14.5 |
 | MB2 | Vgs/R follower | 8.035 | 2 | 1 | 4.5 | 10.7 | 169 | moderate | - | 4.5 | 10.9 |
 | MB3 | Vgs/R mirror diode | 70.52 | 3 | 8 | 4.5 | 13.1 | 134 | moderate | - | 4.5 | 13.1 |
@@ -47,18 +46,18 @@ The schematic `cells/laven_opamp/laven_opamp.sch` is typed by `cells/laven_opamp
 | MBK | kick from the beta multiplier | 0.5 | 2 | 1 | - | - | - | - | - | 0.266 | 7.15 |
 | MP3 | top source, a1 | 352.62 | 3 | 36 | 22.5 | 13.1 | 134 | moderate | - | 22.3 | 13.1 |
 | MP4 | top source, a2 | 352.62 | 3 | 36 | 22.5 | 13.1 | 134 | moderate | - | 22.3 | 13.1 |
-| MP5 | top cascode, left | 162.01 | 2 | 17 | 22.6 | 11.6 | 144 | moderate | - | 22.4 | 11.7 |
-| MP6 | top cascode, right | 162.01 | 2 | 17 | 22.6 | 11.6 | 144 | moderate | - | 22.4 | 11.7 |
-| MN5 | bottom cascode, left | 40.35 | 2 | 5 | 22.6 | 10.7 | 169 | moderate | - | 22.4 | 10.7 |
-| MN6 | bottom cascode, right | 40.35 | 2 | 5 | 22.6 | 10.7 | 169 | moderate | - | 22.4 | 10.7 |
-| MN3 | bottom mirror, left | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 28.6 | 11.9 |
-| MN4 | bottom mirror, right | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 28.6 | 11.9 |
-| MABP | class-AB control, PMOS | 7.92 | 1 | 1 | 11.8 | 6 | 234 | strong | - | 13 | 5.71 |
-| MABN | class-AB control, NMOS | 3.975 | 1 | 1 | 10.8 | 8 | 214 | strong | - | 9.47 | 8.66 |
-| MFP | floating source, PMOS | 7.92 | 1 | 1 | 11.8 | 6 | 234 | strong | - | 16.2 | 5.15 |
-| MFN | floating source, NMOS | 3.975 | 1 | 1 | 10.8 | 8 | 214 | strong | - | 6.23 | 10.2 |
-| MOP | output, PMOS | 462.245 | 0.5 | 47 | 77.4 | 17.2 | 118 | moderate | 0.67 | 78 | 17.2 |
-| MON | output, NMOS | 171.36 | 0.6 | 18 | 77.4 | 18.8 | 123 | moderate | 0.47 | 78 | 18.9 |
+| MP5 | top cascode, left | 162.01 | 2 | 17 | 22.6 | 11.6 | 144 | moderate | - | 22.3 | 11.7 |
+| MP6 | top cascode, right | 162.01 | 2 | 17 | 22.6 | 11.6 | 144 | moderate | - | 22.3 | 11.7 |
+| MN5 | bottom cascode, left | 40.35 | 2 | 5 | 22.6 | 10.7 | 169 | moderate | - | 22.3 | 10.8 |
+| MN6 | bottom cascode, right | 40.35 | 2 | 5 | 22.6 | 10.7 | 169 | moderate | - | 22.3 | 10.7 |
+| MN3 | bottom mirror, left | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 31.2 | 11.5 |
+| MN4 | bottom mirror, right | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 31.2 | 11.5 |
+| MABP | class-AB control, PMOS | 7.92 | 1 | 1 | 11.8 | 6 | 234 | strong | - | 12.9 | 5.72 |
+| MABN | class-AB control, NMOS | 3.975 | 1 | 1 | 10.8 | 8 | 214 | strong | - | 9.42 | 8.68 |
+| MFP | floating source, PMOS | 7.92 | 1 | 1 | 11.8 | 6 | 234 | strong | - | 16.6 | 5.09 |
+| MFN | floating source, NMOS | 3.975 | 1 | 1 | 10.8 | 8 | 214 | strong | - | 5.68 | 10.6 |
+| MOP | output, PMOS | 462.245 | 0.5 | 47 | 77.4 | 17.2 | 118 | moderate | 0.67 | 78.8 | 17.2 |
+| MON | output, NMOS | 171.36 | 0.6 | 18 | 77.4 | 18.8 | 123 | moderate | 0.47 | 78.8 | 18.9 |
 | MBN | stack current, diode | 3.95 | 2 | 1 | 1.81 | 11.5 | 161 | moderate | - | 1.81 | 11.5 |
 | MBNS | stack current from the Vgs/R mirror | 28.215 | 3 | 3 | 1.8 | 13.1 | 134 | moderate | - | 1.81 | 13.1 |
 | MQP1 | PMOS stack, output replica | 8.555 | 0.5 | 1 | 1.43 | 17.2 | 118 | moderate | - | 1.88 | 16 |
@@ -80,14 +79,14 @@ W, L and nf come from `laven.sizing.size(design.BUDGET)` of cells/laven_opamp/de
 <!-- budget, typed by doc/opamp_design.py -->
 | block | devices drawing from VDD | architecture (uA) | sizing rows (uA) | tt (uA) | ff_hot (uA) |
 |---|---|---|---|---|---|
-| bias and start-up | MA3, MA4, MS3, MVS1, MB3, MB4, MBK | 15 | 19.8 | 20.6 | 24.0 |
-| input tails | MTP, MPX, MPX1, MPX2 | 40 | 34.9 | 29.0 | 25.7 |
+| bias and start-up | MA3, MA4, MS3, MVS1, MB3, MB4, MBK | 15 | 19.8 | 20.7 | 24.0 |
+| input tails | MTP, MPX, MPX1, MPX2 | 40 | 34.9 | 17.7 | 26.2 |
 | summing circuit | MP3, MP4 | 50 | 45.0 | 44.7 | 38.0 |
 | class-AB control | MBNS, MQP1, MQNS, MCP, MCNS | 15 | 6.8 | 9.2 | 7.9 |
-| output quiescent | MOP | 70 | 77.4 | 78.0 | 83.1 |
-| total | | 190, at most 250 at ff_hot | 184.0 | 181.5 | 178.7 |
+| output quiescent | MOP | 70 | 77.4 | 78.8 | 83.1 |
+| total | | 190, at most 250 at ff_hot | 184.0 | 171.0 | 179.1 |
 
-Each block sums the drain currents of its devices whose source is vdd, in the follower at VDD/2 with 10 kOhm and 10 pF to VDD/2. The VDD current of the same operating point is 181.5 uA at tt and 178.7 uA at ff_hot, and the block sums lie 0.000 % and 0.006 % from it, where the generator allows 1 %. Width-sized devices carry no current in the sizing rows.
+Each block sums the drain currents of its devices whose source is vdd, in the follower at VDD/2 with 10 kOhm and 10 pF to VDD/2. The VDD current of the same operating point is 171.0 uA at tt and 179.1 uA at ff_hot, and the block sums lie 0.000 % and 0.010 % from it, where the generator allows 1 %. Width-sized devices carry no current in the sizing rows.
 <!-- end of budget -->
 
 ## Hand estimates
@@ -95,30 +94,30 @@ Each block sums the drain currents of its devices whose source is vdd, in the fo
 <!-- estimates, typed by doc/opamp_design.py -->
 | figure | formula | estimate | simulated at tt | estimate against simulated |
 |---|---|---|---|---|
-| DC gain (dB) | 20 log10((gm_MN1 + gm_MP1) R_node A_out) | 93.9 | 96.5 | -2.5 dB |
-| UGB (MHz) | (gm_MN1 + gm_MP1) / (2 pi (Cmn + Cmp)) | 9.44 | 8.09 | x1.17 |
-| phase margin (deg) | 90 - atan(UGB / p2) | 75.3 | 67.5 | +7.8 deg |
-| PSRR(VDD) at 100 kHz (dB) | 20 log10(UGB / 100 kHz) - 20 log10(Cmp / (Cmn + Cmp)) | 59.5 | 61.6 | -2.1 dB |
-| quiescent current (uA) | sum of the sizing rows' ID whose source is vdd | 184.0 | 181.5 | x1.01 |
-| swing gap to VSS (V) | 2 / (gm/ID)_MON at ID = (VDD/2 - gap) / 10 kOhm + ID_MON | 0.149 | 0.154 | x0.96 |
-| swing gap to VDD (V) | 2 / (gm/ID)_MOP at ID = (VDD/2 - gap) / 10 kOhm + ID_MOP | 0.160 | 0.121 | x1.32 |
-| input noise at 100 kHz (nV/rtHz) | sqrt(8 k T gamma (gm_MN1 + gm_MP1 + gm_MP4 + gm_MN4 + gm_MPX2)) / (gm_MN1 + gm_MP1) | 18.7 | 23.1 | x0.81 |
-| slew rate (V/us) | ID_MTP / (Cmn + Cmp) | 4.42 | 4.22 | x1.05 |
+| DC gain (dB) | 20 log10((gm_MN1 + gm_MP1) R_node A_out) | 92.7 | 95.1 | -2.4 dB |
+| UGB (MHz) | (gm_MN1 + gm_MP1) / (2 pi (Cmn + Cmp)) | 8.13 | 7.72 | x1.05 |
+| phase margin (deg) | 90 - atan(UGB / p2) | 77.5 | 68.2 | +9.2 deg |
+| PSRR(VDD) at 100 kHz (dB) | 20 log10(UGB / 100 kHz) - 20 log10(Cmp / (Cmn + Cmp)) | 58.2 | 56.4 | +1.8 dB |
+| quiescent current (uA) | sum of the sizing rows' ID whose source is vdd | 184.0 | 171.0 | x1.08 |
+| swing gap to VSS (V) | 2 / (gm/ID)_MON at ID = (VDD/2 - gap) / 10 kOhm + ID_MON | 0.149 | 0.155 | x0.96 |
+| swing gap to VDD (V) | 2 / (gm/ID)_MOP at ID = (VDD/2 - gap) / 10 kOhm + ID_MOP | 0.160 | 0.121 | x1.33 |
+| input noise at 100 kHz (nV/rtHz) | sqrt(8 k T gamma (gm_MN1 + gm_MP1 + gm_MP4 + gm_MN4 + gm_MPX2)) / (gm_MN1 + gm_MP1) | 20.2 | 24.9 | x0.81 |
+| slew rate (V/us) | ID_MTP / (Cmn + Cmp) | 4.16 | 3.92 | x1.06 |
 | start-up after the ramp (us) | 0 once VDD passes Vgs_MA1 + abs(Vgs_MA3) within the 100 us ramp | 0 (VDD = 1.67 V at 50.5 us) | 0.0 | +0.0 us |
 
 | quantity | formula | value at tt |
 |---|---|---|
-| gm_MN1 + gm_MP1 | | 80.9 + 156.3 uS |
-| Cmn, Cmp | w l 1.5 fF/um2 of CMN and CMP | 3.602, 0.400 pF |
-| R_up | (gm_MP6 / gds_MP6) / (gds_MP4 + gds_MPX2 + gds_MN1) | 268.4 MOhm |
-| R_down | (gm_MN6 / gds_MN6) / (gds_MN4 + gds_MP1) | 9.6 MOhm |
-| R_node | R_up R_down / (R_up + R_down) | 9.3 MOhm |
-| A_out | (gm_MOP + gm_MON) / (1 / 10 kOhm + gds_MOP + gds_MON) | 22.6 |
-| C1 | cgg_MOP + cgg_MON | 0.702 pF |
-| p2 | (gm_MOP + gm_MON) Cm / (2 pi (CL (C1 + Cm) + C1 Cm)), Cm = Cmn + Cmp, CL = 10 pF | 36.00 MHz |
-| ID_MON, ID_MOP at the gaps | (VDD/2 - gap) / 10 kOhm + ID at VDD/2 | 228.2, 227.0 uA |
-| (gm/ID)_MON, (gm/ID)_MOP at the gaps | tt sizing table of the device's L at ID/W | 13.46, 12.49 1/V |
-| gm_MP4 + gm_MN4 + gm_MPX2 | | 292.2 + 340.0 + 22.1 uS |
+| gm_MN1 + gm_MP1 | | 0.1 + 217.1 uS |
+| Cmn, Cmp | w l 1.5 fF/um2 of CMN and CMP | 3.825, 0.425 pF |
+| R_up | (gm_MP6 / gds_MP6) / (gds_MP4 + gds_MPX2 + gds_MN1) | 894.8 MOhm |
+| R_down | (gm_MN6 / gds_MN6) / (gds_MN4 + gds_MP1) | 8.8 MOhm |
+| R_node | R_up R_down / (R_up + R_down) | 8.7 MOhm |
+| A_out | (gm_MOP + gm_MON) / (1 / 10 kOhm + gds_MOP + gds_MON) | 22.7 |
+| C1 | cgg_MOP + cgg_MON | 0.704 pF |
+| p2 | (gm_MOP + gm_MON) Cm / (2 pi (CL (C1 + Cm) + C1 Cm)), Cm = Cmn + Cmp, CL = 10 pF | 36.54 MHz |
+| ID_MON, ID_MOP at the gaps | (VDD/2 - gap) / 10 kOhm + ID at VDD/2 | 228.9, 227.7 uA |
+| (gm/ID)_MON, (gm/ID)_MOP at the gaps | tt sizing table of the device's L at ID/W | 13.44, 12.48 1/V |
+| gm_MP4 + gm_MN4 + gm_MPX2 | | 292.2 + 358.8 + 0.1 uS |
 | ID_MTP | | 17.7 uA |
 | Vgs_MA1 + abs(Vgs_MA3) | | 0.779 + 0.887 V |
 
@@ -136,23 +135,23 @@ The rows below come from `signoff run signoff/laven_opamp.toml` on the schematic
 <!-- rows, typed by doc/opamp_design.py -->
 | row | limit | tt | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 80 dB | 96.48 | 91.39 | 97.73 | 88.48 | 95.95 | 97.24 |
-| unity_gain_bandwidth | at least 5 MHz | 8.088 | 6.145 | 10.92 | 9.082 | 8.234 | 7.938 |
-| phase_margin | at least 55 deg | 67.54 | 69.05 | 61.3 | 61.28 | 68.04 | 67.74 |
-| psrr_vdd | at least 50 dB | 61.58 | 56.55 | 64.69 | 58.02 | 59.13 | 65.11 |
-| swing_low | at most 0.2 V | 0.154 | 0.1693 | 0.135 | 0.1657 | 0.1574 | 0.1498 |
-| swing_high | at most 0.2 V | 0.1213 | 0.1353 | 0.1091 | 0.1538 | 0.1217 | 0.1223 |
-| quiescent_current | at most 300 uA | 181.5 | 163.7 | 182.1 | 178.7 | 180.1 | 185.4 |
-| input_noise | at most 40 nV/rtHz | 23.06 | 29.09 | 18.07 | 25.02 | 24.1 | 22.53 |
+| dc_gain | at least 80 dB | 95.09 | 91.12 | 96.61 | 89.14 | 95.83 | 94.28 |
+| unity_gain_bandwidth | at least 5 MHz | 7.723 | 5.8 | 10.69 | 8.72 | 7.858 | 7.585 |
+| phase_margin | at least 55 deg | 68.22 | 69.06 | 62.56 | 59.35 | 68.24 | 68.16 |
+| psrr_vdd | at least 50 dB | 56.44 | 54.23 | 59.27 | 57.91 | 56.58 | 56.3 |
+| swing_low | at most 0.2 V | 0.1555 | 0.1696 | 0.1361 | 0.1663 | 0.158 | 0.1528 |
+| swing_high | at most 0.2 V | 0.1209 | 0.1354 | 0.1089 | 0.1542 | 0.1219 | 0.1198 |
+| quiescent_current | at most 300 uA | 171 | 160 | 171.9 | 179.1 | 175.9 | 166 |
+| input_noise | at most 40 nV/rtHz | 24.93 | 29.98 | 19.41 | 24.46 | 24.8 | 25.06 |
 | startup | at most 50 us | 0 | 0 | 0 | 0 | 0 | 0 |
-| quiescent_current_mismatch | at most 300 uA | 190 (worst of 30 samples, sample 21) | not measured | not measured | not measured | not measured | not measured |
-| offset_sigma (stretch) | at most 2 mV | 1.479 (sigma of 30 samples) | not measured | not measured | not measured | not measured | not measured |
-| gm_variation (stretch) | at most 15 % | 13.5 | 11.61 | 15.55 | 10.7 | 13.37 | 13.42 |
-| cmrr (stretch) | at least 70 dB | 37.72 (worst of 30 samples, sample 12) | not measured | not measured | not measured | not measured | not measured |
-| slew_rate (stretch) | at least 3 V/us | 4.223 | 4.248 | 4.694 | 6.617 | 4.248 | 4.2 |
+| quiescent_current_mismatch | at most 300 uA | 188.4 (worst of 30 samples, sample 12) | not measured | not measured | not measured | not measured | not measured |
+| offset_sigma (stretch) | at most 2 mV | 0.8196 (sigma of 30 samples) | not measured | not measured | not measured | not measured | not measured |
+| gm_variation (stretch) | at most 15 % | 12.78 | 11.89 | 12.49 | 9.659 | 11.89 | 13.97 |
+| cmrr (stretch) | at least 70 dB | 71.91 (worst of 30 samples, sample 12) | not measured | not measured | not measured | not measured | not measured |
+| slew_rate (stretch) | at least 3 V/us | 3.92 | 3.995 | 4.34 | 6.311 | 3.959 | 3.882 |
 | area (stretch) | at most 40000 um2 | not measured | not measured | not measured | not measured | not measured | not measured |
-| psrr_vss (stretch) | no limit | 40.36 | 37.44 | 43.3 | 41.05 | 40.01 | 40.56 |
-| logic_ripple (stretch) | no limit | 1.247 | 1.473 | 1.127 | 1.469 | 1.239 | 1.25 |
+| psrr_vss (stretch) | no limit | 38.97 | 36.55 | 41.94 | 40.62 | 39.12 | 38.82 |
+| logic_ripple (stretch) | no limit | 1.34 | 1.545 | 1.225 | 1.538 | 1.328 | 1.353 |
 
 From `signoff run signoff/laven_opamp.toml` (signoff 1.6c, verdict OPEN) of 2026-12-24, on the schematic, typed by doc/opamp_design.py.
 <!-- end of rows -->
@@ -162,7 +161,7 @@ From `signoff run signoff/laven_opamp.toml` (signoff 1.6c, verdict OPEN) of 2026
 The crossings run outside CI with `make crossings`: every bench that feeds a binding row, on the schematic, at VDD = 3.0 and 3.3 V for ss and ff at -40 and 125 C, tt at 125 C with rppd bcs, ss with rppd and MIM bcs, and ff with rppd and MIM wcs. The same script holds the largest abs(Vgs) and abs(Vds) of every device over those runs to 3.3 V (T4).
 
 <!-- crossings, typed by laven/crossings.py -->
-Run on 2026-12-24 06:51 with signoff 1.6c: `python -m laven.crossings`, 14 crossings, benches dc, loop, noise, psrr, startup, swing through `signoff sim build/crossings/crossings.toml BENCH --schematic --corner C --samples 0`, in 0.7 min on 8 workers.
+Run on 2026-12-24 07:19 with signoff 1.6c: `python -m laven.crossings`, 14 crossings, benches dc, loop, noise, psrr, startup, swing through `signoff sim build/crossings/crossings.toml BENCH --schematic --corner C --samples 0`, in 0.7 min on 8 workers.
 
 | crossing | MOS | rppd | MIM | temperature | VDD | corner |
 |---|---|---|---|---|---|---|
@@ -185,20 +184,20 @@ The figure of each binding row at each crossing follows, with a miss in bold. A 
 
 | crossing | dc_gain (>= 80 dB) | unity_gain_bandwidth (>= 5 MHz) | phase_margin (>= 55 deg) | psrr_vdd (>= 50 dB) | swing_low (<= 0.2 V) | swing_high (<= 0.2 V) | quiescent_current (<= 300 uA) | input_noise (<= 40 nV/rtHz) | startup (<= 50 us) | quiescent_current_mismatch (<= 300 uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | 98.71 | 7.128 | 75.08 | 56.84 | 0.1238 | 0.1023 | 171.9 | 24.18 | 0 | 171.9 |
-| ss_cold_3v3 | 99.55 | 7.248 | 75.01 | 57.2 | 0.1301 | 0.1079 | 178.7 | 23.68 | 0 | 178.7 |
-| ss_hot_3v0 | 92.66 | 6.07 | 69.43 | 61.95 | 0.1638 | 0.1297 | 171.5 | 27.74 | 0 | 171.5 |
-| ss_hot | 91.39 | 6.145 | 69.05 | 56.55 | 0.1693 | 0.1353 | 163.7 | 29.09 | 0 | 163.7 |
-| ff_cold_3v0 | 99.2 | 10.79 | 65.49 | 66.17 | 0.1255 | 0.1065 | 197.7 | 19.33 | 0 | 197.7 |
-| ff_cold | 97.73 | 10.92 | 61.3 | 64.69 | 0.135 | 0.109 | 182.1 | 18.07 | 0 | 182.1 |
-| ff_hot_3v0 | 87.65 | 8.999 | 59.55 | 59.15 | 0.1631 | 0.1424 | 175.8 | 24.83 | 0 | 175.8 |
-| ff_hot | 88.48 | 9.082 | 61.28 | 58.02 | 0.1658 | 0.1538 | 178.7 | 25.02 | 0 | 178.7 |
-| tt_hot_rbcs_3v0 | 91.73 | 8.408 | 62.37 | 62.81 | 0.1723 | 0.1426 | 198.1 | 23.67 | 0 | 198.1 |
-| tt_hot_rbcs_3v3 | 91.08 | 8.488 | 63.4 | 58.59 | 0.1719 | 0.1519 | 193.2 | 24.98 | 0 | 193.2 |
-| ss_rbcs_cbcs_3v0 | 100.4 | 10.08 | 68.98 | 60.03 | 0.1524 | 0.1318 | 239.6 | 24.39 | 0 | 239.6 |
-| ss_rbcs_cbcs_3v3 | 100.8 | 10.2 | 67.17 | 66.96 | 0.159 | 0.1355 | 240.1 | 22.7 | 0 | 240.1 |
-| ff_rwcs_cwcs_3v0 | 92.96 | 6.444 | 70.4 | 58.29 | 0.1394 | 0.1061 | 147.8 | 25.19 | 0 | 147.8 |
-| ff_rwcs_cwcs_3v3 | 92.63 | 6.516 | 71.23 | 55.13 | 0.1474 | 0.1144 | 146.7 | 26.72 | 0 | 146.7 |
+| ss_cold_3v0 | 95.33 | 6.856 | 71.79 | 55.53 | 0.1278 | 0.09799 | 144.4 | 24.25 | 0 | 144.4 |
+| ss_cold_3v3 | 96.04 | 6.961 | 71.77 | 55.61 | 0.1349 | 0.1029 | 150.5 | 23.86 | 0 | 150.5 |
+| ss_hot_3v0 | 91.02 | 5.786 | 68.86 | 55.58 | 0.1641 | 0.1284 | 158.7 | 29.44 | 0 | 158.7 |
+| ss_hot | 91.12 | 5.8 | 69.06 | 54.23 | 0.1696 | 0.1354 | 160 | 29.98 | 0 | 160 |
+| ff_cold_3v0 | 95.6 | 10.57 | 62.49 | 59.15 | 0.1292 | 0.1023 | 165.2 | 19.72 | 0 | 165.2 |
+| ff_cold | 96.61 | 10.69 | 62.56 | 59.27 | 0.1361 | 0.1089 | 171.9 | 19.41 | 0 | 171.9 |
+| ff_hot_3v0 | 88.47 | 8.645 | 57.91 | 59.7 | 0.166 | 0.1418 | 178.1 | 23.98 | 0 | 178.1 |
+| ff_hot | 89.14 | 8.72 | 59.35 | 57.91 | 0.1663 | 0.1542 | 179.1 | 24.46 | 0 | 179.1 |
+| tt_hot_rbcs_3v0 | 91.87 | 8.058 | 62.32 | 60.6 | 0.1704 | 0.143 | 195.1 | 23.77 | 0 | 195.1 |
+| tt_hot_rbcs_3v3 | 91.63 | 8.137 | 62.5 | 57.92 | 0.1717 | 0.1523 | 192.8 | 24.64 | 0 | 192.8 |
+| ss_rbcs_cbcs_3v0 | 97.51 | 9.768 | 63.71 | 60.78 | 0.1579 | 0.1235 | 199.6 | 22.49 | 0 | 199.6 |
+| ss_rbcs_cbcs_3v3 | 97.24 | 9.868 | 64.85 | 58.8 | 0.1651 | 0.1288 | 201.5 | 23.21 | 0 | 201.5 |
+| ff_rwcs_cwcs_3v0 | 91.91 | 6.099 | 70.58 | 54.36 | 0.1402 | 0.106 | 140.9 | 26.84 | 0 | 140.9 |
+| ff_rwcs_cwcs_3v3 | 93.19 | 6.199 | 70.46 | 54.51 | 0.1474 | 0.1148 | 146.3 | 26.39 | 0 | 146.3 |
 
 Device voltages come from our own ngspice runs of build/netlist/laven_opamp.spice with the decks of loop, swing, startup at every crossing, taken at every point of their operating points, sweeps and transients, and each is held to 3.3 V. Where equal values occur, the first crossing is named.
 
@@ -213,62 +212,62 @@ Device voltages come from our own ngspice runs of build/netlist/laven_opamp.spic
 | XMA2 | sg13_hv_nmos | 0.757 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.397 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
 | XMA3 | sg13_hv_pmos | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
 | XMA4 | sg13_hv_pmos | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.588 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
-| XMS1 | sg13_hv_nmos | 0.811 V | ss_cold_3v3 startup xdut, time = 2.845e-05 | 2.488 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
-| XMS2 | sg13_hv_nmos | 0.848 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.811 V | ss_cold_3v3 startup xdut, time = 2.845e-05 |
+| XMS1 | sg13_hv_nmos | 0.814 V | ss_cold_3v3 startup xdut, time = 2.845e-05 | 2.488 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
+| XMS2 | sg13_hv_nmos | 0.848 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.814 V | ss_cold_3v3 startup xdut, time = 2.845e-05 |
 | XMS3 | sg13_hv_pmos | 3.300 V | ss_cold_3v3 loop xlow | 3.290 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
-| XMTP | sg13_hv_pmos | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.931 V | ff_hot loop xlow |
-| XMSW | sg13_hv_pmos | 1.284 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.059 V | ff_hot swing xdut, v-sweep = 0 |
-| XMNM1 | sg13_hv_nmos | 0.985 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.985 V | ss_rbcs_cbcs_3v3 loop xhigh |
-| XMNM2 | sg13_hv_nmos | 0.985 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.108 V | ff_hot loop xhigh |
-| XMNM3 | sg13_hv_nmos | 0.985 V | ss_rbcs_cbcs_3v3 loop xhigh | 3.250 V | ss_rbcs_cbcs_3v3 loop xlow |
-| XMPX | sg13_hv_pmos | 1.145 V | ss_rbcs_cbcs_3v3 loop xhigh | 1.145 V | ss_rbcs_cbcs_3v3 loop xhigh |
-| XMPX1 | sg13_hv_pmos | 1.145 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.947 V | ss_cold_3v3 startup xdut, time = 3.105e-05 |
-| XMPX2 | sg13_hv_pmos | 1.145 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.946 V | ss_cold_3v3 startup xdut, time = 3.105e-05 |
-| XMVS1 | sg13_hv_pmos | 0.864 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.864 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMVS2 | sg13_hv_pmos | 1.222 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.222 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMVS3 | sg13_hv_nmos | 0.848 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.691 V | ff_hot swing xdut, v-sweep = 1.335 |
-| XMN1 | sg13_hv_nmos | 1.063 V | ss_cold_3v3 loop xhigh | 2.905 V | ff_cold loop xlow |
-| XMN2 | sg13_hv_nmos | 1.384 V | ss_cold_3v3 startup xdut, time = 3.095e-05 | 2.905 V | ff_cold loop xlow |
-| XMP1 | sg13_hv_pmos | 1.296 V | ss_cold_3v3 loop xlow | 2.539 V | ff_hot loop xhigh |
-| XMP2 | sg13_hv_pmos | 1.296 V | ss_cold_3v3 loop xlow | 2.539 V | ff_hot loop xhigh |
-| XMB1 | sg13_hv_nmos | 0.756 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.784 V | ss_cold_3v3 startup xdut, time = 5.847e-05 |
-| XMB2 | sg13_hv_nmos | 1.029 V | ss_cold_3v3 startup xdut, time = 5.747e-05 | 2.233 V | ff_hot startup xdut, time = 0.0001012 |
+| XMTP | sg13_hv_pmos | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.886 V | ff_hot loop xlow |
+| XMSW | sg13_hv_pmos | 1.164 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.225 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
+| XMNM1 | sg13_hv_nmos | 0.984 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.984 V | ss_rbcs_cbcs_3v3 loop xhigh |
+| XMNM2 | sg13_hv_nmos | 0.984 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.108 V | ff_hot loop xhigh |
+| XMNM3 | sg13_hv_nmos | 0.984 V | ss_rbcs_cbcs_3v3 loop xhigh | 3.250 V | ss_rbcs_cbcs_3v3 loop xlow |
+| XMPX | sg13_hv_pmos | 1.144 V | ss_rbcs_cbcs_3v3 loop xhigh | 1.144 V | ss_rbcs_cbcs_3v3 loop xhigh |
+| XMPX1 | sg13_hv_pmos | 1.144 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.942 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
+| XMPX2 | sg13_hv_pmos | 1.144 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.942 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
+| XMVS1 | sg13_hv_pmos | 0.866 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.866 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XMVS3 | sg13_hv_nmos | 0.848 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.887 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 2.026 |
+| XMN1 | sg13_hv_nmos | 1.063 V | ss_cold_3v3 loop xhigh | 2.947 V | ff_cold loop xlow |
+| XMN2 | sg13_hv_nmos | 1.380 V | ss_cold_3v3 startup xdut, time = 3.103e-05 | 2.947 V | ff_cold loop xlow |
+| XMP1 | sg13_hv_pmos | 1.343 V | ss_cold_3v3 loop xlow | 2.754 V | ss_cold_3v3 loop xhigh |
+| XMP2 | sg13_hv_pmos | 1.343 V | ss_cold_3v3 loop xlow | 2.753 V | ss_cold_3v3 loop xhigh |
+| XMB1 | sg13_hv_nmos | 0.756 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.784 V | ss_cold_3v3 startup xdut, time = 5.84e-05 |
+| XMB2 | sg13_hv_nmos | 1.029 V | ss_cold_3v3 startup xdut, time = 5.75e-05 | 2.233 V | ff_hot startup xdut, time = 0.0001012 |
 | XMB3 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 |
 | XMB4 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.048 V | ff_hot startup xdut, time = 0.0001012 |
 | XMBK | sg13_hv_pmos | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.048 V | ff_hot startup xdut, time = 0.0001012 |
-| XMP3 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.947 V | ss_cold_3v3 startup xdut, time = 3.105e-05 |
-| XMP4 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.946 V | ss_cold_3v3 startup xdut, time = 3.105e-05 |
-| XMP5 | sg13_hv_pmos | 0.964 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.922 V | ss_cold_3v3 startup xdut, time = 3.323e-05 |
-| XMP6 | sg13_hv_pmos | 0.969 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.878 V | ss_cold_3v3 swing xdut, v-sweep = 0 |
-| XMN5 | sg13_hv_nmos | 0.874 V | ss_cold_3v3 startup xdut, time = 8.597e-05 | 0.627 V | ss_cold_3v3 loop xlow |
-| XMN6 | sg13_hv_nmos | 0.901 V | ss_cold_3v3 swing xdut, v-sweep = 0 | 2.808 V | ff_cold swing xdut, v-sweep = 3.3 |
-| XMN3 | sg13_hv_nmos | 0.791 V | ss_cold_3v3 loop xlow | 0.588 V | ss_cold_3v3 startup xdut, time = 3.161e-05 |
-| XMN4 | sg13_hv_nmos | 0.791 V | ss_cold_3v3 loop xlow | 0.933 V | ss_cold_3v3 startup xdut, time = 3.14e-05 |
-| XMABP | sg13_hv_pmos | 1.895 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.323 V | ff_hot swing xdut, v-sweep = 1.691 |
-| XMABN | sg13_hv_nmos | 1.595 V | ss_cold_3v3 swing xdut, v-sweep = 0 | 2.323 V | ff_hot swing xdut, v-sweep = 1.691 |
-| XMFP | sg13_hv_pmos | 1.429 V | ss_cold_3v3 startup xdut, time = 9.107e-05 | 2.315 V | ff_hot swing xdut, v-sweep = 3.3 |
-| XMFN | sg13_hv_nmos | 1.059 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.315 V | ff_hot swing xdut, v-sweep = 3.3 |
-| XMOP | sg13_hv_pmos | 3.055 V | ss_cold_3v3 swing xdut, v-sweep = 0 | 3.299 V | ff_cold swing xdut, v-sweep = 3.3 |
-| XMON | sg13_hv_nmos | 2.977 V | ff_cold swing xdut, v-sweep = 3.3 | 3.298 V | ff_cold swing xdut, v-sweep = 0 |
+| XMP3 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.942 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
+| XMP4 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.942 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
+| XMP5 | sg13_hv_pmos | 0.964 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.889 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
+| XMP6 | sg13_hv_pmos | 0.995 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.852 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 |
+| XMN5 | sg13_hv_nmos | 0.874 V | ss_cold_3v3 startup xdut, time = 6.79e-05 | 0.705 V | ss_cold_3v3 startup xdut, time = 3.13e-05 |
+| XMN6 | sg13_hv_nmos | 0.893 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 2.818 V | ss_cold_3v3 swing xdut, v-sweep = 3.3 |
+| XMN3 | sg13_hv_nmos | 0.791 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.775 V | ss_cold_3v3 startup xdut, time = 3.16e-05 |
+| XMN4 | sg13_hv_nmos | 0.791 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.923 V | ss_cold_3v3 startup xdut, time = 3.14e-05 |
+| XMABP | sg13_hv_pmos | 1.954 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.323 V | ff_hot swing xdut, v-sweep = 1.691 |
+| XMABN | sg13_hv_nmos | 1.573 V | ff_hot swing xdut, v-sweep = 3.3 | 2.323 V | ff_hot swing xdut, v-sweep = 1.691 |
+| XMFP | sg13_hv_pmos | 1.429 V | ss_cold_3v0 swing xdut, v-sweep = 5.485e-14 | 2.316 V | ff_hot swing xdut, v-sweep = 3.3 |
+| XMFN | sg13_hv_nmos | 1.059 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.316 V | ff_hot swing xdut, v-sweep = 3.3 |
+| XMOP | sg13_hv_pmos | 3.029 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 3.299 V | ff_cold swing xdut, v-sweep = 3.3 |
+| XMON | sg13_hv_nmos | 2.993 V | ss_rbcs_cbcs_3v3 swing xdut, v-sweep = 3.3 | 3.298 V | ff_cold swing xdut, v-sweep = 7.128e-14 |
 | XMBN | sg13_hv_nmos | 0.809 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.809 V | ss_cold_3v3 startup xdut, time = 0.0001 |
 | XMBNS | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.727 V | ff_hot startup xdut, time = 0.0001013 |
 | XMQP1 | sg13_hv_pmos | 0.781 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.781 V | ss_cold_3v3 startup xdut, time = 0.0001 |
 | XMQP2 | sg13_hv_pmos | 1.365 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.365 V | ss_cold_3v3 startup xdut, time = 0.0001 |
 | XMQPS | sg13_hv_nmos | 0.809 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.845 V | ff_hot startup xdut, time = 0.0001011 |
-| XMQN1 | sg13_hv_nmos | 0.759 V | ss_cold_3v3 startup xdut, time = 9.997e-05 | 0.759 V | ss_cold_3v3 startup xdut, time = 9.997e-05 |
+| XMQN1 | sg13_hv_nmos | 0.759 V | ss_cold_3v3 startup xdut, time = 9.99e-05 | 0.759 V | ss_cold_3v3 startup xdut, time = 9.99e-05 |
 | XMQN2 | sg13_hv_nmos | 1.059 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.059 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMQNS | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.932 V | ff_hot startup xdut, time = 0.0001016 |
+| XMQNS | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.932 V | ff_hot startup xdut, time = 0.0001013 |
 | XMCP | sg13_hv_pmos | 1.153 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.153 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMCPS | sg13_hv_nmos | 0.809 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.389 V | ff_hot startup xdut, time = 0.0001027 |
+| XMCPS | sg13_hv_nmos | 0.809 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.389 V | ff_hot startup xdut, time = 0.0001021 |
 | XMCN | sg13_hv_nmos | 1.048 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.048 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMCNS | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.464 V | ff_hot startup xdut, time = 0.000101 |
+| XMCNS | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.464 V | ff_hot startup xdut, time = 0.0001007 |
 
 | device | model | largest voltage across | where |
 |---|---|---|---|
 | XRA | rppd | 0.131 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS | rppd | 0.988 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
 | XRB | rppd | 0.756 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XCMN | cap_cmim | 3.161 V | ss_cold_3v3 swing xdut, v-sweep = 0 |
-| XCMP | cap_cmim | 3.129 V | ff_cold swing xdut, v-sweep = 3.3 |
+| XCMN | cap_cmim | 3.154 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
+| XCMP | cap_cmim | 3.131 V | ss_rbcs_cbcs_3v3 swing xdut, v-sweep = 3.3 |
 
 Every binding row is met and every voltage is within 3.3 V at every crossing.
 <!-- end of crossings -->
@@ -278,26 +277,32 @@ Every binding row is met and every voltage is within 3.3 V at every crossing.
 `make mc SAMPLES=N` runs the dc and cmrr benches over N fixed-seed mismatch samples.
 
 <!-- monte carlo, typed by laven/montecarlo.py -->
-Run on 2026-12-24 06:53 with signoff 1.6c: `python -m laven.montecarlo --samples 300`, that is `signoff sim signoff/laven_opamp.toml dc --schematic --samples 300` and `signoff sim signoff/laven_opamp.toml cmrr --schematic --samples 300`, in 0.7 min on 8 cores. Each value is read from the run log of its sample. Sigma is taken with n - 1.
+Run on 2026-12-24 07:20 with signoff 1.6c: `python -m laven.montecarlo --samples 300`, that is `signoff sim signoff/laven_opamp.toml dc --schematic --samples 300` and `signoff sim signoff/laven_opamp.toml cmrr --schematic --samples 300`, in 0.7 min on 8 cores. Each value is read from the run log of its sample. Sigma is taken with n - 1.
 
 | figure | corner | samples | mean | sigma | min | max | past the limit |
 |---|---|---|---|---|---|---|---|
-| dc.vos_mv (mV) | tt | 300 | -0.1097 | 1.553 | -4.525 | 3.942 |  |
-| dc.iq_ua (uA) | tt | 300 | 181 | 8.335 | 156.5 | 213.1 | 0 above 300 uA |
-| cmrr.dc_db (dB) | tt | 300 | 48.13 | 9.914 | 31.54 | 100.3 | 291 below 70 dB |
+| dc.vos_mv (mV) | tt | 300 | 0.0007155 | 0.9908 | -3.499 | 2.747 |  |
+| dc.iq_ua (uA) | tt | 300 | 171.9 | 9.121 | 151.5 | 211.2 | 0 above 300 uA |
+| cmrr.dc_db (dB) | tt | 300 | 87.38 | 10.4 | 55.92 | 121.9 | 11 below 70 dB |
 <!-- end of monte carlo -->
 
 ## Common-mode rejection
 
-The cmrr row (stretch, at least 70 dB in every mismatch sample) is missed. signoff's 30 samples give 37.7 to 65.0 dB, and the 300 samples of `make mc` above give 291 below 70 dB. The cause is where the current switch sits, not the summing circuit. `python doc/tail_share.py` (a loaded follower at tt, 27 C, 3.3 V, on the netlist of `make build`) prints the NMOS pair's share of the tail current against the common mode. The share is 0.29 at VDD/2 and rises with a slope of 2.9 per volt there, from near 0 at 1.5 V to 0.97 at 1.95 V. Inside that takeover the offset is the share-weighted mix of the two pairs' offsets, so it moves with the common mode by about (Vos_N - Vos_P) times that slope. The pairs' own offsets were not run apart. Taking each pair's sigma as the 1.55 mV that `make mc` gives for the mix at VDD/2, the difference has a sigma near 2.2 mV, which gives 2.9 x 2.2 mV = 6.4 mV/V, or 44 dB. The 300 samples have a mean of 48.1 dB and a sigma of 9.9 dB, inside a factor of 2 of that estimate. 70 dB asks for a slope below about 0.1 per volt at VDD/2, so the takeover would have to end some 0.4 V away from mid-supply. By a hand estimate at tt (the pair's Vgs plus its tail's Vdsat) the NMOS pair works from about 1.0 V up and the PMOS pair up to about 2.2 V, and the switch, referenced to VDD by the two diodes MVS1 and MVS2, moves with VDD and the corners. No switch level was tried that keeps the takeover that far from VDD/2 at 3.0 and 3.3 V while both pairs keep their tail. signoff prints the miss as a note of every run. `signoff/pending` cannot hold it, because signoff refuses a pending row under which no item fails and a stretch row is no item, so this note and the README list it.
+The cmrr row (stretch, at least 70 dB in every one of signoff's 30 mismatch samples at tt) is met, 71.9 to 111.4 dB, in `signoff run signoff/laven_opamp.toml`. Over the 300 samples of `make mc` above, 11 fall below 70 dB (the least 55.9 dB), so the row holds for the locked 30 samples but not for every sample of a larger set. The first sizing missed it by a wide margin, and the current switch's takeover was the cause.
+
+Inside the takeover the offset is the mix of the two pairs' offsets, weighted by the NMOS pair's share of the tail current. It therefore moves with the common mode by about (Vos_N - Vos_P) times the slope of that share. `python doc/tail_share.py` prints the share against the common mode, for a loaded follower at tt, 27 C and 3.3 V on the netlist of `make build`. The design reached the present one in three steps. Each step was run on a copy with `signoff sim signoff/laven_opamp.toml BENCH --schematic` for the cmrr, gm, loop and swing benches.
+
+1. The first sizing (commit 66bf08f) held the switch's gate two PMOS diode drops (MVS1, MVS2) below VDD. At tt the takeover ran from 1.56 to 1.85 V (10 % to 90 % of the NMOS share). At VDD/2 the share was 0.29 and its slope 2.9 per volt, by `python doc/tail_share.py` at that commit. For a hand estimate, take each pair's offset sigma as the 1.55 mV that `make mc` gave for the mix at VDD/2. The difference then has a sigma near 2.2 mV, and 2.9 x 2.2 mV = 6.4 mV/V, or 44 dB. signoff's 30 samples gave 37.7 to 65.0 dB. The 300 samples gave a mean of 48.1 dB, a sigma of 9.9 dB and 291 below 70 dB, inside a factor of 2 of the estimate.
+2. Narrower diodes (MVS1 and MVS2 at gm/ID 6, 2.475 um wide) pulled the takeover below VDD/2, to 1.17 to 1.46 V at tt by the same deck on typical passives, and the NMOS pair was lengthened to 1.2 um. CMRR rose to at least 73.7 dB and gm_variation to at most 14.4 %, but swing_low at ff_hot grew to 0.37 V. The takeover of two diodes climbs by about 0.35 V from 27 to 125 C, so at ff_hot VDD/2 lay inside it again (1.38 to 1.74 V). With the NMOS pair conducting, the top make-up sources MPX1 and MPX2 run out of headroom near the low rail. Widening MPX brought the gap down only to 0.20 V.
+3. The step kept here holds the switch's gate one diode drop (MVS1) and the drop of RS below VDD. RS is 205 kOhm of rppd carrying the beta multiplier's current through MVS3. The diode's drop falls with temperature and the drop on RS rises, so the takeover stays high at every corner. `python doc/tail_share.py --corner C` puts it at 1.87 to 2.15 V at tt, 1.78 to 2.17 V at ff_hot, 1.78 to 2.14 V at ss_hot and 1.92 to 2.16 V at ff_cold. At VDD/2 the share is now 0.0005 at tt, with a slope of 0.018 per volt, and at most 0.014 at the hot corners, which leaves the PMOS pair alone at mid-supply. Its drain conductance then sets the rejection. With MP1 and MP2 at 0.5 um the least of 30 samples was 59.6 dB, with 9 below 70. At 0.8 um it was 62.5 dB, with 1 below. At 1 um every sample passes. The longer pair's drain capacitance at b2 cost phase margin, which the 6 % larger Miller capacitors restore (section Topology).
 
 ## Input gm over the common mode
 
-The gm_variation row (stretch, at most 15 %) is met at five corners, 10.7 % (ff_hot) to 13.5 % (tt), and missed at ff_cold with 15.55 %. The gm bench reads the loop's crossover with the output held at VDD/2 while the common mode runs from VSS to VDD, so the figure follows the pairs' gm, each near weak inversion at its own tail current. The bench's log of that signoff run (build/signoff/laven_opamp/spec/gm/CORNER/run.log) gives the least crossover at 1.4 V and the most at 1.7 V at both tt and ff_cold, at 1.5 V and 1.8 V at ss_hot, and at 1.7 V and 2.0 V at ff_hot. The spread is therefore made inside the current switch's takeover, not between the NMOS-only and PMOS-only ends: the least lies just below the common mode where `python doc/tail_share.py` shows the NMOS pair starting to conduct, and the most near the middle of the takeover, where both pairs conduct. Mending it means shaping the takeover (the switch's gm against the pairs', or the 1:1 copy of MNM1 to MNM2), which moves the spread at every corner at once, and was not tried. signoff prints the miss as a note of every run. `signoff/pending` cannot hold it, because signoff refuses a pending row under which no item fails and a stretch row is no item, so this note and the README list it.
+The gm_variation row (stretch, at most 15 %) is met at all six corners, from 9.7 % to 14.0 % (fs), in the same signoff run. At the first sizing it was 10.7 % to 15.55 %, missed at ff_cold. The gm bench reads the loop's crossover with the output held at VDD/2 while the common mode runs from VSS to VDD, so its figure follows the pairs' gm. In the first sizing's run the least crossover lay at 1.4 V and the most at 1.7 V at tt and ff_cold, both inside the takeover. With the takeover moved above 1.75 V, the extremes are set by the takeover near 2 V and by the two ends.
 
 ## The output_pmos_long fault
 
-output_pmos_long doubles the length of the output PMOS MOP in a copy. signoff cannot catch it yet, because spec:swing_high waits for the layout, and it stays in `signoff/pending`. On the schematic the fault makes the high gap smaller, not larger. `signoff sim signoff/laven_opamp.toml swing --schematic` on the patched copy gives a largest high gap of 0.127 V (ff_hot) and a largest low gap of 0.143 V (ss_hot), against 0.154 V and 0.169 V for the design. The class-AB stacks set the gate voltage of MOP from the drop of its replica MQP1, which the patch leaves alone, so the longer MOP idles at less current. The mid-supply open-loop gain falls with it (41 478 against 61 902 at tt), and the gap is taken where the gain is 6 dB below that mid-supply value, so both gaps move outward. The design rows of the review's case T3 come with the first extracted run. On this evidence they must catch a change in the gap in either direction, or be taken on the mid-supply gain.
+output_pmos_long doubles the length of the output PMOS MOP in a copy. signoff cannot catch it yet, because spec:swing_high waits for the layout, and the fault stays in `signoff/pending`. On the schematic the fault makes both gaps smaller, not larger. `signoff sim signoff/laven_opamp.toml swing --schematic` on the patched copy gives a largest high gap of 0.127 V (ff_hot) and a largest low gap of 0.143 V (ss_hot), against 0.154 V and 0.170 V for the design. The class-AB stacks set the gate voltage of MOP from the drop of its replica MQP1, which the patch leaves alone, so the longer MOP idles at less current. The mid-supply open-loop gain falls with it, 35 629 against 52 734 at tt. The gap is taken where the gain is 6 dB below that mid-supply value, so both gaps move outward. The design rows of the review's case T3 come with the first extracted run. On this evidence they must catch a change in the gap in either direction, or be taken on the mid-supply gain.
 
 ## Design choices that the corners set
 
