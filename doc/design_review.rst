@@ -42,7 +42,7 @@ Findings
        corner before layout (LAVEN architecture, sections Topology and
        Budgets).
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
-       ``psrr``. 90 % of the Miller capacitance (CMN, 3.6 pF) returns to
+       ``psrr``. 90 % of the Miller capacitance (CMN, 3.83 pF) returns to
        b2, the source of the bottom cascode. psrr_vdd is 54.2 dB at
        ss_hot, the least of the six corners, and 56.4 dB at tt. Over the 14
        crossings of ``make crossings`` the least is the same 54.2 dB
