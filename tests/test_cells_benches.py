@@ -27,10 +27,7 @@ def probed(deck, lines):
 
 
 def simulate(folder, deck, cells=STAND_INS, **corner):
-    path = Path(folder) / "cells.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(cells)
-    output = spice.run(deck, folder, includes=[path], **corner)
+    output = spice.run_bench(deck, folder, cells, **corner)
     return output, spice.figures(output)
 
 

@@ -23,18 +23,9 @@ def changed(text, old, new):
     return text.replace(old, new)
 
 
-def simulate(folder, cells, deck=DECK, models=False):
-    """ngspice on the deck with `cells` as the netlist; with `models`, the kit's typical capacitor models too."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cells.spice"
-    path.write_text(cells)
-    includes = [path]
-    if models:
-        library = tech.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
-        (folder / "models.spice").write_text(f".lib {library} cap_typ\n")
-        includes.insert(0, folder / "models.spice")
-    output = spice.run(deck, folder, includes=includes)
+def simulate(folder, cells, deck=DECK):
+    """ngspice on the deck with `cells` as the netlist and the kit's typical passive models, as signoff runs it."""
+    output = spice.run_bench(deck, folder, cells)
     return output, spice.figures(output)
 
 
@@ -92,7 +83,7 @@ def test_a_and_b_swapped_give_the_same_magnitude(tmp_path):
 
 def test_equal_kit_units_give_no_error(tmp_path):
     # 8 units of 100 um2 at 1.5 fF/um2 and 40 aF/um of edge: 8 (150 + 1.6) fF
-    output, found = simulate(tmp_path, KIT_UNITS, models=True)
+    output, found = simulate(tmp_path, KIT_UNITS)
     assert not spice.errors(output)
     assert found["c_a_ff"] == pytest.approx(8 * 151.6, rel=1e-3)
     assert found["ratio_error_pct"] == pytest.approx(0, abs=1e-6)

@@ -17,18 +17,9 @@ def changed(text, old, new):
     return text.replace(old, new)
 
 
-def simulate(folder, cells, deck=DECK, models=False):
-    """ngspice on the deck with `cells` as the netlist; with `models`, the kit's typical resistor models too."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cells.spice"
-    path.write_text(cells)
-    includes = [path]
-    if models:
-        library = tech.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
-        (folder / "models.spice").write_text(f".lib {library} res_typ\n")
-        includes.insert(0, folder / "models.spice")
-    output = spice.run(deck, folder, includes=includes)
+def simulate(folder, cells, deck=DECK):
+    """ngspice on the deck with `cells` as the netlist and the kit's typical passive models, as signoff runs it."""
+    output = spice.run_bench(deck, folder, cells)
     return output, spice.figures(output)
 
 
@@ -59,7 +50,7 @@ def test_a_and_b_swapped_give_the_same_magnitude(tmp_path):
 
 
 def test_equal_kit_segments_give_no_error(tmp_path):
-    output, found = simulate(tmp_path, (CASES / "segments.spice").read_text(), models=True)
+    output, found = simulate(tmp_path, (CASES / "segments.spice").read_text())
     assert not spice.errors(output)
     assert found["ratio_error_pct"] == pytest.approx(0, abs=1e-6)
     assert 14000 < found["r_a_ohm"] < 18000
