@@ -11,8 +11,13 @@ BLOCKS := $(basename $(notdir $(CONFIGS)))
 
 all: signoff
 
+# Python 3.11 where it is installed, else the first python3 on PATH
+BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
+
 $(PYTHON): pyproject.toml
-	python3 -m venv $(VENV)
+	@$(BASE_PYTHON) -c 'import sys; sys.version_info[:2] == (3, 11) or print("note: python3.11 is not installed;", \
+	  "the venv is made with Python", sys.version.split()[0])'
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $(PYTHON)
@@ -23,8 +28,8 @@ build: $(PYTHON)
 
 # TESTS, with the finger count and the rule measurements on every built cell
 test: build
-	signoff extract signoff/laven_mos.toml > build/extract.txt
-	signoff extract signoff/laven_cells.toml >> build/extract.txt
+	signoff extract signoff/laven_mos.toml --out build/extract/laven_mos > build/extract.txt
+	signoff extract signoff/laven_cells.toml --out build/extract/laven_cells >> build/extract.txt
 	$(PYTHON) -m laven.checks
 	$(PYTHON) -m pytest -q
 
@@ -37,20 +42,29 @@ $(addprefix signoff-,$(BLOCKS)): signoff-%:
 	TIMEFORMAT='signoff $*: %U s user, %S s system, %R s wall'; \
 	time (signoff run signoff/$*.toml | tee build/logs/signoff-$*.txt)
 
-# STUDIES of the amplifier on its schematic: every bench at every crossing of the kit's
-# corners, and the spreads of its Monte Carlo samples
+# STUDIES outside CI: the primitives' benches on their extracted cells at five crossings, the
+# amplifier's on its schematic at every crossing, and the spreads of its Monte Carlo samples.
+# Every crossings run goes ahead when an earlier one fails, and the target fails after them.
 SAMPLES ?= 300
 crossings: build
-	$(PYTHON) -m laven.crossings
+	status=0; \
+	$(PYTHON) -m laven.crossings --config signoff/laven_mos.toml --range short --benches grid \
+	  --target doc/mos_grid.md || status=1; \
+	$(PYTHON) -m laven.crossings --config signoff/laven_cells.toml --range short --benches mirror,rppd,cmim \
+	  --target doc/primitives.md || status=1; \
+	$(PYTHON) -m laven.crossings --config signoff/laven_opamp.toml --range full --schematic \
+	  --voltages loop,swing,startup --target doc/opamp_design.md || status=1; \
+	exit $$status
 
 mc: build
-	$(PYTHON) -m laven.montecarlo --samples $(SAMPLES)
+	$(PYTHON) -m laven.montecarlo --config signoff/laven_opamp.toml --samples $(SAMPLES) --schematic \
+	  --target doc/opamp_design.md
 
 # DOCUMENTS, typed from the last signoff run
 doc: $(PYTHON)
 	$(PYTHON) doc/mos_grid.py
 	$(PYTHON) doc/gamma_table.py
-	signoff extract signoff/laven_mos.toml $$($(PYTHON) doc/gate_resistance.py --cells)
+	signoff extract signoff/laven_mos.toml --out build/extract/gate_resistance $$($(PYTHON) doc/gate_resistance.py --cells)
 	$(PYTHON) doc/gate_resistance.py
 	$(PYTHON) doc/mos_peer.py
 	$(PYTHON) doc/primitives.py

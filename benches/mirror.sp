@@ -61,6 +61,21 @@ Xcascode_p_2v7 ref_cp27 out_cp27 casc_cp27 vdd cascode_p
 VLEV_CP27 lev_cp27 0 2.7
 VOUT_CP27 out_cp27 lev_cp27 0
 
+* CASCODE_P_L065, 1:2 at L = 0.65 um, output at 1.2 V and at 2.7 V
+IREF_CS12 src_cs12 0 5u
+VREF_CS12 ref_cs12 src_cs12 0
+VCASC_CS12 ref_cs12 casc_cs12 0.45
+Xcascode_p_l065_1v2 ref_cs12 out_cs12 casc_cs12 vdd cascode_p_l065
+VLEV_CS12 lev_cs12 0 1.2
+VOUT_CS12 out_cs12 lev_cs12 0
+
+IREF_CS27 src_cs27 0 5u
+VREF_CS27 ref_cs27 src_cs27 0
+VCASC_CS27 ref_cs27 casc_cs27 0.45
+Xcascode_p_l065_2v7 ref_cs27 out_cs27 casc_cs27 vdd cascode_p_l065
+VLEV_CS27 lev_cs27 0 2.7
+VOUT_CS27 out_cs27 lev_cs27 0
+
 .control
 op
 let worst = 0
@@ -133,10 +148,32 @@ else
   echo "cascode_p_2v7: REF outside the rails, not measured"
 end
 
-if counted = 6
+let err_cascode_p_l065_1v2 = 100 * (i(vout_cs12) / (2 * i(vref_cs12)) - 1)
+if v(ref_cs12) > 0 and v(ref_cs12) < v(vdd)
+  echo "err_cascode_p_l065_1v2 = $&err_cascode_p_l065_1v2"
+  if abs(err_cascode_p_l065_1v2) > worst
+    let worst = abs(err_cascode_p_l065_1v2)
+  end
+  let counted = counted + 1 + 0 * err_cascode_p_l065_1v2
+else
+  echo "cascode_p_l065_1v2: REF outside the rails, not measured"
+end
+
+let err_cascode_p_l065_2v7 = 100 * (i(vout_cs27) / (2 * i(vref_cs27)) - 1)
+if v(ref_cs27) > 0 and v(ref_cs27) < v(vdd)
+  echo "err_cascode_p_l065_2v7 = $&err_cascode_p_l065_2v7"
+  if abs(err_cascode_p_l065_2v7) > worst
+    let worst = abs(err_cascode_p_l065_2v7)
+  end
+  let counted = counted + 1 + 0 * err_cascode_p_l065_2v7
+else
+  echo "cascode_p_l065_2v7: REF outside the rails, not measured"
+end
+
+if counted = 8
   echo "error_pct = $&worst"
 else
-  echo "mirror: only $&counted of 6 mirrors measured, no figure"
+  echo "mirror: only $&counted of 8 mirrors measured, no figure"
 end
 .endc
 

@@ -10,9 +10,10 @@ holds it.
 
 The MOS generator, its size grid, the noise models, the primitives of
 release 0.2 and the amplifier on its schematic with all its benches are
-built. Every finding and case therefore has a test or run now. T3 names
-design rows that come with the first extracted run, and until then the
-fault it guards stays listed in ``signoff/pending``. The amplifier's
+built. Every finding from R1 to T6 therefore has a test or run now. T3
+and T7 name design rows that come with the first extracted run, and until
+then the fault they guard stays listed in ``signoff/pending``, as do the
+parts that T8 and U1 to U3 ask for. The amplifier's
 figures below come from ``signoff run signoff/laven_opamp.toml`` of
 2026-12-24 on the schematic (signoff 1.6c, verdict OPEN), from
 ``make crossings`` (14 crossings) and from ``make mc SAMPLES=300`` of the
@@ -360,3 +361,98 @@ status gives the run that now holds each.
        ``dc``: 179.1 uA at ff_hot, below the 250 uA the plan asks of the
        schematic, because the summing and output branches take the
        threshold-referenced source.
+
+The schematic runs, a second simulation and a trial layout draw at
+ef3644c added three cases (T7 to T9), and a review of the layout plan
+three more (U1 to U3). The severity is our rating, because the review
+gives none for these. T9 is mended. The others belong to the layout and
+to the next release, and each is held by a row of ``signoff/pending``
+until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 33 33 20
+
+   * - Case
+     - Severity
+     - What goes wrong
+     - Rule for the part
+     - Status
+   * - T7
+     - serious
+     - With MOP at L = 1 um the class-AB stacks, whose replica MQP1 stays
+       at 0.5 um, leave MOP idling at about half its current. The gain at
+       VDD/2 falls and both 6 dB gaps shrink, so design rows on the gap
+       would pass output_pmos_long too.
+     - A headroom bench of its own prints the saturated distance from each
+       rail (open loop, 100 mV of overdrive, load to VDD/2). The rows
+       headroom_high and headroom_low sit at 1.2 times the worst extracted
+       figure. output_pmos_long names spec:headroom_high, and a second
+       entry with the same patch names spec:phase_margin.
+     - Not built. The headroom rows come with the first extracted run, so
+       ``laven_opamp:faults:output_pmos_long`` stays in
+       ``signoff/pending``. On the schematic the fault makes both gaps
+       smaller (high 0.127 V against 0.154 V at tt), as the case says.
+   * - T8
+     - blocker
+     - At the schematic's sizes the generators cannot draw MP1/MP2 (62
+       fingers a device), MN1/MN2 (an odd count), the mirrors of one
+       reference and several outputs, the cascodes with pinned folding
+       nodes, the single capacitors CMN and CMP and the single resistors
+       RA, RS and RB.
+     - Five generator extensions, each signed off as a laven_cells cell at
+       an amplifier size before the top cell is assembled.
+     - Not built. The extensions are the next layout work, and the rows
+       ``laven_opamp:spec:*`` wait for the layout in ``signoff/pending``.
+   * - T9
+     - serious
+     - A random draw of 36 composite cells (seed 20261225) broke V1.c and
+       V1.c1 in three of them. The Via1 cuts of every dummy-gate pad filled
+       the pad from edge to edge, so the side enclosure was 0 to 5 nm for
+       every L with (L in nm + 180) mod 410 below 20 (L = 0.645, 1.05,
+       1.46 um and so on), 92 of the 1911 lengths from 0.45 to 10 um, in
+       the pair, the mirrors and the MOS generator with dummies. Separately,
+       ``make`` alone on a fresh clone ended SIGNOFF FAIL laven_cells,
+       because the finger_moved command read an extraction that only
+       ``make test`` wrote.
+     - Every Via1 array is placed from the overlap of the two metals, with
+       V1.c on all four sides and V1.c1 on two opposite sides, from the
+       kit's rule table. Grid cells and one composite at failing lengths
+       keep the repair in signoff's DRC. The fault's command extracts what
+       it reads, and CI runs ``make`` before ``make test``.
+     - ``signoff run signoff/laven_mos.toml`` with grid_n11 (NMOS, L =
+       1.05 um) and grid_p11 (PMOS, L = 1.46 um), both 4 fingers of 1 um,
+       two-ended, with dummies, and ``signoff run
+       signoff/laven_cells.toml`` with cascode_p_l065 (PMOS cascode mirror
+       1:2, L = 0.65 um): both SIGNOFF PASS. The same three cells drawn by
+       the generators of ef3644c fail V1.c and V1.c1 in signoff's DRC
+       (4, 4 and 8 markers of each rule). Every cell that was drawn before is unchanged
+       shape for shape (a layer-by-layer XOR against ef3644c). The fresh
+       ``make`` is run by ``.ci/run`` before ``make test``.
+   * - U1
+     - serious
+     - The extraction writes one PSP instance for each of the amplifier's
+       416 fingers. A stand-in of that density took about 132 CPU-minutes
+       for the amplifier's simulations, beyond the 90 core-minutes of all
+       three runs and beyond 60 minutes on 2 cores.
+     - The headroom has its own deck of one operating point, CI runs short
+       forms of the ripple and gm benches with the full forms outside CI,
+       and the first extracted run measures every bench's CPU time and
+       restates the CI table.
+     - Not built. The short forms come before the layout is named in the
+       configuration, and the extracted runs with the layout.
+   * - U2
+     - serious
+     - The reference buffer with tripled Miller capacitors and 1 mA of DC
+       load current oscillates at 10 pF while its loop-gain probe reads 78
+       to 82 deg, a local loop of the output stage.
+     - The load-step row runs at 10 and 100 pF, sourcing and sinking, and
+       the compensation is derived at the loaded operating points.
+     - Not built. ``laven:next:reference-buffer`` in ``signoff/pending``.
+   * - U3
+     - serious
+     - The buffer's own 10 kOhm load to VSS adds 165 uA to the VDD current
+       at 1.65 V, so the quiescent-current row reads the load.
+     - The buffer's figure is the VDD current less v(out)/RL, with a test
+       that a bare resistor in place of the amplifier gives 0.
+     - Not built. ``laven:next:reference-buffer`` in ``signoff/pending``.

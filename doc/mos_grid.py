@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 from laven.build import ROOT, load_grid
+from laven.crossings import CrossingError, kept_section, markers
 
 RUN = ROOT / "build" / "signoff" / "laven_mos"
 LIMITS = ROOT / "signoff" / "laven_mos.limits.toml"
@@ -70,7 +71,32 @@ def rows(run, cells, corner_names):
     return report, table
 
 
-def markdown(report, table, corner_names, made):
+def kept_crossings(target=TARGET):
+    """The crossings section of the document as it stands, None when it has none."""
+    try:
+        return kept_section(target)
+    except CrossingError as error:
+        raise RunError(f"{target}: {error}") from None
+
+
+def crossings_section(kept):
+    start, end = markers()
+    return [
+        "## Crossings of the operating range",
+        "",
+        "The grid bench also runs outside CI with `make crossings`, on the extracted cells, at five crossings of "
+        "the operating range beyond the three corners above. They are ss at -40 C, ff at 125 C with VDD = 3.0 V, "
+        "tt at 125 C with rppd bcs, and ss and ff at 27 C with the passive corners set against the MOS corner. The gamma bench "
+        "is not run there, so the row gamma_arithmetic is held at the three corners only. The section below is "
+        "typed by that run and kept when this document is typed again.",
+        "",
+        start,
+        kept if kept is not None else "The crossings have not been typed into this document yet.",
+        end,
+    ]
+
+
+def markdown(report, table, corner_names, made, kept=None):
     lines = [
         "# laven_mos size grid",
         "",
@@ -95,6 +121,8 @@ def markdown(report, table, corner_names, made):
         f"The largest error is {worst['worst']:+.3f} % in {worst['name']}. The table comes from "
         f"`signoff run signoff/laven_mos.toml` (signoff {report['version']}, verdict {report['verdict']}) "
         f"of {made}, typed by doc/mos_grid.py.",
+        "",
+        *crossings_section(kept),
     ]
     return "\n".join(lines) + "\n"
 
@@ -103,11 +131,12 @@ def main():
     corner_names = corners()
     try:
         report, table = rows(RUN, load_grid().cells(), corner_names)
+        kept = kept_crossings(TARGET)
     except RunError as error:
         print(f"mos_grid: {error}", file=sys.stderr)
         return 1
     made = datetime.date.fromtimestamp((RUN / "report.json").stat().st_mtime).isoformat()
-    TARGET.write_text(markdown(report, table, corner_names, made))
+    TARGET.write_text(markdown(report, table, corner_names, made, kept))
     return 0
 
 

@@ -15,6 +15,7 @@ import klayout.db as kdb
 from laven import mirror, runfolder, spice, taps, tech
 from laven.build import ROOT, cell_scripts, load_script, new_layout
 from laven.checks import CheckError, latchup, load, region, ring
+from laven.crossings import CrossingError, kept_section, markers
 
 COMMAND = "signoff run signoff/laven_cells.toml"
 CONFIG = ROOT / "signoff" / "laven_cells.toml"
@@ -22,7 +23,7 @@ LIMITS = ROOT / "signoff" / "laven_cells.limits.toml"
 RUN = ROOT / "build" / "signoff" / "laven_cells"
 TARGET = ROOT / "doc" / "primitives.md"
 PAIRS = ("pair_n", "pair_p")
-MIRRORS = ("mirror_n", "mirror_p", "cascode_n", "cascode_p")
+MIRRORS = ("mirror_n", "mirror_p", "cascode_n", "cascode_p", "cascode_p_l065")
 ARRAYS = ("rppd_array", "cmim_array")
 MIRROR_RUNS = {
     "mirror_n": "mirror_n",
@@ -31,6 +32,8 @@ MIRROR_RUNS = {
     "cascode_n_2v7": "cascode_n at 2.7 V",
     "cascode_p_1v2": "cascode_p at 1.2 V",
     "cascode_p_2v7": "cascode_p at 2.7 V",
+    "cascode_p_l065_1v2": "cascode_p_l065 at 1.2 V",
+    "cascode_p_l065_2v7": "cascode_p_l065 at 2.7 V",
 }
 OFFSETS = ("vos_n_mv", "vos_p_mv", "vos_mv")
 RATIOS = {
@@ -423,9 +426,9 @@ def dummy_text(record):
 def mirror_section(cells, results, corners, rows):
     records = [cells[name][2] for name in MIRRORS]
     lines = [
-        "## Current mirrors mirror_n, mirror_p, cascode_n and cascode_p",
+        f"## Current mirrors {listed(MIRRORS)}",
         "",
-        "mirror_n, mirror_p, cascode_n and cascode_p are current mirrors of sg13_hv devices, drawn by "
+        f"{listed(MIRRORS)} are current mirrors of sg13_hv devices, drawn by "
         "laven/mirror.py. The mirror row holds units of two fingers, R of the reference and O of the output, "
         "placed symmetric about the middle of the row. The units share the supply as their source, the gates of "
         "all mirror devices join REF, and a dummy at each row end sits on the supply. In a cascode mirror a second "
@@ -433,7 +436,9 @@ def mirror_section(cells, results, corners, rows):
         "cascode, a low-voltage cascode. Its gates CASC want a bias from outside near Vgs + Vdsat + 0.1 V from the "
         "supply, which keeps the mirror devices just in saturation. XR and XO are the nodes between mirror device "
         "and cascode of the reference and of the output. The NMOS mirrors sit inside a p+ substrate ring on VSS, "
-        "the PMOS mirrors inside an n-well guard ring on VDD.",
+        "the PMOS mirrors inside an n-well guard ring on VDD. cascode_p_l065 is drawn at L = 0.65 um, one of the "
+        "lengths at which the Via1 cuts of the dummy-gate pads once filled the pad from edge to edge, so that the "
+        "kit's DRC holds their enclosure in every run.",
         "",
         *pin_table(MIRRORS, MIRROR_PINS),
         "",
@@ -619,12 +624,41 @@ def cmim_section(cells, results, corners, rows):
     return lines
 
 
-def markdown(cells, results, layouts, corners, rows, made):
+def kept_crossings(target=TARGET):
+    """The crossings section of the datasheet as it stands, None when it has none."""
+    try:
+        return kept_section(target)
+    except CrossingError as error:
+        raise RunError(f"{target}: {error}") from None
+
+
+def crossings_section(kept):
+    start, end = markers()
+    return [
+        "## Crossings of the operating range",
+        "",
+        "The benches of the binding rows (mirror, rppd and cmim) also run outside CI with `make crossings`, on "
+        "the extracted cells, at five crossings of the operating range beyond the corners above. They are ss at "
+        "-40 C, ff at 125 C with VDD = 3.0 V, tt at 125 C with rppd bcs, and ss and ff at 27 C with the rppd and "
+        "MIM corners set against the MOS corner. The pair bench holds only a stretch row over mismatch samples, "
+        "which the crossings do not run. At VDD = 3.0 V the PMOS cascode outputs held at 2.7 V sit only 0.3 V "
+        "below VDD, at the edge of the cascode's compliance, so the mirror error of ff_hot_3v0 is the largest of "
+        "the crossings and comes from cascode_p and cascode_p_l065 at 2.7 V. The section below is typed by that "
+        "run and kept when this document is typed again.",
+        "",
+        start,
+        kept if kept is not None else "The crossings have not been typed into this document yet.",
+        end,
+    ]
+
+
+def markdown(cells, results, layouts, corners, rows, made, kept=None):
     report = results["report"]
     lines = [
         "# Primitives of release 0.2",
         "",
-        "Release 0.2 of LAVEN holds six primitives in eight cells. They are the common-centroid differential "
+        f"Release 0.2 of LAVEN holds six primitives in {len(PAIRS + MIRRORS + ARRAYS)} cells. They are the "
+        "common-centroid differential "
         "pairs, the plain and the low-voltage cascode current mirrors, the guard rings they sit in, the rppd "
         "segment array and the cap_cmim array. Each cell is drawn by its script in cells/CELL/ with an xschem schematic beside "
         f"it, and `{COMMAND}` signs them off together with the kit's DRC, LVS against the schematics, extraction "
@@ -642,6 +676,8 @@ def markdown(cells, results, layouts, corners, rows, made):
         *rppd_section(cells, results, corners, rows),
         "",
         *cmim_section(cells, results, corners, rows),
+        "",
+        *crossings_section(kept),
         "",
         "## The run",
         "",
@@ -670,7 +706,7 @@ def main():
         cells = drawn(sections)
         layouts = layout_results(cells, paths)
         made = datetime.date.fromtimestamp((RUN / "report.json").stat().st_mtime).isoformat()
-        text = markdown(cells, results, layouts, corners, rows, made)
+        text = markdown(cells, results, layouts, corners, rows, made, kept_crossings(TARGET))
     except (RunError, tech.KitError) as error:
         print(f"primitives: {error}", file=sys.stderr)
         return 1

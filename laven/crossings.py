@@ -1,9 +1,10 @@
-"""Crossings of the amplifier's operating range on its schematic, with its largest device voltages."""
+"""Crossings of a block's operating range, with the largest device voltages of one of its cells."""
 
 import argparse
 import datetime
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -18,22 +19,18 @@ import numpy
 from laven import spice, tech
 from laven.build import ROOT
 
-CONFIG = ROOT / "signoff" / "laven_opamp.toml"
-NETLIST = ROOT / "build" / "netlist" / "laven_opamp.spice"
 FOLDER = ROOT / "build" / "crossings"
-TARGET = ROOT / "doc" / "opamp_design.md"
-FALLBACK = ROOT / "doc" / "crossings.md"
-CELL = "laven_opamp"
 SECTION = "crossings"
+SCRIPT = "laven/crossings.py"
 
 RATING = 3.3  # V, the kit's gate rating and the top of the range
 SUPPLIES = (3.0, 3.3)
-VOLTAGE_BENCHES = ("loop", "swing", "startup")
-WORKERS = min(os.cpu_count() or 1, 8)
+WORKERS = min(os.cpu_count() or 1, 4)  # other flows share the machine
 VOLTAGE_PLOTS = ("Operating Point", "DC transfer characteristic", "Transient Analysis")
 GROUND = ("0", "gnd")
+NOT_CHOSEN = "not run (bench not chosen)"
 
-# CROSSINGS: name, MOS, rppd, MIM, temperature; each at every supply
+# FULL RANGE: name, MOS, rppd, MIM, temperature; each at every supply
 RANGE = (
     ("ss_cold", "ss", "wcs", "wcs", -40),
     ("ss_hot", "ss", "wcs", "wcs", 125),
@@ -43,6 +40,21 @@ RANGE = (
     ("ss_rbcs_cbcs", "ss", "bcs", "bcs", 27),
     ("ff_rwcs_cwcs", "ff", "wcs", "wcs", 27),
 )
+
+# SHORT RANGE of the primitives: name, MOS, rppd, MIM, temperature, supply
+SHORT = (
+    ("ss_cold", "ss", "wcs", "wcs", -40, 3.3),
+    ("ff_hot_3v0", "ff", "bcs", "bcs", 125, 3.0),
+    ("tt_hot_rbcs", "tt", "bcs", "typ", 125, 3.3),
+    ("ss_rbcs_cbcs", "ss", "bcs", "bcs", 27, 3.3),
+    ("ff_rwcs_cwcs", "ff", "wcs", "wcs", 27, 3.3),
+)
+
+RANGES = {
+    "full": tuple((f"{name}_{vdd:.1f}".replace(".", "v"), process, res, cap, temp, vdd)
+                  for name, process, res, cap, temp in RANGE for vdd in SUPPLIES),
+    "short": SHORT,
+}
 
 
 class CrossingError(RuntimeError):
@@ -100,9 +112,28 @@ class Holding:
     def met(self):
         return self.status == "met"
 
+    @property
+    def failed(self):
+        return not self.met and self.status != NOT_CHOSEN
+
+
+@dataclass
+class Study:
+    command: str
+    config: Path
+    range_name: str
+    crossing_list: list
+    benches: list
+    schematic: bool
+    generated: Path
+    workers: int
+    voltage_benches: list = field(default_factory=list)
+    netlist: Path = None
+    cell: str = ""
+
 
 # CONFIGURATION
-def load_configuration(path=CONFIG):
+def load_configuration(path):
     """The keys of a configuration and of every file it includes, lists added up."""
     path = Path(path)
     if not path.is_file():
@@ -142,13 +173,63 @@ def figure_name(row):
     return row["figure"].split(".", 1)[1]
 
 
-def crossings(locked_corners):
-    """Every crossing of the range; a locked corner stands in where it is the same condition."""
+def names(text, what):
+    """The names of a comma-separated option."""
+    found = [name.strip() for name in text.split(",") if name.strip()]
+    if not found:
+        raise CrossingError(f"{what} names nothing")
+    return found
+
+
+def plan(configuration, chosen=None):
+    """(binding rows held, benches to run, rows whose bench the configuration lacks); None chooses every bench."""
+    configured = benches_of(configuration)
+    cells = configuration.get("library", {}).get("cells", [])
+    rows = [row for row in binding_rows(configuration) if bench_of(row) not in cells]
+    feeding = {bench_of(row) for row in rows} & configured.keys()
+    if chosen is None:
+        chosen = feeding
+    unknown = [bench for bench in chosen if bench not in configured]
+    if unknown:
+        raise CrossingError(f"the configuration has no bench {', '.join(unknown)} "
+                            f"(it has {', '.join(sorted(configured)) or 'none'})")
+    idle = [bench for bench in chosen if bench not in feeding]
+    if idle:
+        raise CrossingError(f"the bench {', '.join(idle)} feeds no binding row, so the crossings would hold it to "
+                            f"nothing (benches of binding rows: {', '.join(sorted(feeding)) or 'none'})")
+    absent = [row for row in rows if bench_of(row) not in configured]
+    held = [row for row in rows if bench_of(row) in configured]
+    return held, sorted(set(chosen)), absent
+
+
+def voltage_cell(configuration, cell=None):
+    """The cell whose device voltages are held: the one given, or the configuration's only cell."""
+    cells = configuration.get("library", {}).get("cells", [])
+    if cell is None:
+        if len(cells) != 1:
+            raise CrossingError(f"the configuration lists {len(cells)} cells ({', '.join(cells) or 'none'}), "
+                                "so the device voltages need --cell to name one")
+        return cells[0]
+    if cell not in cells:
+        raise CrossingError(f"the configuration lists no cell {cell} (it has {', '.join(cells) or 'none'})")
+    return cell
+
+
+def voltage_netlist(configuration, cell):
+    """The configuration's [library] schematic with {cell} filled."""
+    pattern = configuration.get("library", {}).get("schematic")
+    if not isinstance(pattern, str) or not pattern:
+        raise CrossingError("the configuration gives no [library] schematic as one file, so there is no netlist "
+                            "for the device voltages")
+    return ROOT / pattern.replace("{cell}", cell)
+
+
+def crossings(locked_corners, conditions=RANGES["full"]):
+    """Every crossing of a range; a locked corner stands in where it is the same condition."""
     found = []
-    for name, process, res, cap, temp in RANGE:
-        for vdd in SUPPLIES:
-            own = Crossing(f"{name}_{vdd:.1f}".replace(".", "v"), process, res, cap, temp, vdd)
-            found.append(locked_match(own, locked_corners) or own)
+    for name, process, res, cap, temp, vdd in conditions:
+        own = Crossing(name, process, res, cap, temp, vdd)
+        found.append(locked_match(own, locked_corners) or own)
     return found
 
 
@@ -167,7 +248,7 @@ def toml_value(value):
     return f'"{value}"' if isinstance(value, str) else f"{value:g}"
 
 
-def crossing_configuration(crossing_list, config=CONFIG):
+def crossing_configuration(crossing_list, config):
     lines = [f'include = "{Path(config).relative_to(ROOT)}"', ""]
     for crossing in crossing_list:
         if crossing.locked:
@@ -210,10 +291,14 @@ def parse_printout(output, bench, corner):
     return figures, verdicts
 
 
-def run_bench(bench, crossing, config_path):
-    out = FOLDER / "runs" / f"{bench}.{crossing.name}"
-    command = ["signoff", "sim", str(Path(config_path).relative_to(ROOT)), bench, "--schematic",
-               "--corner", crossing.name, "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))]
+def sim_command(config_path, bench, corner, schematic):
+    command = ["signoff", "sim", str(Path(config_path).relative_to(ROOT)), bench]
+    return command + (["--schematic"] if schematic else []) + ["--corner", corner, "--samples", "0", "-j", "1"]
+
+
+def run_bench(bench, crossing, config_path, folder, schematic):
+    out = Path(folder) / "runs" / f"{bench}.{crossing.name}"
+    command = sim_command(config_path, bench, crossing.name, schematic) + ["--out", str(out.relative_to(ROOT))]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     run = BenchRun(bench, crossing)
     try:
@@ -257,8 +342,10 @@ def hold(row, value):
     return "met"
 
 
-def judge(row, crossing, runs):
-    """The holding of one binding row at one crossing."""
+def judge(row, crossing, runs, chosen=None):
+    """The holding of one binding row at one crossing; None chooses every bench."""
+    if chosen is not None and bench_of(row) not in chosen:
+        return Holding(row, crossing, None, NOT_CHOSEN)
     run = runs.get((bench_of(row), crossing.name))
     if run is None:
         return Holding(row, crossing, None, f"no {bench_of(row)} bench in the configuration")
@@ -270,6 +357,16 @@ def judge(row, crossing, runs):
     if status == "met" and unmet(words):
         status = f"missed by signoff ({words})"
     return Holding(row, crossing, value, status)
+
+
+def outcome(rows, absent, crossing_list, runs, chosen):
+    """(holdings, misses, rows without a bench, rows not run); a row not run is no failure."""
+    holdings = [judge(row, crossing, runs, chosen) for row in rows for crossing in crossing_list]
+    misses = [f"{holding.row['name']} at {holding.crossing.name}: {value_text(holding.value)}, {holding.status}"
+              for holding in holdings if holding.failed]
+    unrun = [f"{row['name']}: no {bench_of(row)} bench in the configuration" for row in absent]
+    unchosen = list(dict.fromkeys(holding.row["name"] for holding in holdings if holding.status == NOT_CHOSEN))
+    return holdings, misses, unrun, unchosen
 
 
 def limit_text(row):
@@ -313,7 +410,7 @@ def instance_line(line):
     return words[0], tuple(word.lower() for word in words[1:-1]), words[-1].lower()
 
 
-def parse_netlist(text, cell=CELL):
+def parse_netlist(text, cell):
     """(pins, devices) of the subcircuit `cell`."""
     pins = None
     devices = []
@@ -337,7 +434,7 @@ def parse_netlist(text, cell=CELL):
     return pins, devices
 
 
-def cell_instances(deck, cell=CELL):
+def cell_instances(deck, cell):
     """(name, nets) of every top-level instance of `cell` in a deck."""
     found = []
     depth = 0
@@ -359,7 +456,7 @@ def passive_libraries(crossing):
     return spice.passive_libraries(crossing.res, crossing.cap)
 
 
-def voltage_deck(deck, crossing, cell=CELL):
+def voltage_deck(deck, crossing, cell):
     """A bench deck that writes every real plot to voltages_PLOT.raw, on the kit's passives of the crossing."""
     title, _, body = deck.partition("\n")
     kept = []
@@ -480,17 +577,17 @@ def over_rating(value, rating=RATING):
     return abs(value) > rating
 
 
-def run_voltages(bench, deck_path, crossing, netlist=NETLIST):
+def run_voltages(bench, deck_path, crossing, netlist, cell, folder):
     """Peaks of one bench deck at one crossing, or the reason it failed."""
-    folder = FOLDER / "voltages" / f"{bench}.{crossing.name}"
+    folder = Path(folder) / "voltages" / f"{bench}.{crossing.name}"
     shutil.rmtree(folder, ignore_errors=True)
     try:
         deck = (ROOT / deck_path).read_text()
-        pins, devices = parse_netlist(Path(netlist).read_text())
-        instances = cell_instances(deck)
+        pins, devices = parse_netlist(Path(netlist).read_text(), cell)
+        instances = cell_instances(deck, cell)
         if not instances:
-            raise CrossingError(f"{deck_path} has no instance of {CELL}")
-        output = spice.run(voltage_deck(deck, crossing), folder, includes=[netlist],
+            raise CrossingError(f"{deck_path} has no instance of {cell}")
+        output = spice.run(voltage_deck(deck, crossing, cell), folder, includes=[netlist],
                            process=crossing.process, temp=crossing.temp, vdd=crossing.vdd)
         failures = spice.errors(output)
         if failures:
@@ -524,14 +621,29 @@ def signoff_version():
     return (result.stdout + result.stderr).strip() or "signoff, version unknown"
 
 
-def markers(name):
-    script = "laven/montecarlo.py" if name == "monte carlo" else "laven/crossings.py"
+def markers(name=SECTION, script=SCRIPT):
     return f"<!-- {name}, typed by {script} -->", f"<!-- end of {name} -->"
 
 
-def fill(text, name, body):
+def section_of(text, name=SECTION, script=SCRIPT):
+    """The body between the markers of `name`, or None when the text holds neither marker."""
+    start, end = markers(name, script)
+    if start not in text and end not in text:
+        return None
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise CrossingError(f"the markers {start!r} and {end!r} are not there once each and in order")
+    return text.split(start)[1].split(end)[0].strip("\n")
+
+
+def kept_section(path):
+    """The crossings section of a document as it stands, None when the document or its section is absent."""
+    path = Path(path)
+    return section_of(path.read_text()) if path.is_file() else None
+
+
+def fill(text, name, body, script=SCRIPT):
     """The text with the section between the markers of `name` replaced; None when the markers are missing."""
-    start, end = markers(name)
+    start, end = markers(name, script)
     if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
         return None
     head, rest = text.split(start)
@@ -539,17 +651,19 @@ def fill(text, name, body):
     return f"{head}{start}\n{body}\n{end}{tail}"
 
 
-def write_section(name, body, title, target=TARGET, fallback=FALLBACK):
-    """Write the section into the target, or into the fallback file when the target lacks the markers."""
-    text = target.read_text() if target.is_file() else ""
-    filled = fill(text, name, body)
+def write_section(name, body, title, target, script=SCRIPT):
+    """Type the section between its markers in the target; True when the markers had to be added at its end."""
+    target = Path(target)
+    text = target.read_text() if target.is_file() else f"# {title}\n"
+    filled = fill(text, name, body, script)
     if filled is not None:
         target.write_text(filled)
-        return target
-    start, end = markers(name)
-    old = fallback.read_text() if fallback.is_file() else f"# {title}\n\n{start}\n{end}\n"
-    fallback.write_text(fill(old, name, body) or f"# {title}\n\n{start}\n{body}\n{end}\n")
-    return fallback
+        return False
+    start, end = markers(name, script)
+    if start in text or end in text:
+        raise CrossingError(f"{target} holds the markers of the {name} section more than once or out of order")
+    target.write_text(f"{text.rstrip()}\n\n{start}\n{body}\n{end}\n")
+    return True
 
 
 def crossings_table(crossing_list):
@@ -571,6 +685,8 @@ def rows_table(rows, crossing_list, holdings):
             holding = next(item for item in holdings if item.row is row and item.crossing is crossing)
             if holding.met:
                 cells.append(value_text(holding.value))
+            elif not holding.failed:
+                cells.append(holding.status)
             elif holding.value is None:
                 cells.append(f"**{holding.status}**")
             else:
@@ -602,39 +718,52 @@ def voltage_table(peaks, devices):
     return "\n".join(lines)
 
 
-def section(made, version, config, elapsed, crossing_list, benches, voltage_benches, rows, absent, holdings,
-            peaks, devices, failures, passed):
-    command = "python -m laven.crossings" + ("" if config == CONFIG else f" --config {config.relative_to(ROOT)}")
-    parts = [f"Run on {made} with {version}: `{command}`, {len(crossing_list)} crossings, "
-             f"benches {', '.join(benches) or 'none'} through `signoff sim build/crossings/crossings.toml BENCH "
-             f"--schematic --corner C --samples 0`, in {elapsed / 60:.1f} min on {WORKERS} workers.",
+def section(study, made, version, elapsed, rows, absent, holdings, peaks, devices, failures, passed):
+    sim = " ".join(sim_command(study.generated, "BENCH", "C", study.schematic))
+    netlists = "schematics" if study.schematic else "extracted netlists"
+    lead = "The figure of each binding row at each crossing follows, with a miss in bold."
+    if any(row.get("samples") for row in rows):
+        lead += " A row with samples is held on the nominal run, because the crossings run no samples."
+    parts = [f"Run on {made} with {version}: `{study.command}`, {len(study.crossing_list)} crossings of the "
+             f"{study.range_name} range, benches {', '.join(study.benches)} on the {netlists} through `{sim}`, "
+             f"in {elapsed / 60:.1f} min on {study.workers} workers.",
              "",
-             crossings_table(crossing_list),
+             crossings_table(study.crossing_list),
              "",
-             "The figure of each binding row at each crossing follows, with a miss in bold. A row with samples "
-             "is held on the nominal run, because the crossings run no samples.",
+             lead,
              "",
-             rows_table(rows, crossing_list, holdings)]
+             rows_table(rows, study.crossing_list, holdings)]
     if absent:
         parts += ["", "The configuration lists no bench for these binding rows, so they were not run and the "
                   "crossings fail on them: " + ", ".join(f"{row['name']} ({row['figure']})" for row in absent) + "."]
-    vgs = peaks.largest("vgs")
-    vds = peaks.largest("vds")
-    parts += ["",
-              f"Device voltages come from our own ngspice runs of build/netlist/laven_opamp.spice with the decks of "
-              f"{', '.join(voltage_benches) or 'no bench'} at every crossing, taken at every point of their operating "
-              f"points, sweeps and transients, and each is held to {RATING:g} V. Where equal values occur, the first "
-              f"crossing is named."]
-    if vgs and vds:
+    unchosen = list(dict.fromkeys(holding.row["name"] for holding in holdings if holding.status == NOT_CHOSEN))
+    if len(unchosen) == 1:
+        parts += ["", f"The row {unchosen[0]} was not run, because its bench was not chosen."]
+    elif unchosen:
+        parts += ["", f"The rows {', '.join(unchosen)} were not run, because their benches were not chosen."]
+    if study.voltage_benches:
+        vgs = peaks.largest("vgs")
+        vds = peaks.largest("vds")
         parts += ["",
-                  "| quantity | device | largest | where |", "|---|---|---|---|",
-                  f"| abs(Vgs) | {vgs[0]} | {vgs[1]:.3f} V | {vgs[2]} |",
-                  f"| abs(Vds) | {vds[0]} | {vds[1]:.3f} V | {vds[2]} |"]
-    parts += ["", voltage_table(peaks, devices)]
+                  f"Device voltages of {study.cell} come from our own ngspice runs of "
+                  f"{study.netlist.relative_to(ROOT)} with the decks of {', '.join(study.voltage_benches)} at every "
+                  f"crossing, taken at every point of their operating points, sweeps and transients, and each is "
+                  f"held to {RATING:g} V. Where equal values occur, the first crossing is named."]
+        if vgs and vds:
+            parts += ["",
+                      "| quantity | device | largest | where |", "|---|---|---|---|",
+                      f"| abs(Vgs) | {vgs[0]} | {vgs[1]:.3f} V | {vgs[2]} |",
+                      f"| abs(Vds) | {vds[0]} | {vds[1]:.3f} V | {vds[2]} |"]
+        parts += ["", voltage_table(peaks, devices)]
+    else:
+        parts += ["", "No device voltages were taken in this run."]
     if failures:
         parts += ["", "Failures of runs and voltages:", ""] + [f"- {failure}" for failure in failures]
-    parts += ["", "Every binding row is met and every voltage is within 3.3 V at every crossing." if passed
-              else "The crossings fail on the rows and failures above."]
+    if passed:
+        voltages = f" and every voltage is within {RATING:g} V" if study.voltage_benches else ""
+        parts += ["", f"Every binding row that was run is met{voltages} at every crossing."]
+    else:
+        parts += ["", "The crossings fail on the rows and failures above."]
     return "\n".join(parts)
 
 
@@ -643,8 +772,9 @@ def print_report(holdings, peaks, devices, failures):
     for holding in holdings:
         print(f"{holding.row['name']:<28} {holding.crossing.name:<20} {value_text(holding.value):>14}  "
               f"{limit_text(holding.row):<16} {holding.status}")
-    print()
-    print(f"{'device':<8} {'max |Vgs|':>10} {'max |Vds|':>10} {'max |V|':>10}")
+    if devices:
+        print()
+        print(f"{'device':<8} {'max |Vgs|':>10} {'max |Vds|':>10} {'max |V|':>10}")
     for device in devices:
         shown = []
         for quantity in ("vgs", "vds", "v"):
@@ -660,49 +790,84 @@ def print_report(holdings, peaks, devices, failures):
 
 
 # MAIN
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m laven.crossings")
-    parser.add_argument("--config", default=str(CONFIG), help="the block's configuration")
-    parser.add_argument("--target", default=str(TARGET), help="document with the crossings markers")
-    arguments = parser.parse_args(argv)
+def parser():
+    found = argparse.ArgumentParser(prog="python -m laven.crossings")
+    found.add_argument("--config", required=True, help="the block's signoff configuration")
+    found.add_argument("--range", required=True, choices=sorted(RANGES), dest="range_name",
+                       help="full: 14 crossings of both supplies; short: the primitives' five")
+    found.add_argument("--benches", help="benches to run, with commas between them (default: every bench of a "
+                                         "binding row)")
+    found.add_argument("--schematic", action="store_true", help="run on the schematics, not the extracted netlists")
+    found.add_argument("--voltages", help="benches whose decks give the device voltages, with commas between them")
+    found.add_argument("--cell", help="the cell whose device voltages are held, where the library lists several")
+    found.add_argument("--target", required=True, help="document with the crossings markers")
+    found.add_argument("--workers", type=int, default=WORKERS, help=f"parallel runs (default {WORKERS})")
+    return found
+
+
+def prepare(arguments, command):
+    """The study that the arguments ask for, with the netlist's devices when voltages are taken."""
     config = Path(arguments.config).resolve()
+    if not config.is_relative_to(ROOT):
+        raise CrossingError(f"the configuration {config} lies outside the project")
+    if arguments.workers < 1:
+        raise CrossingError("--workers must be at least 1")
+    if arguments.cell and not arguments.voltages:
+        raise CrossingError("--cell names the cell of the device voltages, so it needs --voltages")
+    configuration = load_configuration(config)
+    chosen = names(arguments.benches, "--benches") if arguments.benches is not None else None
+    rows, benches, absent = plan(configuration, chosen)
+    if not benches and not absent:
+        raise CrossingError("the configuration has no binding row with a bench, so there is nothing to run")
+    configured = benches_of(configuration)
+    crossing_list = crossings(configuration.get("corner", []), RANGES[arguments.range_name])
+    folder = FOLDER / config.stem
+    study = Study(command, config, arguments.range_name, crossing_list, benches, arguments.schematic,
+                  folder / "crossings.toml", arguments.workers)
+    devices = []
+    if arguments.voltages is not None:
+        study.voltage_benches = names(arguments.voltages, "--voltages")
+        unknown = [bench for bench in study.voltage_benches if bench not in configured]
+        if unknown:
+            raise CrossingError(f"--voltages names {', '.join(unknown)}, which the configuration has no bench of")
+        study.cell = voltage_cell(configuration, arguments.cell)
+        study.netlist = voltage_netlist(configuration, study.cell)
+        if not study.netlist.is_file():
+            raise CrossingError(f"{study.netlist} is missing, run `make build` first")
+        _, devices = parse_netlist(study.netlist.read_text(), study.cell)
+    return study, configuration, rows, absent, devices
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    arguments = parser().parse_args(argv)
+    command = shlex.join(["python", "-m", "laven.crossings", *argv])
     started = time.monotonic()
     made = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
     try:
+        study, configuration, rows, absent, devices = prepare(arguments, command)
         version = signoff_version()
-        if not config.is_relative_to(ROOT):
-            raise CrossingError(f"the configuration {config} lies outside the project")
-        configuration = load_configuration(config)
-        if not NETLIST.is_file():
-            raise CrossingError(f"{NETLIST} is missing; run `make build` first")
-        pins, devices = parse_netlist(NETLIST.read_text())
     except (CrossingError, tomllib.TOMLDecodeError, OSError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-
-    rows = binding_rows(configuration)
     configured = benches_of(configuration)
-    cells = configuration.get("library", {}).get("cells", [])
-    rows = [row for row in rows if bench_of(row) not in cells]
-    benches = sorted({bench_of(row) for row in rows} & configured.keys())
-    absent = [row for row in rows if bench_of(row) not in configured]
-    rows = [row for row in rows if bench_of(row) in configured]
-    voltage_benches = [bench for bench in VOLTAGE_BENCHES if bench in configured]
-    crossing_list = crossings(configuration.get("corner", []))
-
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    config_path = FOLDER / "crossings.toml"
-    config_path.write_text(crossing_configuration(crossing_list, config))
-    print(f"crossings: {len(crossing_list)} crossings, benches {' '.join(benches)}, voltages from "
-          f"{' '.join(voltage_benches)}, {WORKERS} workers, {version}", flush=True)
+    folder = study.generated.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    study.generated.write_text(crossing_configuration(study.crossing_list, study.config))
+    print(f"crossings: {len(study.crossing_list)} crossings of the {study.range_name} range, benches "
+          f"{' '.join(study.benches)} on the {'schematics' if study.schematic else 'extracted netlists'}, voltages "
+          f"{'from ' + ' '.join(study.voltage_benches) if study.voltage_benches else 'not taken'}, "
+          f"{study.workers} workers, {version}", flush=True)
 
     # RUNS
     failures = []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        bench_jobs = {(bench, crossing.name): pool.submit(run_bench, bench, crossing, config_path)
-                      for crossing in crossing_list for bench in benches}
-        voltage_jobs = [pool.submit(run_voltages, bench, configured[bench]["deck"], crossing)
-                        for crossing in crossing_list for bench in voltage_benches]
+    with ThreadPoolExecutor(max_workers=study.workers) as pool:
+        bench_jobs = {(bench, crossing.name): pool.submit(run_bench, bench, crossing, study.generated, folder,
+                                                          study.schematic)
+                      for crossing in study.crossing_list for bench in study.benches}
+        voltage_jobs = [pool.submit(run_voltages, bench, configured[bench]["deck"], crossing, study.netlist,
+                                    study.cell, folder)
+                        for crossing in study.crossing_list for bench in study.voltage_benches]
         runs = {key: job.result() for key, job in bench_jobs.items()}
         peaks = Peaks()
         for job in voltage_jobs:
@@ -711,16 +876,12 @@ def main(argv=None):
                 failures.append(f"voltages: {failure}")
             else:
                 peaks.merge(found)
-    if "loop" not in voltage_benches:
-        failures.append("voltages: the configuration lists no loop bench")
 
+    # HOLDING
     for run in runs.values():
         if run.failure:
             failures.append(f"{run.bench} at {run.crossing.name}: {run.failure}")
-    unrun = [f"{row['name']}: no {bench_of(row)} bench in the configuration" for row in absent]
-    holdings = [judge(row, crossing, runs) for row in rows for crossing in crossing_list]
-    misses = [f"{holding.row['name']} at {holding.crossing.name}: {value_text(holding.value)}, {holding.status}"
-              for holding in holdings if not holding.met]
+    holdings, misses, unrun, unchosen = outcome(rows, absent, study.crossing_list, runs, study.benches)
     for (device, quantity), (value, where) in sorted(peaks.found.items()):
         if over_rating(value):
             failures.append(f"{device} |{quantity}| = {value:.4f} V over {RATING:g} V at {where}")
@@ -729,17 +890,21 @@ def main(argv=None):
             if (device.name, quantity) not in peaks.found:
                 failures.append(f"{device.name} has no {quantity} from any run")
 
+    # REPORT
     passed = not failures and not misses and not unrun
     elapsed = time.monotonic() - started
     print_report(holdings, peaks, devices, misses + unrun + failures)
-    body = section(made, version, config, elapsed, crossing_list, benches, voltage_benches, rows, absent, holdings,
-                   peaks, devices, failures, passed)
+    body = section(study, made, version, elapsed, rows, absent, holdings, peaks, devices, failures, passed)
+    (folder / "section.md").write_text(body + "\n")
     target = Path(arguments.target)
-    written = write_section(SECTION, body, "laven_opamp crossings", target, FALLBACK)
-    if written != target:
-        print(f"crossings: {target} lacks the crossings markers, so the section went to {written}")
+    try:
+        if write_section(SECTION, body, f"Crossings of {study.config.stem}", target):
+            print(f"crossings: {target} lacked the crossings markers, so they were added at its end")
+    except (CrossingError, OSError) as error:
+        print(f"crossings: {error}, the section is in {folder / 'section.md'}", file=sys.stderr)
+        passed = False
     print(f"crossings: {'PASS' if passed else 'FAIL'}, {len(misses)} missed, {len(unrun)} rows without a bench, "
-          f"{len(failures)} other failures, {elapsed:.0f} s wall")
+          f"{len(unchosen)} rows not run (bench not chosen), {len(failures)} other failures, {elapsed:.0f} s wall")
     return 0 if passed else 1
 
 

@@ -151,7 +151,7 @@ def draw(layout, name, device, finger_width, length, ratio, cascode=False):
     gate = devices.gate_tracks["REF"]
     v1_end = tech.rule_nm("V1.c1")
     rect(cell, "Metal1", link_x - v1_end, gate.bottom, gate.left, gate.top)
-    vias1(cell, link_x, gate.bottom + tech.rule_nm("V1.c"), link_x + row.STRIP_WIDTH, gate.top - tech.rule_nm("V1.c"))
+    vias1(cell, link_x, gate.bottom, link_x + row.STRIP_WIDTH, gate.top)
     reference = signals["REF"]
     rect(cell, "Metal2", link_x, gate.bottom, link_x + row.STRIP_WIDTH, reference.top)
     rect(cell, "Metal3", link_x, reference.bottom, reference.left, reference.top)
@@ -168,7 +168,7 @@ def draw(layout, name, device, finger_width, length, ratio, cascode=False):
         rect(cell, "Metal3", min(x1, track.left), track.bottom, max(x2, track.right), track.top)
         rect(cell, "Metal2", x1, track.bottom, x2, track.top)
         row.via2(cell, x1, track.bottom, x2, track.top)
-        vias1(cell, x1, track.bottom + tech.rule_nm("V1.c1"), x2, track.top - tech.rule_nm("V1.c1"))
+        vias1(cell, x1, track.bottom, x2, track.top)
     del inner
     record = MirrorRecord(name, device, mos.DEVICES[device], finger_width, length, ratio,
                           2 * order.count("R"), cascode, supply)

@@ -97,7 +97,6 @@ class _Drawing:
         self.inner_diff = 2 * self.cnt_to_gate + self.cnt
         self.pitch = self.l + self.inner_diff
         self.m1_end = tech.rule_nm("M1.c1")
-        self.v1_enc = tech.rule_nm("V1.c")
         self.plan()
 
     # VERTICAL PLAN, nm outward from the Activ edge on the drain (top) and source (bottom) sides
@@ -156,7 +155,7 @@ class _Drawing:
             x1, x2 = centre - half_strip, centre + half_strip
             contacts(cell, x_cont, self.cnt_act, x_cont + self.cnt, wf - self.cnt_act)
             rect(cell, "Metal1", x1, m1_low, x2, m1_high)
-            vias1(cell, x1, m1_low + self.v1_enc, x2, m1_high - self.v1_enc)
+            vias1(cell, x1, m1_low, x2, m1_high)
             if net == "D":
                 rect(cell, "Metal2", x1, m1_low, x2, top_bar[0])
             else:
@@ -200,7 +199,7 @@ class _Drawing:
                      x + l - self.cnt_poly, centre_y + self.pad - self.cnt_poly)
             pad_x1, pad_x2 = x + self.cnt_poly - self.m1_end, x + l - self.cnt_poly + self.m1_end
             rect(cell, "Metal1", pad_x1, centre_y - self.pad, pad_x2, centre_y + self.pad)
-            vias1(cell, pad_x1, centre_y - self.pad + self.v1_enc, pad_x2, centre_y + self.pad - self.v1_enc)
+            vias1(cell, pad_x1, centre_y - self.pad, pad_x2, centre_y + self.pad)
 
         # METAL2 BARS
         bar_x1 = strip_boxes[0].left

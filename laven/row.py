@@ -69,7 +69,6 @@ class Row:
         self.cnt_to_gate = tech.rule_nm("Cnt.f")
         self.m1_end = tech.rule_nm("M1.c1")
         self.m1_space = tech.rule_nm("M1.b")
-        self.v1_enc = tech.rule_nm("V1.c")
         self.end_diff = self.cnt_act + self.cnt + self.cnt_to_gate
         self.pitch = self.length + 2 * self.cnt_to_gate + self.cnt
         self.pad = max(tech.rule_nm("V1.a") // 2 + tech.rule_nm("V1.c1"), self.cnt // 2 + self.cnt_poly)
@@ -139,7 +138,7 @@ class Row:
             centre = column + self.cnt // 2
             contacts(cell, column, y + self.cnt_act, column + self.cnt, y + width - self.cnt_act)
             rect(cell, "Metal1", centre - half, m1_low, centre + half, m1_high)
-            vias1(cell, centre - half, m1_low + self.v1_enc, centre + half, m1_high - self.v1_enc)
+            vias1(cell, centre - half, m1_low, centre + half, m1_high)
             box = rect(cell, "Metal2", centre - half, m1_low, centre + half, m1_high)
             strips.append(Strip(net, box))
         self.strips += strips
@@ -159,7 +158,7 @@ class Row:
                      centre + self.pad - self.cnt_poly)
             pad_left, pad_right = left + self.cnt_poly - self.m1_end, right - self.cnt_poly + self.m1_end
             rect(cell, "Metal1", pad_left, centre - self.pad, pad_right, centre + self.pad)
-            vias1(cell, pad_left, centre - self.pad + self.v1_enc, pad_right, centre + self.pad - self.v1_enc)
+            vias1(cell, pad_left, centre - self.pad, pad_right, centre + self.pad)
             before, after = strips[index].box, strips[index + 1].box
             rect(cell, "Metal2", before.left, before.top, before.right, centre + self.pad)
             rect(cell, "Metal2", after.left, after.top, after.right, centre + self.pad)

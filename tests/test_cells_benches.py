@@ -11,8 +11,9 @@ STAND_INS = (ROOT / "tests" / "cases" / "cells_benches" / "cells.spice").read_te
 MIRROR = (ROOT / "benches" / "mirror.sp").read_text()
 PAIR = (ROOT / "benches" / "pair.sp").read_text()
 MIRROR_ERRORS = ["err_mirror_n", "err_mirror_p", "err_cascode_n_1v2", "err_cascode_n_2v7",
-                 "err_cascode_p_1v2", "err_cascode_p_2v7"]
-CASCODES = {"xcascode_n_1v2": "nmos", "xcascode_n_2v7": "nmos", "xcascode_p_1v2": "pmos", "xcascode_p_2v7": "pmos"}
+                 "err_cascode_p_1v2", "err_cascode_p_2v7", "err_cascode_p_l065_1v2", "err_cascode_p_l065_2v7"]
+CASCODES = {"xcascode_n_1v2": "nmos", "xcascode_n_2v7": "nmos", "xcascode_p_1v2": "pmos", "xcascode_p_2v7": "pmos",
+            "xcascode_p_l065_1v2": "pmos", "xcascode_p_l065_2v7": "pmos"}
 
 
 def changed(text, old, new):
@@ -94,7 +95,7 @@ def test_reference_current_the_wrong_way_prints_no_figure(tmp_path):
     deck = changed(MIRROR, "IREF_MN vdd src_mn 10u", "IREF_MN src_mn vdd 10u")
     output, found = simulate(tmp_path, deck)
     assert "error_pct" not in found
-    assert "only 5 of 6 mirrors measured" in output
+    assert "only 7 of 8 mirrors measured" in output
 
 
 def test_mirror_missing_from_the_netlist_prints_no_figure(tmp_path):
@@ -118,7 +119,7 @@ def test_cascode_bias_keeps_every_device_saturated(tmp_path, process, temp):
             lines += [f"let margin = {probe}[vds] - {probe}[vdss]", f'echo "margin_{instance}_{device} = $&margin"']
     output, found = simulate(tmp_path, probed(MIRROR, lines), process=process, temp=temp)
     margins = {name: value for name, value in found.items() if name.startswith("margin_")}
-    assert len(margins) == 16
+    assert len(margins) == 4 * len(CASCODES)
     assert min(margins.values()) > 0.08, min(margins.items(), key=lambda item: item[1])
     assert "error_pct" in found
 

@@ -1,14 +1,15 @@
-import math
+import re
 
 import numpy
 import pytest
 
-from laven import crossings, montecarlo
+from laven import crossings
 from laven.crossings import BenchRun, Crossing, Peaks
 
 HOT = Crossing("ss_hot_3v0", "ss", "wcs", "wcs", 125, 3.0)
 GAIN = {"name": "dc_gain", "figure": "loop.dc_gain_db", "min": 80}
 CURRENT = {"name": "quiescent_current", "figure": "dc.iq_ua", "max": 300}
+CELL = "laven_opamp"
 
 NETLIST = """** sch_path: laven_opamp.sch
 .subckt laven_opamp inp inn out vdd vss
@@ -113,7 +114,7 @@ def test_signoff_miss_overrides_own_hold():
 
 # NETLIST
 def test_netlist_terminals_are_parsed():
-    pins, devices = crossings.parse_netlist(NETLIST)
+    pins, devices = crossings.parse_netlist(NETLIST, CELL)
     assert pins == ("inp", "inn", "out", "vdd", "vss")
     assert [(device.name, device.model, device.terminals) for device in devices] == [
         ("XMOP", "sg13_hv_pmos", ("out", "gp", "vdd", "vdd")),
@@ -126,13 +127,13 @@ def test_netlist_terminals_are_parsed():
 
 def test_netlist_without_the_cell_fails():
     with pytest.raises(crossings.CrossingError, match="no .subckt"):
-        crossings.parse_netlist(NETLIST.replace("laven_opamp", "other"))
+        crossings.parse_netlist(NETLIST.replace("laven_opamp", "other"), CELL)
 
 
 def test_instances_and_node_names():
-    assert crossings.cell_instances(DECK) == [("xlow", ("inp_low", "fb_low", "out_low", "vdd", "0")),
+    assert crossings.cell_instances(DECK, CELL) == [("xlow", ("inp_low", "fb_low", "out_low", "vdd", "0")),
                                               ("xmid", ("inp_mid", "fb_mid", "out_mid", "vdd", "0"))]
-    pins, _ = crossings.parse_netlist(NETLIST)
+    pins, _ = crossings.parse_netlist(NETLIST, CELL)
     nets = ("inp_low", "fb_low", "out_low", "vdd", "0")
     assert crossings.node_vector("xlow", nets, pins, "out") == "v(out_low)"
     assert crossings.node_vector("xlow", nets, pins, "vss") is None
@@ -140,7 +141,7 @@ def test_instances_and_node_names():
 
 
 def test_voltage_deck_writes_plots_before_quit():
-    deck = crossings.voltage_deck(DECK, HOT)
+    deck = crossings.voltage_deck(DECK, HOT, CELL)
     lines = deck.splitlines()
     assert "/somewhere/models.lib" not in deck
     assert "cornerRES.lib res_wcs" in deck and "cornerCAP.lib cap_wcs" in deck
@@ -152,7 +153,7 @@ def test_stresses_from_a_raw_file(tmp_path):
     path.write_text(RAW)
     plot, names, values = crossings.read_raw(path)
     assert plot == "DC transfer characteristic"
-    pins, devices = crossings.parse_netlist(NETLIST)
+    pins, devices = crossings.parse_netlist(NETLIST, CELL)
     nets = ("inp_low", "fb_low", "out_low", "vdd", "0")
     found = {(device.name, quantity): series
              for device, quantity, series in crossings.stresses(devices[:1], pins, "xlow", nets, names, values)}
@@ -164,7 +165,7 @@ def test_missing_vector_fails(tmp_path):
     path = tmp_path / "voltages_dc1.raw"
     path.write_text(RAW)
     _, names, values = crossings.read_raw(path)
-    pins, devices = crossings.parse_netlist(NETLIST)
+    pins, devices = crossings.parse_netlist(NETLIST, CELL)
     nets = ("inp_low", "fb_low", "out_low", "vdd", "0")
     with pytest.raises(crossings.CrossingError, match="xlow.gn"):
         list(crossings.stresses(devices[1:2], pins, "xlow", nets, names, values))
@@ -207,62 +208,158 @@ def test_locked_corner_stands_in_for_its_crossing():
     assert found["ss_hot"].locked and found["ss_hot"].vdd == 3.3
     assert not found["ss_hot_3v0"].locked
     assert len(found) == 2 * len(crossings.RANGE)
-    text = crossings.crossing_configuration(list(found.values()))
+    text = crossings.crossing_configuration(list(found.values()), crossings.ROOT / "signoff" / "block.toml")
+    assert text.startswith('include = "signoff/block.toml"\n')
     assert 'name = "ss_hot"' not in text and 'name = "ss_hot_3v0"' in text
     assert 'name = "tt_hot_rbcs_3v3"\nprocess = "tt"\nvdd = 3.3\ntemp = 125\nres = "bcs"\n\n' in text
 
 
-def test_section_goes_to_the_fallback_without_markers(tmp_path):
-    target = tmp_path / "design.md"
-    fallback = tmp_path / "crossings.md"
-    target.write_text("# design\n")
-    assert crossings.write_section("crossings", "table", "crossings", target, fallback) == fallback
-    written = fallback.read_text()
-    assert "<!-- crossings, typed by laven/crossings.py -->\ntable\n<!-- end of crossings -->" in written
+def test_section_between_the_markers_or_added(tmp_path):
     start, end = "<!-- crossings, typed by laven/crossings.py -->", "<!-- end of crossings -->"
+    assert crossings.markers() == (start, end)
+    target = tmp_path / "design.md"
+    assert crossings.write_section("crossings", "table", "Crossings of block", target)
+    assert target.read_text() == f"# Crossings of block\n\n{start}\ntable\n{end}\n"
+    target.write_text("# design\n")
+    assert crossings.write_section("crossings", "table", "Crossings of block", target)
+    assert target.read_text() == f"# design\n\n{start}\ntable\n{end}\n"
     target.write_text(f"a\n{start}\nold\n{end}\nb\n")
-    assert crossings.write_section("crossings", "new", "crossings", target, fallback) == target
+    assert not crossings.write_section("crossings", "new", "Crossings of block", target)
     assert target.read_text() == f"a\n{start}\nnew\n{end}\nb\n"
+    assert crossings.section_of(target.read_text()) == "new"
+    assert crossings.section_of("a\n") is None
+    target.write_text(f"{start}\nold\n")
+    with pytest.raises(crossings.CrossingError, match="out of order"):
+        crossings.write_section("crossings", "new", "Crossings of block", target)
+    with pytest.raises(crossings.CrossingError, match="once each"):
+        crossings.section_of(target.read_text())
 
 
-# MONTE CARLO
-def test_statistics_at_one_point():
-    spread = montecarlo.Spread("dc", "iq_ua", "uA", [1.0, 2.0, 3.0, 6.0], limit=2.5, side="max")
-    assert spread.mean == 3.0
-    assert math.isclose(spread.sigma, math.sqrt((4 + 1 + 0 + 9) / 3))
-    assert (spread.least, spread.greatest) == (1.0, 6.0)
-    assert spread.beyond == 2
-    below = montecarlo.Spread("cmrr", "dc_db", "dB", [69.9, 70.0, 85.0], limit=70, side="min")
-    assert below.beyond == 1
+# RANGES
+def test_short_range_is_the_five_crossings():
+    locked = [{"name": "ss_cold_corner", "process": "ss", "vdd": 3.3, "temp": -40, "res": "wcs", "cap": "wcs"},
+              {"name": "ss_hot", "process": "ss", "vdd": 3.3, "temp": 125, "res": "wcs", "cap": "wcs"}]
+    found = crossings.crossings(locked, crossings.RANGES["short"])
+    assert [(crossing.name, crossing.process, crossing.res, crossing.cap, crossing.temp, crossing.vdd)
+            for crossing in found] == [
+        ("ss_cold_corner", "ss", "wcs", "wcs", -40, 3.3),
+        ("ff_hot_3v0", "ff", "bcs", "bcs", 125, 3.0),
+        ("tt_hot_rbcs", "tt", "bcs", "typ", 125, 3.3),
+        ("ss_rbcs_cbcs", "ss", "bcs", "bcs", 27, 3.3),
+        ("ff_rwcs_cwcs", "ff", "wcs", "wcs", 27, 3.3),
+    ]
+    assert [crossing.locked for crossing in found] == [True, False, False, False, False]
+    assert len(crossings.crossings(locked, crossings.RANGES["full"])) == 14
 
 
-def sample_runs(tmp_path, logs):
-    for number, text in enumerate(logs, start=1):
-        folder = tmp_path / "spec" / "dc" / f"tt_sample_{number}"
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text(text)
+# CHOSEN BENCHES
+NOISE = {"name": "input_noise", "figure": "noise.vn_100k_nv", "max": 40}
+SLEW = {"name": "slew_rate", "figure": "slew.rate_vus", "min": 3, "stretch": True}
+BLOCK = {"bench": [{"name": "loop", "deck": "benches/loop.sp"}, {"name": "dc", "deck": "benches/dc.sp"},
+                   {"name": "slew", "deck": "benches/slew.sp"}],
+         "spec": [GAIN, CURRENT, NOISE, SLEW]}
+
+
+def test_unchosen_bench_is_not_run_and_a_missing_bench_fails():
+    rows, benches, absent = crossings.plan(BLOCK, ["loop"])
+    assert benches == ["loop"]
+    assert rows == [GAIN, CURRENT] and absent == [NOISE]
+    runs = {("loop", HOT.name): BenchRun("loop", HOT, {"dc_gain_db": (90.0, 90.0)}, {})}
+    holdings, misses, unrun, unchosen = crossings.outcome(rows, absent, [HOT], runs, benches)
+    assert [holding.status for holding in holdings] == ["met", "not run (bench not chosen)"]
+    assert not holdings[1].failed
+    assert misses == [] and unchosen == ["quiescent_current"]
+    assert unrun == ["input_noise: no noise bench in the configuration"]
+    assert crossings.plan(BLOCK)[1] == ["dc", "loop"]
+
+
+@pytest.mark.parametrize("chosen, message", [
+    (["loop", "lopo"], "no bench lopo"),
+    (["slew"], "slew feeds no binding row"),
+])
+def test_a_wrong_bench_choice_fails(chosen, message):
+    with pytest.raises(crossings.CrossingError, match=message):
+        crossings.plan(BLOCK, chosen)
+
+
+# COMMAND LINE
+TWO_CELLS = """kind = "analog"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["first", "second"]
+layout = ""
+schematic = "build/netlist/{cell}.spice"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[bench]]
+name = "loop"
+deck = "benches/loop.sp"
+
+[[spec]]
+name = "dc_gain"
+figure = "loop.dc_gain_db"
+min = 80
+"""
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "two.toml").write_text(TWO_CELLS)
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path / "build" / "crossings")
+
+    def no_signoff():
+        raise AssertionError("signoff was called")
+
+    monkeypatch.setattr(crossings, "signoff_version", no_signoff)
     return tmp_path
 
 
-def test_sample_values_in_order(tmp_path):
-    out = sample_runs(tmp_path, [f"Circuit: dc\niq_ua = {value}\nvos_mv = 0.1\n" for value in (180, 190, 170)])
-    assert montecarlo.sample_values(out, "dc", "iq_ua", 3) == ("tt", [180.0, 190.0, 170.0])
+@pytest.mark.parametrize("config, more, message", [
+    ("missing.toml", [], "missing.toml is missing"),
+    ("two.toml", ["--benches", "loop,lop"], "no bench lop"),
+    ("two.toml", ["--schematic", "--voltages", "loop"], "lists 2 cells .first, second., so the device voltages "
+                                                         "need --cell"),
+    ("two.toml", ["--voltages", "loop", "--cell", "third"], "no cell third"),
+    ("two.toml", ["--voltages", "loop", "--cell", "second"], "second.spice is missing"),
+])
+def test_command_line_fails_with_a_message(project, capsys, config, more, message):
+    arguments = ["--config", str(project / "signoff" / config), "--range", "short",
+                 "--target", str(project / "doc.md"), *more]
+    assert crossings.main(arguments) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("crossings: ")
+    assert re.search(message, error)
+    assert not (project / "doc.md").exists()
+    assert not (project / "build").exists()
 
 
-@pytest.mark.parametrize("log", ["vos_mv = 0.1\n", "iq_ua = none\n", "dc: the follower does not follow its input\n"])
-def test_missing_or_garbled_sample_fails(tmp_path, log):
-    out = sample_runs(tmp_path, ["iq_ua = 180\n", log])
-    with pytest.raises(montecarlo.MonteCarloError, match="sample 2"):
-        montecarlo.sample_values(out, "dc", "iq_ua", 2)
+def test_voltage_netlist_fills_the_cell():
+    configuration = {"library": {"cells": ["laven_opamp"], "schematic": "build/netlist/{cell}.spice"}}
+    cell = crossings.voltage_cell(configuration)
+    assert crossings.voltage_netlist(configuration, cell) == crossings.ROOT / "build/netlist/laven_opamp.spice"
 
 
-def test_missing_sample_run_fails(tmp_path):
-    out = sample_runs(tmp_path, ["iq_ua = 180\n"])
-    with pytest.raises(montecarlo.MonteCarloError, match="1 sample runs"):
-        montecarlo.sample_values(out, "dc", "iq_ua", 2)
-
-
-def test_printed_spread_is_read():
-    output = "dc tt mismatch: iq_ua=181.04..204.99(sigma 6.69), vos_mv=-2.2159..3.059(sigma 1.44)\n"
-    assert montecarlo.printed_spread(output, "dc", "tt", "vos_mv") == (-2.2159, 3.059, 1.44)
-    assert montecarlo.printed_spread(output, "dc", "tt", "dc_db") is None
+# SECTION
+def test_section_names_the_run_and_says_no_voltages_were_taken():
+    study = crossings.Study("python -m laven.crossings --config signoff/block.toml --range short --benches loop "
+                            "--target doc/block.md", crossings.ROOT / "signoff" / "block.toml", "short", [HOT],
+                            ["loop"], False, crossings.FOLDER / "block" / "crossings.toml", 4)
+    rows, _, _ = crossings.plan(BLOCK, ["loop"])
+    runs = {("loop", HOT.name): BenchRun("loop", HOT, {"dc_gain_db": (90.0, 90.0)}, {})}
+    holdings, _, _, _ = crossings.outcome(rows, [], [HOT], runs, ["loop"])
+    text = crossings.section(study, "2026-01-01 10:00", "signoff 1.6c", 90, rows, [], holdings, Peaks(), [], [],
+                             True)
+    assert text.startswith("Run on 2026-01-01 10:00 with signoff 1.6c: `python -m laven.crossings --config "
+                           "signoff/block.toml --range short --benches loop --target doc/block.md`, 1 crossings")
+    assert "`signoff sim build/crossings/block/crossings.toml BENCH --corner C --samples 0 -j 1`" in text
+    assert "| ss_hot_3v0 | 90 | not run (bench not chosen) |" in text
+    assert "No device voltages were taken in this run." in text
+    assert text.endswith("Every binding row that was run is met at every crossing.")

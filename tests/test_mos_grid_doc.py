@@ -76,3 +76,22 @@ def test_missing_figure_fails(tmp_path):
 
 def test_corners_come_from_the_limits():
     assert DOC.corners() == CORNERS
+
+
+# CROSSINGS SECTION
+START, END = "<!-- crossings, typed by laven/crossings.py -->", "<!-- end of crossings -->"
+
+
+def test_crossings_section_is_kept(tmp_path):
+    report, table = DOC.rows(copy(tmp_path), CELLS, CORNERS)
+    target = tmp_path / "mos_grid.md"
+    target.write_text(f"# old\n\n{START}\nRun on 2026-01-01 with signoff.\n\n| crossing |\n{END}\n")
+    kept = DOC.kept_crossings(target)
+    text = DOC.markdown(report, table, CORNERS, "2026-01-01", kept)
+    assert f"{START}\nRun on 2026-01-01 with signoff.\n\n| crossing |\n{END}\n" in text
+    assert text.index("typed by doc/mos_grid.py.") < text.index("## Crossings of the operating range")
+    fresh = DOC.markdown(report, table, CORNERS, "2026-01-01", DOC.kept_crossings(tmp_path / "none.md"))
+    assert fresh.endswith(f"{START}\nThe crossings have not been typed into this document yet.\n{END}\n")
+    target.write_text(f"{START}\nhalf\n")
+    with pytest.raises(DOC.RunError, match="mos_grid.md"):
+        DOC.kept_crossings(target)

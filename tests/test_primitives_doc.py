@@ -193,8 +193,25 @@ def test_document_names_the_run(tmp_path, layouts):
     assert f"| pair_p, vos_p_mv | 3 | {sigma:.3f} |" in text
     assert "| the larger, vos_mv (row pair_offset_sigma) | 3 | 3.581 |" in text
     assert "No limit applies to it." in text
-    assert "| tt | +0.038 | +0.019 | +0.152 | +0.415 | +0.029 | +0.014 | 0.415 |" in text
+    assert "| tt | +0.038 | +0.019 | +0.152 | +0.415 | +0.029 | +0.014 | +0.066 | +0.026 | 0.415 |" in text
     assert "| pair_n | not applicable, no P+ active in an n-well | 3.715 um, margin +16.285 um" in text
     assert text.endswith("(signoff 1.6c, verdict PASS) of 2026-01-01, typed by doc/primitives.py.\n")
     for blank in ("| |", "||", "None", "nan"):
         assert blank not in text
+
+
+def test_crossings_section_is_kept(tmp_path, layouts):
+    cells, paths, _ = layouts
+    start, end = "<!-- crossings, typed by laven/crossings.py -->", "<!-- end of crossings -->"
+    target = tmp_path / "primitives.md"
+    target.write_text(f"# old\n\n{start}\nRun on 2026-01-01 with signoff.\n{end}\n\n## The run\n")
+    limits = {"mirror_error": {"name": "mirror_error", "max": 2, "unit": "%"},
+              "cap_ratio": {"name": "cap_ratio", "max": 0.5, "unit": "%"},
+              "rppd_ratio": {"name": "rppd_ratio", "max": 0.5, "unit": "%"},
+              "pair_offset_sigma": {"name": "pair_offset_sigma", "unit": "mV", "samples": 3, "stretch": True}}
+    found = results(copy(tmp_path))
+    text = DOC.markdown(cells, found, DOC.layout_results(cells, paths), CORNERS, limits, "2026-01-01",
+                        DOC.kept_crossings(target))
+    assert f"{start}\nRun on 2026-01-01 with signoff.\n{end}\n\n## The run\n" in text
+    assert text.count(start) == 1
+    assert DOC.kept_crossings(tmp_path / "none.md") is None

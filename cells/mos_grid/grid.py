@@ -24,12 +24,17 @@ SIZES = [
     (1.0, 1.0, 17, "one", False),
 ]
 
+# DUMMY-PAD LENGTHS, where the Via1 cuts of a dummy-gate pad fill the pad edge to edge unless the
+# generator keeps their side enclosure; one a device, (L in nm + 180) mod 410 below 20
+PAD_LENGTHS = {"nmos": 1.05, "pmos": 1.46}
+
 
 def cells():
     """Every grid cell as a dict of the generator's arguments."""
     table = []
     for device in ("nmos", "pmos"):
-        for index, (finger, length, nf, contacts, dummies) in enumerate(SIZES, start=1):
+        sizes = SIZES + [(1.0, PAD_LENGTHS[device], 4, "two", True)]
+        for index, (finger, length, nf, contacts, dummies) in enumerate(sizes, start=1):
             table.append({
                 "name": f"grid_{device[0]}{index:02d}",
                 "device": device,

@@ -25,6 +25,14 @@ XMCR REF CASC XR VDD sg13_hv_pmos w=8u l=1u ng=4
 XMCO OUT CASC XO VDD sg13_hv_pmos w=8u l=1u ng=4
 .ends cascode_p
 
+* finger width 4 um, L = 0.65 um
+.subckt cascode_p_l065 REF OUT CASC VDD
+XMR XR REF VDD VDD sg13_hv_pmos w=8u l=0.65u ng=2
+XMO XO REF VDD VDD sg13_hv_pmos w=16u l=0.65u ng=4
+XMCR REF CASC XR VDD sg13_hv_pmos w=8u l=0.65u ng=2
+XMCO OUT CASC XO VDD sg13_hv_pmos w=16u l=0.65u ng=4
+.ends cascode_p_l065
+
 .subckt pair_n INP INN DA DB TAIL VSS
 XMA DA INP TAIL VSS sg13_hv_nmos w=8u l=1u ng=4
 XMB DB INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=4

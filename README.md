@@ -10,21 +10,21 @@ python -m laven mos nmos --w 4 --l 0.5 --nf 4 --contacts two --dummies -o build/
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice, Magic, Netgen and KLayout, and the `signoff` command. The Makefile makes its own virtual environment in `.venv`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), ngspice, Magic, Netgen and KLayout, and the `signoff` command. The Makefile makes its own virtual environment in `.venv` from `python3.11`, the version the specification names, and falls back with a note to the first `python3` on PATH where 3.11 is not installed. CI ran on Python 3.11.7.
 
 | command | what it does |
 |---|---|
 | `make` | builds every GDS into `build/` and runs `signoff run` on every configuration in `signoff/`, in parallel |
 | `make test` | builds, then runs the tests (pytest) |
 | `make doc` | types the tables of `doc/` from the last signoff run and a fresh extraction |
-| `make crossings` | runs every amplifier bench with a binding row at 14 crossings of the operating range, on the schematic, and types the table into `doc/opamp_design.md` (outside CI) |
-| `make mc SAMPLES=N` | runs the amplifier's dc and cmrr benches over N fixed-seed mismatch samples and types the spreads into `doc/opamp_design.md` (outside CI) |
+| `make crossings` | runs the grid bench and the mirror, rppd and cmim benches on the extracted cells at five crossings of the operating range, and every amplifier bench with a binding row on the schematic at 14 crossings with its device voltages, and types each table into `doc/mos_grid.md`, `doc/primitives.md` and `doc/opamp_design.md` (outside CI) |
+| `make mc SAMPLES=N` | runs every amplifier figure of a row with samples (dc.vos_mv, dc.iq_ua and cmrr.dc_db) on the schematic over N fixed-seed mismatch samples and types the spreads into `doc/opamp_design.md` (outside CI) |
 
 `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every part of the specification that is not built or not met yet.
 
 ## Results
 
-The size grid of `laven_mos` is twenty cells, ten NMOS and ten PMOS, listed in `cells/mos_grid/grid.py`. Every cell passes the kit's DRC, LVS against its typed netlist, and Magic extraction with wire resistance. The largest drain-current difference of an extracted grid cell from the kit model of the same W, L and nf (row drain_current, limit 2 %) is:
+The size grid of `laven_mos` is twenty-two cells, eleven NMOS and eleven PMOS, listed in `cells/mos_grid/grid.py`. The eleventh of each is drawn with dummies at a length where the Via1 cuts of a dummy-gate pad once filled the pad from edge to edge (1.05 um NMOS, 1.46 um PMOS), so that the kit's DRC holds their enclosure. Every cell passes the kit's DRC, LVS against its typed netlist, and Magic extraction with wire resistance. The largest drain-current difference of an extracted grid cell from the kit model of the same W, L and nf (row drain_current, limit 2 %) is:
 
 | corner | id_error_pct |
 |---|---|
@@ -32,11 +32,11 @@ The size grid of `laven_mos` is twenty cells, ten NMOS and ten PMOS, listed in `
 | ss_hot | 0.21 % |
 | ff_cold | 0.48 % |
 
-These figures come from `signoff run signoff/laven_mos.toml`. `doc/mos_grid.md` gives every cell's parameters, area, wiring capacitance and error at each corner from the same run, typed by `make doc`.
+These figures come from `signoff run signoff/laven_mos.toml`. `make crossings` runs the same bench on the extracted cells at five crossings of the operating range (ss at -40 C, ff at 125 C with VDD = 3.0 V, tt at 125 C with rppd bcs, and ss and ff with the passive corners set against them), where the largest error is 0.42 % (ff with rppd and MIM wcs), as `doc/mos_grid.md` gives from that run. `doc/mos_grid.md` gives every cell's parameters, area, wiring capacitance and error at each corner from the same run, typed by `make doc`.
 
 `laven/noise.py` holds the two noise models of the sizing: van der Ziel's excess noise factor with hot electrons, and the gate resistance of nf fingers contacted on one or both ends, with the finger choice that keeps the gate-resistance noise below a stated share of the channel noise. The gamma bench reads the channel thermal noise of the extracted cell grid_n07 from `.noise` at 0.1, 0.2, 0.3 and 0.5 V of overdrive and prints it beside the model. The same arithmetic on a 10 kOhm resistor gives 1.0000 at every corner (row gamma_arithmetic, 0.99 to 1.01).
 
-The composite primitives of `laven_cells` are common-centroid differential pairs (`laven/pair.py`, fingers ABBA ABBA in one row, a dummy at each end on DA) and plain and low-voltage cascode current mirrors (`laven/mirror.py`, ratios 1:1 to 1:8, reference and output units interleaved about the middle), each inside its own p+ substrate ring (NMOS) or n-well guard ring (PMOS) from `laven/taps.py`, and two passive arrays (`laven/passives.py`): an rppd segment array of two matched series resistors, ABBA with grounded dummy segments, and a cap_cmim array of two matched capacitors, rows ABBA over BAAB in a ring of dummy units, the second capacitor drawn as the first turned half round so that both top plates see the same wiring. Eight cells are drawn by the scripts in `cells/<cell>/`, with xschem schematics beside them: pair_n, pair_p, mirror_n (1:4), mirror_p (1:1), cascode_n (1:2), cascode_p (1:1), rppd_array and cmim_array. `signoff run signoff/laven_cells.toml` passes drc, lvs and pex on all eight, meets every binding row and catches the faults finger_moved, ring_removed and ring_opened (SIGNOFF PASS). The largest mirror error (row mirror_error, limit 2 %) is 0.41 % at tt, 0.45 % at ss_hot and 0.45 % at ff_cold (cascode_n at 2.7 V is the worst), and the pair offset over 30 mismatch samples has a sigma of 3.98 mV (stretch row, printed). The ratio error of the two resistors (row rppd_ratio, limit 0.5 %) is at most 0.0077 %, and that of the two capacitors (row cap_ratio) is below 1e-9 %, because both extract with the same wiring and the corner runs hold no mismatch. `doc/primitives.md` is the datasheet of these primitives, typed from the same run.
+The composite primitives of `laven_cells` are common-centroid differential pairs (`laven/pair.py`, fingers ABBA ABBA in one row, a dummy at each end on DA) and plain and low-voltage cascode current mirrors (`laven/mirror.py`, ratios 1:1 to 1:8, reference and output units interleaved about the middle), each inside its own p+ substrate ring (NMOS) or n-well guard ring (PMOS) from `laven/taps.py`, and two passive arrays (`laven/passives.py`): an rppd segment array of two matched series resistors, ABBA with grounded dummy segments, and a cap_cmim array of two matched capacitors, rows ABBA over BAAB in a ring of dummy units, the second capacitor drawn as the first turned half round so that both top plates see the same wiring. Nine cells are drawn by the scripts in `cells/<cell>/`, with xschem schematics beside them: pair_n, pair_p, mirror_n (1:4), mirror_p (1:1), cascode_n (1:2), cascode_p (1:1), cascode_p_l065 (1:2 at L = 0.65 um, a length of the same Via1 fault), rppd_array and cmim_array. `signoff run signoff/laven_cells.toml` passes drc, lvs and pex on all nine, meets every binding row and catches the faults finger_moved, ring_removed and ring_opened (SIGNOFF PASS). The largest mirror error (row mirror_error, limit 2 %) is 0.41 % at tt, 0.45 % at ss_hot and 0.45 % at ff_cold (cascode_n at 2.7 V is the worst), and the pair offset over 30 mismatch samples has a sigma of 3.98 mV (stretch row, printed). The ratio error of the two resistors (row rppd_ratio, limit 0.5 %) is at most 0.0077 %, and that of the two capacitors (row cap_ratio) is below 1e-9 %, because both extract with the same wiring and the corner runs hold no mismatch. At the same five crossings of `make crossings` every row of the mirror, rppd and cmim benches is met. The mirror error is largest, 1.56 %, at ff and 125 C with VDD = 3.0 V, where the PMOS cascode outputs held at 2.7 V sit only 0.3 V below VDD. `doc/primitives.md` is the datasheet of these primitives, typed from the same run. It also holds the crossings table of that run.
 
 `make test` runs our own checks on every built cell (`python -m laven.checks`): the finger count of each grid cell against its nf, the ring and the centroid of each composite, and the latch-up distance (LU.a, LU.b) and the wide-metal spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with their margins and locations. These measure the kit's rules, and the verdict on them stays signoff's.
 

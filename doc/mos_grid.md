@@ -14,6 +14,7 @@ The size grid holds each parameter of the MOS generator at its extremes. Every c
 | grid_n08 | nmos | 30 | 10 | 1 | 3 | one-ended | yes | 99.46 | 13.82 | -0.190 | -0.147 | -0.252 |
 | grid_n09 | nmos | 20 | 10 | 10 | 2 | two-ended | yes | 550.82 | 67.20 | -0.015 | -0.012 | -0.018 |
 | grid_n10 | nmos | 17 | 1 | 1 | 17 | one-ended | no | 93.56 | 15.73 | -0.121 | -0.080 | -0.197 |
+| grid_n11 | nmos | 4 | 1 | 1.05 | 4 | two-ended | yes | 38.21 | 7.30 | -0.067 | -0.044 | -0.109 |
 | grid_p01 | pmos | 0.3 | 0.3 | 0.4 | 1 | one-ended | no | 8.21 | 0.77 | -0.036 | -0.027 | -0.053 |
 | grid_p02 | pmos | 0.6 | 0.3 | 1 | 2 | two-ended | yes | 26.67 | 4.54 | -0.009 | -0.007 | -0.012 |
 | grid_p03 | pmos | 0.9 | 0.3 | 10 | 3 | one-ended | yes | 187.13 | 25.48 | -0.002 | +0.001 | -0.002 |
@@ -24,5 +25,38 @@ The size grid holds each parameter of the MOS generator at its extremes. Every c
 | grid_p08 | pmos | 30 | 10 | 1 | 3 | one-ended | yes | 111.41 | 13.97 | -0.057 | -0.050 | -0.071 |
 | grid_p09 | pmos | 20 | 10 | 10 | 2 | two-ended | yes | 575.06 | 68.41 | -0.004 | -0.003 | -0.004 |
 | grid_p10 | pmos | 17 | 1 | 1 | 17 | one-ended | no | 105.00 | 16.24 | -0.031 | -0.027 | -0.040 |
+| grid_p11 | pmos | 4 | 1 | 1.46 | 4 | two-ended | yes | 54.96 | 9.16 | -0.012 | -0.010 | -0.015 |
 
 The largest error is -0.482 % in grid_n07. The table comes from `signoff run signoff/laven_mos.toml` (signoff 1.6c, verdict PASS) of 2026-12-24, typed by doc/mos_grid.py.
+
+## Crossings of the operating range
+
+The grid bench also runs outside CI with `make crossings`, on the extracted cells, at five crossings of the operating range beyond the three corners above. They are ss at -40 C, ff at 125 C with VDD = 3.0 V, tt at 125 C with rppd bcs, and ss and ff at 27 C with the passive corners set against the MOS corner. The gamma bench is not run there, so the row gamma_arithmetic is held at the three corners only. The section below is typed by that run and kept when this document is typed again.
+
+<!-- crossings, typed by laven/crossings.py -->
+Run on 2026-12-24 11:05 with signoff 1.6c: `python -m laven.crossings --config signoff/laven_mos.toml --range short --benches grid --target doc/mos_grid.md`, 5 crossings of the short range, benches grid on the extracted netlists through `signoff sim build/crossings/laven_mos/crossings.toml BENCH --corner C --samples 0 -j 1`, in 0.6 min on 4 workers.
+
+| crossing | MOS | rppd | MIM | temperature | VDD | corner |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | wcs | wcs | -40 C | 3.3 V | own |
+| ff_hot_3v0 | ff | bcs | bcs | 125 C | 3.0 V | own |
+| tt_hot_rbcs | tt | bcs | typ | 125 C | 3.3 V | own |
+| ss_rbcs_cbcs | ss | bcs | bcs | 27 C | 3.3 V | own |
+| ff_rwcs_cwcs | ff | wcs | wcs | 27 C | 3.3 V | own |
+
+The figure of each binding row at each crossing follows, with a miss in bold.
+
+| crossing | drain_current (<= 2 %) | gamma_arithmetic (>= 0.99 and <= 1.01) |
+|---|---|---|
+| ss_cold | 0.2533 | not run (bench not chosen) |
+| ff_hot_3v0 | 0.3386 | not run (bench not chosen) |
+| tt_hot_rbcs | 0.2698 | not run (bench not chosen) |
+| ss_rbcs_cbcs | 0.2263 | not run (bench not chosen) |
+| ff_rwcs_cwcs | 0.4164 | not run (bench not chosen) |
+
+The row gamma_arithmetic was not run, because its bench was not chosen.
+
+No device voltages were taken in this run.
+
+Every binding row that was run is met at every crossing.
+<!-- end of crossings -->

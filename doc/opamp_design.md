@@ -161,7 +161,7 @@ From `signoff run signoff/laven_opamp.toml` (signoff 1.6c, verdict OPEN) of 2026
 The crossings run outside CI with `make crossings`: every bench that feeds a binding row, on the schematic, at VDD = 3.0 and 3.3 V for ss and ff at -40 and 125 C, tt at 125 C with rppd bcs, ss with rppd and MIM bcs, and ff with rppd and MIM wcs. The same script holds the largest abs(Vgs) and abs(Vds) of every device over those runs to 3.3 V (T4).
 
 <!-- crossings, typed by laven/crossings.py -->
-Run on 2026-12-24 07:19 with signoff 1.6c: `python -m laven.crossings`, 14 crossings, benches dc, loop, noise, psrr, startup, swing through `signoff sim build/crossings/crossings.toml BENCH --schematic --corner C --samples 0`, in 0.7 min on 8 workers.
+Run on 2026-12-24 11:05 with signoff 1.6c: `python -m laven.crossings --config signoff/laven_opamp.toml --range full --schematic --voltages loop,swing,startup --target doc/opamp_design.md`, 14 crossings of the full range, benches dc, loop, noise, psrr, startup, swing on the schematics through `signoff sim build/crossings/laven_opamp/crossings.toml BENCH --schematic --corner C --samples 0 -j 1`, in 1.5 min on 4 workers.
 
 | crossing | MOS | rppd | MIM | temperature | VDD | corner |
 |---|---|---|---|---|---|---|
@@ -199,7 +199,7 @@ The figure of each binding row at each crossing follows, with a miss in bold. A 
 | ff_rwcs_cwcs_3v0 | 91.91 | 6.099 | 70.58 | 54.36 | 0.1402 | 0.106 | 140.9 | 26.84 | 0 | 140.9 |
 | ff_rwcs_cwcs_3v3 | 93.19 | 6.199 | 70.46 | 54.51 | 0.1474 | 0.1148 | 146.3 | 26.39 | 0 | 146.3 |
 
-Device voltages come from our own ngspice runs of build/netlist/laven_opamp.spice with the decks of loop, swing, startup at every crossing, taken at every point of their operating points, sweeps and transients, and each is held to 3.3 V. Where equal values occur, the first crossing is named.
+Device voltages of laven_opamp come from our own ngspice runs of build/netlist/laven_opamp.spice with the decks of loop, swing, startup at every crossing, taken at every point of their operating points, sweeps and transients, and each is held to 3.3 V. Where equal values occur, the first crossing is named.
 
 | quantity | device | largest | where |
 |---|---|---|---|
@@ -269,7 +269,7 @@ Device voltages come from our own ngspice runs of build/netlist/laven_opamp.spic
 | XCMN | cap_cmim | 3.154 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
 | XCMP | cap_cmim | 3.131 V | ss_rbcs_cbcs_3v3 swing xdut, v-sweep = 3.3 |
 
-Every binding row is met and every voltage is within 3.3 V at every crossing.
+Every binding row that was run is met and every voltage is within 3.3 V at every crossing.
 <!-- end of crossings -->
 
 ## Mismatch

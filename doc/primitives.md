@@ -1,6 +1,6 @@
 # Primitives of release 0.2
 
-Release 0.2 of LAVEN holds six primitives in eight cells. They are the common-centroid differential pairs, the plain and the low-voltage cascode current mirrors, the guard rings they sit in, the rppd segment array and the cap_cmim array. Each cell is drawn by its script in cells/CELL/ with an xschem schematic beside it, and `signoff run signoff/laven_cells.toml` signs them off together with the kit's DRC, LVS against the schematics, extraction with wire resistance and the benches below on the extracted netlists, at the corners tt (tt, 3.3 V, 27 C), ss_hot (ss, 3.3 V, 125 C, res and cap wcs) and ff_cold (ff, 3.3 V, -40 C, res and cap bcs). The sizes are those of the records that the cell scripts return. Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF, the wiring being the capacitance of the extracted wires.
+Release 0.2 of LAVEN holds six primitives in 9 cells. They are the common-centroid differential pairs, the plain and the low-voltage cascode current mirrors, the guard rings they sit in, the rppd segment array and the cap_cmim array. Each cell is drawn by its script in cells/CELL/ with an xschem schematic beside it, and `signoff run signoff/laven_cells.toml` signs them off together with the kit's DRC, LVS against the schematics, extraction with wire resistance and the benches below on the extracted netlists, at the corners tt (tt, 3.3 V, 27 C), ss_hot (ss, 3.3 V, 125 C, res and cap wcs) and ff_cold (ff, 3.3 V, -40 C, res and cap bcs). The sizes are those of the records that the cell scripts return. Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF, the wiring being the capacitance of the extracted wires.
 
 ## Differential pairs pair_n and pair_p
 
@@ -29,17 +29,17 @@ The bench benches/pair.sp gives each pair an ideal 20 uA tail and two 100 kOhm l
 | pair_p, vos_p_mv | 30 | 1.961 | -0.317 |
 | the larger, vos_mv (row pair_offset_sigma) | 30 | 3.978 | +0.037 |
 
-## Current mirrors mirror_n, mirror_p, cascode_n and cascode_p
+## Current mirrors mirror_n, mirror_p, cascode_n, cascode_p and cascode_p_l065
 
-mirror_n, mirror_p, cascode_n and cascode_p are current mirrors of sg13_hv devices, drawn by laven/mirror.py. The mirror row holds units of two fingers, R of the reference and O of the output, placed symmetric about the middle of the row. The units share the supply as their source, the gates of all mirror devices join REF, and a dummy at each row end sits on the supply. In a cascode mirror a second row above holds the cascodes in the same order, one island a unit, and REF is the drain of the reference cascode, a low-voltage cascode. Its gates CASC want a bias from outside near Vgs + Vdsat + 0.1 V from the supply, which keeps the mirror devices just in saturation. XR and XO are the nodes between mirror device and cascode of the reference and of the output. The NMOS mirrors sit inside a p+ substrate ring on VSS, the PMOS mirrors inside an n-well guard ring on VDD.
+mirror_n, mirror_p, cascode_n, cascode_p and cascode_p_l065 are current mirrors of sg13_hv devices, drawn by laven/mirror.py. The mirror row holds units of two fingers, R of the reference and O of the output, placed symmetric about the middle of the row. The units share the supply as their source, the gates of all mirror devices join REF, and a dummy at each row end sits on the supply. In a cascode mirror a second row above holds the cascodes in the same order, one island a unit, and REF is the drain of the reference cascode, a low-voltage cascode. Its gates CASC want a bias from outside near Vgs + Vdsat + 0.1 V from the supply, which keeps the mirror devices just in saturation. XR and XO are the nodes between mirror device and cascode of the reference and of the output. The NMOS mirrors sit inside a p+ substrate ring on VSS, the PMOS mirrors inside an n-well guard ring on VDD. cascode_p_l065 is drawn at L = 0.65 um, one of the lengths at which the Via1 cuts of the dummy-gate pads once filled the pad from edge to edge, so that the kit's DRC holds their enclosure in every run.
 
 | pin | direction | meaning |
 |---|---|---|
 | REF | input | reference current, at the drain of the reference devices (of the reference cascode in a cascode mirror) and the gates of all mirror devices |
 | OUT | output | output current, the drain of the output devices or of the output cascode |
 | VSS (mirror_n and cascode_n) | inout | sources of the mirror devices, the end dummies of the mirror row and the p+ substrate ring |
-| VDD (mirror_p and cascode_p) | inout | sources of the mirror devices, the end dummies of the mirror row and the n-well guard ring |
-| CASC (cascode_n and cascode_p) | input | gates of the cascodes, biased from outside |
+| VDD (mirror_p, cascode_p and cascode_p_l065) | inout | sources of the mirror devices, the end dummies of the mirror row and the n-well guard ring |
+| CASC (cascode_n, cascode_p and cascode_p_l065) | input | gates of the cascodes, biased from outside |
 
 | cell | device | ratio | finger W (um) | L (um) | reference fingers | output fingers | units | cascodes | dummies | ring | width x height (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -47,14 +47,15 @@ mirror_n, mirror_p, cascode_n and cascode_p are current mirrors of sg13_hv devic
 | mirror_p | sg13_hv_pmos | 1:1 | 2 | 1 | 4 | 4 | O R R O | no | 2 on VDD | n-well guard ring, VDD | 19.06 x 8.83 | 168.30 | 11.81 |
 | cascode_n | sg13_hv_nmos | 1:2 | 2 | 1 | 2 | 4 | O R O | yes | 2 on VSS, and 2 on XO in the cascode row | p+ substrate ring, VSS | 18.40 x 14.40 | 264.96 | 25.05 |
 | cascode_p | sg13_hv_pmos | 1:1 | 2 | 1 | 4 | 4 | O R R O | yes | 2 on VDD, and 2 on XO in the cascode row | n-well guard ring, VDD | 22.46 x 15.10 | 339.15 | 32.83 |
+| cascode_p_l065 | sg13_hv_pmos | 1:2 | 4 | 0.65 | 2 | 4 | O R O | yes | 2 on VDD, and 2 on XO in the cascode row | n-well guard ring, VDD | 16.30 x 19.10 | 311.33 | 30.30 |
 
 The bench benches/mirror.sp feeds each NMOS mirror 10 uA and draws 5 uA from each PMOS mirror. It holds the output of a plain mirror at the drain voltage of its reference, and puts the output of a cascode mirror at 1.2 V and at 2.7 V with CASC 0.5 V above REF (NMOS) or 0.45 V below it (PMOS). The error is 100 (I_OUT / (ratio I_REF) - 1) in %, positive where the output carries more than the drawn ratio, on the extracted cells at each corner. The row mirror_error holds its largest magnitude to at most 2 %.
 
-| corner | mirror_n (%) | mirror_p (%) | cascode_n at 1.2 V (%) | cascode_n at 2.7 V (%) | cascode_p at 1.2 V (%) | cascode_p at 2.7 V (%) | mirror_error (%) |
-|---|---|---|---|---|---|---|---|
-| tt | +0.038 | +0.019 | +0.152 | +0.415 | +0.029 | +0.014 | 0.415 |
-| ss_hot | +0.030 | +0.016 | +0.160 | +0.446 | +0.038 | +0.001 | 0.446 |
-| ff_cold | +0.044 | +0.022 | +0.174 | +0.452 | +0.029 | +0.019 | 0.452 |
+| corner | mirror_n (%) | mirror_p (%) | cascode_n at 1.2 V (%) | cascode_n at 2.7 V (%) | cascode_p at 1.2 V (%) | cascode_p at 2.7 V (%) | cascode_p_l065 at 1.2 V (%) | cascode_p_l065 at 2.7 V (%) | mirror_error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | +0.038 | +0.019 | +0.152 | +0.415 | +0.029 | +0.014 | +0.066 | +0.026 | 0.415 |
+| ss_hot | +0.030 | +0.016 | +0.160 | +0.446 | +0.038 | +0.001 | +0.081 | +0.013 | 0.446 |
+| ff_cold | +0.044 | +0.022 | +0.174 | +0.452 | +0.029 | +0.019 | +0.066 | +0.035 | 0.452 |
 
 The error of the largest magnitude is +0.415 % at tt (cascode_n at 2.7 V), +0.446 % at ss_hot (cascode_n at 2.7 V) and +0.452 % at ff_cold (cascode_n at 2.7 V).
 
@@ -72,6 +73,7 @@ laven.checks.ring finds the ring as the polygon of tie diffusion with one hole, 
 | mirror_p | n-well guard ring, VDD | 10 | 0.255 | closed, gap within 6 um |
 | cascode_n | p+ substrate ring, VSS | 16 | 0.330 | closed, gap within 6 um |
 | cascode_p | n-well guard ring, VDD | 20 | 0.330 | closed, gap within 6 um |
+| cascode_p_l065 | n-well guard ring, VDD | 16 | 0.290 | closed, gap within 6 um |
 
 laven.checks.latchup measures the distance from every point of P+ active in an n-well to the nearest contacted tie of that well (LU.a), and from every point of N+ active outside an n-well to the nearest contacted substrate tie (LU.b), channels under the gates included, and names the farthest point. The margin is the kit's maximum less the distance. A rule is not applicable to a cell that holds no such active.
 
@@ -83,6 +85,7 @@ laven.checks.latchup measures the distance from every point of P+ active in an n
 | mirror_p | 3.495 um, margin +16.505 um at (1.554, 1.324) | not applicable, no N+ active outside an n-well |
 | cascode_n | not applicable, no P+ active in an n-well | 4.820 um, margin +15.180 um at (3.840, 6.270) |
 | cascode_p | 4.820 um, margin +15.180 um at (3.540, 6.270) | not applicable, no N+ active outside an n-well |
+| cascode_p_l065 | 6.820 um, margin +13.180 um at (4.279, 8.270) | not applicable, no N+ active outside an n-well |
 | rppd_array | not applicable, no P+ active in an n-well | not applicable, no N+ active outside an n-well |
 | cmim_array | not applicable, no P+ active in an n-well | not applicable, no N+ active outside an n-well |
 
@@ -141,6 +144,36 @@ The bench benches/cmim.sp measures each capacitor in its own copy of the array, 
 | ff_cold | 1164.71 | 1164.71 | +5.64e-11 | 5.64e-11 | 5.64e-11 |
 
 The largest ratio error is 6.99e-11 % at ss_hot. C_A and C_B agree to every printed digit at each corner. CB is drawn as CA turned half round, so the extraction meets the same shapes in both.
+
+## Crossings of the operating range
+
+The benches of the binding rows (mirror, rppd and cmim) also run outside CI with `make crossings`, on the extracted cells, at five crossings of the operating range beyond the corners above. They are ss at -40 C, ff at 125 C with VDD = 3.0 V, tt at 125 C with rppd bcs, and ss and ff at 27 C with the rppd and MIM corners set against the MOS corner. The pair bench holds only a stretch row over mismatch samples, which the crossings do not run. At VDD = 3.0 V the PMOS cascode outputs held at 2.7 V sit only 0.3 V below VDD, at the edge of the cascode's compliance, so the mirror error of ff_hot_3v0 is the largest of the crossings and comes from cascode_p and cascode_p_l065 at 2.7 V. The section below is typed by that run and kept when this document is typed again.
+
+<!-- crossings, typed by laven/crossings.py -->
+Run on 2026-12-24 11:05 with signoff 1.6c: `python -m laven.crossings --config signoff/laven_cells.toml --range short --benches mirror,rppd,cmim --target doc/primitives.md`, 5 crossings of the short range, benches cmim, mirror, rppd on the extracted netlists through `signoff sim build/crossings/laven_cells/crossings.toml BENCH --corner C --samples 0 -j 1`, in 0.2 min on 4 workers.
+
+| crossing | MOS | rppd | MIM | temperature | VDD | corner |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | wcs | wcs | -40 C | 3.3 V | own |
+| ff_hot_3v0 | ff | bcs | bcs | 125 C | 3.0 V | own |
+| tt_hot_rbcs | tt | bcs | typ | 125 C | 3.3 V | own |
+| ss_rbcs_cbcs | ss | bcs | bcs | 27 C | 3.3 V | own |
+| ff_rwcs_cwcs | ff | wcs | wcs | 27 C | 3.3 V | own |
+
+The figure of each binding row at each crossing follows, with a miss in bold.
+
+| crossing | mirror_error (<= 2 %) | cap_ratio (<= 0.5 %) | rppd_ratio (<= 0.5 %) |
+|---|---|---|---|
+| ss_cold | 0.4134 | 6.977e-11 | 0.00638 |
+| ff_hot_3v0 | 1.559 | 5.649e-11 | 0.007556 |
+| tt_hot_rbcs | 0.4642 | 6.315e-11 | 0.007556 |
+| ss_rbcs_cbcs | 0.3992 | 5.644e-11 | 0.00768 |
+| ff_rwcs_cwcs | 0.4339 | 6.986e-11 | 0.006333 |
+
+No device voltages were taken in this run.
+
+Every binding row that was run is met at every crossing.
+<!-- end of crossings -->
 
 ## The run
 
