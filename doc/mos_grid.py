@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from laven.build import ROOT, load_grid
-from laven.crossings import CrossingError, kept_section, markers
+from laven.crossings import CrossingError, document_lines, kept_section
 
 RUN = ROOT / "build" / "signoff" / "laven_mos"
 LIMITS = ROOT / "signoff" / "laven_mos.limits.toml"
@@ -71,29 +71,14 @@ def rows(run, cells, corner_names):
     return report, table
 
 
-def kept_crossings(target=TARGET):
-    """The crossings section of the document as it stands, None when it has none."""
-    try:
-        return kept_section(target)
-    except CrossingError as error:
-        raise RunError(f"{target}: {error}") from None
-
-
 def crossings_section(kept):
-    start, end = markers()
-    return [
-        "## Crossings of the operating range",
-        "",
+    return document_lines(
         "The grid bench also runs outside CI with `make crossings`, on the extracted cells, at five crossings of "
         "the operating range beyond the three corners above. They are ss at -40 C, ff at 125 C with VDD = 3.0 V, "
         "tt at 125 C with rppd bcs, and ss and ff at 27 C with the passive corners set against the MOS corner. The gamma bench "
         "is not run there, so the row gamma_arithmetic is held at the three corners only. The section below is "
         "typed by that run and kept when this document is typed again.",
-        "",
-        start,
-        kept if kept is not None else "The crossings have not been typed into this document yet.",
-        end,
-    ]
+        kept)
 
 
 def markdown(report, table, corner_names, made, kept=None):
@@ -131,8 +116,8 @@ def main():
     corner_names = corners()
     try:
         report, table = rows(RUN, load_grid().cells(), corner_names)
-        kept = kept_crossings(TARGET)
-    except RunError as error:
+        kept = kept_section(TARGET)
+    except (RunError, CrossingError) as error:
         print(f"mos_grid: {error}", file=sys.stderr)
         return 1
     made = datetime.date.fromtimestamp((RUN / "report.json").stat().st_mtime).isoformat()

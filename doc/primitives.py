@@ -15,7 +15,7 @@ import klayout.db as kdb
 from laven import mirror, runfolder, spice, taps, tech
 from laven.build import ROOT, cell_scripts, load_script, new_layout
 from laven.checks import CheckError, latchup, load, region, ring
-from laven.crossings import CrossingError, kept_section, markers
+from laven.crossings import CrossingError, document_lines, kept_section
 
 COMMAND = "signoff run signoff/laven_cells.toml"
 CONFIG = ROOT / "signoff" / "laven_cells.toml"
@@ -624,19 +624,8 @@ def cmim_section(cells, results, corners, rows):
     return lines
 
 
-def kept_crossings(target=TARGET):
-    """The crossings section of the datasheet as it stands, None when it has none."""
-    try:
-        return kept_section(target)
-    except CrossingError as error:
-        raise RunError(f"{target}: {error}") from None
-
-
 def crossings_section(kept):
-    start, end = markers()
-    return [
-        "## Crossings of the operating range",
-        "",
+    return document_lines(
         "The benches of the binding rows (mirror, rppd and cmim) also run outside CI with `make crossings`, on "
         "the extracted cells, at five crossings of the operating range beyond the corners above. They are ss at "
         "-40 C, ff at 125 C with VDD = 3.0 V, tt at 125 C with rppd bcs, and ss and ff at 27 C with the rppd and "
@@ -645,11 +634,7 @@ def crossings_section(kept):
         "below VDD, at the edge of the cascode's compliance, so the mirror error of ff_hot_3v0 is the largest of "
         "the crossings and comes from cascode_p and cascode_p_l065 at 2.7 V. The section below is typed by that "
         "run and kept when this document is typed again.",
-        "",
-        start,
-        kept if kept is not None else "The crossings have not been typed into this document yet.",
-        end,
-    ]
+        kept)
 
 
 def markdown(cells, results, layouts, corners, rows, made, kept=None):
@@ -706,8 +691,8 @@ def main():
         cells = drawn(sections)
         layouts = layout_results(cells, paths)
         made = datetime.date.fromtimestamp((RUN / "report.json").stat().st_mtime).isoformat()
-        text = markdown(cells, results, layouts, corners, rows, made, kept_crossings(TARGET))
-    except (RunError, tech.KitError) as error:
+        text = markdown(cells, results, layouts, corners, rows, made, kept_section(TARGET))
+    except (RunError, CrossingError, tech.KitError) as error:
         print(f"primitives: {error}", file=sys.stderr)
         return 1
     TARGET.write_text(text)

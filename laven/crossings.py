@@ -638,7 +638,19 @@ def section_of(text, name=SECTION, script=SCRIPT):
 def kept_section(path):
     """The crossings section of a document as it stands, None when the document or its section is absent."""
     path = Path(path)
-    return section_of(path.read_text()) if path.is_file() else None
+    if not path.is_file():
+        return None
+    try:
+        return section_of(path.read_text())
+    except CrossingError as error:
+        raise CrossingError(f"{path}: {error}") from None
+
+
+def document_lines(lead, kept):
+    """Lines of a document's crossings section: heading, lead-in, and the typed section kept between its markers."""
+    start, end = markers()
+    return ["## Crossings of the operating range", "", lead, "", start,
+            kept if kept is not None else "The crossings have not been typed into this document yet.", end]
 
 
 def fill(text, name, body, script=SCRIPT):
@@ -718,7 +730,7 @@ def voltage_table(peaks, devices):
     return "\n".join(lines)
 
 
-def section(study, made, version, elapsed, rows, absent, holdings, peaks, devices, failures, passed):
+def section(study, made, version, elapsed, rows, absent, holdings, unchosen, peaks, devices, failures, passed):
     sim = " ".join(sim_command(study.generated, "BENCH", "C", study.schematic))
     netlists = "schematics" if study.schematic else "extracted netlists"
     lead = "The figure of each binding row at each crossing follows, with a miss in bold."
@@ -736,7 +748,6 @@ def section(study, made, version, elapsed, rows, absent, holdings, peaks, device
     if absent:
         parts += ["", "The configuration lists no bench for these binding rows, so they were not run and the "
                   "crossings fail on them: " + ", ".join(f"{row['name']} ({row['figure']})" for row in absent) + "."]
-    unchosen = list(dict.fromkeys(holding.row["name"] for holding in holdings if holding.status == NOT_CHOSEN))
     if len(unchosen) == 1:
         parts += ["", f"The row {unchosen[0]} was not run, because its bench was not chosen."]
     elif unchosen:
@@ -894,7 +905,7 @@ def main(argv=None):
     passed = not failures and not misses and not unrun
     elapsed = time.monotonic() - started
     print_report(holdings, peaks, devices, misses + unrun + failures)
-    body = section(study, made, version, elapsed, rows, absent, holdings, peaks, devices, failures, passed)
+    body = section(study, made, version, elapsed, rows, absent, holdings, unchosen, peaks, devices, failures, passed)
     (folder / "section.md").write_text(body + "\n")
     target = Path(arguments.target)
     try:

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from laven import spice
 from laven.build import ROOT
-from laven.crossings import CrossingError, benches_of, load_configuration, signoff_version, write_section
+from laven.crossings import CrossingError, benches_of, load_configuration, names, signoff_version, write_section
 
 FOLDER = ROOT / "build" / "montecarlo"
 SECTION = "monte carlo"
@@ -283,11 +283,7 @@ def main(argv=None):
         if not config.is_relative_to(ROOT):
             raise MonteCarloError(f"the configuration {config} lies outside the project")
         configuration = load_configuration(config)
-        chosen = None
-        if arguments.figures is not None:
-            chosen = [name.strip() for name in arguments.figures.split(",") if name.strip()]
-            if not chosen:
-                raise MonteCarloError("--figures names nothing")
+        chosen = names(arguments.figures, "--figures") if arguments.figures is not None else None
         figures = chosen_figures(configuration.get("spec", []), benches_of(configuration), chosen)
         version = signoff_version()
         found = spreads(config, arguments.samples, figures, arguments.schematic)

@@ -354,9 +354,9 @@ def test_section_names_the_run_and_says_no_voltages_were_taken():
                             ["loop"], False, crossings.FOLDER / "block" / "crossings.toml", 4)
     rows, _, _ = crossings.plan(BLOCK, ["loop"])
     runs = {("loop", HOT.name): BenchRun("loop", HOT, {"dc_gain_db": (90.0, 90.0)}, {})}
-    holdings, _, _, _ = crossings.outcome(rows, [], [HOT], runs, ["loop"])
-    text = crossings.section(study, "2026-01-01 10:00", "signoff 1.6c", 90, rows, [], holdings, Peaks(), [], [],
-                             True)
+    holdings, _, _, unchosen = crossings.outcome(rows, [], [HOT], runs, ["loop"])
+    text = crossings.section(study, "2026-01-01 10:00", "signoff 1.6c", 90, rows, [], holdings, unchosen, Peaks(),
+                             [], [], True)
     assert text.startswith("Run on 2026-01-01 10:00 with signoff 1.6c: `python -m laven.crossings --config "
                            "signoff/block.toml --range short --benches loop --target doc/block.md`, 1 crossings")
     assert "`signoff sim build/crossings/block/crossings.toml BENCH --corner C --samples 0 -j 1`" in text

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from laven import build
+from laven import build, crossings
 
 DOC = build.load_script("doc/mos_grid.py", "mos_grid_doc")
 CASE = Path(__file__).resolve().parent / "cases" / "mos_grid_run"
@@ -86,12 +86,12 @@ def test_crossings_section_is_kept(tmp_path):
     report, table = DOC.rows(copy(tmp_path), CELLS, CORNERS)
     target = tmp_path / "mos_grid.md"
     target.write_text(f"# old\n\n{START}\nRun on 2026-01-01 with signoff.\n\n| crossing |\n{END}\n")
-    kept = DOC.kept_crossings(target)
+    kept = crossings.kept_section(target)
     text = DOC.markdown(report, table, CORNERS, "2026-01-01", kept)
     assert f"{START}\nRun on 2026-01-01 with signoff.\n\n| crossing |\n{END}\n" in text
     assert text.index("typed by doc/mos_grid.py.") < text.index("## Crossings of the operating range")
-    fresh = DOC.markdown(report, table, CORNERS, "2026-01-01", DOC.kept_crossings(tmp_path / "none.md"))
+    fresh = DOC.markdown(report, table, CORNERS, "2026-01-01", crossings.kept_section(tmp_path / "none.md"))
     assert fresh.endswith(f"{START}\nThe crossings have not been typed into this document yet.\n{END}\n")
     target.write_text(f"{START}\nhalf\n")
-    with pytest.raises(DOC.RunError, match="mos_grid.md"):
-        DOC.kept_crossings(target)
+    with pytest.raises(crossings.CrossingError, match="mos_grid.md"):
+        crossings.kept_section(target)

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from laven import build, shapes
+from laven import build, crossings, shapes
 
 DOC = build.load_script("doc/primitives.py", "primitives_doc")
 CASE = Path(__file__).resolve().parent / "cases" / "primitives_run"
@@ -211,7 +211,7 @@ def test_crossings_section_is_kept(tmp_path, layouts):
               "pair_offset_sigma": {"name": "pair_offset_sigma", "unit": "mV", "samples": 3, "stretch": True}}
     found = results(copy(tmp_path))
     text = DOC.markdown(cells, found, DOC.layout_results(cells, paths), CORNERS, limits, "2026-01-01",
-                        DOC.kept_crossings(target))
+                        crossings.kept_section(target))
     assert f"{start}\nRun on 2026-01-01 with signoff.\n{end}\n\n## The run\n" in text
     assert text.count(start) == 1
-    assert DOC.kept_crossings(tmp_path / "none.md") is None
+    assert crossings.kept_section(tmp_path / "none.md") is None
