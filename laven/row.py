@@ -211,3 +211,28 @@ def tracks(cell, nets, x1, x2, start, upward):
 
 def stack_height(count):
     return count * TRACK_WIDTH + (count - 1) * TRACK_SPACE if count else 0
+
+
+def strap(cell, boxes, x, width=STRIP_WIDTH):
+    """A vertical Metal2 bar at x joining (layer, box) pieces of one net: Metal3 tracks by a Via2, Metal1 by Via1 cuts.
+
+    Each piece is stretched along its own layer over the bar, past it by the via endcap, so the
+    bar can stand beside the rows on either side.
+    """
+    if not boxes:
+        raise RowError("a strap needs at least one piece to join")
+    end = max(tech.rule_nm("V1.c1"), tech.rule_nm("Vn.c1"))
+    low = min(box.bottom for _, box in boxes)
+    high = max(box.top for _, box in boxes)
+    rect(cell, "Metal2", x, low, x + width, high)
+    for layer, box in boxes:
+        if layer not in ("Metal1", "Metal3"):
+            raise RowError(f"a strap joins Metal1 and Metal3 pieces, not {layer}")
+        left = min(box.left, x - end)
+        right = max(box.right, x + width + end)
+        rect(cell, layer, left, box.bottom, right, box.top)
+        if layer == "Metal3":
+            via2(cell, x, box.bottom, x + width, box.top)
+        else:
+            vias1(cell, x, box.bottom, x + width, box.top)
+    return kdb.Box(x, low, x + width, high)
