@@ -232,6 +232,8 @@ class Budget:
     width: float = None
     fingers: str = None
     startup: bool = False
+    step: int = 1  # the finger count is a whole multiple of step
+    unit: bool = False  # a ratio entry drawn as k times the other's fingers, of the other's finger width
 
     def __post_init__(self):
         if self.model not in mos.DEVICES:
@@ -256,6 +258,10 @@ class Budget:
             raise SizingError(f"{self.name}: L is missing")
         if self.fingers not in (None, "noise"):
             raise SizingError(f"{self.name}: fingers {self.fingers!r} is unknown; give 'noise' or leave it out")
+        if isinstance(self.step, bool) or not isinstance(self.step, int) or self.step < 1:
+            raise SizingError(f"{self.name}: step = {self.step!r} is illegal; the finger step is a whole number of 1 or more")
+        if self.unit and not ways[1]:
+            raise SizingError(f"{self.name}: unit fingers need a ratio to copy")
 
 
 @dataclass
@@ -279,25 +285,38 @@ def grid_up(value_nm):
     return -(-math.ceil(value_nm - 1e-6) // grid) * grid
 
 
-def plain_fingers(name, w_nm):
-    """The least nf that keeps the finger at or under the model's widest; W is raised so W/nf lands on the grid."""
+def plain_fingers(name, w_nm, step=1):
+    """The least nf, a multiple of step, that keeps the finger at or under the model's widest; W is raised so W/nf lands on the grid."""
     low, high = mos.FINGER_WIDTH_NM
-    if w_nm < low:
-        raise SizingError(f"{name}: W = {um(w_nm / 1000)} um is below the narrowest finger "
-                          f"of {low / 1000:g} um at nf = 1")
     nf = -(-w_nm // high)
+    nf = -(-nf // step) * step
+    if w_nm < low * nf:
+        raise SizingError(f"{name}: W = {um(w_nm / 1000)} um is below the narrowest finger "
+                          f"of {low / 1000:g} um at nf = {nf}")
     if nf > MAX_FINGERS:
         raise SizingError(f"{name}: W = {um(w_nm / 1000)} um needs fingers wider than {high / 1000:g} um "
                           f"even at nf = {MAX_FINGERS}")
     return nf, nf * grid_up(w_nm / nf)
 
 
-def noise_fingers(name, model, w_nm, l, gm, gdo, gamma_value, candidates=None):
-    """The least nf of the candidates whose gate-resistance noise stays under GATE_NOISE_SHARE; (nf, W nm, share)."""
+def unit_fingers(entry, other):
+    """(nf, W nm) of a copy drawn as k times the fingers of `other`, each of its finger width."""
+    k = entry.ratio[1]
+    nf = round(k * other.nf)
+    if nf < 1 or abs(k * other.nf - nf) > 1e-9:
+        raise SizingError(f"{entry.name}: {k:g} times the {other.nf} fingers of {other.name} is not a whole number of "
+                          f"unit fingers")
+    if nf % entry.step:
+        raise SizingError(f"{entry.name}: {nf} unit fingers are not a multiple of its step {entry.step}")
+    return nf, nf * round(other.w * 1000) // other.nf
+
+
+def noise_fingers(name, model, w_nm, l, gm, gdo, gamma_value, candidates=None, step=1):
+    """The least nf of the candidates, a multiple of step, whose gate-resistance noise stays under GATE_NOISE_SHARE; (nf, W nm, share)."""
     high = mos.FINGER_WIDTH_NM[1]
     if candidates is None:
         candidates = range(-(-w_nm // high), MAX_FINGERS + 1)
-    for nf in sorted(set(candidates)):
+    for nf in sorted(nf for nf in set(candidates) if nf % step == 0):
         fingered = nf * grid_up(w_nm / nf)
         try:
             _, share = noise.choose_fingers(model, fingered / 1000, l, gm, gdo, gamma_value,
@@ -405,9 +424,11 @@ def size_entry(entry, rows, table_lookup):
         gamma_value = channel_gamma(entry.model, table, gm_id, l)
         # gdo taken as gm, which is at most gdo, so the share errs high
         gm = gm_id * current
-        nf, w_nm, share = noise_fingers(name, entry.model, w_nm, l, gm, gm, gamma_value)
+        nf, w_nm, share = noise_fingers(name, entry.model, w_nm, l, gm, gm, gamma_value, step=entry.step)
+    elif entry.unit:
+        nf, w_nm = unit_fingers(entry, other)
     else:
-        nf, w_nm = plain_fingers(name, w_nm)
+        nf, w_nm = plain_fingers(name, w_nm, entry.step)
 
     if other is not None and current is not None and entry.current is None:
         # drawn ratio of the widths

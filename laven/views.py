@@ -135,14 +135,18 @@ def typed(record):
 
 
 def generated(root):
-    """name to (record, folder) of every drawn cell whose record types its own schematic."""
+    """name to (record, folder) of every drawn cell whose script sets TYPED_VIEWS, its views typed from its record."""
     from laven.build import cell_scripts, load_script, new_layout
 
     found = {}
     for script in cell_scripts():
-        _, record = load_script(script.relative_to(root), script.stem).draw(new_layout())
-        if hasattr(record, "schematic"):
-            found[record.name] = (record, script.parent)
+        module = load_script(script.relative_to(root), script.stem)
+        if not getattr(module, "TYPED_VIEWS", False):
+            continue
+        _, record = module.draw(new_layout())
+        if not hasattr(record, "schematic"):
+            raise ViewError(f"{script.relative_to(root)} sets TYPED_VIEWS, but its record has no schematic()")
+        found[record.name] = (record, script.parent)
     return found
 
 

@@ -13,7 +13,7 @@ C {devices/iopin.sym} 960 -80 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MA1
 l=2u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -44,8 +44,8 @@ N 260 200 300 200 {lab=vss}
 C {devices/lab_pin.sym} 300 200 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 200 0 0 {name=MA3
 l=2u
-w=8.135u
-ng=1
+w=8.14u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -60,8 +60,8 @@ N 500 200 540 200 {lab=vdd}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=MA4
 l=2u
-w=8.135u
-ng=1
+w=8.14u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -124,8 +124,8 @@ N 1460 200 1500 200 {lab=vdd}
 C {devices/lab_pin.sym} 1500 200 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MTP
 l=2u
-w=40.675u
-ng=5
+w=40.7u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 60 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 400 0 0 {name=MNM1
 l=2u
 w=7.8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 300 400 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 400 0 0 {name=MNM2
 l=2u
 w=7.8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 540 400 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=MNM3
 l=2u
 w=7.8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 780 400 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 400 0 0 {name=MPX
 l=2u
 w=16.2u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 1020 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MPX1
 l=2u
 w=8.1u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 1260 400 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 400 0 0 {name=MPX2
 l=2u
 w=8.1u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1740 400 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MVS3
 l=2u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -284,8 +284,8 @@ N 20 600 60 600 {lab=vss}
 C {devices/lab_pin.sym} 60 600 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 600 0 0 {name=MN1
 l=0.6u
-w=80.955u
-ng=9
+w=80.95u
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -300,8 +300,8 @@ N 260 600 300 600 {lab=vss}
 C {devices/lab_pin.sym} 300 600 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 600 0 0 {name=MN2
 l=0.6u
-w=80.955u
-ng=9
+w=80.95u
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -380,8 +380,8 @@ N 1460 600 1500 600 {lab=vss}
 C {devices/lab_pin.sym} 1500 600 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MB3
 l=3u
-w=70.52u
-ng=8
+w=70.5u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -396,8 +396,8 @@ N 1700 600 1740 600 {lab=vdd}
 C {devices/lab_pin.sym} 1740 600 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MB4
 l=3u
-w=70.52u
-ng=8
+w=70.5u
+ng=10
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -428,8 +428,8 @@ N 260 800 300 800 {lab=vdd}
 C {devices/lab_pin.sym} 300 800 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 800 0 0 {name=MP3
 l=3u
-w=352.62u
-ng=36
+w=352.5u
+ng=50
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -444,8 +444,8 @@ N 500 800 540 800 {lab=vdd}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 800 0 0 {name=MP4
 l=3u
-w=352.62u
-ng=36
+w=352.5u
+ng=50
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -460,8 +460,8 @@ N 740 800 780 800 {lab=vdd}
 C {devices/lab_pin.sym} 780 800 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 800 0 0 {name=MP5
 l=2u
-w=162.01u
-ng=17
+w=162u
+ng=18
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -476,8 +476,8 @@ N 980 800 1020 800 {lab=vdd}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l116 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MP6
 l=2u
-w=162.01u
-ng=17
+w=162u
+ng=18
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -493,7 +493,7 @@ C {devices/lab_pin.sym} 1260 800 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=MN5
 l=2u
 w=40.35u
-ng=5
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -509,7 +509,7 @@ C {devices/lab_pin.sym} 1500 800 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MN6
 l=2u
 w=40.35u
-ng=5
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -557,7 +557,7 @@ C {devices/lab_pin.sym} 300 1000 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 1000 0 0 {name=MABP
 l=1u
 w=7.92u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -572,8 +572,8 @@ N 500 1000 540 1000 {lab=vdd}
 C {devices/lab_pin.sym} 540 1000 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=MABN
 l=1u
-w=3.975u
-ng=1
+w=3.98u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -589,7 +589,7 @@ C {devices/lab_pin.sym} 780 1000 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1000 0 0 {name=MFP
 l=1u
 w=7.92u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -604,8 +604,8 @@ N 980 1000 1020 1000 {lab=vdd}
 C {devices/lab_pin.sym} 1020 1000 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=MFN
 l=1u
-w=3.975u
-ng=1
+w=3.98u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -653,7 +653,7 @@ C {devices/lab_pin.sym} 1740 1000 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MBN
 l=2u
 w=3.95u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -668,8 +668,8 @@ N 20 1200 60 1200 {lab=vss}
 C {devices/lab_pin.sym} 60 1200 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1200 0 0 {name=MBNS
 l=3u
-w=28.215u
-ng=3
+w=28.2u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -717,7 +717,7 @@ C {devices/lab_pin.sym} 780 1200 0 1 {name=l176 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 1200 0 0 {name=MQPS
 l=2u
 w=3.95u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -764,8 +764,8 @@ N 1460 1200 1500 1200 {lab=vss}
 C {devices/lab_pin.sym} 1500 1200 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MQNS
 l=3u
-w=28.215u
-ng=3
+w=28.2u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -797,7 +797,7 @@ C {devices/lab_pin.sym} 60 1400 0 1 {name=l196 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 1400 0 0 {name=MCPS
 l=2u
 w=3.95u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -828,8 +828,8 @@ N 500 1400 540 1400 {lab=vss}
 C {devices/lab_pin.sym} 540 1400 0 1 {name=l204 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 1400 0 0 {name=MCNS
 l=3u
-w=28.215u
-ng=3
+w=28.2u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X

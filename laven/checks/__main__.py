@@ -33,8 +33,9 @@ def run(gds_folder, extracted_folder):
             if name in finger_counts:
                 results.append(fingers.count(path, netlist, finger_counts[name]))
             record = composites.get(name)
-            if hasattr(record, "matched"):
+            if hasattr(record, "ring"):
                 results.append(ring.check(path, kind=record.ring))
+            if hasattr(record, "matched"):
                 results.append(centroid.check(path, netlist, record.matched))
         except CheckError as error:
             print(f"{name:16} ERROR {error}")
