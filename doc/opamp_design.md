@@ -9,84 +9,94 @@ The schematic `cells/laven_opamp/laven_opamp.sch` is typed by `cells/laven_opamp
 - **Bias.** A beta multiplier (MA1 to MA4, K = 4, RA of 28 kOhm in rppd) sets the input tails, so that the input gm follows 1/RA rather than the temperature. Its start-up (MS1 to MS3) pulls the mirror gate down until the reference conducts, after which MS2 holds MS1 off and the weak pull-up MS3 (0.5 um by 80 um) draws about 0.6 uA. A second, threshold-referenced source (MB1 to MB4, RB of 150 kOhm, I = Vgs/RB) feeds the summing circuit, the class-AB stacks and the cascode bias. Its current falls with temperature where the beta multiplier's rises, so the quiescent current at ff_hot stays below tt (R4, T6). MBK, a 0.5 um copy of the beta multiplier's mirror, keeps a small current in the second source so that it cannot rest at zero.
 - **Input stage.** An NMOS pair (MN1, MN2, L = 0.6 um) and a PMOS pair (MP1, MP2, L = 1 um) share the inputs. The PMOS tail MTP carries five times the beta-multiplier current. The current switch MSW takes that current away from the PMOS pair as the common mode rises and hands it through the mirror MNM1/MNM2 to the NMOS pair. Both pairs run near weak inversion, so a constant total tail keeps gm near constant. The switch's gate vsw sits one PMOS diode drop (MVS1) and the drop of RS (205 kOhm of rppd, carrying the beta multiplier's current through MVS3) below VDD. The diode's drop falls with temperature and RS's drop rises with the beta multiplier's current, so the takeover stays above mid-supply at every corner and the PMOS pair alone works at VDD/2 (section Common-mode rejection). The PMOS pair is 1 um long for the same reason: at VDD/2 its drain conductance, and the mismatch of it, sets the common-mode rejection.
 - **Summing circuit.** The NMOS pair folds into the sources of the top cascodes MP5 and MP6, fed by MP3 and MP4. The PMOS pair folds into the sources of the bottom cascodes MN5 and MN6 above the mirror MN3/MN4, whose gates join the left branch's bottom node. The current that the NMOS pair draws from the top is made up by MNM3, MPX, MPX1 and MPX2, which return a copy of the switched current to both top nodes. The branch current through the cascodes, and with it the class-AB bias, then stays the same over the common-mode range.
-- **Class-AB control.** MABP and MABN sit between the gates of the output transistors, gp and gn, and MFP/MFN are their copies in the left branch. Their gates are held by the stacks MQP1/MQP2 and MQN1/MQN2, replicas of the output and control transistors at a fixed current density, so that the translinear loops set the output quiescent current near 77 uA at tt and keep the idle output transistor at a minimum current near rail.
+- **Class-AB control.** MABP and MABN sit between the gates of the output transistors, gp and gn, and MFP/MFN are their copies in the left branch. Their gates are held by the stacks MQP1/MQP2 and MQN1/MQN2, replicas of the output and control transistors at a fixed current density, so that the translinear loops set the output quiescent current near 89 uA at tt and keep the idle output transistor at a minimum current near rail.
 - **Output stage.** MOP and MON in common source, sized in the device table below. Both are drawn at the shortest length the process specification rates for 3.3 V (T4). A longer output device costs gate capacitance, and the gate capacitance of the output devices sets the second pole together with the Miller capacitance and the load.
-- **Compensation.** CMN (3.83 pF) returns from the output to b2, the source of the bottom cascode MN6, a node referenced to VSS. CMP (0.42 pF) returns to a2, the source of the top cascode MP6. 90 % of the Miller capacitance is on the VSS side, which R1 asks to be at least 80 %. The capacitors are 6 % larger than the first sizing's 3.6 and 0.4 pF, which the longer PMOS pair needed: its drain capacitance at b2 cut the least phase margin to 57.8 deg at ff_hot, and 56.1 deg at ff_hot with VDD = 3.0 V in the crossings, and the larger capacitors give 59.3 deg at ff_hot for a least bandwidth of 5.80 MHz at ss_hot (`signoff sim signoff/laven_opamp.toml loop --schematic` on both). With all of the first 4 pF on the VSS side, a study run during sizing (an inductor-broken follower, not kept) gave about 20 deg of phase margin at ff_hot with the output at 3.0 V, so the small CMP stays.
+- **Compensation.** CMN (3.83 pF) returns from the output to b2, the source of the bottom cascode MN6, a node referenced to VSS. CMP (0.42 pF) returns to a2, the source of the top cascode MP6. 90 % of the Miller capacitance is on the VSS side, which R1 asks to be at least 80 %. The capacitors are 6 % larger than the first sizing's 3.6 and 0.4 pF, which the longer PMOS pair needed: its drain capacitance at b2 cut the least phase margin to 57.8 deg at ff_hot, and 56.1 deg at ff_hot with VDD = 3.0 V in the crossings, and the larger capacitors gave 59.3 deg at ff_hot for a least bandwidth of 5.80 MHz at ss_hot (`signoff sim signoff/laven_opamp.toml loop --schematic` on both, before the finger counts below). With all of the first 4 pF on the VSS side, a study run during sizing (an inductor-broken follower, not kept) gave about 20 deg of phase margin at ff_hot with the output at 3.0 V, so the small CMP stays.
 
 ## Devices
 
 <!-- devices, typed by doc/opamp_design.py -->
 | device | role | W (um) | L (um) | nf | ID (uA) | gm/ID (1/V) | Vdsat (mV) | region | gate-resistance noise (%) | ID at tt (uA) | gm/ID at tt (1/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| MA1 | beta multiplier, diode | 4 | 2 | 1 | 3.57 | 9 | 194 | strong | - | 3.56 | 8.97 |
-| MA2 | beta multiplier, K = 4 | 16 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.54 | 15 |
-| MA3 | beta multiplier, mirror diode | 8.135 | 2 | 1 | 3.55 | 7.4 | 197 | strong | - | 3.54 | 7.41 |
-| MA4 | beta multiplier, mirror | 8.135 | 2 | 1 | 3.55 | 7.4 | 197 | strong | - | 3.56 | 7.41 |
-| MS1 | start-up, injects into the reference | 1 | 1 | 1 | - | - | - | - | - | 1.56e-08 | 26.7 |
-| MS2 | start-up, turns MS1 off once running | 2 | 1 | 1 | - | - | - | - | - | 0.572 | 6.6 |
+| MA1 | beta multiplier, diode | 4 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.5 | 9.06 |
+| MA2 | beta multiplier, K = 4 | 16 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.47 | 15 |
+| MA3 | beta multiplier, mirror diode | 8.14 | 2 | 2 | 3.55 | 7.4 | 197 | strong | - | 3.48 | 7.52 |
+| MA4 | beta multiplier, mirror | 8.14 | 2 | 2 | 3.55 | 7.4 | 197 | strong | - | 3.5 | 7.51 |
+| MS1 | start-up, injects into the reference | 1 | 1 | 1 | - | - | - | - | - | 1.58e-08 | 26.8 |
+| MS2 | start-up, turns MS1 off once running | 2 | 1 | 1 | - | - | - | - | - | 0.572 | 6.72 |
 | MS3 | start-up, weak pull-up | 0.5 | 80 | 1 | - | - | - | - | - | 0.572 | 0.674 |
-| MTP | PMOS pair tail | 40.675 | 2 | 5 | 17.7 | 7.4 | 197 | strong | - | 17.7 | 7.41 |
-| MSW | current switch to the NMOS pair | 20.49 | 1 | 3 | 8.1 | 10.4 | 155 | moderate | - | 0.00861 | 27.7 |
-| MNM1 | switched current, diode | 7.8 | 2 | 1 | 8.1 | 8.5 | 203 | strong | - | 0.00861 | 28.4 |
-| MNM2 | NMOS pair tail | 7.8 | 2 | 1 | 8.1 | 8.5 | 203 | strong | - | 0.00896 | 28.4 |
-| MNM3 | switched current to the top | 7.8 | 2 | 1 | 8.1 | 8.5 | 203 | strong | - | 0.00996 | 28.6 |
-| MPX | top make-up, diode | 16.2 | 2 | 2 | 8.6 | 6.8 | 210 | strong | - | 0.01 | 25 |
-| MPX1 | top make-up into a1 | 8.1 | 2 | 1 | 4.3 | 6.8 | 210 | strong | - | 0.00498 | 25 |
-| MPX2 | top make-up into a2 | 8.1 | 2 | 1 | 4.3 | 6.8 | 210 | strong | - | 0.00498 | 25 |
-| MVS1 | switch level, diode | 10.05 | 1 | 2 | 3.68 | 10.7 | 152 | moderate | - | 3.72 | 10.7 |
-| MVS3 | switch level, sink | 4 | 2 | 1 | 3.57 | 9 | 194 | strong | - | 3.72 | 8.87 |
-| MN1 | NMOS input, inp | 80.955 | 0.6 | 9 | 4.08 | 27.2 | 106 | weak | 0.041 | 0.00448 | 31.9 |
-| MN2 | NMOS input, inn | 80.955 | 0.6 | 9 | 4.08 | 27.2 | 106 | weak | - | 0.00448 | 31.9 |
-| MP1 | PMOS input, inp | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | 0.11 | 8.84 | 24.6 |
-| MP2 | PMOS input, inn | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | - | 8.84 | 24.6 |
-| MB1 | Vgs/R reference | 20.19 | 2 | 3 | 4.79 | 14.4 | 139 | moderate | - | 4.78 | 14.5 |
-| MB2 | Vgs/R follower | 8.035 | 2 | 1 | 4.5 | 10.7 | 169 | moderate | - | 4.5 | 10.9 |
-| MB3 | Vgs/R mirror diode | 70.52 | 3 | 8 | 4.5 | 13.1 | 134 | moderate | - | 4.5 | 13.1 |
-| MB4 | Vgs/R mirror | 70.52 | 3 | 8 | 4.5 | 13.1 | 134 | moderate | - | 4.51 | 13.1 |
-| MBK | kick from the beta multiplier | 0.5 | 2 | 1 | - | - | - | - | - | 0.266 | 7.15 |
-| MP3 | top source, a1 | 352.62 | 3 | 36 | 22.5 | 13.1 | 134 | moderate | - | 22.3 | 13.1 |
-| MP4 | top source, a2 | 352.62 | 3 | 36 | 22.5 | 13.1 | 134 | moderate | - | 22.3 | 13.1 |
-| MP5 | top cascode, left | 162.01 | 2 | 17 | 22.6 | 11.6 | 144 | moderate | - | 22.3 | 11.7 |
-| MP6 | top cascode, right | 162.01 | 2 | 17 | 22.6 | 11.6 | 144 | moderate | - | 22.3 | 11.7 |
-| MN5 | bottom cascode, left | 40.35 | 2 | 5 | 22.6 | 10.7 | 169 | moderate | - | 22.3 | 10.8 |
-| MN6 | bottom cascode, right | 40.35 | 2 | 5 | 22.6 | 10.7 | 169 | moderate | - | 22.3 | 10.7 |
-| MN3 | bottom mirror, left | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 31.2 | 11.5 |
-| MN4 | bottom mirror, right | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 31.2 | 11.5 |
-| MABP | class-AB control, PMOS | 7.92 | 1 | 1 | 11.8 | 6 | 234 | strong | - | 12.9 | 5.72 |
-| MABN | class-AB control, NMOS | 3.975 | 1 | 1 | 10.8 | 8 | 214 | strong | - | 9.42 | 8.68 |
-| MFP | floating source, PMOS | 7.92 | 1 | 1 | 11.8 | 6 | 234 | strong | - | 16.6 | 5.09 |
-| MFN | floating source, NMOS | 3.975 | 1 | 1 | 10.8 | 8 | 214 | strong | - | 5.68 | 10.6 |
-| MOP | output, PMOS | 462.245 | 0.5 | 47 | 77.4 | 17.2 | 118 | moderate | 0.67 | 78.8 | 17.2 |
-| MON | output, NMOS | 171.36 | 0.6 | 18 | 77.4 | 18.8 | 123 | moderate | 0.47 | 78.8 | 18.9 |
-| MBN | stack current, diode | 3.95 | 2 | 1 | 1.81 | 11.5 | 161 | moderate | - | 1.81 | 11.5 |
-| MBNS | stack current from the Vgs/R mirror | 28.215 | 3 | 3 | 1.8 | 13.1 | 134 | moderate | - | 1.81 | 13.1 |
-| MQP1 | PMOS stack, output replica | 8.555 | 0.5 | 1 | 1.43 | 17.2 | 118 | moderate | - | 1.88 | 16 |
-| MQP2 | PMOS stack, control replica | 1.29 | 1 | 1 | 1.92 | 6 | 234 | strong | - | 1.88 | 6.18 |
-| MQPS | PMOS stack, sink | 3.95 | 2 | 1 | 1.81 | 11.5 | 161 | moderate | - | 1.88 | 11.4 |
+| MTP | PMOS pair tail | 40.7 | 2 | 10 | 17.7 | 7.4 | 197 | strong | - | 17.4 | 7.52 |
+| MSW | current switch to the NMOS pair | 20.49 | 1 | 3 | 8.1 | 10.4 | 155 | moderate | - | 0.0061 | 27.7 |
+| MNM1 | switched current, diode | 7.8 | 2 | 2 | 8.1 | 8.5 | 203 | strong | - | 0.0061 | 28.4 |
+| MNM2 | NMOS pair tail | 7.8 | 2 | 2 | 8.1 | 8.5 | 203 | strong | - | 0.00636 | 28.5 |
+| MNM3 | switched current to the top | 7.8 | 2 | 2 | 8.1 | 8.5 | 203 | strong | - | 0.00707 | 28.7 |
+| MPX | top make-up, diode | 16.2 | 2 | 4 | 8.6 | 6.8 | 210 | strong | - | 0.00711 | 25 |
+| MPX1 | top make-up into a1 | 8.1 | 2 | 2 | 4.3 | 6.8 | 210 | strong | - | 0.00354 | 25 |
+| MPX2 | top make-up into a2 | 8.1 | 2 | 2 | 4.3 | 6.8 | 210 | strong | - | 0.00354 | 25 |
+| MVS1 | switch level, diode | 10.05 | 1 | 2 | 3.68 | 10.7 | 152 | moderate | - | 3.67 | 10.8 |
+| MVS3 | switch level, sink | 4 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.67 | 8.94 |
+| MN1 | NMOS input, inp | 80.95 | 0.6 | 10 | 4.08 | 27.2 | 106 | weak | 0.038 | 0.00318 | 31.9 |
+| MN2 | NMOS input, inn | 80.95 | 0.6 | 10 | 4.08 | 27.2 | 106 | weak | - | 0.00318 | 31.9 |
+| MP1 | PMOS input, inp | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | 0.11 | 8.68 | 24.6 |
+| MP2 | PMOS input, inn | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | - | 8.68 | 24.6 |
+| MB1 | Vgs/R reference | 20.19 | 2 | 3 | 4.79 | 14.4 | 139 | moderate | - | 4.77 | 14.5 |
+| MB2 | Vgs/R follower | 8.035 | 2 | 1 | 4.5 | 10.7 | 169 | moderate | - | 4.49 | 10.9 |
+| MB3 | Vgs/R mirror diode | 70.5 | 3 | 10 | 4.5 | 13.1 | 134 | moderate | - | 4.49 | 13.1 |
+| MB4 | Vgs/R mirror | 70.5 | 3 | 10 | 4.5 | 13.1 | 134 | moderate | - | 4.51 | 13.1 |
+| MBK | kick from the beta multiplier | 0.5 | 2 | 1 | - | - | - | - | - | 0.259 | 7.24 |
+| MP3 | top source, a1 | 352.5 | 3 | 50 | 22.5 | 13.1 | 134 | moderate | - | 22.3 | 13.1 |
+| MP4 | top source, a2 | 352.5 | 3 | 50 | 22.5 | 13.1 | 134 | moderate | - | 22.3 | 13.1 |
+| MP5 | top cascode, left | 162 | 2 | 18 | 22.6 | 11.6 | 144 | moderate | - | 22.3 | 11.7 |
+| MP6 | top cascode, right | 162 | 2 | 18 | 22.6 | 11.6 | 144 | moderate | - | 22.3 | 11.7 |
+| MN5 | bottom cascode, left | 40.35 | 2 | 6 | 22.6 | 10.7 | 169 | moderate | - | 22.3 | 10.8 |
+| MN6 | bottom cascode, right | 40.35 | 2 | 6 | 22.6 | 10.7 | 169 | moderate | - | 22.3 | 10.7 |
+| MN3 | bottom mirror, left | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 31 | 11.5 |
+| MN4 | bottom mirror, right | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 31 | 11.5 |
+| MABP | class-AB control, PMOS | 7.92 | 1 | 2 | 11.8 | 6 | 234 | strong | - | 12.4 | 5.88 |
+| MABN | class-AB control, NMOS | 3.98 | 1 | 2 | 10.8 | 8 | 214 | strong | - | 9.96 | 8.77 |
+| MFP | floating source, PMOS | 7.92 | 1 | 2 | 11.8 | 6 | 234 | strong | - | 15.8 | 5.26 |
+| MFN | floating source, NMOS | 3.98 | 1 | 2 | 10.8 | 8 | 214 | strong | - | 6.55 | 10.4 |
+| MOP | output, PMOS | 462.245 | 0.5 | 47 | 77.4 | 17.2 | 118 | moderate | 0.67 | 89.2 | 16.6 |
+| MON | output, NMOS | 171.36 | 0.6 | 18 | 77.4 | 18.8 | 123 | moderate | 0.47 | 89.2 | 18.2 |
+| MBN | stack current, diode | 3.95 | 2 | 2 | 1.81 | 11.5 | 161 | moderate | - | 1.81 | 11.5 |
+| MBNS | stack current from the Vgs/R mirror | 28.2 | 3 | 4 | 1.8 | 13.1 | 134 | moderate | - | 1.81 | 13.1 |
+| MQP1 | PMOS stack, output replica | 8.555 | 0.5 | 1 | 1.43 | 17.2 | 118 | moderate | - | 1.89 | 16 |
+| MQP2 | PMOS stack, control replica | 1.29 | 1 | 1 | 1.92 | 6 | 234 | strong | - | 1.89 | 6.17 |
+| MQPS | PMOS stack, sink | 3.95 | 2 | 2 | 1.81 | 11.5 | 161 | moderate | - | 1.89 | 11.4 |
 | MQN1 | NMOS stack, output replica | 3.515 | 0.6 | 1 | 1.59 | 18.8 | 123 | moderate | - | 1.8 | 18.8 |
 | MQN2 | NMOS stack, control replica | 0.65 | 1 | 1 | 1.77 | 8 | 214 | strong | - | 1.8 | 8.84 |
-| MQNS | NMOS stack, source | 28.215 | 3 | 3 | 1.8 | 13.1 | 134 | moderate | - | 1.8 | 13.1 |
-| MCP | top cascode bias, diode | 1.6 | 2 | 1 | - | - | - | - | - | 1.95 | 4.77 |
-| MCPS | top cascode bias, sink | 3.95 | 2 | 1 | 1.81 | 11.5 | 161 | moderate | - | 1.95 | 11.3 |
+| MQNS | NMOS stack, source | 28.2 | 3 | 4 | 1.8 | 13.1 | 134 | moderate | - | 1.8 | 13.1 |
+| MCP | top cascode bias, diode | 1.6 | 2 | 1 | - | - | - | - | - | 1.96 | 4.76 |
+| MCPS | top cascode bias, sink | 3.95 | 2 | 2 | 1.81 | 11.5 | 161 | moderate | - | 1.96 | 11.3 |
 | MCN | bottom cascode bias, diode | 1.2 | 4 | 1 | - | - | - | - | - | 1.81 | 5.31 |
-| MCNS | bottom cascode bias, source | 28.215 | 3 | 3 | 1.8 | 13.1 | 134 | moderate | - | 1.81 | 13.1 |
+| MCNS | bottom cascode bias, source | 28.2 | 3 | 4 | 1.8 | 13.1 | 134 | moderate | - | 1.81 | 13.1 |
 
 W, L and nf come from `laven.sizing.size(design.BUDGET)` of cells/laven_opamp/design.py. ID, gm/ID and Vdsat are the budget's, from the tt tables at |Vds| = 1 V, a ratio device taking its current from the drawn widths. The gate-resistance share is computed for the devices whose fingers the noise sets. The last two columns are the operating point of the follower at VDD/2 at tt.
 <!-- end of devices -->
+
+## Finger counts for the layout
+
+The layout draws matched devices as common-centroid groups, so the sizing gives them finger counts that the generators can place. A device of a pair or a matched pair gets an even count (`step=2` in the budget), and each output of a mirror is drawn in unit fingers of its reference's width (`unit=True`), a unit being one finger in each half of the mirror. The changes against the first sizing are these.
+
+- MN1/MN2 have 10 fingers of 8.095 um instead of 9, MP5/MP6 18 instead of 17, MN5/MN6 6 instead of 5, and MABP, MABN, MFP and MFN 2 instead of 1.
+- MB3 has 10 fingers of 7.05 um, so that MBNS, MQNS and MCNS at 0.4 of it are 4 whole fingers, MB4 10 and MP3/MP4 50 each.
+- MA3, MNM1, MBN and MA1 have 2 fingers and MPX 4, so that every copy of them is a whole number of units (MPX1 and MPX2 are one unit each).
+
+The widths stay within 0.1 % of the first sizing. The class-AB control devices in two fingers shift the translinear loops, and the output quiescent current at tt rises from 78.8 to 89.2 uA, the total from 171 to 181 uA. Every row still holds at the six corners (section Rows at every corner), with the least phase margin 59.7 deg at ff_hot.
 
 ## Current budget
 
 <!-- budget, typed by doc/opamp_design.py -->
 | block | devices drawing from VDD | architecture (uA) | sizing rows (uA) | tt (uA) | ff_hot (uA) |
 |---|---|---|---|---|---|
-| bias and start-up | MA3, MA4, MS3, MVS1, MB3, MB4, MBK | 15 | 19.8 | 20.7 | 24.0 |
-| input tails | MTP, MPX, MPX1, MPX2 | 40 | 34.9 | 17.7 | 26.2 |
+| bias and start-up | MA3, MA4, MS3, MVS1, MB3, MB4, MBK | 15 | 19.8 | 20.5 | 24.1 |
+| input tails | MTP, MPX, MPX1, MPX2 | 40 | 34.9 | 17.4 | 26.3 |
 | summing circuit | MP3, MP4 | 50 | 45.0 | 44.7 | 38.0 |
-| class-AB control | MBNS, MQP1, MQNS, MCP, MCNS | 15 | 6.8 | 9.2 | 7.9 |
-| output quiescent | MOP | 70 | 77.4 | 78.8 | 83.1 |
-| total | | 190, at most 250 at ff_hot | 184.0 | 171.0 | 179.1 |
+| class-AB control | MBNS, MQP1, MQNS, MCP, MCNS | 15 | 6.8 | 9.3 | 7.9 |
+| output quiescent | MOP | 70 | 77.4 | 89.2 | 89.1 |
+| total | | 190, at most 250 at ff_hot | 184.0 | 181.0 | 185.3 |
 
-Each block sums the drain currents of its devices whose source is vdd, in the follower at VDD/2 with 10 kOhm and 10 pF to VDD/2. The VDD current of the same operating point is 171.0 uA at tt and 179.1 uA at ff_hot, and the block sums lie 0.000 % and 0.010 % from it, where the generator allows 1 %. Width-sized devices carry no current in the sizing rows.
+Each block sums the drain currents of its devices whose source is vdd, in the follower at VDD/2 with 10 kOhm and 10 pF to VDD/2. The VDD current of the same operating point is 181.0 uA at tt and 185.3 uA at ff_hot, and the block sums lie 0.000 % and 0.010 % from it, where the generator allows 1 %. Width-sized devices carry no current in the sizing rows.
 <!-- end of budget -->
 
 ## Hand estimates
@@ -94,32 +104,32 @@ Each block sums the drain currents of its devices whose source is vdd, in the fo
 <!-- estimates, typed by doc/opamp_design.py -->
 | figure | formula | estimate | simulated at tt | estimate against simulated |
 |---|---|---|---|---|
-| DC gain (dB) | 20 log10((gm_MN1 + gm_MP1) R_node A_out) | 92.7 | 95.1 | -2.4 dB |
-| UGB (MHz) | (gm_MN1 + gm_MP1) / (2 pi (Cmn + Cmp)) | 8.13 | 7.72 | x1.05 |
-| phase margin (deg) | 90 - atan(UGB / p2) | 77.5 | 68.2 | +9.2 deg |
-| PSRR(VDD) at 100 kHz (dB) | 20 log10(UGB / 100 kHz) - 20 log10(Cmp / (Cmn + Cmp)) | 58.2 | 56.4 | +1.8 dB |
-| quiescent current (uA) | sum of the sizing rows' ID whose source is vdd | 184.0 | 171.0 | x1.08 |
-| swing gap to VSS (V) | 2 / (gm/ID)_MON at ID = (VDD/2 - gap) / 10 kOhm + ID_MON | 0.149 | 0.155 | x0.96 |
-| swing gap to VDD (V) | 2 / (gm/ID)_MOP at ID = (VDD/2 - gap) / 10 kOhm + ID_MOP | 0.160 | 0.121 | x1.33 |
-| input noise at 100 kHz (nV/rtHz) | sqrt(8 k T gamma (gm_MN1 + gm_MP1 + gm_MP4 + gm_MN4 + gm_MPX2)) / (gm_MN1 + gm_MP1) | 20.2 | 24.9 | x0.81 |
-| slew rate (V/us) | ID_MTP / (Cmn + Cmp) | 4.16 | 3.92 | x1.06 |
-| start-up after the ramp (us) | 0 once VDD passes Vgs_MA1 + abs(Vgs_MA3) within the 100 us ramp | 0 (VDD = 1.67 V at 50.5 us) | 0.0 | +0.0 us |
+| DC gain (dB) | 20 log10((gm_MN1 + gm_MP1) R_node A_out) | 93.3 | 95.9 | -2.7 dB |
+| UGB (MHz) | (gm_MN1 + gm_MP1) / (2 pi (Cmn + Cmp)) | 8.00 | 7.58 | x1.06 |
+| phase margin (deg) | 90 - atan(UGB / p2) | 78.7 | 68.9 | +9.8 deg |
+| PSRR(VDD) at 100 kHz (dB) | 20 log10(UGB / 100 kHz) - 20 log10(Cmp / (Cmn + Cmp)) | 58.1 | 56.3 | +1.8 dB |
+| quiescent current (uA) | sum of the sizing rows' ID whose source is vdd | 184.0 | 181.0 | x1.02 |
+| swing gap to VSS (V) | 2 / (gm/ID)_MON at ID = (VDD/2 - gap) / 10 kOhm + ID_MON | 0.151 | 0.169 | x0.89 |
+| swing gap to VDD (V) | 2 / (gm/ID)_MOP at ID = (VDD/2 - gap) / 10 kOhm + ID_MOP | 0.163 | 0.125 | x1.30 |
+| input noise at 100 kHz (nV/rtHz) | sqrt(8 k T gamma (gm_MN1 + gm_MP1 + gm_MP4 + gm_MN4 + gm_MPX2)) / (gm_MN1 + gm_MP1) | 20.5 | 25.3 | x0.81 |
+| slew rate (V/us) | ID_MTP / (Cmn + Cmp) | 4.09 | 3.85 | x1.06 |
+| start-up after the ramp (us) | 0 once VDD passes Vgs_MA1 + abs(Vgs_MA3) within the 100 us ramp | 0 (VDD = 1.66 V at 50.3 us) | 0.0 | +0.0 us |
 
 | quantity | formula | value at tt |
 |---|---|---|
-| gm_MN1 + gm_MP1 | | 0.1 + 217.1 uS |
+| gm_MN1 + gm_MP1 | | 0.1 + 213.5 uS |
 | Cmn, Cmp | w l 1.5 fF/um2 of CMN and CMP | 3.825, 0.425 pF |
-| R_up | (gm_MP6 / gds_MP6) / (gds_MP4 + gds_MPX2 + gds_MN1) | 894.8 MOhm |
-| R_down | (gm_MN6 / gds_MN6) / (gds_MN4 + gds_MP1) | 8.8 MOhm |
-| R_node | R_up R_down / (R_up + R_down) | 8.7 MOhm |
-| A_out | (gm_MOP + gm_MON) / (1 / 10 kOhm + gds_MOP + gds_MON) | 22.7 |
-| C1 | cgg_MOP + cgg_MON | 0.704 pF |
-| p2 | (gm_MOP + gm_MON) Cm / (2 pi (CL (C1 + Cm) + C1 Cm)), Cm = Cmn + Cmp, CL = 10 pF | 36.54 MHz |
-| ID_MON, ID_MOP at the gaps | (VDD/2 - gap) / 10 kOhm + ID at VDD/2 | 228.9, 227.7 uA |
-| (gm/ID)_MON, (gm/ID)_MOP at the gaps | tt sizing table of the device's L at ID/W | 13.44, 12.48 1/V |
-| gm_MP4 + gm_MN4 + gm_MPX2 | | 292.2 + 358.8 + 0.1 uS |
-| ID_MTP | | 17.7 uA |
-| Vgs_MA1 + abs(Vgs_MA3) | | 0.779 + 0.887 V |
+| R_up | (gm_MP6 / gds_MP6) / (gds_MP4 + gds_MPX2 + gds_MN1) | 933.0 MOhm |
+| R_down | (gm_MN6 / gds_MN6) / (gds_MN4 + gds_MP1) | 8.9 MOhm |
+| R_node | R_up R_down / (R_up + R_down) | 8.8 MOhm |
+| A_out | (gm_MOP + gm_MON) / (1 / 10 kOhm + gds_MOP + gds_MON) | 24.4 |
+| C1 | cgg_MOP + cgg_MON | 0.718 pF |
+| p2 | (gm_MOP + gm_MON) Cm / (2 pi (CL (C1 + Cm) + C1 Cm)), Cm = Cmn + Cmp, CL = 10 pF | 39.86 MHz |
+| ID_MON, ID_MOP at the gaps | (VDD/2 - gap) / 10 kOhm + ID at VDD/2 | 239.1, 237.9 uA |
+| (gm/ID)_MON, (gm/ID)_MOP at the gaps | tt sizing table of the device's L at ID/W | 13.24, 12.29 1/V |
+| gm_MP4 + gm_MN4 + gm_MPX2 | | 292.7 + 357.6 + 0.1 uS |
+| ID_MTP | | 17.4 uA |
+| Vgs_MA1 + abs(Vgs_MA3) | | 0.776 + 0.883 V |
 
 ID, Vgs, gm, gds and cgg are PSP's at the operating point of the follower at VDD/2 at tt; PSP's cgg leaves out the overlaps. R_node and with it the gain leave out the class-AB control transistors between gp and gn. The phase margin leaves out every pole above p2, so it is an upper bound. The simulated bandwidth and phase margin are the least of the follower at 0.3 V, VDD/2 and VDD - 0.3 V, the estimates are at VDD/2. The quiescent estimate leaves out MS3, MBK and MCP, sized by width, with no budget current.
 
@@ -135,23 +145,23 @@ The rows below come from `signoff run signoff/laven_opamp.toml` on the schematic
 <!-- rows, typed by doc/opamp_design.py -->
 | row | limit | tt | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 80 dB | 95.09 | 91.12 | 96.61 | 89.14 | 95.83 | 94.28 |
-| unity_gain_bandwidth | at least 5 MHz | 7.723 | 5.8 | 10.69 | 8.72 | 7.858 | 7.585 |
-| phase_margin | at least 55 deg | 68.22 | 69.06 | 62.56 | 59.35 | 68.24 | 68.16 |
-| psrr_vdd | at least 50 dB | 56.44 | 54.23 | 59.27 | 57.91 | 56.58 | 56.3 |
-| swing_low | at most 0.2 V | 0.1555 | 0.1696 | 0.1361 | 0.1663 | 0.158 | 0.1528 |
-| swing_high | at most 0.2 V | 0.1209 | 0.1354 | 0.1089 | 0.1542 | 0.1219 | 0.1198 |
-| quiescent_current | at most 300 uA | 171 | 160 | 171.9 | 179.1 | 175.9 | 166 |
-| input_noise | at most 40 nV/rtHz | 24.93 | 29.98 | 19.41 | 24.46 | 24.8 | 25.06 |
+| dc_gain | at least 80 dB | 95.95 | 91.58 | 97.96 | 89.77 | 96.68 | 95.15 |
+| unity_gain_bandwidth | at least 5 MHz | 7.582 | 5.794 | 10.4 | 8.73 | 7.714 | 7.447 |
+| phase_margin | at least 55 deg | 68.9 | 69.23 | 64.15 | 59.7 | 68.92 | 68.84 |
+| psrr_vdd | at least 50 dB | 56.31 | 54.24 | 59 | 57.96 | 56.44 | 56.17 |
+| swing_low | at most 0.2 V | 0.1692 | 0.1751 | 0.15 | 0.1717 | 0.168 | 0.1626 |
+| swing_high | at most 0.2 V | 0.1247 | 0.1375 | 0.114 | 0.1555 | 0.1258 | 0.1235 |
+| quiescent_current | at most 300 uA | 181 | 165 | 186.4 | 185.3 | 186.2 | 175.5 |
+| input_noise | at most 40 nV/rtHz | 25.33 | 30.01 | 19.99 | 24.44 | 25.19 | 25.44 |
 | startup | at most 50 us | 0 | 0 | 0 | 0 | 0 | 0 |
-| quiescent_current_mismatch | at most 300 uA | 188.4 (worst of 30 samples, sample 12) | not measured | not measured | not measured | not measured | not measured |
-| offset_sigma (stretch) | at most 2 mV | 0.8196 (sigma of 30 samples) | not measured | not measured | not measured | not measured | not measured |
-| gm_variation (stretch) | at most 15 % | 12.78 | 11.89 | 12.49 | 9.659 | 11.89 | 13.97 |
-| cmrr (stretch) | at least 70 dB | 71.91 (worst of 30 samples, sample 12) | not measured | not measured | not measured | not measured | not measured |
-| slew_rate (stretch) | at least 3 V/us | 3.92 | 3.995 | 4.34 | 6.311 | 3.959 | 3.882 |
+| quiescent_current_mismatch | at most 300 uA | 202.7 (worst of 30 samples, sample 17) | not measured | not measured | not measured | not measured | not measured |
+| offset_sigma (stretch) | at most 2 mV | 0.8406 (sigma of 30 samples) | not measured | not measured | not measured | not measured | not measured |
+| gm_variation (stretch) | at most 15 % | 12.81 | 11.91 | 13.8 | 9.621 | 12.4 | 13.8 |
+| cmrr (stretch) | at least 70 dB | 63.35 (worst of 30 samples, sample 29) | not measured | not measured | not measured | not measured | not measured |
+| slew_rate (stretch) | at least 3 V/us | 3.846 | 4 | 4.172 | 6.336 | 3.883 | 3.811 |
 | area (stretch) | at most 40000 um2 | not measured | not measured | not measured | not measured | not measured | not measured |
-| psrr_vss (stretch) | no limit | 38.97 | 36.55 | 41.94 | 40.62 | 39.12 | 38.82 |
-| logic_ripple (stretch) | no limit | 1.34 | 1.545 | 1.225 | 1.538 | 1.328 | 1.353 |
+| psrr_vss (stretch) | no limit | 38.83 | 36.55 | 41.66 | 40.64 | 38.98 | 38.68 |
+| logic_ripple (stretch) | no limit | 1.253 | 1.482 | 1.103 | 1.475 | 1.24 | 1.268 |
 
 From `signoff run signoff/laven_opamp.toml` (signoff 1.6c, verdict OPEN) of 2026-12-24, on the schematic, typed by doc/opamp_design.py.
 <!-- end of rows -->
