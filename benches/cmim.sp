@@ -1,4 +1,4 @@
-* cmim: ratio of the two matched capacitors of the cap_cmim array, extracted with their wiring
+* cmim: ratio of the two matched capacitors of the cap_cmim array, and the single capacitor CMN, extracted with their wiring
 * written by hand
 
 * DRIVE
@@ -15,8 +15,26 @@ VB drive_b 0 dc 0 ac 1
 Xcmim_a drive_a 0 0 0 0 cmim_array
 Xcmim_b 0 0 drive_b 0 0 cmim_array
 
+* SINGLE CAPACITOR
+* CMN is measured as C_A is: its top plate driven, its bottom plate and VSS at ground. The cell
+* below is an open stand-in, used only when the netlist has no cmim_cmn: signoff takes it out when
+* the configuration lists the cell, and ngspice keeps the first definition, the netlist's. An open
+* CMN prints no figure.
+VC drive_c 0 dc 0 ac 1
+Xcmim_cmn drive_c 0 0 cmim_cmn
+.subckt cmim_cmn TOP BOT VSS
+.ends cmim_cmn
+
 .control
 ac lin 1 1meg 1meg
+
+let c_cmn = -imag(i(vc)) / (2 * pi * real(frequency))
+if c_cmn > 1e-15
+  let cmn_pf = 1e12 * c_cmn
+  echo "cmn_pf = $&cmn_pf"
+else
+  echo "cmim: cmim_cmn draws no current, not measured"
+end
 
 * RATIO
 * The figure is 100 (max / min - 1) of the two capacitances: C_A 1 % above C_B and C_B 1 % above

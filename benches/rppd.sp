@@ -1,4 +1,4 @@
-* rppd: ratio of the two matched resistors of the rppd segment array
+* rppd: ratio of the two matched resistors of the rppd segment array, and the single resistor RS
 * written by hand
 
 * DRIVE
@@ -11,8 +11,26 @@ VA drive ra1 0
 VB drive rb1 0
 Xrppd_array ra1 0 rb1 0 0 rppd_array
 
+* SINGLE RESISTOR
+* RS sees 1 V of its own from R1 down to R2 and VSS, read through VS. The cell below is an open
+* stand-in, used only when the netlist has no rppd_rs: signoff takes it out when the configuration
+* lists the cell, and ngspice keeps the first definition, the netlist's. An open RS prints no figure.
+VDRIVE_S drive_s 0 1
+VS drive_s rs1 0
+Xrppd_rs rs1 0 0 rppd_rs
+.subckt rppd_rs R1 R2 VSS
+.ends rppd_rs
+
 .control
 op
+
+let current_s = i(vs)
+if current_s > 1e-9
+  let rs_kohm = v(drive_s) / current_s / 1000
+  echo "rs_kohm = $&rs_kohm"
+else
+  echo "rppd: rppd_rs draws no current, not measured"
+end
 
 * RATIO
 * The figure is 100 (max / min - 1) of the two resistances: R_A 1 % above R_B and R_B 1 % above

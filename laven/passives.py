@@ -1,4 +1,4 @@
-"""Matched passive arrays of the kit's resistors and capacitors, each inside its own substrate ring."""
+"""The kit's resistors and capacitors as matched arrays and as single devices, each inside its own substrate ring."""
 
 import math
 from dataclasses import dataclass, field
@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from laven import taps, tech
-from laven.shapes import contacts, pin, rect, row_positions, snap_down, vias1
+from laven.shapes import contacts, pin, rect, row_positions, snap_down, vias, vias1
 
 
 class PassiveError(ValueError):
@@ -61,8 +61,7 @@ class RppdRecord:
 
     def segment_resistance(self):
         """Nominal ohms of one segment: its body, and the two ends' metal-to-body resistance."""
-        body = RPPD_SHEET * self.length / (self.width + RPPD_WIDTH_DELTA)
-        return body + 2 * RPPD_HEAD / self.width
+        return rppd_segment_resistance(self.width, self.length)
 
     def resistance(self):
         """Nominal ohms of RA (and of RB), for the datasheet; the process spreads it by about 10 %."""
@@ -86,30 +85,51 @@ class RppdGroup:
         return self.members[0], self.members[-1]
 
 
+def rppd_segment_resistance(width, length):
+    """Nominal ohms of one segment `width` by `length` um, with both heads."""
+    body = RPPD_SHEET * length / (width + RPPD_WIDTH_DELTA)
+    return body + 2 * RPPD_HEAD / width
+
+
 def rppd_pattern(segments):
     """A B B A groups, and one more A B when `segments` is odd."""
     return "ABBA" * (segments // 2) + "AB" * (segments % 2)
 
 
-def validate_rppd(width, length, segments, connection, dummies):
-    grid = tech.grid_nm()
-    least_width, least_length = tech.rule("Rppd.a"), tech.rule("Rppd.e")
+def whole_in(value, low, high):
+    return not isinstance(value, bool) and isinstance(value, int) and low <= value <= high
+
+
+def rppd_width_nm(width):
     width_nm = whole_nm(width)
     if width_nm is None or width_nm < tech.rule_nm("Rppd.a"):
-        raise PassiveError(f"width = {width!r} um is illegal; an rppd segment is at least {least_width:g} um wide "
-                           f"(Rppd.a), on the {grid} nm grid")
+        raise PassiveError(f"width = {width!r} um is illegal; an rppd segment is at least {tech.rule('Rppd.a'):g} um "
+                           f"wide (Rppd.a), on the {tech.grid_nm()} nm grid")
+    return width_nm
+
+
+def rppd_length_nm(length):
     length_nm = whole_nm(length)
     if length_nm is None or length_nm < tech.rule_nm("Rppd.e"):
         raise PassiveError(f"length = {length!r} um is illegal; an rppd segment's SalBlock is at least "
-                           f"{least_length:g} um long (Rppd.e), on the {grid} nm grid")
+                           f"{tech.rule('Rppd.e'):g} um long (Rppd.e), on the {tech.grid_nm()} nm grid")
+    return length_nm
+
+
+def check_dummies(dummies):
+    low, high = RPPD_DUMMIES
+    if not whole_in(dummies, low, high):
+        raise PassiveError(f"dummies = {dummies!r} is illegal; each end of the row has {low} to {high} dummy segments")
+
+
+def validate_rppd(width, length, segments, connection, dummies):
+    width_nm, length_nm = rppd_width_nm(width), rppd_length_nm(length)
     low, high = RPPD_SEGMENTS
-    if isinstance(segments, bool) or not isinstance(segments, int) or not low <= segments <= high:
+    if not whole_in(segments, low, high):
         raise PassiveError(f"segments = {segments!r} is illegal; each resistor has {low} to {high} segments")
     if connection not in RPPD_CONNECTIONS:
         raise PassiveError(f"connection {connection!r} is unknown; the legal ones are {', '.join(RPPD_CONNECTIONS)}")
-    low, high = RPPD_DUMMIES
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or not low <= dummies <= high:
-        raise PassiveError(f"dummies = {dummies!r} is illegal; each end of the row has {low} to {high} dummy segments")
+    check_dummies(dummies)
     return width_nm, length_nm
 
 
@@ -123,11 +143,16 @@ def rppd_groups(pattern, first, connection):
             groups += [RppdGroup("bottom", columns, one, True), RppdGroup("top", columns, two, True)]
             continue
 
-        # SERIES, each segment entered at the end the last one left
-        groups.append(RppdGroup("bottom", [columns[0]], one, True))
-        for index, (left, right) in enumerate(zip(columns, columns[1:])):
-            groups.append(RppdGroup("top" if index % 2 == 0 else "bottom", [left, right], f"{letter}{index + 1}", False))
-        groups.append(RppdGroup("top" if len(columns) % 2 else "bottom", [columns[-1]], two, True))
+        groups += series_groups(columns, one, two, letter)
+    return groups
+
+
+def series_groups(columns, one, two, inner):
+    """One resistor's groups in series, each segment entered where the last one left; inner nets `inner`1, 2, ..."""
+    groups = [RppdGroup("bottom", [columns[0]], one, True)]
+    for index, (left, right) in enumerate(zip(columns, columns[1:])):
+        groups.append(RppdGroup("top" if index % 2 == 0 else "bottom", [left, right], f"{inner}{index + 1}", False))
+    groups.append(RppdGroup("top" if len(columns) % 2 else "bottom", [columns[-1]], two, True))
     return groups
 
 
@@ -165,10 +190,22 @@ def draw_rppd(layout, name, width, length, segments, connection="series", dummie
     cell = layout.create_cell(name)
     pattern = rppd_pattern(segments)
     row = "D" * dummies + pattern + "D" * dummies
-    pitch = width_nm + RPPD_SPACE
-    columns = [index * pitch for index in range(len(row))]
+    columns, pads = rppd_row(cell, width_nm, length_nm, len(row))
+    pins = rppd_links(cell, rppd_groups(pattern, dummies, connection), columns, width_nm, pads)
+    pins[RPPD_SUPPLY] = rppd_ring(cell, columns, width_nm, pads, dummies)
+    record = RppdRecord(name, width, length, segments, connection, dummies, row, pins=pins)
+    return cell, record
 
-    # SEGMENTS, the bodies from 0 to length_nm
+
+def rppd_row(cell, width_nm, length_nm, count):
+    """`count` segments side by side, bodies from 0 to length_nm, and their markers; returns (left edges, pads).
+
+    `pads` gives the y span of the Metal1 head at each end, "bottom" and "top".
+    """
+    pitch = width_nm + RPPD_SPACE
+    columns = [index * pitch for index in range(count)]
+
+    # SEGMENTS
     salblock_to_contact = tech.rule_nm("Rppd.c")
     cut = tech.rule_nm("Cnt.a")
     poly_end = tech.rule_nm("Cnt.d")
@@ -190,9 +227,11 @@ def draw_rppd(layout, name, width, length, segments, connection="series", dummie
     implant = kdb.Box(columns[0], -head, columns[-1] + width_nm, length_nm + head).enlarged(enclosure, enclosure)
     for marker in ("pSD", "EXTBlock"):
         rect(cell, marker, implant.left, implant.bottom, implant.right, implant.top)
+    return columns, pads
 
-    # LINKS
-    groups = rppd_groups(pattern, dummies, connection)
+
+def rppd_links(cell, groups, columns, width_nm, pads):
+    """The risers and links of every group at both ends of the row; returns the pins as name to (metal, box)."""
     pins = {}
     for end, direction in (("bottom", -1), ("top", 1)):
         chosen = [group for group in groups if group.end == end]
@@ -221,9 +260,14 @@ def draw_rppd(layout, name, width, length, segments, connection="series", dummie
             if group.pin:
                 pin(cell, group.metal, group.net, link)
                 pins[group.net] = (group.metal, link)
+    return pins
 
-    # RING AND DUMMY STRAPS, at the pads' height to the ring's inner Metal1
-    # No ThickGateOx as taps.enclose draws: there is no gate inside.
+
+def rppd_ring(cell, columns, width_nm, pads, dummies):
+    """The substrate ring, with straps at the pads' height from the dummies to its inner Metal1; returns the VSS pin.
+
+    No ThickGateOx as taps.enclose draws: there is no gate inside.
+    """
     inner = cell.bbox().enlarged(taps.RING_CLEARANCE, taps.RING_CLEARANCE)
     _, metals = taps.ring(cell, "p", inner)
     if dummies:
@@ -231,9 +275,95 @@ def draw_rppd(layout, name, width, length, segments, connection="series", dummie
             rect(cell, "Metal1", inner.left, low, columns[dummies - 1] + width_nm, high)
             rect(cell, "Metal1", columns[-dummies], low, inner.right, high)
     pin(cell, "Metal1", RPPD_SUPPLY, metals[0])
-    pins[RPPD_SUPPLY] = ("Metal1", metals[0])
+    return "Metal1", metals[0]
 
-    record = RppdRecord(name, width, length, segments, connection, dummies, row, pins=pins)
+
+# RPPD SINGLE RESISTOR
+# One resistor of equal straight segments in series, drawn as the array's series mode with
+# one letter: Metal1 links at alternate ends, and dummy segments at both ends of the row
+# tied to the substrate ring.
+
+RPPD_SINGLE_SEGMENTS = (1, 64)
+
+
+@dataclass
+class RppdSingleRecord:
+    name: str
+    width: float  # um, each segment
+    length: float  # um, each segment's body under SalBlock
+    segments: int
+    dummies: int  # at each end of the row
+    pattern: str  # the row from left to right, dummies as D
+    box: kdb.DBox = None  # um, the cell
+    ring: str = "p"
+    supply: str = RPPD_SUPPLY
+    dummy_net: str = RPPD_SUPPLY
+    pins: dict = field(default_factory=dict)  # pin name to (metal, box in nm)
+
+    def segment_resistance(self):
+        return rppd_segment_resistance(self.width, self.length)
+
+    def resistance(self):
+        """Nominal ohms from R1 to R2, heads included; the process spreads it by about 10 %."""
+        return self.segments * self.segment_resistance()
+
+    def nets(self):
+        """R1, the nets between segments, R2."""
+        return ["R1"] + [f"N{index}" for index in range(1, self.segments)] + ["R2"]
+
+    def schematic(self):
+        nets = self.nets()
+        devices = [{"kind": "rppd", "name": f"R_{index + 1}", "w": self.width, "l": self.length, "body": self.supply,
+                    "plus": nets[index], "minus": nets[index + 1]} for index in range(self.segments)]
+        title = (f"laven_cells {self.name}: one rppd resistor, {self.segments} segments of {self.width:g} um by "
+                 f"{self.length:g} um in series, {self.resistance() / 1e3:.2f} kOhm drawn; dummies left out; "
+                 f"typed by laven.views")
+        return {"title": title, "ports": [("R1", "inout"), ("R2", "inout"), (self.supply, "inout")],
+                "devices": devices}
+
+
+def check_single_segments(segments):
+    low, high = RPPD_SINGLE_SEGMENTS
+    if not whole_in(segments, low, high):
+        raise PassiveError(f"segments = {segments!r} is illegal; a single resistor has {low} to {high} segments")
+
+
+def plan_rppd_single(resistance, width, segments):
+    """The segment length in um on the grid whose drawn resistance, heads included, is nearest to `resistance` ohms."""
+    width_nm = rppd_width_nm(width)
+    check_single_segments(segments)
+    width = width_nm / 1000
+    least_length = tech.rule_nm("Rppd.e") / 1000
+    least = segments * rppd_segment_resistance(width, least_length)
+    if isinstance(resistance, bool) or not isinstance(resistance, (int, float)) or not math.isfinite(resistance):
+        raise PassiveError(f"resistance = {resistance!r} ohm is no finite number")
+    if resistance < least:
+        raise PassiveError(f"resistance = {resistance!r} ohm is below {segments} segment(s) of the least length "
+                           f"{least_length:g} um (Rppd.e) at {width:g} um wide, {least:.1f} ohm")
+    body = resistance / segments - 2 * RPPD_HEAD / width
+    length = body * (width + RPPD_WIDTH_DELTA) / RPPD_SHEET
+    grid = tech.grid_nm()
+    length_nm = max(round(length * 1000 / grid) * grid, tech.rule_nm("Rppd.e"))
+    return length_nm / 1000
+
+
+def draw_rppd_single(layout, name, width, length, segments, dummies=1):
+    """Draw one resistor of `segments` segments in series into a new cell; pins R1 R2 and the ring's VSS.
+
+    R1 is at the bottom of the first segment, R2 at the far end of the last: at the top when
+    `segments` is odd, at the bottom otherwise.
+    """
+    width_nm, length_nm = rppd_width_nm(width), rppd_length_nm(length)
+    check_single_segments(segments)
+    check_dummies(dummies)
+    cell = layout.create_cell(name)
+    row = "D" * dummies + "R" * segments + "D" * dummies
+    columns, pads = rppd_row(cell, width_nm, length_nm, len(row))
+    groups = series_groups(list(range(dummies, dummies + segments)), "R1", "R2", "N")
+    pins = rppd_links(cell, groups, columns, width_nm, pads)
+    pins[RPPD_SUPPLY] = rppd_ring(cell, columns, width_nm, pads, dummies)
+    record = RppdSingleRecord(name, width_nm / 1000, length_nm / 1000, segments, dummies, row,
+                              cell.dbbox(), pins=pins)
     return cell, record
 
 
@@ -557,4 +687,133 @@ def draw_cmim(layout, name, unit, rows, columns, dummy_ring=1):
         record.pins[net] = (layer, drawn.to_dtype(layout.dbu))
         record.pins[net.replace("CA_", "CB_")] = (layer, grid.turned(drawn).to_dtype(layout.dbu))
     record.pins[CMIM_SUPPLY] = ("Metal1", metals[0].to_dtype(layout.dbu))
+    return cell, record
+
+
+# CAP_CMIM SINGLE CAPACITOR
+# One capacitor, one square MIM or a row of equal square units, with no dummies. Each unit
+# has its own Metal5 bottom plate, taken down over a Metal4 header that joins them; each
+# unit's TopMetal1 plate reaches up to a bus above the row. The header carries BOT and the
+# bus TOP, both outside the MIM. A substrate ring on VSS surrounds it.
+
+CMIM_PERIMETER_CAPACITANCE = 40e-12  # F/m, CMIMP target, process specification 2.12, as CJSW of the kit's cmim_core
+CMIM_UNITS = (1, 8)  # units of a single capacitor
+
+
+def cmim_unit_capacitance(side_nm):
+    """Nominal farads of one square unit of `side_nm`: its area and its perimeter."""
+    side = side_nm * 1e-9
+    return CMIM_AREA_CAPACITANCE * side ** 2 + CMIM_PERIMETER_CAPACITANCE * 4 * side
+
+
+@dataclass
+class CmimSingleRecord:
+    name: str
+    side: float  # um, each square MIM
+    units: int
+    box: kdb.DBox = None  # um, the cell
+    ring: str = "p"
+    supply: str = CMIM_SUPPLY
+    pins: dict = field(default_factory=dict)  # pin name to (metal, box in um)
+
+    @property
+    def area_um2(self):
+        """MIM area of all units."""
+        return self.units * self.side ** 2
+
+    def capacitance(self):
+        """Nominal farads from the area and the perimeter of the MIM; the process spreads it by 10 %."""
+        return self.units * cmim_unit_capacitance(round(self.side * 1000))
+
+    def schematic(self):
+        devices = [{"kind": "cmim", "name": f"C_{index + 1}", "w": self.side, "l": self.side,
+                    "plus": "TOP", "minus": "BOT"} for index in range(self.units)]
+        shape = "one MIM" if self.units == 1 else f"{self.units} MIM units in parallel"
+        title = (f"laven_cells {self.name}: one cap_cmim capacitor, {shape} of {self.side:g} um by {self.side:g} um, "
+                 f"{self.capacitance() * 1e12:.3f} pF drawn; typed by laven.views")
+        return {"title": title, "ports": [("TOP", "inout"), ("BOT", "inout"), (self.supply, "inout")],
+                "devices": devices}
+
+
+def plan_cmim_single(capacitance, units=None):
+    """(side in um on the grid, unit count) whose nominal capacitance is nearest to `capacitance` farads.
+
+    Without `units`, one plate is drawn when it stays within Mim.g, and otherwise the fewest
+    equal units that do.
+    """
+    least, largest, reason = cmim_unit_range()
+    low, high = CMIM_UNITS
+    smallest = cmim_unit_capacitance(least)
+    biggest = cmim_unit_capacitance(largest)
+    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) or not math.isfinite(capacitance):
+        raise CmimError(f"capacitance = {capacitance!r} F is no finite number")
+    if capacitance < smallest:
+        raise CmimError(f"capacitance = {capacitance!r} F is below one unit of the least side {least / 1000:g} um "
+                        f"set by {reason}, {smallest:.3g} F")
+    if capacitance > high * biggest:
+        raise CmimError(f"capacitance = {capacitance!r} F is above {high} units of the largest side "
+                        f"{largest / 1000:g} um set by the MIM area Mim.g, {high * biggest:.4g} F")
+    if units is None:
+        units = math.ceil(capacitance / biggest)
+    elif not whole_in(units, low, high):
+        raise CmimError(f"units = {units!r} is illegal; a single capacitor has {low} to {high} units")
+    elif capacitance / units > biggest:
+        raise CmimError(f"units = {units} is too few for {capacitance!r} F; each unit would pass the MIM area Mim.g "
+                        f"of {tech.rule('Mim.g'):g} um2")
+    elif capacitance / units < smallest:
+        raise CmimError(f"units = {units} is too many for {capacitance!r} F; each unit would be below the least side "
+                        f"{least / 1000:g} um set by {reason}")
+
+    # SIDE, the root of area and perimeter, then the nearer of its two grid neighbours
+    area, perimeter = CMIM_AREA_CAPACITANCE * 1e-18, CMIM_PERIMETER_CAPACITANCE * 4e-9  # F per nm2, F per nm
+    wanted = capacitance / units
+    side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * wanted)) / (2 * area)
+    grid = tech.grid_nm()
+    below = math.floor(side / grid) * grid
+    chosen = min((below, below + grid), key=lambda nm: abs(cmim_unit_capacitance(nm) - wanted))
+    return min(max(chosen, least), largest) / 1000, units
+
+
+def draw_cmim_single(layout, name, capacitance, units=None):
+    """Draw one capacitor of `capacitance` farads into a new cell; pins TOP BOT and the ring's VSS.
+
+    TOP is the top plate, the first terminal of the kit's cap_cmim, on a TopMetal1 bus above
+    the MIM; BOT is the bottom plate, on a Metal4 header below it. Returns (cell, CmimSingleRecord).
+    """
+    side, units = plan_cmim_single(capacitance, units)
+    side_nm = round(side * 1000)
+    grid = CmimGrid(side_nm, 1, units, 0)
+    cell = layout.create_cell(name)
+    enclosure = tech.rule_nm("Mim.c")
+    header_top = -enclosure
+    header_bottom = header_top - CMIM_HEADER_WIDTH
+    bus_bottom = side_nm + grid.clearance
+    bus_top = bus_bottom + grid.bus
+
+    # UNITS, each plate up to the bus and each Metal5 down over the header
+    for column in range(units):
+        mim = grid.mim(0, column)
+        for layer, box in cmim_unit_shapes(grid, mim):
+            rect(cell, layer, box.left, box.bottom, box.right, box.top)
+        plate = mim.enlarged(-grid.inset, -grid.inset)
+        rect(cell, "TopMetal1", plate.left, plate.bottom, plate.right, bus_top)
+        rect(cell, "Metal5", mim.left - enclosure, header_bottom, mim.right + enclosure, mim.top + enclosure)
+        vias(cell, "Via4", mim.left - enclosure, header_bottom, mim.right + enclosure, header_top)
+
+    # BUS AND HEADER
+    first, last = grid.mim(0, 0), grid.mim(0, units - 1)
+    bus = rect(cell, "TopMetal1", first.left + grid.inset, bus_bottom, last.right - grid.inset, bus_top)
+    header = rect(cell, "Metal4", first.left - enclosure, header_bottom, last.right + enclosure, header_top)
+    pin(cell, "TopMetal1", "TOP", bus)
+    pin(cell, "Metal4", "BOT", header)
+
+    # SUBSTRATE RING
+    inner = cell.bbox().enlarged(taps.RING_CLEARANCE, taps.RING_CLEARANCE)
+    _, metals = taps.ring(cell, "p", inner)
+    pin(cell, "Metal1", CMIM_SUPPLY, metals[0])
+
+    record = CmimSingleRecord(name, side_nm / 1000, units, cell.dbbox())
+    for net, (layer, drawn) in (("TOP", ("TopMetal1", bus)), ("BOT", ("Metal4", header)),
+                                (CMIM_SUPPLY, ("Metal1", metals[0]))):
+        record.pins[net] = (layer, drawn.to_dtype(layout.dbu))
     return cell, record
