@@ -254,8 +254,10 @@ def sized_current(rows, names):
 
 
 # ESTIMATES
-def miller(passive_list=DESIGN.PASSIVES):
+def miller(passive_list=None):
     """(Cmn, Cmp) in F from the cap_cmim passives, w and l in um."""
+    if passive_list is None:
+        passive_list = DESIGN.drawn_passives()
     found = {entry["name"]: entry["w"] * entry["l"] * 1e-12 * passives.CMIM_AREA_CAPACITANCE
              for entry in passive_list if entry["kind"] == "cmim"}
     if set(found) != {"CMN", "CMP"}:

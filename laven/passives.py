@@ -57,6 +57,7 @@ class RppdRecord:
     supply: str = RPPD_SUPPLY
     dummy_net: str = RPPD_SUPPLY
     ratio: float = 1.0  # RA / RB as drawn
+    ring: str = "p"
     pins: dict = field(default_factory=dict)  # pin name to (metal, box)
 
     def segment_resistance(self):
@@ -404,6 +405,7 @@ class CmimRecord:
     height: float = 0.0
     supply: str = CMIM_SUPPLY
     dummy_net: str = CMIM_SUPPLY
+    ring: str = "p"
     pins: dict = field(default_factory=dict)  # pin name to (metal, box in um)
 
     @property

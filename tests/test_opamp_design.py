@@ -38,7 +38,7 @@ def test_missing_and_extra_devices_are_caught(rows, netlist):
 
 
 def test_committed_schematic_is_what_the_typer_writes(rows):
-    expected = SCHEMATIC.text(DESIGN.sized(), DESIGN.PASSIVES, DESIGN.TITLE)
+    expected = SCHEMATIC.text(DESIGN.sized(), DESIGN.drawn_passives(), DESIGN.TITLE)
     assert (ROOT / "cells" / "laven_opamp" / "laven_opamp.sch").read_text() == expected
 
 

@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import klayout.db
 import pytest
 
 from laven import build, passives, spice, tech
@@ -173,11 +174,26 @@ def test_rs_pins_and_schematic(tmp_path):
     assert 15 <= record.segments <= 25 and 0.8 < record.box.width() / record.box.height() < 1.25
 
 
-@pytest.mark.xfail(reason="laven.checks.ring asks for gate fingers inside the ring, and a passive cell has none")
 @pytest.mark.parametrize("script", ["cmim_cmn", "rppd_rs"])
 def test_ring_check_passes(tmp_path, script):
     path, record = drawn(script, tmp_path)
-    assert ring.check(path, kind=record.ring).passed
+    result = ring.check(path, kind=record.ring)
+    assert result.passed, result.reason
+    assert result.fingers == 0 and result.bodies + result.plates >= 1
+
+
+def test_ring_check_fails_with_the_capacitor_outside(tmp_path):
+    path, record = drawn("cmim_cmn", tmp_path)
+    layout = klayout.db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    box = top.bbox()
+    mim = layout.layer(*tech.layer("MIM"))
+    top.shapes(mim).insert(klayout.db.Box(box.right + 2000, 0, box.right + 4000, 2000))
+    moved = tmp_path / "outside.gds"
+    layout.write(str(moved))
+    result = ring.check(moved, kind="p")
+    assert not result.passed and "1 of 2 devices outside the ring" in result.reason
 
 
 # BENCHES

@@ -112,7 +112,7 @@ def test_device_left_outside_fails(tmp_path, kind):
     result = ring.check(draw(tmp_path, kind, outside=True), kind=kind)
     assert not result.passed
     assert result.fingers == 2
-    assert "2 of 4 gate fingers outside the ring" in result.reason
+    assert "2 of 4 devices outside the ring" in result.reason
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])

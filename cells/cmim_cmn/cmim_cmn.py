@@ -2,6 +2,8 @@
 
 from laven import passives
 
+TYPED_VIEWS = True
+
 
 def draw(layout):
     return passives.draw_cmim_single(layout, "cmim_cmn", capacitance=3.83e-12)

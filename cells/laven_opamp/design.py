@@ -1,6 +1,6 @@
 """The budget of laven_opamp: every device's role, nets, length and current or ratio, and its passives."""
 
-from laven import sizing
+from laven import passives, sizing
 from laven.sizing import Budget
 
 TITLE = "laven_opamp: rail-to-rail class-AB amplifier, typed by cells/laven_opamp/schematic.py from the sizing table"
@@ -88,15 +88,35 @@ BUDGET = [
     pmos("MCNS", "bottom cascode bias, source", "vbnc", "pbd", "vdd", ratio=("MB3", 0.4), unit=True),
 ]
 
-# PASSIVES, kit rppd (w and l in um, one straight body) and cap_cmim (w and l in um)
-RPPD_SHEET = 260.0  # ohm/sq
+# PASSIVES, each drawn as one LAVEN cell: rppd as straight segments in series, cap_cmim as one plate
+# The schematic holds the drawn segments and plate, so it simulates the value that the layout has.
+RPPD_WIDTH = 0.5  # um
 PASSIVES = [
-    {"kind": "rppd", "name": "RA", "w": 0.5, "l": 53.85, "body": "vss", "plus": "nas", "minus": "vss"},  # 28 kOhm
-    {"kind": "rppd", "name": "RS", "w": 0.5, "l": 394.0, "body": "vss", "plus": "vs1", "minus": "vsw"},  # 205 kOhm
-    {"kind": "rppd", "name": "RB", "w": 0.5, "l": 288.45, "body": "vss", "plus": "nba", "minus": "vss"},  # 150 kOhm
-    {"kind": "cmim", "name": "CMN", "w": 50.5, "l": 50.5, "plus": "out", "minus": "b2"},  # 3.83 pF, 90 % to VSS side
-    {"kind": "cmim", "name": "CMP", "w": 16.83, "l": 16.83, "plus": "out", "minus": "a2"},  # 0.42 pF
+    {"kind": "rppd", "name": "RA", "ohm": 28e3, "segments": 8, "plus": "nas", "minus": "vss"},
+    {"kind": "rppd", "name": "RS", "ohm": 205e3, "segments": 21, "plus": "vs1", "minus": "vsw"},
+    {"kind": "rppd", "name": "RB", "ohm": 150e3, "segments": 18, "plus": "nba", "minus": "vss"},
+    {"kind": "cmim", "name": "CMN", "farad": 3.83e-12, "plus": "out", "minus": "b2"},  # 90 % on the VSS side
+    {"kind": "cmim", "name": "CMP", "farad": 0.42e-12, "plus": "out", "minus": "a2"},
 ]
+
+
+def drawn(item):
+    """The kit devices that draw one passive: rppd segments in series, or one cap_cmim plate."""
+    if item["kind"] == "cmim":
+        side, units = passives.plan_cmim_single(item["farad"])
+        if units != 1:
+            raise ValueError(f"{item['name']}: {units} units; the schematic writer takes one plate")
+        return [{"kind": "cmim", "name": item["name"], "w": side, "l": side, "plus": item["plus"],
+                 "minus": item["minus"]}]
+    count = item["segments"]
+    length = passives.plan_rppd_single(item["ohm"], RPPD_WIDTH, count)
+    nets = [item["plus"]] + [f"{item['name'].lower()}_{index}" for index in range(1, count)] + [item["minus"]]
+    return [{"kind": "rppd", "name": f"{item['name']}_{index + 1}", "w": RPPD_WIDTH, "l": length, "body": "vss",
+             "plus": nets[index], "minus": nets[index + 1]} for index in range(count)]
+
+
+def drawn_passives():
+    return [device for item in PASSIVES for device in drawn(item)]
 
 
 def sized():

@@ -842,9 +842,9 @@ N 740 1430 740 1470 {lab=vbnc}
 C {devices/lab_pin.sym} 740 1470 0 1 {name=l207 sig_type=std_logic lab=vbnc}
 N 740 1400 780 1400 {lab=vdd}
 C {devices/lab_pin.sym} 780 1400 0 1 {name=l208 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 960 1400 0 0 {name=RA
+C {sg13g2_pr/rppd.sym} 960 1400 0 0 {name=RA_1
 w=0.5e-6
-l=53.85e-6
+l=6.54e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -853,53 +853,625 @@ m=1
 }
 N 960 1370 960 1330 {lab=nas}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l209 sig_type=std_logic lab=nas}
-N 960 1430 960 1470 {lab=vss}
-C {devices/lab_pin.sym} 960 1470 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RS
+N 960 1430 960 1470 {lab=ra_1}
+C {devices/lab_pin.sym} 960 1470 0 1 {name=l210 sig_type=std_logic lab=ra_1}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RA_2
 w=0.5e-6
-l=394e-6
+l=6.54e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-N 1200 1370 1200 1330 {lab=vs1}
-C {devices/lab_pin.sym} 1200 1330 0 1 {name=l211 sig_type=std_logic lab=vs1}
-N 1200 1430 1200 1470 {lab=vsw}
-C {devices/lab_pin.sym} 1200 1470 0 1 {name=l212 sig_type=std_logic lab=vsw}
-C {sg13g2_pr/rppd.sym} 1440 1400 0 0 {name=RB
+N 1200 1370 1200 1330 {lab=ra_1}
+C {devices/lab_pin.sym} 1200 1330 0 1 {name=l211 sig_type=std_logic lab=ra_1}
+N 1200 1430 1200 1470 {lab=ra_2}
+C {devices/lab_pin.sym} 1200 1470 0 1 {name=l212 sig_type=std_logic lab=ra_2}
+C {sg13g2_pr/rppd.sym} 1440 1400 0 0 {name=RA_3
 w=0.5e-6
-l=288.45e-6
+l=6.54e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-N 1440 1370 1440 1330 {lab=nba}
-C {devices/lab_pin.sym} 1440 1330 0 1 {name=l213 sig_type=std_logic lab=nba}
-N 1440 1430 1440 1470 {lab=vss}
-C {devices/lab_pin.sym} 1440 1470 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1680 1400 0 0 {name=CMN
+N 1440 1370 1440 1330 {lab=ra_2}
+C {devices/lab_pin.sym} 1440 1330 0 1 {name=l213 sig_type=std_logic lab=ra_2}
+N 1440 1430 1440 1470 {lab=ra_3}
+C {devices/lab_pin.sym} 1440 1470 0 1 {name=l214 sig_type=std_logic lab=ra_3}
+C {sg13g2_pr/rppd.sym} 1680 1400 0 0 {name=RA_4
+w=0.5e-6
+l=6.54e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1680 1370 1680 1330 {lab=ra_3}
+C {devices/lab_pin.sym} 1680 1330 0 1 {name=l215 sig_type=std_logic lab=ra_3}
+N 1680 1430 1680 1470 {lab=ra_4}
+C {devices/lab_pin.sym} 1680 1470 0 1 {name=l216 sig_type=std_logic lab=ra_4}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RA_5
+w=0.5e-6
+l=6.54e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 0 1570 0 1530 {lab=ra_4}
+C {devices/lab_pin.sym} 0 1530 0 1 {name=l217 sig_type=std_logic lab=ra_4}
+N 0 1630 0 1670 {lab=ra_5}
+C {devices/lab_pin.sym} 0 1670 0 1 {name=l218 sig_type=std_logic lab=ra_5}
+C {sg13g2_pr/rppd.sym} 240 1600 0 0 {name=RA_6
+w=0.5e-6
+l=6.54e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 240 1570 240 1530 {lab=ra_5}
+C {devices/lab_pin.sym} 240 1530 0 1 {name=l219 sig_type=std_logic lab=ra_5}
+N 240 1630 240 1670 {lab=ra_6}
+C {devices/lab_pin.sym} 240 1670 0 1 {name=l220 sig_type=std_logic lab=ra_6}
+C {sg13g2_pr/rppd.sym} 480 1600 0 0 {name=RA_7
+w=0.5e-6
+l=6.54e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 480 1570 480 1530 {lab=ra_6}
+C {devices/lab_pin.sym} 480 1530 0 1 {name=l221 sig_type=std_logic lab=ra_6}
+N 480 1630 480 1670 {lab=ra_7}
+C {devices/lab_pin.sym} 480 1670 0 1 {name=l222 sig_type=std_logic lab=ra_7}
+C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=RA_8
+w=0.5e-6
+l=6.54e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 720 1570 720 1530 {lab=ra_7}
+C {devices/lab_pin.sym} 720 1530 0 1 {name=l223 sig_type=std_logic lab=ra_7}
+N 720 1630 720 1670 {lab=vss}
+C {devices/lab_pin.sym} 720 1670 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 960 1600 0 0 {name=RS_1
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 960 1570 960 1530 {lab=vs1}
+C {devices/lab_pin.sym} 960 1530 0 1 {name=l225 sig_type=std_logic lab=vs1}
+N 960 1630 960 1670 {lab=rs_1}
+C {devices/lab_pin.sym} 960 1670 0 1 {name=l226 sig_type=std_logic lab=rs_1}
+C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=RS_2
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1200 1570 1200 1530 {lab=rs_1}
+C {devices/lab_pin.sym} 1200 1530 0 1 {name=l227 sig_type=std_logic lab=rs_1}
+N 1200 1630 1200 1670 {lab=rs_2}
+C {devices/lab_pin.sym} 1200 1670 0 1 {name=l228 sig_type=std_logic lab=rs_2}
+C {sg13g2_pr/rppd.sym} 1440 1600 0 0 {name=RS_3
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1440 1570 1440 1530 {lab=rs_2}
+C {devices/lab_pin.sym} 1440 1530 0 1 {name=l229 sig_type=std_logic lab=rs_2}
+N 1440 1630 1440 1670 {lab=rs_3}
+C {devices/lab_pin.sym} 1440 1670 0 1 {name=l230 sig_type=std_logic lab=rs_3}
+C {sg13g2_pr/rppd.sym} 1680 1600 0 0 {name=RS_4
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1680 1570 1680 1530 {lab=rs_3}
+C {devices/lab_pin.sym} 1680 1530 0 1 {name=l231 sig_type=std_logic lab=rs_3}
+N 1680 1630 1680 1670 {lab=rs_4}
+C {devices/lab_pin.sym} 1680 1670 0 1 {name=l232 sig_type=std_logic lab=rs_4}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RS_5
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 0 1770 0 1730 {lab=rs_4}
+C {devices/lab_pin.sym} 0 1730 0 1 {name=l233 sig_type=std_logic lab=rs_4}
+N 0 1830 0 1870 {lab=rs_5}
+C {devices/lab_pin.sym} 0 1870 0 1 {name=l234 sig_type=std_logic lab=rs_5}
+C {sg13g2_pr/rppd.sym} 240 1800 0 0 {name=RS_6
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 240 1770 240 1730 {lab=rs_5}
+C {devices/lab_pin.sym} 240 1730 0 1 {name=l235 sig_type=std_logic lab=rs_5}
+N 240 1830 240 1870 {lab=rs_6}
+C {devices/lab_pin.sym} 240 1870 0 1 {name=l236 sig_type=std_logic lab=rs_6}
+C {sg13g2_pr/rppd.sym} 480 1800 0 0 {name=RS_7
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 480 1770 480 1730 {lab=rs_6}
+C {devices/lab_pin.sym} 480 1730 0 1 {name=l237 sig_type=std_logic lab=rs_6}
+N 480 1830 480 1870 {lab=rs_7}
+C {devices/lab_pin.sym} 480 1870 0 1 {name=l238 sig_type=std_logic lab=rs_7}
+C {sg13g2_pr/rppd.sym} 720 1800 0 0 {name=RS_8
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 720 1770 720 1730 {lab=rs_7}
+C {devices/lab_pin.sym} 720 1730 0 1 {name=l239 sig_type=std_logic lab=rs_7}
+N 720 1830 720 1870 {lab=rs_8}
+C {devices/lab_pin.sym} 720 1870 0 1 {name=l240 sig_type=std_logic lab=rs_8}
+C {sg13g2_pr/rppd.sym} 960 1800 0 0 {name=RS_9
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 960 1770 960 1730 {lab=rs_8}
+C {devices/lab_pin.sym} 960 1730 0 1 {name=l241 sig_type=std_logic lab=rs_8}
+N 960 1830 960 1870 {lab=rs_9}
+C {devices/lab_pin.sym} 960 1870 0 1 {name=l242 sig_type=std_logic lab=rs_9}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RS_10
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1200 1770 1200 1730 {lab=rs_9}
+C {devices/lab_pin.sym} 1200 1730 0 1 {name=l243 sig_type=std_logic lab=rs_9}
+N 1200 1830 1200 1870 {lab=rs_10}
+C {devices/lab_pin.sym} 1200 1870 0 1 {name=l244 sig_type=std_logic lab=rs_10}
+C {sg13g2_pr/rppd.sym} 1440 1800 0 0 {name=RS_11
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1440 1770 1440 1730 {lab=rs_10}
+C {devices/lab_pin.sym} 1440 1730 0 1 {name=l245 sig_type=std_logic lab=rs_10}
+N 1440 1830 1440 1870 {lab=rs_11}
+C {devices/lab_pin.sym} 1440 1870 0 1 {name=l246 sig_type=std_logic lab=rs_11}
+C {sg13g2_pr/rppd.sym} 1680 1800 0 0 {name=RS_12
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1680 1770 1680 1730 {lab=rs_11}
+C {devices/lab_pin.sym} 1680 1730 0 1 {name=l247 sig_type=std_logic lab=rs_11}
+N 1680 1830 1680 1870 {lab=rs_12}
+C {devices/lab_pin.sym} 1680 1870 0 1 {name=l248 sig_type=std_logic lab=rs_12}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RS_13
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 0 1970 0 1930 {lab=rs_12}
+C {devices/lab_pin.sym} 0 1930 0 1 {name=l249 sig_type=std_logic lab=rs_12}
+N 0 2030 0 2070 {lab=rs_13}
+C {devices/lab_pin.sym} 0 2070 0 1 {name=l250 sig_type=std_logic lab=rs_13}
+C {sg13g2_pr/rppd.sym} 240 2000 0 0 {name=RS_14
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 240 1970 240 1930 {lab=rs_13}
+C {devices/lab_pin.sym} 240 1930 0 1 {name=l251 sig_type=std_logic lab=rs_13}
+N 240 2030 240 2070 {lab=rs_14}
+C {devices/lab_pin.sym} 240 2070 0 1 {name=l252 sig_type=std_logic lab=rs_14}
+C {sg13g2_pr/rppd.sym} 480 2000 0 0 {name=RS_15
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 480 1970 480 1930 {lab=rs_14}
+C {devices/lab_pin.sym} 480 1930 0 1 {name=l253 sig_type=std_logic lab=rs_14}
+N 480 2030 480 2070 {lab=rs_15}
+C {devices/lab_pin.sym} 480 2070 0 1 {name=l254 sig_type=std_logic lab=rs_15}
+C {sg13g2_pr/rppd.sym} 720 2000 0 0 {name=RS_16
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 720 1970 720 1930 {lab=rs_15}
+C {devices/lab_pin.sym} 720 1930 0 1 {name=l255 sig_type=std_logic lab=rs_15}
+N 720 2030 720 2070 {lab=rs_16}
+C {devices/lab_pin.sym} 720 2070 0 1 {name=l256 sig_type=std_logic lab=rs_16}
+C {sg13g2_pr/rppd.sym} 960 2000 0 0 {name=RS_17
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 960 1970 960 1930 {lab=rs_16}
+C {devices/lab_pin.sym} 960 1930 0 1 {name=l257 sig_type=std_logic lab=rs_16}
+N 960 2030 960 2070 {lab=rs_17}
+C {devices/lab_pin.sym} 960 2070 0 1 {name=l258 sig_type=std_logic lab=rs_17}
+C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RS_18
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1200 1970 1200 1930 {lab=rs_17}
+C {devices/lab_pin.sym} 1200 1930 0 1 {name=l259 sig_type=std_logic lab=rs_17}
+N 1200 2030 1200 2070 {lab=rs_18}
+C {devices/lab_pin.sym} 1200 2070 0 1 {name=l260 sig_type=std_logic lab=rs_18}
+C {sg13g2_pr/rppd.sym} 1440 2000 0 0 {name=RS_19
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1440 1970 1440 1930 {lab=rs_18}
+C {devices/lab_pin.sym} 1440 1930 0 1 {name=l261 sig_type=std_logic lab=rs_18}
+N 1440 2030 1440 2070 {lab=rs_19}
+C {devices/lab_pin.sym} 1440 2070 0 1 {name=l262 sig_type=std_logic lab=rs_19}
+C {sg13g2_pr/rppd.sym} 1680 2000 0 0 {name=RS_20
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1680 1970 1680 1930 {lab=rs_19}
+C {devices/lab_pin.sym} 1680 1930 0 1 {name=l263 sig_type=std_logic lab=rs_19}
+N 1680 2030 1680 2070 {lab=rs_20}
+C {devices/lab_pin.sym} 1680 2070 0 1 {name=l264 sig_type=std_logic lab=rs_20}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RS_21
+w=0.5e-6
+l=18.725e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 0 2170 0 2130 {lab=rs_20}
+C {devices/lab_pin.sym} 0 2130 0 1 {name=l265 sig_type=std_logic lab=rs_20}
+N 0 2230 0 2270 {lab=vsw}
+C {devices/lab_pin.sym} 0 2270 0 1 {name=l266 sig_type=std_logic lab=vsw}
+C {sg13g2_pr/rppd.sym} 240 2200 0 0 {name=RB_1
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 240 2170 240 2130 {lab=nba}
+C {devices/lab_pin.sym} 240 2130 0 1 {name=l267 sig_type=std_logic lab=nba}
+N 240 2230 240 2270 {lab=rb_1}
+C {devices/lab_pin.sym} 240 2270 0 1 {name=l268 sig_type=std_logic lab=rb_1}
+C {sg13g2_pr/rppd.sym} 480 2200 0 0 {name=RB_2
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 480 2170 480 2130 {lab=rb_1}
+C {devices/lab_pin.sym} 480 2130 0 1 {name=l269 sig_type=std_logic lab=rb_1}
+N 480 2230 480 2270 {lab=rb_2}
+C {devices/lab_pin.sym} 480 2270 0 1 {name=l270 sig_type=std_logic lab=rb_2}
+C {sg13g2_pr/rppd.sym} 720 2200 0 0 {name=RB_3
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 720 2170 720 2130 {lab=rb_2}
+C {devices/lab_pin.sym} 720 2130 0 1 {name=l271 sig_type=std_logic lab=rb_2}
+N 720 2230 720 2270 {lab=rb_3}
+C {devices/lab_pin.sym} 720 2270 0 1 {name=l272 sig_type=std_logic lab=rb_3}
+C {sg13g2_pr/rppd.sym} 960 2200 0 0 {name=RB_4
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 960 2170 960 2130 {lab=rb_3}
+C {devices/lab_pin.sym} 960 2130 0 1 {name=l273 sig_type=std_logic lab=rb_3}
+N 960 2230 960 2270 {lab=rb_4}
+C {devices/lab_pin.sym} 960 2270 0 1 {name=l274 sig_type=std_logic lab=rb_4}
+C {sg13g2_pr/rppd.sym} 1200 2200 0 0 {name=RB_5
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1200 2170 1200 2130 {lab=rb_4}
+C {devices/lab_pin.sym} 1200 2130 0 1 {name=l275 sig_type=std_logic lab=rb_4}
+N 1200 2230 1200 2270 {lab=rb_5}
+C {devices/lab_pin.sym} 1200 2270 0 1 {name=l276 sig_type=std_logic lab=rb_5}
+C {sg13g2_pr/rppd.sym} 1440 2200 0 0 {name=RB_6
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1440 2170 1440 2130 {lab=rb_5}
+C {devices/lab_pin.sym} 1440 2130 0 1 {name=l277 sig_type=std_logic lab=rb_5}
+N 1440 2230 1440 2270 {lab=rb_6}
+C {devices/lab_pin.sym} 1440 2270 0 1 {name=l278 sig_type=std_logic lab=rb_6}
+C {sg13g2_pr/rppd.sym} 1680 2200 0 0 {name=RB_7
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1680 2170 1680 2130 {lab=rb_6}
+C {devices/lab_pin.sym} 1680 2130 0 1 {name=l279 sig_type=std_logic lab=rb_6}
+N 1680 2230 1680 2270 {lab=rb_7}
+C {devices/lab_pin.sym} 1680 2270 0 1 {name=l280 sig_type=std_logic lab=rb_7}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RB_8
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 0 2370 0 2330 {lab=rb_7}
+C {devices/lab_pin.sym} 0 2330 0 1 {name=l281 sig_type=std_logic lab=rb_7}
+N 0 2430 0 2470 {lab=rb_8}
+C {devices/lab_pin.sym} 0 2470 0 1 {name=l282 sig_type=std_logic lab=rb_8}
+C {sg13g2_pr/rppd.sym} 240 2400 0 0 {name=RB_9
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 240 2370 240 2330 {lab=rb_8}
+C {devices/lab_pin.sym} 240 2330 0 1 {name=l283 sig_type=std_logic lab=rb_8}
+N 240 2430 240 2470 {lab=rb_9}
+C {devices/lab_pin.sym} 240 2470 0 1 {name=l284 sig_type=std_logic lab=rb_9}
+C {sg13g2_pr/rppd.sym} 480 2400 0 0 {name=RB_10
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 480 2370 480 2330 {lab=rb_9}
+C {devices/lab_pin.sym} 480 2330 0 1 {name=l285 sig_type=std_logic lab=rb_9}
+N 480 2430 480 2470 {lab=rb_10}
+C {devices/lab_pin.sym} 480 2470 0 1 {name=l286 sig_type=std_logic lab=rb_10}
+C {sg13g2_pr/rppd.sym} 720 2400 0 0 {name=RB_11
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 720 2370 720 2330 {lab=rb_10}
+C {devices/lab_pin.sym} 720 2330 0 1 {name=l287 sig_type=std_logic lab=rb_10}
+N 720 2430 720 2470 {lab=rb_11}
+C {devices/lab_pin.sym} 720 2470 0 1 {name=l288 sig_type=std_logic lab=rb_11}
+C {sg13g2_pr/rppd.sym} 960 2400 0 0 {name=RB_12
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 960 2370 960 2330 {lab=rb_11}
+C {devices/lab_pin.sym} 960 2330 0 1 {name=l289 sig_type=std_logic lab=rb_11}
+N 960 2430 960 2470 {lab=rb_12}
+C {devices/lab_pin.sym} 960 2470 0 1 {name=l290 sig_type=std_logic lab=rb_12}
+C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=RB_13
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1200 2370 1200 2330 {lab=rb_12}
+C {devices/lab_pin.sym} 1200 2330 0 1 {name=l291 sig_type=std_logic lab=rb_12}
+N 1200 2430 1200 2470 {lab=rb_13}
+C {devices/lab_pin.sym} 1200 2470 0 1 {name=l292 sig_type=std_logic lab=rb_13}
+C {sg13g2_pr/rppd.sym} 1440 2400 0 0 {name=RB_14
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1440 2370 1440 2330 {lab=rb_13}
+C {devices/lab_pin.sym} 1440 2330 0 1 {name=l293 sig_type=std_logic lab=rb_13}
+N 1440 2430 1440 2470 {lab=rb_14}
+C {devices/lab_pin.sym} 1440 2470 0 1 {name=l294 sig_type=std_logic lab=rb_14}
+C {sg13g2_pr/rppd.sym} 1680 2400 0 0 {name=RB_15
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1680 2370 1680 2330 {lab=rb_14}
+C {devices/lab_pin.sym} 1680 2330 0 1 {name=l295 sig_type=std_logic lab=rb_14}
+N 1680 2430 1680 2470 {lab=rb_15}
+C {devices/lab_pin.sym} 1680 2470 0 1 {name=l296 sig_type=std_logic lab=rb_15}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=RB_16
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 0 2570 0 2530 {lab=rb_15}
+C {devices/lab_pin.sym} 0 2530 0 1 {name=l297 sig_type=std_logic lab=rb_15}
+N 0 2630 0 2670 {lab=rb_16}
+C {devices/lab_pin.sym} 0 2670 0 1 {name=l298 sig_type=std_logic lab=rb_16}
+C {sg13g2_pr/rppd.sym} 240 2600 0 0 {name=RB_17
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 240 2570 240 2530 {lab=rb_16}
+C {devices/lab_pin.sym} 240 2530 0 1 {name=l299 sig_type=std_logic lab=rb_16}
+N 240 2630 240 2670 {lab=rb_17}
+C {devices/lab_pin.sym} 240 2670 0 1 {name=l300 sig_type=std_logic lab=rb_17}
+C {sg13g2_pr/rppd.sym} 480 2600 0 0 {name=RB_18
+w=0.5e-6
+l=15.945e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 480 2570 480 2530 {lab=rb_17}
+C {devices/lab_pin.sym} 480 2530 0 1 {name=l301 sig_type=std_logic lab=rb_17}
+N 480 2630 480 2670 {lab=vss}
+C {devices/lab_pin.sym} 480 2670 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 2600 0 0 {name=CMN
 model=cap_cmim
-w=50.5e-6
-l=50.5e-6
+w=50.475e-6
+l=50.475e-6
 m=1
 spiceprefix=X
 }
-N 1680 1370 1680 1330 {lab=out}
-C {devices/lab_pin.sym} 1680 1330 0 1 {name=l215 sig_type=std_logic lab=out}
-N 1680 1430 1680 1470 {lab=b2}
-C {devices/lab_pin.sym} 1680 1470 0 1 {name=l216 sig_type=std_logic lab=b2}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CMP
+N 720 2570 720 2530 {lab=out}
+C {devices/lab_pin.sym} 720 2530 0 1 {name=l303 sig_type=std_logic lab=out}
+N 720 2630 720 2670 {lab=b2}
+C {devices/lab_pin.sym} 720 2670 0 1 {name=l304 sig_type=std_logic lab=b2}
+C {sg13g2_pr/cap_cmim.sym} 960 2600 0 0 {name=CMP
 model=cap_cmim
-w=16.83e-6
-l=16.83e-6
+w=16.68e-6
+l=16.68e-6
 m=1
 spiceprefix=X
 }
-N 0 1570 0 1530 {lab=out}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l217 sig_type=std_logic lab=out}
-N 0 1630 0 1670 {lab=a2}
-C {devices/lab_pin.sym} 0 1670 0 1 {name=l218 sig_type=std_logic lab=a2}
+N 960 2570 960 2530 {lab=out}
+C {devices/lab_pin.sym} 960 2530 0 1 {name=l305 sig_type=std_logic lab=out}
+N 960 2630 960 2670 {lab=a2}
+C {devices/lab_pin.sym} 960 2670 0 1 {name=l306 sig_type=std_logic lab=a2}

@@ -21,8 +21,8 @@ def main():
 
     design = load_script("cells/laven_opamp/design.py", "laven_opamp_design")
     rows = design.sized()
-    TARGET.write_text(text(rows, design.PASSIVES, design.TITLE))
-    print(f"{len(rows)} devices and {len(design.PASSIVES)} passives typed into {TARGET}")
+    TARGET.write_text(text(rows, design.drawn_passives(), design.TITLE))
+    print(f"{len(rows)} devices and {len(design.drawn_passives())} passive devices typed into {TARGET}")
     return 0
 
 

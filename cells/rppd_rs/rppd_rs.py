@@ -2,6 +2,8 @@
 
 from laven import passives
 
+TYPED_VIEWS = True
+
 SEGMENTS = 21  # the box is nearest to square
 
 

@@ -1,4 +1,4 @@
-"""Guard rings: one closed loop of contacted tie diffusion under Metal1 around every gate finger of a cell."""
+"""Guard rings: one closed loop of contacted tie diffusion under Metal1 around every device of a cell."""
 
 import argparse
 import sys
@@ -15,7 +15,8 @@ GAP_RULE = "LU.d"
 # ALL ROUND
 # The ring is the polygon of tie diffusion (Activ off GatPoly; under pSD and outside
 # NWell for "p", inside NWell and off pSD for "n") that has exactly one hole, and
-# every gate finger of the cell lies in that hole. The Metal1 over the ring must form
+# every device of the cell lies in that hole: each gate finger (GatPoly over Activ),
+# rppd body (GatPoly under SalBlock) and MIM plate. The Metal1 over the ring must form
 # a loop of its own around the hole. The contacts under that Metal1 must follow the
 # loop with no gap between neighbours longer than the 6 um of LU.d, the kit's reach
 # of tie Activ beyond a contact (LU.d1, its substrate twin, has no entry in the rule
@@ -29,6 +30,8 @@ class RingResult:
     kind: str
     limit: float  # um, longest gap between neighbouring contacts
     fingers: int = 0  # gate fingers inside the ring
+    bodies: int = 0  # rppd bodies inside the ring
+    plates: int = 0  # MIM plates inside the ring
     gap: float | None = None  # um, longest gap found
     reasons: list = field(default_factory=list)
 
@@ -44,7 +47,9 @@ class RingResult:
         name = f"ring {self.kind}"
         if not self.passed:
             return f"{self.cell:16} {name:8} FAIL {self.reason}"
-        return (f"{self.cell:16} {name:8} pass closed around {self.fingers} gate fingers, "
+        counts = [(self.fingers, "gate fingers"), (self.bodies, "rppd bodies"), (self.plates, "MIM plates")]
+        held = ", ".join(f"{count} {what}" for count, what in counts if count) or "no device"
+        return (f"{self.cell:16} {name:8} pass closed around {held}, "
                 f"longest contact gap {self.gap:.3f} um against max {self.limit:g} um")
 
 
@@ -119,6 +124,9 @@ def check(path, cell=None, kind="p"):
     result = RingResult(top.name, kind, tech.rule(GAP_RULE))
     ties = tie_diffusion(top, kind)
     gates = (region(top, "GatPoly") & region(top, "Activ")).merged()
+    bodies = (region(top, "GatPoly") & region(top, "SalBlock")).merged()
+    plates = region(top, "MIM").merged()
+    devices = gates + bodies + plates
 
     # the loop
     loops = [polygon for polygon in ties.each() if polygon.holes() == 1]
@@ -131,17 +139,19 @@ def check(path, cell=None, kind="p"):
         else:
             result.reasons.append(f"the {KINDS[kind]} is open: no closed loop")
         return result
-    chosen = max(loops, key=lambda polygon: gates.inside(hole_of(polygon)).count())
+    chosen = max(loops, key=lambda polygon: devices.inside(hole_of(polygon)).count())
     ring, hole = kdb.Region(chosen), hole_of(chosen)
 
-    # fingers inside
+    # devices inside
     result.fingers = gates.inside(hole).count()
-    outside = gates.not_inside(hole)
-    if gates.is_empty():
-        result.reasons.append("no gate finger in the cell")
+    result.bodies = bodies.inside(hole).count()
+    result.plates = plates.inside(hole).count()
+    outside = devices.not_inside(hole)
+    if devices.is_empty():
+        result.reasons.append("no device in the cell: no gate finger, rppd body or MIM plate")
     elif not outside.is_empty():
         centre = outside.bbox().center()
-        result.reasons.append(f"{outside.count()} of {gates.count()} gate fingers outside the ring, "
+        result.reasons.append(f"{outside.count()} of {devices.count()} devices outside the ring, "
                               f"around ({centre.x * dbu:.3f}, {centre.y * dbu:.3f})")
 
     # metal and contacts

@@ -18,58 +18,58 @@ The schematic `cells/laven_opamp/laven_opamp.sch` is typed by `cells/laven_opamp
 <!-- devices, typed by doc/opamp_design.py -->
 | device | role | W (um) | L (um) | nf | ID (uA) | gm/ID (1/V) | Vdsat (mV) | region | gate-resistance noise (%) | ID at tt (uA) | gm/ID at tt (1/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| MA1 | beta multiplier, diode | 4 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.5 | 9.06 |
-| MA2 | beta multiplier, K = 4 | 16 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.47 | 15 |
-| MA3 | beta multiplier, mirror diode | 8.14 | 2 | 2 | 3.55 | 7.4 | 197 | strong | - | 3.48 | 7.52 |
-| MA4 | beta multiplier, mirror | 8.14 | 2 | 2 | 3.55 | 7.4 | 197 | strong | - | 3.5 | 7.51 |
+| MA1 | beta multiplier, diode | 4 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.46 | 9.1 |
+| MA2 | beta multiplier, K = 4 | 16 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.44 | 15.1 |
+| MA3 | beta multiplier, mirror diode | 8.14 | 2 | 2 | 3.55 | 7.4 | 197 | strong | - | 3.44 | 7.55 |
+| MA4 | beta multiplier, mirror | 8.14 | 2 | 2 | 3.55 | 7.4 | 197 | strong | - | 3.46 | 7.55 |
 | MS1 | start-up, injects into the reference | 1 | 1 | 1 | - | - | - | - | - | 1.58e-08 | 26.8 |
-| MS2 | start-up, turns MS1 off once running | 2 | 1 | 1 | - | - | - | - | - | 0.572 | 6.72 |
+| MS2 | start-up, turns MS1 off once running | 2 | 1 | 1 | - | - | - | - | - | 0.572 | 6.76 |
 | MS3 | start-up, weak pull-up | 0.5 | 80 | 1 | - | - | - | - | - | 0.572 | 0.674 |
-| MTP | PMOS pair tail | 40.7 | 2 | 10 | 17.7 | 7.4 | 197 | strong | - | 17.4 | 7.52 |
-| MSW | current switch to the NMOS pair | 20.49 | 1 | 3 | 8.1 | 10.4 | 155 | moderate | - | 0.0061 | 27.7 |
-| MNM1 | switched current, diode | 7.8 | 2 | 2 | 8.1 | 8.5 | 203 | strong | - | 0.0061 | 28.4 |
-| MNM2 | NMOS pair tail | 7.8 | 2 | 2 | 8.1 | 8.5 | 203 | strong | - | 0.00636 | 28.5 |
-| MNM3 | switched current to the top | 7.8 | 2 | 2 | 8.1 | 8.5 | 203 | strong | - | 0.00707 | 28.7 |
-| MPX | top make-up, diode | 16.2 | 2 | 4 | 8.6 | 6.8 | 210 | strong | - | 0.00711 | 25 |
-| MPX1 | top make-up into a1 | 8.1 | 2 | 2 | 4.3 | 6.8 | 210 | strong | - | 0.00354 | 25 |
-| MPX2 | top make-up into a2 | 8.1 | 2 | 2 | 4.3 | 6.8 | 210 | strong | - | 0.00354 | 25 |
-| MVS1 | switch level, diode | 10.05 | 1 | 2 | 3.68 | 10.7 | 152 | moderate | - | 3.67 | 10.8 |
-| MVS3 | switch level, sink | 4 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.67 | 8.94 |
-| MN1 | NMOS input, inp | 80.95 | 0.6 | 10 | 4.08 | 27.2 | 106 | weak | 0.038 | 0.00318 | 31.9 |
-| MN2 | NMOS input, inn | 80.95 | 0.6 | 10 | 4.08 | 27.2 | 106 | weak | - | 0.00318 | 31.9 |
-| MP1 | PMOS input, inp | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | 0.11 | 8.68 | 24.6 |
-| MP2 | PMOS input, inn | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | - | 8.68 | 24.6 |
-| MB1 | Vgs/R reference | 20.19 | 2 | 3 | 4.79 | 14.4 | 139 | moderate | - | 4.77 | 14.5 |
-| MB2 | Vgs/R follower | 8.035 | 2 | 1 | 4.5 | 10.7 | 169 | moderate | - | 4.49 | 10.9 |
-| MB3 | Vgs/R mirror diode | 70.5 | 3 | 10 | 4.5 | 13.1 | 134 | moderate | - | 4.49 | 13.1 |
-| MB4 | Vgs/R mirror | 70.5 | 3 | 10 | 4.5 | 13.1 | 134 | moderate | - | 4.51 | 13.1 |
-| MBK | kick from the beta multiplier | 0.5 | 2 | 1 | - | - | - | - | - | 0.259 | 7.24 |
-| MP3 | top source, a1 | 352.5 | 3 | 50 | 22.5 | 13.1 | 134 | moderate | - | 22.3 | 13.1 |
-| MP4 | top source, a2 | 352.5 | 3 | 50 | 22.5 | 13.1 | 134 | moderate | - | 22.3 | 13.1 |
-| MP5 | top cascode, left | 162 | 2 | 18 | 22.6 | 11.6 | 144 | moderate | - | 22.3 | 11.7 |
-| MP6 | top cascode, right | 162 | 2 | 18 | 22.6 | 11.6 | 144 | moderate | - | 22.3 | 11.7 |
-| MN5 | bottom cascode, left | 40.35 | 2 | 6 | 22.6 | 10.7 | 169 | moderate | - | 22.3 | 10.8 |
-| MN6 | bottom cascode, right | 40.35 | 2 | 6 | 22.6 | 10.7 | 169 | moderate | - | 22.3 | 10.7 |
-| MN3 | bottom mirror, left | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 31 | 11.5 |
-| MN4 | bottom mirror, right | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 31 | 11.5 |
-| MABP | class-AB control, PMOS | 7.92 | 1 | 2 | 11.8 | 6 | 234 | strong | - | 12.4 | 5.88 |
-| MABN | class-AB control, NMOS | 3.98 | 1 | 2 | 10.8 | 8 | 214 | strong | - | 9.96 | 8.77 |
-| MFP | floating source, PMOS | 7.92 | 1 | 2 | 11.8 | 6 | 234 | strong | - | 15.8 | 5.26 |
-| MFN | floating source, NMOS | 3.98 | 1 | 2 | 10.8 | 8 | 214 | strong | - | 6.55 | 10.4 |
-| MOP | output, PMOS | 462.245 | 0.5 | 47 | 77.4 | 17.2 | 118 | moderate | 0.67 | 89.2 | 16.6 |
-| MON | output, NMOS | 171.36 | 0.6 | 18 | 77.4 | 18.8 | 123 | moderate | 0.47 | 89.2 | 18.2 |
-| MBN | stack current, diode | 3.95 | 2 | 2 | 1.81 | 11.5 | 161 | moderate | - | 1.81 | 11.5 |
-| MBNS | stack current from the Vgs/R mirror | 28.2 | 3 | 4 | 1.8 | 13.1 | 134 | moderate | - | 1.81 | 13.1 |
-| MQP1 | PMOS stack, output replica | 8.555 | 0.5 | 1 | 1.43 | 17.2 | 118 | moderate | - | 1.89 | 16 |
-| MQP2 | PMOS stack, control replica | 1.29 | 1 | 1 | 1.92 | 6 | 234 | strong | - | 1.89 | 6.17 |
-| MQPS | PMOS stack, sink | 3.95 | 2 | 2 | 1.81 | 11.5 | 161 | moderate | - | 1.89 | 11.4 |
-| MQN1 | NMOS stack, output replica | 3.515 | 0.6 | 1 | 1.59 | 18.8 | 123 | moderate | - | 1.8 | 18.8 |
-| MQN2 | NMOS stack, control replica | 0.65 | 1 | 1 | 1.77 | 8 | 214 | strong | - | 1.8 | 8.84 |
-| MQNS | NMOS stack, source | 28.2 | 3 | 4 | 1.8 | 13.1 | 134 | moderate | - | 1.8 | 13.1 |
-| MCP | top cascode bias, diode | 1.6 | 2 | 1 | - | - | - | - | - | 1.96 | 4.76 |
-| MCPS | top cascode bias, sink | 3.95 | 2 | 2 | 1.81 | 11.5 | 161 | moderate | - | 1.96 | 11.3 |
-| MCN | bottom cascode bias, diode | 1.2 | 4 | 1 | - | - | - | - | - | 1.81 | 5.31 |
-| MCNS | bottom cascode bias, source | 28.2 | 3 | 4 | 1.8 | 13.1 | 134 | moderate | - | 1.81 | 13.1 |
+| MTP | PMOS pair tail | 40.7 | 2 | 10 | 17.7 | 7.4 | 197 | strong | - | 17.2 | 7.55 |
+| MSW | current switch to the NMOS pair | 20.49 | 1 | 3 | 8.1 | 10.4 | 155 | moderate | - | 0.00598 | 27.7 |
+| MNM1 | switched current, diode | 7.8 | 2 | 2 | 8.1 | 8.5 | 203 | strong | - | 0.00598 | 28.4 |
+| MNM2 | NMOS pair tail | 7.8 | 2 | 2 | 8.1 | 8.5 | 203 | strong | - | 0.00624 | 28.5 |
+| MNM3 | switched current to the top | 7.8 | 2 | 2 | 8.1 | 8.5 | 203 | strong | - | 0.00694 | 28.7 |
+| MPX | top make-up, diode | 16.2 | 2 | 4 | 8.6 | 6.8 | 210 | strong | - | 0.00697 | 25 |
+| MPX1 | top make-up into a1 | 8.1 | 2 | 2 | 4.3 | 6.8 | 210 | strong | - | 0.00347 | 25 |
+| MPX2 | top make-up into a2 | 8.1 | 2 | 2 | 4.3 | 6.8 | 210 | strong | - | 0.00347 | 25 |
+| MVS1 | switch level, diode | 10.05 | 1 | 2 | 3.68 | 10.7 | 152 | moderate | - | 3.63 | 10.8 |
+| MVS3 | switch level, sink | 4 | 2 | 2 | 3.57 | 9 | 194 | strong | - | 3.63 | 8.98 |
+| MN1 | NMOS input, inp | 80.95 | 0.6 | 10 | 4.08 | 27.2 | 106 | weak | 0.038 | 0.00312 | 31.9 |
+| MN2 | NMOS input, inn | 80.95 | 0.6 | 10 | 4.08 | 27.2 | 106 | weak | - | 0.00312 | 31.9 |
+| MP1 | PMOS input, inp | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | 0.11 | 8.58 | 24.6 |
+| MP2 | PMOS input, inn | 614.11 | 1 | 62 | 4.81 | 24 | 103 | weak | - | 8.59 | 24.6 |
+| MB1 | Vgs/R reference | 20.19 | 2 | 3 | 4.79 | 14.4 | 139 | moderate | - | 4.71 | 14.5 |
+| MB2 | Vgs/R follower | 8.035 | 2 | 1 | 4.5 | 10.7 | 169 | moderate | - | 4.44 | 11 |
+| MB3 | Vgs/R mirror diode | 70.5 | 3 | 10 | 4.5 | 13.1 | 134 | moderate | - | 4.44 | 13.2 |
+| MB4 | Vgs/R mirror | 70.5 | 3 | 10 | 4.5 | 13.1 | 134 | moderate | - | 4.46 | 13.2 |
+| MBK | kick from the beta multiplier | 0.5 | 2 | 1 | - | - | - | - | - | 0.256 | 7.27 |
+| MP3 | top source, a1 | 352.5 | 3 | 50 | 22.5 | 13.1 | 134 | moderate | - | 22.1 | 13.2 |
+| MP4 | top source, a2 | 352.5 | 3 | 50 | 22.5 | 13.1 | 134 | moderate | - | 22.1 | 13.2 |
+| MP5 | top cascode, left | 162 | 2 | 18 | 22.6 | 11.6 | 144 | moderate | - | 22.1 | 11.7 |
+| MP6 | top cascode, right | 162 | 2 | 18 | 22.6 | 11.6 | 144 | moderate | - | 22.1 | 11.7 |
+| MN5 | bottom cascode, left | 40.35 | 2 | 6 | 22.6 | 10.7 | 169 | moderate | - | 22.1 | 10.8 |
+| MN6 | bottom cascode, right | 40.35 | 2 | 6 | 22.6 | 10.7 | 169 | moderate | - | 22.1 | 10.8 |
+| MN3 | bottom mirror, left | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 30.6 | 11.6 |
+| MN4 | bottom mirror, right | 116.4 | 3 | 12 | 27.4 | 12.4 | 152 | moderate | - | 30.6 | 11.6 |
+| MABP | class-AB control, PMOS | 7.92 | 1 | 2 | 11.8 | 6 | 234 | strong | - | 12.2 | 5.91 |
+| MABN | class-AB control, NMOS | 3.98 | 1 | 2 | 10.8 | 8 | 214 | strong | - | 9.84 | 8.82 |
+| MFP | floating source, PMOS | 7.92 | 1 | 2 | 11.8 | 6 | 234 | strong | - | 15.6 | 5.29 |
+| MFN | floating source, NMOS | 3.98 | 1 | 2 | 10.8 | 8 | 214 | strong | - | 6.49 | 10.5 |
+| MOP | output, PMOS | 462.245 | 0.5 | 47 | 77.4 | 17.2 | 118 | moderate | 0.67 | 88.2 | 16.7 |
+| MON | output, NMOS | 171.36 | 0.6 | 18 | 77.4 | 18.8 | 123 | moderate | 0.47 | 88.2 | 18.3 |
+| MBN | stack current, diode | 3.95 | 2 | 2 | 1.81 | 11.5 | 161 | moderate | - | 1.79 | 11.6 |
+| MBNS | stack current from the Vgs/R mirror | 28.2 | 3 | 4 | 1.8 | 13.1 | 134 | moderate | - | 1.79 | 13.2 |
+| MQP1 | PMOS stack, output replica | 8.555 | 0.5 | 1 | 1.43 | 17.2 | 118 | moderate | - | 1.87 | 16 |
+| MQP2 | PMOS stack, control replica | 1.29 | 1 | 1 | 1.92 | 6 | 234 | strong | - | 1.87 | 6.2 |
+| MQPS | PMOS stack, sink | 3.95 | 2 | 2 | 1.81 | 11.5 | 161 | moderate | - | 1.87 | 11.5 |
+| MQN1 | NMOS stack, output replica | 3.515 | 0.6 | 1 | 1.59 | 18.8 | 123 | moderate | - | 1.78 | 18.9 |
+| MQN2 | NMOS stack, control replica | 0.65 | 1 | 1 | 1.77 | 8 | 214 | strong | - | 1.78 | 8.89 |
+| MQNS | NMOS stack, source | 28.2 | 3 | 4 | 1.8 | 13.1 | 134 | moderate | - | 1.78 | 13.2 |
+| MCP | top cascode bias, diode | 1.6 | 2 | 1 | - | - | - | - | - | 1.94 | 4.78 |
+| MCPS | top cascode bias, sink | 3.95 | 2 | 2 | 1.81 | 11.5 | 161 | moderate | - | 1.93 | 11.4 |
+| MCN | bottom cascode bias, diode | 1.2 | 4 | 1 | - | - | - | - | - | 1.79 | 5.34 |
+| MCNS | bottom cascode bias, source | 28.2 | 3 | 4 | 1.8 | 13.1 | 134 | moderate | - | 1.79 | 13.2 |
 
 W, L and nf come from `laven.sizing.size(design.BUDGET)` of cells/laven_opamp/design.py. ID, gm/ID and Vdsat are the budget's, from the tt tables at |Vds| = 1 V, a ratio device taking its current from the drawn widths. The gate-resistance share is computed for the devices whose fingers the noise sets. The last two columns are the operating point of the follower at VDD/2 at tt.
 <!-- end of devices -->
@@ -82,21 +82,21 @@ The layout draws matched devices as common-centroid groups, so the sizing gives 
 - MB3 has 10 fingers of 7.05 um, so that MBNS, MQNS and MCNS at 0.4 of it are 4 whole fingers, MB4 10 and MP3/MP4 50 each.
 - MA3, MNM1, MBN and MA1 have 2 fingers and MPX 4, so that every copy of them is a whole number of units (MPX1 and MPX2 are one unit each).
 
-The widths stay within 0.1 % of the first sizing. The class-AB control devices in two fingers shift the translinear loops, and the output quiescent current at tt rises from 78.8 to 89.2 uA, the total from 171 to 181 uA. Every row still holds at the six corners (section Rows at every corner), with the least phase margin 59.7 deg at ff_hot.
+The widths stay within 0.1 % of the first sizing. The class-AB control devices in two fingers shift the translinear loops, and the output quiescent current at tt rises from 78.8 to about 88 uA, the total from 171 to 179 uA. Every row still holds at the six corners (section Rows at every corner), with the least phase margin 59.7 deg at ff_hot.
 
 ## Current budget
 
 <!-- budget, typed by doc/opamp_design.py -->
 | block | devices drawing from VDD | architecture (uA) | sizing rows (uA) | tt (uA) | ff_hot (uA) |
 |---|---|---|---|---|---|
-| bias and start-up | MA3, MA4, MS3, MVS1, MB3, MB4, MBK | 15 | 19.8 | 20.5 | 24.1 |
-| input tails | MTP, MPX, MPX1, MPX2 | 40 | 34.9 | 17.4 | 26.3 |
-| summing circuit | MP3, MP4 | 50 | 45.0 | 44.7 | 38.0 |
-| class-AB control | MBNS, MQP1, MQNS, MCP, MCNS | 15 | 6.8 | 9.3 | 7.9 |
-| output quiescent | MOP | 70 | 77.4 | 89.2 | 89.1 |
-| total | | 190, at most 250 at ff_hot | 184.0 | 181.0 | 185.3 |
+| bias and start-up | MA3, MA4, MS3, MVS1, MB3, MB4, MBK | 15 | 19.8 | 20.3 | 23.8 |
+| input tails | MTP, MPX, MPX1, MPX2 | 40 | 34.9 | 17.2 | 26.0 |
+| summing circuit | MP3, MP4 | 50 | 45.0 | 44.1 | 37.5 |
+| class-AB control | MBNS, MQP1, MQNS, MCP, MCNS | 15 | 6.8 | 9.2 | 7.8 |
+| output quiescent | MOP | 70 | 77.4 | 88.2 | 88.0 |
+| total | | 190, at most 250 at ff_hot | 184.0 | 178.9 | 183.1 |
 
-Each block sums the drain currents of its devices whose source is vdd, in the follower at VDD/2 with 10 kOhm and 10 pF to VDD/2. The VDD current of the same operating point is 181.0 uA at tt and 185.3 uA at ff_hot, and the block sums lie 0.000 % and 0.010 % from it, where the generator allows 1 %. Width-sized devices carry no current in the sizing rows.
+Each block sums the drain currents of its devices whose source is vdd, in the follower at VDD/2 with 10 kOhm and 10 pF to VDD/2. The VDD current of the same operating point is 178.9 uA at tt and 183.2 uA at ff_hot, and the block sums lie 0.000 % and 0.009 % from it, where the generator allows 1 %. Width-sized devices carry no current in the sizing rows.
 <!-- end of budget -->
 
 ## Hand estimates
@@ -104,32 +104,32 @@ Each block sums the drain currents of its devices whose source is vdd, in the fo
 <!-- estimates, typed by doc/opamp_design.py -->
 | figure | formula | estimate | simulated at tt | estimate against simulated |
 |---|---|---|---|---|
-| DC gain (dB) | 20 log10((gm_MN1 + gm_MP1) R_node A_out) | 93.3 | 95.9 | -2.7 dB |
-| UGB (MHz) | (gm_MN1 + gm_MP1) / (2 pi (Cmn + Cmp)) | 8.00 | 7.58 | x1.06 |
-| phase margin (deg) | 90 - atan(UGB / p2) | 78.7 | 68.9 | +9.8 deg |
+| DC gain (dB) | 20 log10((gm_MN1 + gm_MP1) R_node A_out) | 93.2 | 95.9 | -2.7 dB |
+| UGB (MHz) | (gm_MN1 + gm_MP1) / (2 pi (Cmn + Cmp)) | 7.94 | 7.53 | x1.05 |
+| phase margin (deg) | 90 - atan(UGB / p2) | 78.6 | 68.9 | +9.7 deg |
 | PSRR(VDD) at 100 kHz (dB) | 20 log10(UGB / 100 kHz) - 20 log10(Cmp / (Cmn + Cmp)) | 58.1 | 56.3 | +1.8 dB |
-| quiescent current (uA) | sum of the sizing rows' ID whose source is vdd | 184.0 | 181.0 | x1.02 |
-| swing gap to VSS (V) | 2 / (gm/ID)_MON at ID = (VDD/2 - gap) / 10 kOhm + ID_MON | 0.151 | 0.169 | x0.89 |
-| swing gap to VDD (V) | 2 / (gm/ID)_MOP at ID = (VDD/2 - gap) / 10 kOhm + ID_MOP | 0.163 | 0.125 | x1.30 |
-| input noise at 100 kHz (nV/rtHz) | sqrt(8 k T gamma (gm_MN1 + gm_MP1 + gm_MP4 + gm_MN4 + gm_MPX2)) / (gm_MN1 + gm_MP1) | 20.5 | 25.3 | x0.81 |
-| slew rate (V/us) | ID_MTP / (Cmn + Cmp) | 4.09 | 3.85 | x1.06 |
-| start-up after the ramp (us) | 0 once VDD passes Vgs_MA1 + abs(Vgs_MA3) within the 100 us ramp | 0 (VDD = 1.66 V at 50.3 us) | 0.0 | +0.0 us |
+| quiescent current (uA) | sum of the sizing rows' ID whose source is vdd | 184.0 | 178.9 | x1.03 |
+| swing gap to VSS (V) | 2 / (gm/ID)_MON at ID = (VDD/2 - gap) / 10 kOhm + ID_MON | 0.151 | 0.165 | x0.91 |
+| swing gap to VDD (V) | 2 / (gm/ID)_MOP at ID = (VDD/2 - gap) / 10 kOhm + ID_MOP | 0.162 | 0.124 | x1.31 |
+| input noise at 100 kHz (nV/rtHz) | sqrt(8 k T gamma (gm_MN1 + gm_MP1 + gm_MP4 + gm_MN4 + gm_MPX2)) / (gm_MN1 + gm_MP1) | 20.6 | 25.5 | x0.81 |
+| slew rate (V/us) | ID_MTP / (Cmn + Cmp) | 4.05 | 3.81 | x1.06 |
+| start-up after the ramp (us) | 0 once VDD passes Vgs_MA1 + abs(Vgs_MA3) within the 100 us ramp | 0 (VDD = 1.66 V at 50.2 us) | 0.0 | +0.0 us |
 
 | quantity | formula | value at tt |
 |---|---|---|
-| gm_MN1 + gm_MP1 | | 0.1 + 213.5 uS |
-| Cmn, Cmp | w l 1.5 fF/um2 of CMN and CMP | 3.825, 0.425 pF |
-| R_up | (gm_MP6 / gds_MP6) / (gds_MP4 + gds_MPX2 + gds_MN1) | 933.0 MOhm |
-| R_down | (gm_MN6 / gds_MN6) / (gds_MN4 + gds_MP1) | 8.9 MOhm |
-| R_node | R_up R_down / (R_up + R_down) | 8.8 MOhm |
-| A_out | (gm_MOP + gm_MON) / (1 / 10 kOhm + gds_MOP + gds_MON) | 24.4 |
-| C1 | cgg_MOP + cgg_MON | 0.718 pF |
-| p2 | (gm_MOP + gm_MON) Cm / (2 pi (CL (C1 + Cm) + C1 Cm)), Cm = Cmn + Cmp, CL = 10 pF | 39.86 MHz |
-| ID_MON, ID_MOP at the gaps | (VDD/2 - gap) / 10 kOhm + ID at VDD/2 | 239.1, 237.9 uA |
-| (gm/ID)_MON, (gm/ID)_MOP at the gaps | tt sizing table of the device's L at ID/W | 13.24, 12.29 1/V |
-| gm_MP4 + gm_MN4 + gm_MPX2 | | 292.7 + 357.6 + 0.1 uS |
-| ID_MTP | | 17.4 uA |
-| Vgs_MA1 + abs(Vgs_MA3) | | 0.776 + 0.883 V |
+| gm_MN1 + gm_MP1 | | 0.1 + 211.4 uS |
+| Cmn, Cmp | w l 1.5 fF/um2 of CMN and CMP | 3.822, 0.417 pF |
+| R_up | (gm_MP6 / gds_MP6) / (gds_MP4 + gds_MPX2 + gds_MN1) | 937.9 MOhm |
+| R_down | (gm_MN6 / gds_MN6) / (gds_MN4 + gds_MP1) | 9.0 MOhm |
+| R_node | R_up R_down / (R_up + R_down) | 8.9 MOhm |
+| A_out | (gm_MOP + gm_MON) / (1 / 10 kOhm + gds_MOP + gds_MON) | 24.2 |
+| C1 | cgg_MOP + cgg_MON | 0.717 pF |
+| p2 | (gm_MOP + gm_MON) Cm / (2 pi (CL (C1 + Cm) + C1 Cm)), Cm = Cmn + Cmp, CL = 10 pF | 39.55 MHz |
+| ID_MON, ID_MOP at the gaps | (VDD/2 - gap) / 10 kOhm + ID at VDD/2 | 238.1, 237.0 uA |
+| (gm/ID)_MON, (gm/ID)_MOP at the gaps | tt sizing table of the device's L at ID/W | 13.26, 12.31 1/V |
+| gm_MP4 + gm_MN4 + gm_MPX2 | | 290.2 + 354.7 + 0.1 uS |
+| ID_MTP | | 17.2 uA |
+| Vgs_MA1 + abs(Vgs_MA3) | | 0.775 + 0.882 V |
 
 ID, Vgs, gm, gds and cgg are PSP's at the operating point of the follower at VDD/2 at tt; PSP's cgg leaves out the overlaps. R_node and with it the gain leave out the class-AB control transistors between gp and gn. The phase margin leaves out every pole above p2, so it is an upper bound. The simulated bandwidth and phase margin are the least of the follower at 0.3 V, VDD/2 and VDD - 0.3 V, the estimates are at VDD/2. The quiescent estimate leaves out MS3, MBK and MCP, sized by width, with no budget current.
 
@@ -145,23 +145,23 @@ The rows below come from `signoff run signoff/laven_opamp.toml` on the schematic
 <!-- rows, typed by doc/opamp_design.py -->
 | row | limit | tt | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 80 dB | 95.95 | 91.58 | 97.96 | 89.77 | 96.68 | 95.15 |
-| unity_gain_bandwidth | at least 5 MHz | 7.582 | 5.794 | 10.4 | 8.73 | 7.714 | 7.447 |
-| phase_margin | at least 55 deg | 68.9 | 69.23 | 64.15 | 59.7 | 68.92 | 68.84 |
-| psrr_vdd | at least 50 dB | 56.31 | 54.24 | 59 | 57.96 | 56.44 | 56.17 |
-| swing_low | at most 0.2 V | 0.1692 | 0.1751 | 0.15 | 0.1717 | 0.168 | 0.1626 |
-| swing_high | at most 0.2 V | 0.1247 | 0.1375 | 0.114 | 0.1555 | 0.1258 | 0.1235 |
-| quiescent_current | at most 300 uA | 181 | 165 | 186.4 | 185.3 | 186.2 | 175.5 |
-| input_noise | at most 40 nV/rtHz | 25.33 | 30.01 | 19.99 | 24.44 | 25.19 | 25.44 |
+| dc_gain | at least 80 dB | 95.85 | 91.53 | 97.84 | 89.7 | 96.58 | 95.06 |
+| unity_gain_bandwidth | at least 5 MHz | 7.528 | 5.811 | 10.25 | 8.672 | 7.66 | 7.393 |
+| phase_margin | at least 55 deg | 68.93 | 69.08 | 64.36 | 59.71 | 68.95 | 68.88 |
+| psrr_vdd | at least 50 dB | 56.35 | 54.41 | 58.97 | 58.01 | 56.48 | 56.21 |
+| swing_low | at most 0.2 V | 0.1649 | 0.1747 | 0.1495 | 0.1711 | 0.1674 | 0.1621 |
+| swing_high | at most 0.2 V | 0.1241 | 0.1368 | 0.1134 | 0.1545 | 0.1252 | 0.1228 |
+| quiescent_current | at most 300 uA | 178.9 | 163.9 | 183.6 | 183.2 | 184.1 | 173.5 |
+| input_noise | at most 40 nV/rtHz | 25.45 | 29.94 | 20.22 | 24.56 | 25.32 | 25.57 |
 | startup | at most 50 us | 0 | 0 | 0 | 0 | 0 | 0 |
-| quiescent_current_mismatch | at most 300 uA | 202.7 (worst of 30 samples, sample 17) | not measured | not measured | not measured | not measured | not measured |
-| offset_sigma (stretch) | at most 2 mV | 0.8406 (sigma of 30 samples) | not measured | not measured | not measured | not measured | not measured |
-| gm_variation (stretch) | at most 15 % | 12.81 | 11.91 | 13.8 | 9.621 | 12.4 | 13.8 |
-| cmrr (stretch) | at least 70 dB | 63.35 (worst of 30 samples, sample 29) | not measured | not measured | not measured | not measured | not measured |
-| slew_rate (stretch) | at least 3 V/us | 3.846 | 4 | 4.172 | 6.336 | 3.883 | 3.811 |
+| quiescent_current_mismatch | at most 300 uA | 199.8 (worst of 30 samples, sample 17) | not measured | not measured | not measured | not measured | not measured |
+| offset_sigma (stretch) | at most 2 mV | 0.8425 (sigma of 30 samples) | not measured | not measured | not measured | not measured | not measured |
+| gm_variation (stretch) | at most 15 % | 12.75 | 11.67 | 13.91 | 9.491 | 12.33 | 13.85 |
+| cmrr (stretch) | at least 70 dB | 63.33 (worst of 30 samples, sample 29) | not measured | not measured | not measured | not measured | not measured |
+| slew_rate (stretch) | at least 3 V/us | 3.813 | 4.011 | 4.092 | 6.286 | 3.85 | 3.779 |
 | area (stretch) | at most 40000 um2 | not measured | not measured | not measured | not measured | not measured | not measured |
-| psrr_vss (stretch) | no limit | 38.83 | 36.55 | 41.66 | 40.64 | 38.98 | 38.68 |
-| logic_ripple (stretch) | no limit | 1.253 | 1.482 | 1.103 | 1.475 | 1.24 | 1.268 |
+| psrr_vss (stretch) | no limit | 38.75 | 36.56 | 41.51 | 40.57 | 38.9 | 38.6 |
+| logic_ripple (stretch) | no limit | 1.242 | 1.463 | 1.098 | 1.456 | 1.228 | 1.258 |
 
 From `signoff run signoff/laven_opamp.toml` (signoff 1.6c, verdict OPEN) of 2026-12-24, on the schematic, typed by doc/opamp_design.py.
 <!-- end of rows -->
@@ -171,7 +171,7 @@ From `signoff run signoff/laven_opamp.toml` (signoff 1.6c, verdict OPEN) of 2026
 The crossings run outside CI with `make crossings`: every bench that feeds a binding row, on the schematic, at VDD = 3.0 and 3.3 V for ss and ff at -40 and 125 C, tt at 125 C with rppd bcs, ss with rppd and MIM bcs, and ff with rppd and MIM wcs. The same script holds the largest abs(Vgs) and abs(Vds) of every device over those runs to 3.3 V (T4).
 
 <!-- crossings, typed by laven/crossings.py -->
-Run on 2026-12-24 11:05 with signoff 1.6c: `python -m laven.crossings --config signoff/laven_opamp.toml --range full --schematic --voltages loop,swing,startup --target doc/opamp_design.md`, 14 crossings of the full range, benches dc, loop, noise, psrr, startup, swing on the schematics through `signoff sim build/crossings/laven_opamp/crossings.toml BENCH --schematic --corner C --samples 0 -j 1`, in 1.5 min on 4 workers.
+Run on 2026-12-24 12:00 with signoff 1.6c: `python -m laven.crossings --config signoff/laven_opamp.toml --range full --schematic --voltages loop,swing,startup --target doc/opamp_design.md --workers 2`, 14 crossings of the full range, benches dc, loop, noise, psrr, startup, swing on the schematics through `signoff sim build/crossings/laven_opamp/crossings.toml BENCH --schematic --corner C --samples 0 -j 1`, in 2.3 min on 2 workers.
 
 | crossing | MOS | rppd | MIM | temperature | VDD | corner |
 |---|---|---|---|---|---|---|
@@ -194,20 +194,20 @@ The figure of each binding row at each crossing follows, with a miss in bold. A 
 
 | crossing | dc_gain (>= 80 dB) | unity_gain_bandwidth (>= 5 MHz) | phase_margin (>= 55 deg) | psrr_vdd (>= 50 dB) | swing_low (<= 0.2 V) | swing_high (<= 0.2 V) | quiescent_current (<= 300 uA) | input_noise (<= 40 nV/rtHz) | startup (<= 50 us) | quiescent_current_mismatch (<= 300 uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | 95.33 | 6.856 | 71.79 | 55.53 | 0.1278 | 0.09799 | 144.4 | 24.25 | 0 | 144.4 |
-| ss_cold_3v3 | 96.04 | 6.961 | 71.77 | 55.61 | 0.1349 | 0.1029 | 150.5 | 23.86 | 0 | 150.5 |
-| ss_hot_3v0 | 91.02 | 5.786 | 68.86 | 55.58 | 0.1641 | 0.1284 | 158.7 | 29.44 | 0 | 158.7 |
-| ss_hot | 91.12 | 5.8 | 69.06 | 54.23 | 0.1696 | 0.1354 | 160 | 29.98 | 0 | 160 |
-| ff_cold_3v0 | 95.6 | 10.57 | 62.49 | 59.15 | 0.1292 | 0.1023 | 165.2 | 19.72 | 0 | 165.2 |
-| ff_cold | 96.61 | 10.69 | 62.56 | 59.27 | 0.1361 | 0.1089 | 171.9 | 19.41 | 0 | 171.9 |
-| ff_hot_3v0 | 88.47 | 8.645 | 57.91 | 59.7 | 0.166 | 0.1418 | 178.1 | 23.98 | 0 | 178.1 |
-| ff_hot | 89.14 | 8.72 | 59.35 | 57.91 | 0.1663 | 0.1542 | 179.1 | 24.46 | 0 | 179.1 |
-| tt_hot_rbcs_3v0 | 91.87 | 8.058 | 62.32 | 60.6 | 0.1704 | 0.143 | 195.1 | 23.77 | 0 | 195.1 |
-| tt_hot_rbcs_3v3 | 91.63 | 8.137 | 62.5 | 57.92 | 0.1717 | 0.1523 | 192.8 | 24.64 | 0 | 192.8 |
-| ss_rbcs_cbcs_3v0 | 97.51 | 9.768 | 63.71 | 60.78 | 0.1579 | 0.1235 | 199.6 | 22.49 | 0 | 199.6 |
-| ss_rbcs_cbcs_3v3 | 97.24 | 9.868 | 64.85 | 58.8 | 0.1651 | 0.1288 | 201.5 | 23.21 | 0 | 201.5 |
-| ff_rwcs_cwcs_3v0 | 91.91 | 6.099 | 70.58 | 54.36 | 0.1402 | 0.106 | 140.9 | 26.84 | 0 | 140.9 |
-| ff_rwcs_cwcs_3v3 | 93.19 | 6.199 | 70.46 | 54.51 | 0.1474 | 0.1148 | 146.3 | 26.39 | 0 | 146.3 |
+| ss_cold_3v0 | 96.62 | 6.595 | 72.84 | 55.19 | 0.141 | 0.102 | 155.2 | 25.08 | 0 | 155.2 |
+| ss_cold_3v3 | 97.33 | 6.715 | 72.73 | 55.32 | 0.1487 | 0.1072 | 162.5 | 24.63 | 0 | 162.5 |
+| ss_hot_3v0 | 91.5 | 5.785 | 69.09 | 55.6 | 0.1696 | 0.1303 | 163.5 | 29.46 | 0 | 163.5 |
+| ss_hot | 91.58 | 5.793 | 69.23 | 54.24 | 0.1751 | 0.1374 | 165 | 30.01 | 0 | 165 |
+| ff_cold_3v0 | 96.97 | 10.27 | 64.19 | 58.85 | 0.1431 | 0.1068 | 178.4 | 20.33 | 0 | 178.4 |
+| ff_cold | 97.96 | 10.4 | 64.15 | 59 | 0.15 | 0.114 | 186.4 | 19.99 | 0 | 186.4 |
+| ff_hot_3v0 | 89.15 | 8.655 | 58.36 | 59.82 | 0.172 | 0.1431 | 184.1 | 23.93 | 0 | 184.1 |
+| ff_hot | 89.77 | 8.73 | 59.7 | 57.96 | 0.1717 | 0.1555 | 185.3 | 24.44 | 0 | 185.3 |
+| tt_hot_rbcs_3v0 | 92.44 | 8.068 | 62.69 | 60.73 | 0.1762 | 0.1447 | 201.3 | 23.72 | 0 | 201.3 |
+| tt_hot_rbcs_3v3 | 92.17 | 8.147 | 62.76 | 58 | 0.1773 | 0.1541 | 199.2 | 24.6 | 0 | 199.2 |
+| ss_rbcs_cbcs_3v0 | 98.17 | 9.622 | 64.74 | 60.26 | 0.1681 | 0.1272 | 208.7 | 23.03 | 0 | 208.7 |
+| ss_rbcs_cbcs_3v3 | 98.03 | 9.669 | 65.76 | 58.59 | 0.1755 | 0.1328 | 212.5 | 23.62 | 0 | 212.5 |
+| ff_rwcs_cwcs_3v0 | 92.84 | 5.99 | 71.18 | 54.22 | 0.1499 | 0.1094 | 149.1 | 27.26 | 0 | 149.1 |
+| ff_rwcs_cwcs_3v3 | 94.1 | 6.093 | 71.03 | 54.37 | 0.1568 | 0.1186 | 155.2 | 26.8 | 0 | 155.2 |
 
 Device voltages of laven_opamp come from our own ngspice runs of build/netlist/laven_opamp.spice with the decks of loop, swing, startup at every crossing, taken at every point of their operating points, sweeps and transients, and each is held to 3.3 V. Where equal values occur, the first crossing is named.
 
@@ -218,66 +218,66 @@ Device voltages of laven_opamp come from our own ngspice runs of build/netlist/l
 
 | device | model | largest abs(Vgs) | where | largest abs(Vds) | where |
 |---|---|---|---|---|---|
-| XMA1 | sg13_hv_nmos | 0.848 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.848 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMA2 | sg13_hv_nmos | 0.757 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.397 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
-| XMA3 | sg13_hv_pmos | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMA4 | sg13_hv_pmos | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.588 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
-| XMS1 | sg13_hv_nmos | 0.814 V | ss_cold_3v3 startup xdut, time = 2.845e-05 | 2.488 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
-| XMS2 | sg13_hv_nmos | 0.848 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.814 V | ss_cold_3v3 startup xdut, time = 2.845e-05 |
+| XMA1 | sg13_hv_nmos | 0.844 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.844 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
+| XMA2 | sg13_hv_nmos | 0.754 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.402 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
+| XMA3 | sg13_hv_pmos | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
+| XMA4 | sg13_hv_pmos | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.591 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
+| XMS1 | sg13_hv_nmos | 0.815 V | ss_cold_3v3 startup xdut, time = 2.846e-05 | 2.492 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
+| XMS2 | sg13_hv_nmos | 0.844 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.815 V | ss_cold_3v3 startup xdut, time = 2.846e-05 |
 | XMS3 | sg13_hv_pmos | 3.300 V | ss_cold_3v3 loop xlow | 3.290 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
-| XMTP | sg13_hv_pmos | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.886 V | ff_hot loop xlow |
-| XMSW | sg13_hv_pmos | 1.164 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.225 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
-| XMNM1 | sg13_hv_nmos | 0.984 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.984 V | ss_rbcs_cbcs_3v3 loop xhigh |
-| XMNM2 | sg13_hv_nmos | 0.984 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.108 V | ff_hot loop xhigh |
-| XMNM3 | sg13_hv_nmos | 0.984 V | ss_rbcs_cbcs_3v3 loop xhigh | 3.250 V | ss_rbcs_cbcs_3v3 loop xlow |
-| XMPX | sg13_hv_pmos | 1.144 V | ss_rbcs_cbcs_3v3 loop xhigh | 1.144 V | ss_rbcs_cbcs_3v3 loop xhigh |
-| XMPX1 | sg13_hv_pmos | 1.144 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.942 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
-| XMPX2 | sg13_hv_pmos | 1.144 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.942 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
-| XMVS1 | sg13_hv_pmos | 0.866 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.866 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMVS3 | sg13_hv_nmos | 0.848 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.887 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 2.026 |
-| XMN1 | sg13_hv_nmos | 1.063 V | ss_cold_3v3 loop xhigh | 2.947 V | ff_cold loop xlow |
-| XMN2 | sg13_hv_nmos | 1.380 V | ss_cold_3v3 startup xdut, time = 3.103e-05 | 2.947 V | ff_cold loop xlow |
-| XMP1 | sg13_hv_pmos | 1.343 V | ss_cold_3v3 loop xlow | 2.754 V | ss_cold_3v3 loop xhigh |
-| XMP2 | sg13_hv_pmos | 1.343 V | ss_cold_3v3 loop xlow | 2.753 V | ss_cold_3v3 loop xhigh |
-| XMB1 | sg13_hv_nmos | 0.756 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.784 V | ss_cold_3v3 startup xdut, time = 5.84e-05 |
-| XMB2 | sg13_hv_nmos | 1.029 V | ss_cold_3v3 startup xdut, time = 5.75e-05 | 2.233 V | ff_hot startup xdut, time = 0.0001012 |
-| XMB3 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMB4 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.048 V | ff_hot startup xdut, time = 0.0001012 |
-| XMBK | sg13_hv_pmos | 0.969 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.048 V | ff_hot startup xdut, time = 0.0001012 |
-| XMP3 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.942 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
-| XMP4 | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.942 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
-| XMP5 | sg13_hv_pmos | 0.964 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.889 V | ss_cold_3v3 startup xdut, time = 3.103e-05 |
-| XMP6 | sg13_hv_pmos | 0.995 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.852 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 |
-| XMN5 | sg13_hv_nmos | 0.874 V | ss_cold_3v3 startup xdut, time = 6.79e-05 | 0.705 V | ss_cold_3v3 startup xdut, time = 3.13e-05 |
-| XMN6 | sg13_hv_nmos | 0.893 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 2.818 V | ss_cold_3v3 swing xdut, v-sweep = 3.3 |
-| XMN3 | sg13_hv_nmos | 0.791 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.775 V | ss_cold_3v3 startup xdut, time = 3.16e-05 |
-| XMN4 | sg13_hv_nmos | 0.791 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.923 V | ss_cold_3v3 startup xdut, time = 3.14e-05 |
-| XMABP | sg13_hv_pmos | 1.954 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.323 V | ff_hot swing xdut, v-sweep = 1.691 |
-| XMABN | sg13_hv_nmos | 1.573 V | ff_hot swing xdut, v-sweep = 3.3 | 2.323 V | ff_hot swing xdut, v-sweep = 1.691 |
-| XMFP | sg13_hv_pmos | 1.429 V | ss_cold_3v0 swing xdut, v-sweep = 5.485e-14 | 2.316 V | ff_hot swing xdut, v-sweep = 3.3 |
-| XMFN | sg13_hv_nmos | 1.059 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.316 V | ff_hot swing xdut, v-sweep = 3.3 |
+| XMTP | sg13_hv_pmos | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.886 V | ff_hot loop xlow |
+| XMSW | sg13_hv_pmos | 1.158 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.235 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
+| XMNM1 | sg13_hv_nmos | 0.982 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.982 V | ss_rbcs_cbcs_3v3 loop xhigh |
+| XMNM2 | sg13_hv_nmos | 0.982 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.108 V | ff_hot loop xhigh |
+| XMNM3 | sg13_hv_nmos | 0.982 V | ss_rbcs_cbcs_3v3 loop xhigh | 3.263 V | ss_rbcs_cbcs_3v3 loop xlow |
+| XMPX | sg13_hv_pmos | 1.138 V | ss_rbcs_cbcs_3v3 loop xhigh | 1.138 V | ss_rbcs_cbcs_3v3 loop xhigh |
+| XMPX1 | sg13_hv_pmos | 1.138 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.941 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
+| XMPX2 | sg13_hv_pmos | 1.138 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.941 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
+| XMVS1 | sg13_hv_pmos | 0.863 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.863 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XMVS3 | sg13_hv_nmos | 0.844 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.897 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 0.357 |
+| XMN1 | sg13_hv_nmos | 1.062 V | ss_cold_3v3 loop xhigh | 2.947 V | ff_cold loop xlow |
+| XMN2 | sg13_hv_nmos | 1.379 V | ss_cold_3v3 startup xdut, time = 3.094e-05 | 2.947 V | ff_cold loop xlow |
+| XMP1 | sg13_hv_pmos | 1.342 V | ss_cold_3v3 loop xlow | 2.766 V | ss_cold_3v3 loop xhigh |
+| XMP2 | sg13_hv_pmos | 1.342 V | ss_cold_3v3 loop xlow | 2.766 V | ss_cold_3v3 loop xhigh |
+| XMB1 | sg13_hv_nmos | 0.756 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.784 V | ss_cold_3v3 startup xdut, time = 5.844e-05 |
+| XMB2 | sg13_hv_nmos | 1.029 V | ss_cold_3v3 startup xdut, time = 5.744e-05 | 2.233 V | ff_hot startup xdut, time = 0.0001012 |
+| XMB3 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 |
+| XMB4 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 2.048 V | ff_hot startup xdut, time = 0.0001012 |
+| XMBK | sg13_hv_pmos | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.048 V | ff_hot startup xdut, time = 0.0001012 |
+| XMP3 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 0.941 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
+| XMP4 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 0.941 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
+| XMP5 | sg13_hv_pmos | 0.964 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.897 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
+| XMP6 | sg13_hv_pmos | 0.994 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.852 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 |
+| XMN5 | sg13_hv_nmos | 0.874 V | ss_cold_3v3 startup xdut, time = 6.684e-05 | 0.705 V | ss_cold_3v3 startup xdut, time = 3.131e-05 |
+| XMN6 | sg13_hv_nmos | 0.892 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 2.812 V | ss_cold_3v3 swing xdut, v-sweep = 3.3 |
+| XMN3 | sg13_hv_nmos | 0.790 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.772 V | ss_cold_3v3 startup xdut, time = 3.161e-05 |
+| XMN4 | sg13_hv_nmos | 0.790 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.924 V | ss_cold_3v3 startup xdut, time = 3.141e-05 |
+| XMABP | sg13_hv_pmos | 1.951 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.313 V | ff_hot swing xdut, v-sweep = 1.751 |
+| XMABN | sg13_hv_nmos | 1.575 V | ff_hot swing xdut, v-sweep = 3.3 | 2.313 V | ff_hot swing xdut, v-sweep = 1.751 |
+| XMFP | sg13_hv_pmos | 1.420 V | ss_cold_3v0 swing xdut, v-sweep = 5.485e-14 | 2.308 V | ff_hot swing xdut, v-sweep = 3.3 |
+| XMFN | sg13_hv_nmos | 1.059 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.308 V | ff_hot swing xdut, v-sweep = 3.3 |
 | XMOP | sg13_hv_pmos | 3.029 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 3.299 V | ff_cold swing xdut, v-sweep = 3.3 |
 | XMON | sg13_hv_nmos | 2.993 V | ss_rbcs_cbcs_3v3 swing xdut, v-sweep = 3.3 | 3.298 V | ff_cold swing xdut, v-sweep = 7.128e-14 |
-| XMBN | sg13_hv_nmos | 0.809 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.809 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMBNS | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.727 V | ff_hot startup xdut, time = 0.0001013 |
+| XMBN | sg13_hv_nmos | 0.806 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.806 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XMBNS | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 2.728 V | ff_hot startup xdut, time = 0.0001013 |
 | XMQP1 | sg13_hv_pmos | 0.781 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.781 V | ss_cold_3v3 startup xdut, time = 0.0001 |
 | XMQP2 | sg13_hv_pmos | 1.365 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.365 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMQPS | sg13_hv_nmos | 0.809 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.845 V | ff_hot startup xdut, time = 0.0001011 |
-| XMQN1 | sg13_hv_nmos | 0.759 V | ss_cold_3v3 startup xdut, time = 9.99e-05 | 0.759 V | ss_cold_3v3 startup xdut, time = 9.99e-05 |
-| XMQN2 | sg13_hv_nmos | 1.059 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.059 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMQNS | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.932 V | ff_hot startup xdut, time = 0.0001013 |
-| XMCP | sg13_hv_pmos | 1.153 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.153 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMCPS | sg13_hv_nmos | 0.809 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.389 V | ff_hot startup xdut, time = 0.0001021 |
+| XMQPS | sg13_hv_nmos | 0.806 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.844 V | ff_hot startup xdut, time = 0.0001011 |
+| XMQN1 | sg13_hv_nmos | 0.759 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.759 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XMQN2 | sg13_hv_nmos | 1.059 V | ss_rbcs_cbcs_3v3 startup xdut, time = 9.998e-05 | 1.059 V | ss_rbcs_cbcs_3v3 startup xdut, time = 9.998e-05 |
+| XMQNS | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 1.932 V | ff_hot startup xdut, time = 0.0001013 |
+| XMCP | sg13_hv_pmos | 1.154 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.154 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
+| XMCPS | sg13_hv_nmos | 0.806 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.388 V | ff_hot startup xdut, time = 0.0001023 |
 | XMCN | sg13_hv_nmos | 1.048 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.048 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMCNS | sg13_hv_pmos | 0.861 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.464 V | ff_hot startup xdut, time = 0.0001007 |
+| XMCNS | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 2.464 V | ff_hot startup xdut, time = 0.000101 |
 
 | device | model | largest voltage across | where |
 |---|---|---|---|
 | XRA | rppd | 0.131 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
-| XRS | rppd | 0.988 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS | rppd | 0.993 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
 | XRB | rppd | 0.756 V | ss_cold_3v3 startup xdut, time = 0.0001 |
 | XCMN | cap_cmim | 3.154 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
-| XCMP | cap_cmim | 3.131 V | ss_rbcs_cbcs_3v3 swing xdut, v-sweep = 3.3 |
+| XCMP | cap_cmim | 3.130 V | ss_rbcs_cbcs_3v3 swing xdut, v-sweep = 3.3 |
 
 Every binding row that was run is met and every voltage is within 3.3 V at every crossing.
 <!-- end of crossings -->
