@@ -9,7 +9,7 @@ The schematic `cells/laven_opamp/laven_opamp.sch` is typed by `cells/laven_opamp
 - **Bias.** A beta multiplier (MA1 to MA4, K = 4, RA of 28 kOhm in rppd) sets the input tails, so that the input gm follows 1/RA rather than the temperature. Its start-up (MS1 to MS3) pulls the mirror gate down until the reference conducts, after which MS2 holds MS1 off and the weak pull-up MS3 (0.5 um by 80 um) draws about 0.6 uA. A second, threshold-referenced source (MB1 to MB4, RB of 150 kOhm, I = Vgs/RB) feeds the summing circuit, the class-AB stacks and the cascode bias. Its current falls with temperature where the beta multiplier's rises, so the quiescent current at ff_hot stays below tt (R4, T6). MBK, a 0.5 um copy of the beta multiplier's mirror, keeps a small current in the second source so that it cannot rest at zero.
 - **Input stage.** An NMOS pair (MN1, MN2, L = 0.6 um) and a PMOS pair (MP1, MP2, L = 1 um) share the inputs. The PMOS tail MTP carries five times the beta-multiplier current. The current switch MSW takes that current away from the PMOS pair as the common mode rises and hands it through the mirror MNM1/MNM2 to the NMOS pair. Both pairs run near weak inversion, so a constant total tail keeps gm near constant. The switch's gate vsw sits one PMOS diode drop (MVS1) and the drop of RS (205 kOhm of rppd, carrying the beta multiplier's current through MVS3) below VDD. The diode's drop falls with temperature and RS's drop rises with the beta multiplier's current, so the takeover stays above mid-supply at every corner and the PMOS pair alone works at VDD/2 (section Common-mode rejection). The PMOS pair is 1 um long for the same reason: at VDD/2 its drain conductance, and the mismatch of it, sets the common-mode rejection.
 - **Summing circuit.** The NMOS pair folds into the sources of the top cascodes MP5 and MP6, fed by MP3 and MP4. The PMOS pair folds into the sources of the bottom cascodes MN5 and MN6 above the mirror MN3/MN4, whose gates join the left branch's bottom node. The current that the NMOS pair draws from the top is made up by MNM3, MPX, MPX1 and MPX2, which return a copy of the switched current to both top nodes. The branch current through the cascodes, and with it the class-AB bias, then stays the same over the common-mode range.
-- **Class-AB control.** MABP and MABN sit between the gates of the output transistors, gp and gn, and MFP/MFN are their copies in the left branch. Their gates are held by the stacks MQP1/MQP2 and MQN1/MQN2, replicas of the output and control transistors at a fixed current density, so that the translinear loops set the output quiescent current near 89 uA at tt and keep the idle output transistor at a minimum current near rail.
+- **Class-AB control.** MABP and MABN sit between the gates of the output transistors, gp and gn, and MFP/MFN are their copies in the left branch. Their gates are held by the stacks MQP1/MQP2 and MQN1/MQN2, replicas of the output and control transistors at a fixed current density, so that the translinear loops set the output quiescent current near 88 uA at tt and keep the idle output transistor at a minimum current near rail.
 - **Output stage.** MOP and MON in common source, sized in the device table below. Both are drawn at the shortest length the process specification rates for 3.3 V (T4). A longer output device costs gate capacitance, and the gate capacitance of the output devices sets the second pole together with the Miller capacitance and the load.
 - **Compensation.** CMN (3.83 pF) returns from the output to b2, the source of the bottom cascode MN6, a node referenced to VSS. CMP (0.42 pF) returns to a2, the source of the top cascode MP6. 90 % of the Miller capacitance is on the VSS side, which R1 asks to be at least 80 %. The capacitors are 6 % larger than the first sizing's 3.6 and 0.4 pF, which the longer PMOS pair needed: its drain capacitance at b2 cut the least phase margin to 57.8 deg at ff_hot, and 56.1 deg at ff_hot with VDD = 3.0 V in the crossings, and the larger capacitors gave 59.3 deg at ff_hot for a least bandwidth of 5.80 MHz at ss_hot (`signoff sim signoff/laven_opamp.toml loop --schematic` on both, before the finger counts below). With all of the first 4 pF on the VSS side, a study run during sizing (an inductor-broken follower, not kept) gave about 20 deg of phase margin at ff_hot with the output at 3.0 V, so the small CMP stays.
 
@@ -83,6 +83,22 @@ The layout draws matched devices as common-centroid groups, so the sizing gives 
 - MA3, MNM1, MBN and MA1 have 2 fingers and MPX 4, so that every copy of them is a whole number of units (MPX1 and MPX2 are one unit each).
 
 The widths stay within 0.1 % of the first sizing. The class-AB control devices in two fingers shift the translinear loops, and the output quiescent current at tt rises from 78.8 to about 88 uA, the total from 171 to 179 uA. Every row still holds at the six corners (section Rows at every corner), with the least phase margin 59.7 deg at ff_hot.
+
+## Passives as drawn
+
+Each resistor is drawn by `passives.draw_rppd_single` as 0.5 um segments of rppd in series, and each capacitor by `passives.draw_cmim_single` as one square plate. The planners pick the segment length and the plate side whose drawn value is nearest the target, with the contact heads of every segment (SG13G2 Process Specification, section 2.8) and the perimeter term of the MIM (section 2.12). The schematic holds exactly these segments and plates, so the simulated value is the drawn one.
+
+| device | target | drawn | drawn value, process specification | kit model at tt, drawn | kit model at tt, first schematic |
+|---|---|---|---|---|---|
+| RA | 28 kOhm | 8 segments of 6.54 um | 28.00 kOhm | 27.69 kOhm | 27.49 kOhm (one body of 53.85 um) |
+| RS | 205 kOhm | 21 segments of 18.725 um | 204.99 kOhm | 202.62 kOhm | 200.22 kOhm (one body of 394 um) |
+| RB | 150 kOhm | 18 segments of 15.945 um | 150.00 kOhm | 148.27 kOhm | 146.62 kOhm (one body of 288.45 um) |
+| CMN | 3.83 pF | one plate of 50.475 um | 3.830 pF | 3.830 pF | 3.833 pF (50.5 um) |
+| CMP | 0.42 pF | one plate of 16.68 um | 0.420 pF | 0.420 pF | 0.428 pF (16.83 um) |
+
+The kit's rppd model reads 1.1 to 1.2 % below the process specification's sheet and head resistance, and the first schematic's single bodies left out the heads of the segments the layout needs, so the drawn resistors simulate 0.7 to 1.2 % higher than before. The resistor values come from one ngspice operating point of the kit's rppd at tt, the capacitor values from the area and perimeter terms, which the kit's cap_cmim model shares (tests/test_passives_single.py runs both against the kit). The rows in section Rows at every corner are from the schematic with the drawn passives.
+
+The layout rules allow the Miller capacitors over devices. SG13G2 Layout Rules, section 6.11, holds MIM.a to MIM.h and MIM.gR, and none of them relates MIM or its Metal5 to Activ, GatPoly or a device; the change history of the same document removes the former MIM.i from section 6.11. The kit's DRC deck has no such rule either. The capacitor's bottom plate is Metal5, so a device under it sees Metal5 as it would see a supply line, and the floorplan can put CMN and CMP over the output transistors, whose gates are driven hard, rather than over the input pairs or the summing nodes.
 
 ## Current budget
 
@@ -171,7 +187,7 @@ From `signoff run signoff/laven_opamp.toml` (signoff 1.6c, verdict OPEN) of 2026
 The crossings run outside CI with `make crossings`: every bench that feeds a binding row, on the schematic, at VDD = 3.0 and 3.3 V for ss and ff at -40 and 125 C, tt at 125 C with rppd bcs, ss with rppd and MIM bcs, and ff with rppd and MIM wcs. The same script holds the largest abs(Vgs) and abs(Vds) of every device over those runs to 3.3 V (T4).
 
 <!-- crossings, typed by laven/crossings.py -->
-Run on 2026-12-24 12:00 with signoff 1.6c: `python -m laven.crossings --config signoff/laven_opamp.toml --range full --schematic --voltages loop,swing,startup --target doc/opamp_design.md --workers 2`, 14 crossings of the full range, benches dc, loop, noise, psrr, startup, swing on the schematics through `signoff sim build/crossings/laven_opamp/crossings.toml BENCH --schematic --corner C --samples 0 -j 1`, in 2.3 min on 2 workers.
+Run on 2026-12-24 12:17 with signoff 1.6c: `python -m laven.crossings --config signoff/laven_opamp.toml --range full --schematic --voltages loop,swing,startup --target doc/opamp_design.md --workers 2`, 14 crossings of the full range, benches dc, loop, noise, psrr, startup, swing on the schematics through `signoff sim build/crossings/laven_opamp/crossings.toml BENCH --schematic --corner C --samples 0 -j 1`, in 2.9 min on 2 workers.
 
 | crossing | MOS | rppd | MIM | temperature | VDD | corner |
 |---|---|---|---|---|---|---|
@@ -194,20 +210,20 @@ The figure of each binding row at each crossing follows, with a miss in bold. A 
 
 | crossing | dc_gain (>= 80 dB) | unity_gain_bandwidth (>= 5 MHz) | phase_margin (>= 55 deg) | psrr_vdd (>= 50 dB) | swing_low (<= 0.2 V) | swing_high (<= 0.2 V) | quiescent_current (<= 300 uA) | input_noise (<= 40 nV/rtHz) | startup (<= 50 us) | quiescent_current_mismatch (<= 300 uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | 96.62 | 6.595 | 72.84 | 55.19 | 0.141 | 0.102 | 155.2 | 25.08 | 0 | 155.2 |
-| ss_cold_3v3 | 97.33 | 6.715 | 72.73 | 55.32 | 0.1487 | 0.1072 | 162.5 | 24.63 | 0 | 162.5 |
-| ss_hot_3v0 | 91.5 | 5.785 | 69.09 | 55.6 | 0.1696 | 0.1303 | 163.5 | 29.46 | 0 | 163.5 |
-| ss_hot | 91.58 | 5.793 | 69.23 | 54.24 | 0.1751 | 0.1374 | 165 | 30.01 | 0 | 165 |
-| ff_cold_3v0 | 96.97 | 10.27 | 64.19 | 58.85 | 0.1431 | 0.1068 | 178.4 | 20.33 | 0 | 178.4 |
-| ff_cold | 97.96 | 10.4 | 64.15 | 59 | 0.15 | 0.114 | 186.4 | 19.99 | 0 | 186.4 |
-| ff_hot_3v0 | 89.15 | 8.655 | 58.36 | 59.82 | 0.172 | 0.1431 | 184.1 | 23.93 | 0 | 184.1 |
-| ff_hot | 89.77 | 8.73 | 59.7 | 57.96 | 0.1717 | 0.1555 | 185.3 | 24.44 | 0 | 185.3 |
-| tt_hot_rbcs_3v0 | 92.44 | 8.068 | 62.69 | 60.73 | 0.1762 | 0.1447 | 201.3 | 23.72 | 0 | 201.3 |
-| tt_hot_rbcs_3v3 | 92.17 | 8.147 | 62.76 | 58 | 0.1773 | 0.1541 | 199.2 | 24.6 | 0 | 199.2 |
-| ss_rbcs_cbcs_3v0 | 98.17 | 9.622 | 64.74 | 60.26 | 0.1681 | 0.1272 | 208.7 | 23.03 | 0 | 208.7 |
-| ss_rbcs_cbcs_3v3 | 98.03 | 9.669 | 65.76 | 58.59 | 0.1755 | 0.1328 | 212.5 | 23.62 | 0 | 212.5 |
-| ff_rwcs_cwcs_3v0 | 92.84 | 5.99 | 71.18 | 54.22 | 0.1499 | 0.1094 | 149.1 | 27.26 | 0 | 149.1 |
-| ff_rwcs_cwcs_3v3 | 94.1 | 6.093 | 71.03 | 54.37 | 0.1568 | 0.1186 | 155.2 | 26.8 | 0 | 155.2 |
+| ss_cold_3v0 | 96.53 | 6.554 | 72.86 | 55.24 | 0.1406 | 0.1015 | 153.5 | 25.18 | 0 | 153.5 |
+| ss_cold_3v3 | 97.25 | 6.673 | 72.75 | 55.38 | 0.1483 | 0.1067 | 160.8 | 24.73 | 0 | 160.8 |
+| ss_hot_3v0 | 91.51 | 5.792 | 69 | 55.9 | 0.1691 | 0.1296 | 162.7 | 29.32 | 0 | 162.7 |
+| ss_hot | 91.53 | 5.811 | 69.08 | 54.41 | 0.1747 | 0.1368 | 163.9 | 29.94 | 0 | 163.9 |
+| ff_cold_3v0 | 96.84 | 10.11 | 64.41 | 58.81 | 0.1425 | 0.1061 | 175.7 | 20.57 | 0 | 175.7 |
+| ff_cold | 97.84 | 10.25 | 64.36 | 58.97 | 0.1495 | 0.1134 | 183.6 | 20.21 | 0 | 183.6 |
+| ff_hot_3v0 | 89.06 | 8.597 | 58.37 | 59.89 | 0.1711 | 0.142 | 181.9 | 24.05 | 0 | 181.9 |
+| ff_hot | 89.7 | 8.672 | 59.71 | 58.01 | 0.1711 | 0.1545 | 183.2 | 24.56 | 0 | 183.2 |
+| tt_hot_rbcs_3v0 | 92.35 | 8.012 | 62.72 | 60.84 | 0.1755 | 0.1437 | 198.9 | 23.84 | 0 | 198.9 |
+| tt_hot_rbcs_3v3 | 92.08 | 8.091 | 62.79 | 58.05 | 0.1767 | 0.1531 | 196.9 | 24.72 | 0 | 196.9 |
+| ss_rbcs_cbcs_3v0 | 98 | 9.507 | 64.89 | 60.17 | 0.1675 | 0.1264 | 205.5 | 23.29 | 0 | 205.5 |
+| ss_rbcs_cbcs_3v3 | 97.91 | 9.55 | 65.91 | 58.56 | 0.1749 | 0.132 | 209.5 | 23.84 | 0 | 209.5 |
+| ff_rwcs_cwcs_3v0 | 92.76 | 5.971 | 71.15 | 54.3 | 0.1495 | 0.1088 | 147.7 | 27.32 | 0 | 147.7 |
+| ff_rwcs_cwcs_3v3 | 94.03 | 6.074 | 71 | 54.45 | 0.1564 | 0.1181 | 153.7 | 26.85 | 0 | 153.7 |
 
 Device voltages of laven_opamp come from our own ngspice runs of build/netlist/laven_opamp.spice with the decks of loop, swing, startup at every crossing, taken at every point of their operating points, sweeps and transients, and each is held to 3.3 V. Where equal values occur, the first crossing is named.
 
@@ -218,65 +234,109 @@ Device voltages of laven_opamp come from our own ngspice runs of build/netlist/l
 
 | device | model | largest abs(Vgs) | where | largest abs(Vds) | where |
 |---|---|---|---|---|---|
-| XMA1 | sg13_hv_nmos | 0.844 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.844 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMA2 | sg13_hv_nmos | 0.754 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.402 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
-| XMA3 | sg13_hv_pmos | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMA4 | sg13_hv_pmos | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.591 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
-| XMS1 | sg13_hv_nmos | 0.815 V | ss_cold_3v3 startup xdut, time = 2.846e-05 | 2.492 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
-| XMS2 | sg13_hv_nmos | 0.844 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.815 V | ss_cold_3v3 startup xdut, time = 2.846e-05 |
-| XMS3 | sg13_hv_pmos | 3.300 V | ss_cold_3v3 loop xlow | 3.290 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
-| XMTP | sg13_hv_pmos | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.886 V | ff_hot loop xlow |
-| XMSW | sg13_hv_pmos | 1.158 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.235 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
-| XMNM1 | sg13_hv_nmos | 0.982 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.982 V | ss_rbcs_cbcs_3v3 loop xhigh |
-| XMNM2 | sg13_hv_nmos | 0.982 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.108 V | ff_hot loop xhigh |
-| XMNM3 | sg13_hv_nmos | 0.982 V | ss_rbcs_cbcs_3v3 loop xhigh | 3.263 V | ss_rbcs_cbcs_3v3 loop xlow |
-| XMPX | sg13_hv_pmos | 1.138 V | ss_rbcs_cbcs_3v3 loop xhigh | 1.138 V | ss_rbcs_cbcs_3v3 loop xhigh |
-| XMPX1 | sg13_hv_pmos | 1.138 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.941 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
-| XMPX2 | sg13_hv_pmos | 1.138 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.941 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
+| XMA1 | sg13_hv_nmos | 0.842 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.842 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
+| XMA2 | sg13_hv_nmos | 0.754 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.403 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
+| XMA3 | sg13_hv_pmos | 0.962 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.962 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
+| XMA4 | sg13_hv_pmos | 0.962 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.592 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
+| XMS1 | sg13_hv_nmos | 0.815 V | ss_cold_3v3 startup xdut, time = 2.846e-05 | 2.493 V | ff_rwcs_cwcs_3v3 startup xdut, time = 0.0001003 |
+| XMS2 | sg13_hv_nmos | 0.842 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 0.815 V | ss_cold_3v3 startup xdut, time = 2.846e-05 |
+| XMS3 | sg13_hv_pmos | 3.300 V | ss_cold_3v3 loop xlow | 3.289 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XMTP | sg13_hv_pmos | 0.962 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.886 V | ff_hot loop xlow |
+| XMSW | sg13_hv_pmos | 1.155 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.232 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
+| XMNM1 | sg13_hv_nmos | 0.979 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.979 V | ss_rbcs_cbcs_3v3 loop xhigh |
+| XMNM2 | sg13_hv_nmos | 0.979 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.108 V | ff_hot loop xhigh |
+| XMNM3 | sg13_hv_nmos | 0.979 V | ss_rbcs_cbcs_3v3 loop xhigh | 3.263 V | ss_rbcs_cbcs_3v3 loop xlow |
+| XMPX | sg13_hv_pmos | 1.134 V | ss_rbcs_cbcs_3v3 loop xhigh | 1.134 V | ss_rbcs_cbcs_3v3 loop xhigh |
+| XMPX1 | sg13_hv_pmos | 1.134 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.941 V | ss_cold_3v3 startup xdut, time = 3.098e-05 |
+| XMPX2 | sg13_hv_pmos | 1.134 V | ss_rbcs_cbcs_3v3 loop xhigh | 0.941 V | ss_cold_3v3 startup xdut, time = 3.098e-05 |
 | XMVS1 | sg13_hv_pmos | 0.863 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.863 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMVS3 | sg13_hv_nmos | 0.844 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.897 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 0.357 |
-| XMN1 | sg13_hv_nmos | 1.062 V | ss_cold_3v3 loop xhigh | 2.947 V | ff_cold loop xlow |
-| XMN2 | sg13_hv_nmos | 1.379 V | ss_cold_3v3 startup xdut, time = 3.094e-05 | 2.947 V | ff_cold loop xlow |
-| XMP1 | sg13_hv_pmos | 1.342 V | ss_cold_3v3 loop xlow | 2.766 V | ss_cold_3v3 loop xhigh |
-| XMP2 | sg13_hv_pmos | 1.342 V | ss_cold_3v3 loop xlow | 2.766 V | ss_cold_3v3 loop xhigh |
-| XMB1 | sg13_hv_nmos | 0.756 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.784 V | ss_cold_3v3 startup xdut, time = 5.844e-05 |
-| XMB2 | sg13_hv_nmos | 1.029 V | ss_cold_3v3 startup xdut, time = 5.744e-05 | 2.233 V | ff_hot startup xdut, time = 0.0001012 |
-| XMB3 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 |
-| XMB4 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 2.048 V | ff_hot startup xdut, time = 0.0001012 |
-| XMBK | sg13_hv_pmos | 0.964 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.048 V | ff_hot startup xdut, time = 0.0001012 |
-| XMP3 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 0.941 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
-| XMP4 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 0.941 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
-| XMP5 | sg13_hv_pmos | 0.964 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.897 V | ss_cold_3v3 startup xdut, time = 3.104e-05 |
-| XMP6 | sg13_hv_pmos | 0.994 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.852 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 |
-| XMN5 | sg13_hv_nmos | 0.874 V | ss_cold_3v3 startup xdut, time = 6.684e-05 | 0.705 V | ss_cold_3v3 startup xdut, time = 3.131e-05 |
-| XMN6 | sg13_hv_nmos | 0.892 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 2.812 V | ss_cold_3v3 swing xdut, v-sweep = 3.3 |
-| XMN3 | sg13_hv_nmos | 0.790 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.772 V | ss_cold_3v3 startup xdut, time = 3.161e-05 |
-| XMN4 | sg13_hv_nmos | 0.790 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.924 V | ss_cold_3v3 startup xdut, time = 3.141e-05 |
-| XMABP | sg13_hv_pmos | 1.951 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.313 V | ff_hot swing xdut, v-sweep = 1.751 |
-| XMABN | sg13_hv_nmos | 1.575 V | ff_hot swing xdut, v-sweep = 3.3 | 2.313 V | ff_hot swing xdut, v-sweep = 1.751 |
-| XMFP | sg13_hv_pmos | 1.420 V | ss_cold_3v0 swing xdut, v-sweep = 5.485e-14 | 2.308 V | ff_hot swing xdut, v-sweep = 3.3 |
-| XMFN | sg13_hv_nmos | 1.059 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.308 V | ff_hot swing xdut, v-sweep = 3.3 |
-| XMOP | sg13_hv_pmos | 3.029 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 3.299 V | ff_cold swing xdut, v-sweep = 3.3 |
-| XMON | sg13_hv_nmos | 2.993 V | ss_rbcs_cbcs_3v3 swing xdut, v-sweep = 3.3 | 3.298 V | ff_cold swing xdut, v-sweep = 7.128e-14 |
-| XMBN | sg13_hv_nmos | 0.806 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.806 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMBNS | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 2.728 V | ff_hot startup xdut, time = 0.0001013 |
-| XMQP1 | sg13_hv_pmos | 0.781 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.781 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMQP2 | sg13_hv_pmos | 1.365 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.365 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMQPS | sg13_hv_nmos | 0.806 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.844 V | ff_hot startup xdut, time = 0.0001011 |
+| XMVS3 | sg13_hv_nmos | 0.842 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.894 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 2.329 |
+| XMN1 | sg13_hv_nmos | 1.062 V | ss_cold_3v3 loop xhigh | 2.949 V | ff_cold loop xlow |
+| XMN2 | sg13_hv_nmos | 1.380 V | ss_cold_3v3 startup xdut, time = 3.098e-05 | 2.949 V | ff_cold loop xlow |
+| XMP1 | sg13_hv_pmos | 1.341 V | ss_cold_3v3 loop xlow | 2.766 V | ss_cold_3v3 loop xhigh |
+| XMP2 | sg13_hv_pmos | 1.341 V | ss_cold_3v3 loop xlow | 2.766 V | ss_cold_3v3 loop xhigh |
+| XMB1 | sg13_hv_nmos | 0.756 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.782 V | ss_cold_3v3 startup xdut, time = 5.83e-05 |
+| XMB2 | sg13_hv_nmos | 1.028 V | ss_cold_3v3 startup xdut, time = 5.74e-05 | 2.235 V | ff_hot startup xdut, time = 0.0001012 |
+| XMB3 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.99e-05 | 0.860 V | ss_cold_3v3 startup xdut, time = 9.99e-05 |
+| XMB4 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.99e-05 | 2.051 V | ff_hot startup xdut, time = 0.0001012 |
+| XMBK | sg13_hv_pmos | 0.962 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 2.051 V | ff_hot startup xdut, time = 0.0001012 |
+| XMP3 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.99e-05 | 0.941 V | ss_cold_3v3 startup xdut, time = 3.098e-05 |
+| XMP4 | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.99e-05 | 0.941 V | ss_cold_3v3 startup xdut, time = 3.098e-05 |
+| XMP5 | sg13_hv_pmos | 0.963 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.897 V | ss_cold_3v3 startup xdut, time = 3.108e-05 |
+| XMP6 | sg13_hv_pmos | 0.993 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.854 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 |
+| XMN5 | sg13_hv_nmos | 0.873 V | ss_cold_3v3 startup xdut, time = 6.69e-05 | 0.706 V | ss_cold_3v3 startup xdut, time = 3.134e-05 |
+| XMN6 | sg13_hv_nmos | 0.891 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 2.812 V | ss_cold_3v3 swing xdut, v-sweep = 3.3 |
+| XMN3 | sg13_hv_nmos | 0.790 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.772 V | ss_cold_3v3 startup xdut, time = 3.163e-05 |
+| XMN4 | sg13_hv_nmos | 0.790 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 0.925 V | ss_cold_3v3 startup xdut, time = 3.143e-05 |
+| XMABP | sg13_hv_pmos | 1.949 V | ss_cold_3v0 swing xdut, v-sweep = 3 | 2.315 V | ff_hot swing xdut, v-sweep = 1.749 |
+| XMABN | sg13_hv_nmos | 1.579 V | ff_hot swing xdut, v-sweep = 3.3 | 2.315 V | ff_hot swing xdut, v-sweep = 1.749 |
+| XMFP | sg13_hv_pmos | 1.418 V | ss_cold_3v3 startup xdut, time = 8.3e-05 | 2.310 V | ff_hot swing xdut, v-sweep = 3.3 |
+| XMFN | sg13_hv_nmos | 1.057 V | ss_rbcs_cbcs_3v3 loop xhigh | 2.310 V | ff_hot swing xdut, v-sweep = 3.3 |
+| XMOP | sg13_hv_pmos | 3.031 V | ss_cold_3v3 swing xdut, v-sweep = 7.128e-14 | 3.299 V | ff_cold swing xdut, v-sweep = 3.3 |
+| XMON | sg13_hv_nmos | 2.991 V | ss_rbcs_cbcs_3v3 swing xdut, v-sweep = 3.3 | 3.298 V | ff_cold swing xdut, v-sweep = 7.128e-14 |
+| XMBN | sg13_hv_nmos | 0.805 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.805 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XMBNS | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.99e-05 | 2.729 V | ff_hot startup xdut, time = 0.0001013 |
+| XMQP1 | sg13_hv_pmos | 0.780 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.780 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XMQP2 | sg13_hv_pmos | 1.364 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.364 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XMQPS | sg13_hv_nmos | 0.805 V | ss_cold_3v3 startup xdut, time = 0.0001 | 1.847 V | ff_hot startup xdut, time = 0.0001011 |
 | XMQN1 | sg13_hv_nmos | 0.759 V | ss_cold_3v3 startup xdut, time = 0.0001 | 0.759 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XMQN2 | sg13_hv_nmos | 1.059 V | ss_rbcs_cbcs_3v3 startup xdut, time = 9.998e-05 | 1.059 V | ss_rbcs_cbcs_3v3 startup xdut, time = 9.998e-05 |
-| XMQNS | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 1.932 V | ff_hot startup xdut, time = 0.0001013 |
-| XMCP | sg13_hv_pmos | 1.154 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.154 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMCPS | sg13_hv_nmos | 0.806 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.388 V | ff_hot startup xdut, time = 0.0001023 |
-| XMCN | sg13_hv_nmos | 1.048 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.048 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
-| XMCNS | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.994e-05 | 2.464 V | ff_hot startup xdut, time = 0.000101 |
+| XMQN2 | sg13_hv_nmos | 1.057 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.057 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
+| XMQNS | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.99e-05 | 1.935 V | ff_hot startup xdut, time = 0.0001013 |
+| XMCP | sg13_hv_pmos | 1.151 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.151 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
+| XMCPS | sg13_hv_nmos | 0.805 V | ss_cold_3v3 startup xdut, time = 0.0001 | 2.391 V | ff_hot startup xdut, time = 0.0001023 |
+| XMCN | sg13_hv_nmos | 1.045 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 | 1.045 V | ss_rbcs_cbcs_3v3 startup xdut, time = 0.0001 |
+| XMCNS | sg13_hv_pmos | 0.860 V | ss_cold_3v3 startup xdut, time = 9.99e-05 | 2.466 V | ff_hot startup xdut, time = 0.000101 |
 
 | device | model | largest voltage across | where |
 |---|---|---|---|
-| XRA | rppd | 0.131 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
-| XRS | rppd | 0.993 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
-| XRB | rppd | 0.756 V | ss_cold_3v3 startup xdut, time = 0.0001 |
-| XCMN | cap_cmim | 3.154 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
+| XRA_1 | rppd | 0.016 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRA_2 | rppd | 0.016 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRA_3 | rppd | 0.016 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRA_4 | rppd | 0.016 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRA_5 | rppd | 0.016 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRA_6 | rppd | 0.016 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRA_7 | rppd | 0.016 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRA_8 | rppd | 0.016 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_1 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_2 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_3 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_4 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_5 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_6 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_7 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_8 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_9 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_10 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_11 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_12 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_13 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_14 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_15 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_16 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_17 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_18 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_19 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_20 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRS_21 | rppd | 0.047 V | tt_hot_rbcs_3v3 startup xdut, time = 0.0001 |
+| XRB_1 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_2 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_3 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_4 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_5 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_6 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_7 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_8 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_9 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_10 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_11 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_12 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_13 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_14 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_15 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_16 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_17 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XRB_18 | rppd | 0.042 V | ss_cold_3v3 startup xdut, time = 0.0001 |
+| XCMN | cap_cmim | 3.155 V | ff_rwcs_cwcs_3v3 swing xdut, v-sweep = 7.128e-14 |
 | XCMP | cap_cmim | 3.130 V | ss_rbcs_cbcs_3v3 swing xdut, v-sweep = 3.3 |
 
 Every binding row that was run is met and every voltage is within 3.3 V at every crossing.
@@ -287,13 +347,13 @@ Every binding row that was run is met and every voltage is within 3.3 V at every
 `make mc SAMPLES=N` runs the dc and cmrr benches over N fixed-seed mismatch samples.
 
 <!-- monte carlo, typed by laven/montecarlo.py -->
-Run on 2026-12-24 07:20 with signoff 1.6c: `python -m laven.montecarlo --samples 300`, that is `signoff sim signoff/laven_opamp.toml dc --schematic --samples 300` and `signoff sim signoff/laven_opamp.toml cmrr --schematic --samples 300`, in 0.7 min on 8 cores. Each value is read from the run log of its sample. Sigma is taken with n - 1.
+Run on 2026-12-24 12:20 with signoff 1.6c: `python -m laven.montecarlo --config signoff/laven_opamp.toml --samples 300 --schematic --target doc/opamp_design.md`, that is `signoff sim signoff/laven_opamp.toml dc --schematic --samples 300 -j 8` and `signoff sim signoff/laven_opamp.toml cmrr --schematic --samples 300 -j 8`, in 0.7 min on 8 cores. Each value is read from the run log of its sample. Sigma is taken with n - 1.
 
 | figure | corner | samples | mean | sigma | min | max | past the limit |
 |---|---|---|---|---|---|---|---|
-| dc.vos_mv (mV) | tt | 300 | 0.0007155 | 0.9908 | -3.499 | 2.747 |  |
-| dc.iq_ua (uA) | tt | 300 | 171.9 | 9.121 | 151.5 | 211.2 | 0 above 300 uA |
-| cmrr.dc_db (dB) | tt | 300 | 87.38 | 10.4 | 55.92 | 121.9 | 11 below 70 dB |
+| dc.iq_ua (uA) | tt | 300 | 178.5 | 8.955 | 153.3 | 207.6 | 0 above 300 uA |
+| dc.vos_mv (mV) | tt | 300 | 0.002343 | 1.017 | -3.452 | 2.686 |  |
+| cmrr.dc_db (dB) | tt | 300 | 87.92 | 10.95 | 49.33 | 131.7 | 14 below 70 dB |
 <!-- end of monte carlo -->
 
 ## Common-mode rejection
