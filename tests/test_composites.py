@@ -15,7 +15,7 @@ def gates(cell):
 @pytest.mark.parametrize("arguments, message", [
     ({"pattern": "ABAB"}, "pattern 'ABAB' is unknown"),
     ({"groups": 0}, "groups = 0 is illegal"),
-    ({"groups": 9}, "groups = 9 is illegal"),
+    ({"groups": -1}, "groups = -1 is illegal"),
     ({"groups": 1.5}, "groups = 1.5 is illegal"),
     ({"finger_width": 0.2}, "finger width"),
     ({"finger_width": 10.5}, "finger width"),
