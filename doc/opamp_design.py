@@ -23,8 +23,13 @@ LIMITS = ROOT / "signoff" / "laven_opamp.limits.toml"
 NETLIST = ROOT / "build" / "netlist" / "laven_opamp.spice"
 NETLIST_INPUT = "build/netlist/laven_opamp.spice"  # its key among the inputs of report.json
 TARGET = ROOT / "doc" / "opamp_design.md"
-SECTIONS = ("devices", "budget", "estimates", "rows")
+SECTIONS = ("devices", "budget", "estimates", "rows", "groups")
 DESIGN = load_script("cells/laven_opamp/design.py", "laven_opamp_design")
+GROUPS = load_script("cells/laven_opamp/groups.py", "laven_opamp_groups")
+GENERATORS = {"pair": "pair.draw", "matched": "pair.draw_matched", "mirror": "mirror.draw_units",
+              "cascode": "mirror.draw_units", "mos": "mos.draw", "rppd": "passives.draw_rppd_single",
+              "cmim": "passives.draw_cmim_single"}
+AREA_STRETCH = 40000  # um2, the area row
 
 # FOLLOWER
 LOAD_RESISTANCE = 10e3
@@ -565,6 +570,22 @@ def netlist_note(report, netlist):
             f"({recorded[:12]}), so the simulated column and the operating point come from different netlists.")
 
 
+def groups_table(drawn):
+    """Every group with its generator, its laven_cells cell, its box and area, and the sum."""
+    lines = ["| group | devices | generator | laven_cells cell | box (um) | area (um2) |", "|---|---|---|---|---|---|"]
+    total = 0.0
+    for group, width, height in drawn:
+        area = width * height
+        total += area
+        lines.append(f"| {group.name} | {', '.join(group.devices)} | {GENERATORS[group.kind]} | {group.cell or '-'} | "
+                     f"{width:.2f} x {height:.2f} | {area:.0f} |")
+    lines.append(f"| sum | {sum(len(group.devices) for group, _, _ in drawn)} devices | | | | {total:.0f} |")
+    lines += ["", f"Drawn by cells/laven_opamp/groups.py from the sizing table, each group alone with its ring or tie, "
+                  f"typed by doc/opamp_design.py. The area row (stretch, at most {AREA_STRETCH} um2) leaves "
+                  f"{AREA_STRETCH / total:.2f} times the sum of the groups for their placement and routing."]
+    return "\n".join(lines) + "\n"
+
+
 def sections(run=RUN, limits=LIMITS, netlist=NETLIST, rows=None, folder=None):
     """The body of each marked section."""
     corners, specs = specification(limits)
@@ -583,6 +604,7 @@ def sections(run=RUN, limits=LIMITS, netlist=NETLIST, rows=None, folder=None):
         "estimates": estimates_table(rows, points[TYPICAL], values, cmn, cmp, corner_of(corners, TYPICAL), run)
         + netlist_note(report, netlist),
         "rows": rows_table(specs, values, [corner["name"] for corner in corners], report, made),
+        "groups": groups_table(GROUPS.areas()),
     }
 
 

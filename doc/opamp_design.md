@@ -100,6 +100,13 @@ The kit's rppd model reads 1.1 to 1.2 % below the process specification's sheet 
 
 The layout rules allow the Miller capacitors over devices. SG13G2 Layout Rules, section 6.11, holds MIM.a to MIM.h and MIM.gR, and none of them relates MIM or its Metal5 to Activ, GatPoly or a device; the change history of the same document removes the former MIM.i from section 6.11. The kit's DRC deck has no such rule either. The capacitor's bottom plate is Metal5, so a device under it sees Metal5 as it would see a supply line, and the floorplan can put CMN and CMP over the output transistors, whose gates are driven hard, rather than over the input pairs or the summing nodes.
 
+## Groups and their cells
+
+The layout is drawn from LAVEN cells, one a group of devices that the generators draw together: the input pairs as multi-row common-centroid pairs, the matched devices that share only a gate as matched pairs, every mirror in unit fingers with all its outputs, the bottom cascode mirror MN3 to MN6 as one cascoded group, each remaining device alone, and each passive as one cell. The groups named with a laven_cells cell are signed off at these sizes by `signoff run signoff/laven_cells.toml`. The others are drawn by the same generators and are signed off with the amplifier.
+
+<!-- groups, typed by doc/opamp_design.py -->
+<!-- end of groups -->
+
 ## Current budget
 
 <!-- budget, typed by doc/opamp_design.py -->
