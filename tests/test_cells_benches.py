@@ -10,10 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 STAND_INS = (ROOT / "tests" / "cases" / "cells_benches" / "cells.spice").read_text()
 MIRROR = (ROOT / "benches" / "mirror.sp").read_text()
 PAIR = (ROOT / "benches" / "pair.sp").read_text()
+MB3_OUTPUTS = ["nbb", "a1", "a2", "nbb2", "vabn", "vbnc"]
 MIRROR_ERRORS = ["err_mirror_n", "err_mirror_p", "err_cascode_n_1v2", "err_cascode_n_2v7",
                  "err_cascode_p_1v2", "err_cascode_p_2v7", "err_cascode_p_l065_1v2", "err_cascode_p_l065_2v7"]
+MIRROR_ERRORS += [f"err_mirror_p_mb3_{net}" for net in MB3_OUTPUTS]
+MIRROR_ERRORS += ["err_cascode_n_mn36_1v2", "err_cascode_n_mn36_2v7"]
 CASCODES = {"xcascode_n_1v2": "nmos", "xcascode_n_2v7": "nmos", "xcascode_p_1v2": "pmos", "xcascode_p_2v7": "pmos",
-            "xcascode_p_l065_1v2": "pmos", "xcascode_p_l065_2v7": "pmos"}
+            "xcascode_p_l065_1v2": "pmos", "xcascode_p_l065_2v7": "pmos",
+            "xcascode_n_mn36_1v2": "nmos", "xcascode_n_mn36_2v7": "nmos"}
 
 
 def changed(text, old, new):
@@ -95,7 +99,7 @@ def test_reference_current_the_wrong_way_prints_no_figure(tmp_path):
     deck = changed(MIRROR, "IREF_MN vdd src_mn 10u", "IREF_MN src_mn vdd 10u")
     output, found = simulate(tmp_path, deck)
     assert "error_pct" not in found
-    assert "only 7 of 8 mirrors measured" in output
+    assert "only 15 of 16 outputs measured" in output
 
 
 def test_mirror_missing_from_the_netlist_prints_no_figure(tmp_path):
@@ -107,6 +111,61 @@ def test_mirror_missing_from_the_netlist_prints_no_figure(tmp_path):
 def test_mirror_left_out_of_the_deck_prints_no_figure(tmp_path):
     deck = changed(MIRROR, "Xmirror_n ref_mn out_mn 0 mirror_n\n", "")
     output, found = simulate(tmp_path, deck)
+    assert "error_pct" not in found
+
+
+# THE AMPLIFIER'S MIRRORS
+@pytest.mark.parametrize("line, name", [
+    ("XMA1 A1 REF VDD VDD sg13_hv_pmos w=352.5u l=3u ng=50", "err_mirror_p_mb3_a1"),
+    ("XMNBB2 NBB2 REF VDD VDD sg13_hv_pmos w=28.2u l=3u ng=4", "err_mirror_p_mb3_nbb2"),
+    ("XMNBB NBB REF VDD VDD sg13_hv_pmos w=70.5u l=3u ng=10", "err_mirror_p_mb3_nbb"),
+])
+def test_output_one_percent_off_its_ratio_reads_one_percent(tmp_path, line, name):
+    # m = 1.01 on the kit device is exactly 1 % more current at the same voltages.
+    output, found = simulate(tmp_path, MIRROR, changed(STAND_INS, line, line + " m=1.01"))
+    assert found[name] == pytest.approx(1.0, abs=0.001)
+    assert found["error_pct"] == pytest.approx(1.0, abs=0.001)
+
+
+def test_cascode_output_one_percent_stronger_adds_one_percent(tmp_path):
+    # The whole output branch 1 % wider keeps B2 and every other voltage, so its current is 1.01 times.
+    output, before = simulate(tmp_path / "before", MIRROR)
+    text = cell_text("cascode_n_mn36")
+    stronger = text
+    for line in ("XMO B2 REF VSS VSS sg13_hv_nmos w=116.4u l=3u ng=12",
+                 "XMCO OUT CASC B2 VSS sg13_hv_nmos w=40.35u l=2u ng=6"):
+        stronger = changed(stronger, line, line + " m=1.01")
+    output, found = simulate(tmp_path / "after", MIRROR, with_cell("cascode_n_mn36", stronger))
+    for level in ("1v2", "2v7"):
+        name = f"err_cascode_n_mn36_{level}"
+        assert found[name] == pytest.approx(100 * ((1 + before[name] / 100) * 1.01 - 1), abs=0.001)
+
+
+@pytest.mark.parametrize("old, new, name", [
+    ("VA2_MB a2_mb hold_mb 0", "VA2_MB hold_mb a2_mb 0", "err_mirror_p_mb3_a2"),
+    ("VVABN_MB vabn_mb hold_mb 0", "VVABN_MB hold_mb vabn_mb 0", "err_mirror_p_mb3_vabn"),
+    ("VOUT_CM27 lev_cm27 out_cm27 0", "VOUT_CM27 out_cm27 lev_cm27 0", "err_cascode_n_mn36_2v7"),
+])
+def test_amplifier_output_read_the_wrong_way_is_beyond_minus_hundred(tmp_path, old, new, name):
+    output, found = simulate(tmp_path, changed(MIRROR, old, new))
+    assert found[name] < -100
+    assert found["error_pct"] == pytest.approx(-found[name])
+
+
+def test_amplifier_mirror_missing_from_the_netlist_prints_no_figure(tmp_path):
+    output, found = simulate(tmp_path, MIRROR, with_cell("mirror_p_mb3", ""))
+    assert spice.errors(output)
+    assert not any(name.startswith("err_mirror_p_mb3") for name in found)
+    assert "error_pct" not in found
+
+
+def test_worst_counts_only_the_outputs_measured(tmp_path):
+    deck = changed(MIRROR, "IREF_MB src_mb 0 4.5u", "IREF_MB 0 src_mb 4.5u")
+    output, found = simulate(tmp_path, deck)
+    assert not any(name.startswith("err_mirror_p_mb3") for name in found)
+    assert all(name in found for name in MIRROR_ERRORS if not name.startswith("err_mirror_p_mb3"))
+    assert "mirror_p_mb3_a1: REF outside the rails, not measured" in output
+    assert "only 10 of 16 outputs measured" in output
     assert "error_pct" not in found
 
 
