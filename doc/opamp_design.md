@@ -105,6 +105,46 @@ The layout rules allow the Miller capacitors over devices. SG13G2 Layout Rules, 
 The layout is drawn from LAVEN cells, one a group of devices that the generators draw together: the input pairs as multi-row common-centroid pairs, the matched devices that share only a gate as matched pairs, every mirror in unit fingers with all its outputs, the bottom cascode mirror MN3 to MN6 as one cascoded group, each remaining device alone, and each passive as one cell. The groups named with a laven_cells cell are signed off at these sizes by `signoff run signoff/laven_cells.toml`. The others are drawn by the same generators and are signed off with the amplifier.
 
 <!-- groups, typed by doc/opamp_design.py -->
+| group | devices | generator | laven_cells cell | box (um) | area (um2) |
+|---|---|---|---|---|---|
+| pair_mp12 | MP1, MP2 | pair.draw | pair_p_mp12 | 55.70 x 58.08 | 3235 |
+| pair_mn12 | MN1, MN2 | pair.draw | - | 25.00 x 14.67 | 367 |
+| matched_mp56 | MP5, MP6 | pair.draw_matched | matched_p_mp56 | 45.70 x 42.45 | 1940 |
+| matched_mabp | MABP, MFP | pair.draw_matched | - | 13.98 x 11.47 | 160 |
+| matched_mabn | MABN, MFN | pair.draw_matched | - | 12.92 x 8.80 | 114 |
+| mirror_mb3 | MB3, MB4, MP3, MP4, MBNS, MQNS, MCNS | mirror.draw_units | mirror_p_mb3 | 240.91 x 31.02 | 7473 |
+| mirror_ma3 | MA3, MA4, MTP | mirror.draw_units | - | 44.54 x 11.58 | 516 |
+| mirror_mnm1 | MNM1, MNM2, MNM3 | mirror.draw_units | - | 24.62 x 10.71 | 264 |
+| mirror_mpx | MPX, MPX1, MPX2 | mirror.draw_units | - | 29.06 x 11.56 | 336 |
+| mirror_mbn | MBN, MQPS, MCPS | mirror.draw_units | - | 24.62 x 8.79 | 216 |
+| mirror_ma1 | MA1, MVS3 | mirror.draw_units | - | 18.66 x 8.13 | 152 |
+| cascode_mn36 | MN3, MN4, MN5, MN6 | mirror.draw_units | cascode_n_mn36 | 94.09 x 26.53 | 2496 |
+| mos_ms1 | MS1 | mos.draw | - | 2.22 x 3.85 | 9 |
+| mos_ms2 | MS2 | mos.draw | - | 2.22 x 4.85 | 11 |
+| mos_ms3 | MS3 | mos.draw | - | 81.92 x 3.70 | 303 |
+| mos_mbk | MBK | mos.draw | - | 3.92 x 3.70 | 15 |
+| mos_ma2 | MA2 | mos.draw | - | 10.36 x 10.85 | 112 |
+| mos_msw | MSW | mos.draw | - | 8.44 x 10.03 | 85 |
+| mos_mvs1 | MVS1 | mos.draw | - | 7.06 x 8.22 | 58 |
+| mos_mb1 | MB1 | mos.draw | - | 12.74 x 9.58 | 122 |
+| mos_mb2 | MB2 | mos.draw | - | 7.98 x 10.88 | 87 |
+| mos_mop | MOP | mos.draw | - | 45.16 x 13.04 | 589 |
+| mos_mon | MON | mos.draw | - | 20.95 x 12.37 | 259 |
+| mos_mqp1 | MQP1 | mos.draw | - | 4.18 x 11.76 | 49 |
+| mos_mqp2 | MQP2 | mos.draw | - | 5.68 x 4.49 | 26 |
+| mos_mqn1 | MQN1 | mos.draw | - | 3.78 x 6.37 | 24 |
+| mos_mqn2 | MQN2 | mos.draw | - | 4.98 x 3.50 | 17 |
+| mos_mcp | MCP | mos.draw | - | 8.68 x 4.80 | 42 |
+| mos_mcn | MCN | mos.draw | - | 13.98 x 4.05 | 57 |
+| rppd_ra | RA | passives.draw_rppd_single | - | 11.74 x 11.30 | 133 |
+| rppd_rs | RS | passives.draw_rppd_single | rppd_rs | 23.44 x 23.48 | 550 |
+| rppd_rb | RB | passives.draw_rppd_single | - | 20.74 x 20.71 | 429 |
+| cmim_cmn | CMN | passives.draw_cmim_single | cmim_cmn | 54.41 x 58.05 | 3159 |
+| cmim_cmp | CMP | passives.draw_cmim_single | - | 20.62 x 24.26 | 500 |
+| sum | 57 devices | | | | 23903 |
+
+Drawn by cells/laven_opamp/groups.py from the sizing table, each group alone with its ring or tie, typed by doc/opamp_design.py. The area row (stretch, at most 40000 um2) leaves 1.67 times the sum of the groups for their placement and routing.
+
 <!-- end of groups -->
 
 ## Current budget
