@@ -44,9 +44,9 @@ Findings
        Budgets).
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
        ``psrr``. 90 % of the Miller capacitance (CMN, 3.83 pF) returns to
-       b2, the source of the bottom cascode. psrr_vdd is 54.2 dB at
+       b2, the source of the bottom cascode. psrr_vdd is 54.4 dB at
        ss_hot, the least of the six corners, and 56.4 dB at tt. Over the 14
-       crossings of ``make crossings`` the least is the same 54.2 dB
+       crossings of ``make crossings`` the least is the same 54.4 dB
        (ss_hot). The row on the extracted layout waits for the
        layout.
    * - R2
@@ -62,7 +62,7 @@ Findings
        ``swing``, which takes each gap at the first 6 dB drop going outward
        (``tests/test_swing_startup.py`` runs its measure on synthetic
        curves with known 6 dB points and on a curve that never drops). The
-       largest gaps are 0.170 V low (ss_hot) and 0.154 V high (ff_hot).
+       largest gaps are 0.175 V low (ss_hot) and 0.154 V high (ff_hot).
        Each sweep steps outward from mid-supply, so no operating point is
        sought with the amplifier driven into a rail; the first bench swept
        from VSS and failed to find one at ss, -40 C, 3.3 V in
@@ -99,12 +99,12 @@ Findings
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
        ``dc`` at ff_hot. The summing circuit and the output take their
        current from a threshold-referenced source (I = Vgs/RB), and only
-       the input tails copy the beta multiplier. iq_ua is 179.1 uA at
-       ff_hot, the most of the six corners, and 171.0 uA at tt, and at most
-       188.4 uA over the 30 mismatch samples (211.2 uA over the 300 of
-       ``make mc``). ``make crossings`` gives 192.8 uA for tt at 125 C with
-       rppd bcs at 3.3 V and 201.5 uA, the most of its 14 crossings, for ss
-       with rppd and MIM bcs at 3.3 V.
+       the input tails copy the beta multiplier. iq_ua is 183.2 uA at
+       ff_hot and 184.1 uA at sf, the most of the six corners, and 178.9 uA
+       at tt, and at most 199.8 uA over the 30 mismatch samples (207.6 uA
+       over the 300 of ``make mc``). ``make crossings`` gives 196.9 uA for
+       tt at 125 C with rppd bcs at 3.3 V and 209.5 uA, the most of its 14
+       crossings, for ss with rppd and MIM bcs at 3.3 V.
    * - R5
      - serious
      - An outer dummy at the poly pitch shares a signal diffusion (a pair
@@ -222,9 +222,9 @@ the run that now holds it.
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
        ``loop`` (Middlebrook's double injection). The loaded follower runs
        at 0.3 V, VDD/2 and VDD - 0.3 V, and pm_deg and ugb_mhz print the
-       least of the three. The least phase margin is 59.3 deg (ff_hot) and
-       the least bandwidth 5.80 MHz (ss_hot). Over the 14 crossings the
-       least are 57.9 deg (ff_hot at 3.0 V) and 5.79 MHz (ss_hot at
+       least of the three. The least phase margin is 59.7 deg (ff_hot) and
+       the least bandwidth 5.81 MHz (ss_hot). Over the 14 crossings the
+       least are 58.4 deg (ff_hot at 3.0 V) and 5.79 MHz (ss_hot at
        3.0 V).
    * - S3
      - serious
@@ -358,7 +358,7 @@ status gives the run that now holds each.
      - The output and summing branches take a reference with a flatter
        slope, and the schematic must show 250 uA or less at ff_hot.
      - ``signoff run signoff/laven_opamp.toml`` on the schematic, bench
-       ``dc``: 179.1 uA at ff_hot, below the 250 uA the plan asks of the
+       ``dc``: 183.2 uA at ff_hot, below the 250 uA the plan asks of the
        schematic, because the summing and output branches take the
        threshold-referenced source.
 
@@ -402,8 +402,19 @@ until its part is built.
        RA, RS and RB.
      - Five generator extensions, each signed off as a laven_cells cell at
        an amplifier size before the top cell is assembled.
-     - Not built. The extensions are the next layout work, and the rows
-       ``laven_opamp:spec:*`` wait for the layout in ``signoff/pending``.
+     - Mended. ``signoff run signoff/laven_cells.toml`` signs off each
+       extension at an amplifier size (SIGNOFF PASS): pair_p_mp12 (MP1/MP2,
+       31 ABBA groups in four rows), matched_p_mp56 (MP5/MP6),
+       mirror_p_mb3 (MB3 with its six outputs), cascode_n_mn36 (MN3 to MN6
+       with b1 and b2 pinned), cmim_cmn and rppd_rs. The sizing gives
+       matched devices even finger counts and mirror outputs whole units.
+       ``make test`` runs the centroid and ring checks on each, and
+       ``tests/test_pairs_multirow.py`` and ``tests/test_mirror_units.py``
+       hold that a moved finger fails the centroid check.
+       ``tests/test_opamp_groups.py`` draws every group of the amplifier at
+       its sizing-table size and holds the laven_cells cells equal to
+       them. The rows ``laven_opamp:spec:*`` wait for the top cell in
+       ``signoff/pending``.
    * - T9
      - serious
      - A random draw of 36 composite cells (seed 20261225) broke V1.c and

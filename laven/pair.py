@@ -17,17 +17,15 @@ class PairError(ValueError):
 
 
 @dataclass
-class PairRecord:
+class TwoDevices:
+    """Two devices of one size: the part of a pair's record that the matched pair shares."""
+
     name: str
     device: str
     model: str
     finger_width: float
     l: float
     nf: int  # fingers of each device
-    pattern: str
-    supply: str
-    dummy_net: str = "DA"
-    rows: int = 1
 
     @property
     def w(self):
@@ -36,6 +34,14 @@ class PairRecord:
     @property
     def ring(self):
         return "p" if self.device == "nmos" else "n"
+
+
+@dataclass
+class PairRecord(TwoDevices):
+    pattern: str = "ABBA"
+    supply: str = "VSS"
+    dummy_net: str = "DA"
+    rows: int = 1
 
     @property
     def matched(self):
@@ -54,28 +60,14 @@ class PairRecord:
 
 
 @dataclass
-class MatchedRecord:
-    name: str
-    device: str
-    model: str
-    finger_width: float
-    l: float
-    nf: int  # fingers of each device
-    shared_gate: bool
-    supply: str
+class MatchedRecord(TwoDevices):
+    shared_gate: bool = True
+    supply: str = "VSS"
     rows: int = 1
-
-    @property
-    def w(self):
-        return round(self.finger_width * self.nf, 6)
 
     @property
     def gates(self):
         return ("G", "G") if self.shared_gate else ("GA", "GB")
-
-    @property
-    def ring(self):
-        return "p" if self.device == "nmos" else "n"
 
     @property
     def matched(self):

@@ -405,7 +405,7 @@ Run on 2026-12-24 12:20 with signoff 1.6c: `python -m laven.montecarlo --config 
 
 ## Common-mode rejection
 
-The cmrr row (stretch, at least 70 dB in every one of signoff's 30 mismatch samples at tt) is met, 71.9 to 111.4 dB, in `signoff run signoff/laven_opamp.toml`. Over the 300 samples of `make mc` above, 11 fall below 70 dB (the least 55.9 dB), so the row holds for the locked 30 samples but not for every sample of a larger set. The first sizing missed it by a wide margin, and the current switch's takeover was the cause.
+The cmrr row (stretch, at least 70 dB in every one of signoff's 30 mismatch samples at tt) is missed by one sample in `signoff run signoff/laven_opamp.toml` on the schematic with the finger counts of the layout: sample 29 gives 63.4 dB, and the other 29 lie above 70 dB. Before those finger counts the same 30 samples gave 71.9 to 111.4 dB. The spread has not changed. Over the 300 samples of `make mc` above, 14 fall below 70 dB (the least 49.3 dB, mean 87.9 dB, sigma 11.0 dB), against 11 (least 55.9 dB, mean 87.4 dB, sigma 10.4 dB) before. About 5 % of the samples fall below 70 dB, so a set of 30 holds one or two of them more often than none, and the row is a stretch that the present design meets only by the draw. The rejection at VDD/2 is set by the drain conductance of the PMOS pair and its mismatch, and raising it is work for after the layout. The first sizing missed it by a wide margin, and the current switch's takeover was the cause.
 
 Inside the takeover the offset is the mix of the two pairs' offsets, weighted by the NMOS pair's share of the tail current. It therefore moves with the common mode by about (Vos_N - Vos_P) times the slope of that share. `python doc/tail_share.py` prints the share against the common mode, for a loaded follower at tt, 27 C and 3.3 V on the netlist of `make build`. The design reached the present one in three steps. Each step was run on a copy with `signoff sim signoff/laven_opamp.toml BENCH --schematic` for the cmrr, gm, loop and swing benches.
 
@@ -415,7 +415,7 @@ Inside the takeover the offset is the mix of the two pairs' offsets, weighted by
 
 ## Input gm over the common mode
 
-The gm_variation row (stretch, at most 15 %) is met at all six corners, from 9.7 % to 14.0 % (fs), in the same signoff run. At the first sizing it was 10.7 % to 15.55 %, missed at ff_cold. The gm bench reads the loop's crossover with the output held at VDD/2 while the common mode runs from VSS to VDD, so its figure follows the pairs' gm. In the first sizing's run the least crossover lay at 1.4 V and the most at 1.7 V at tt and ff_cold, both inside the takeover. With the takeover moved above 1.75 V, the extremes are set by the takeover near 2 V and by the two ends.
+The gm_variation row (stretch, at most 15 %) is met at all six corners, from 9.5 % to 13.9 % (ff_cold), in the same signoff run. At the first sizing it was 10.7 % to 15.55 %, missed at ff_cold. The gm bench reads the loop's crossover with the output held at VDD/2 while the common mode runs from VSS to VDD, so its figure follows the pairs' gm. In the first sizing's run the least crossover lay at 1.4 V and the most at 1.7 V at tt and ff_cold, both inside the takeover. With the takeover moved above 1.75 V, the extremes are set by the takeover near 2 V and by the two ends.
 
 ## The output_pmos_long fault
 
