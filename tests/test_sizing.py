@@ -305,3 +305,53 @@ def test_ratio_with_its_own_current_keeps_that_current():
     first, second = sizing.size(budget, lookup)
     assert second.w == pytest.approx(4 * first.w, rel=1e-3)
     assert second.current == 4e-6
+
+
+# FINGER STEPS AND UNIT FINGERS
+def test_step_takes_the_next_multiple_of_fingers():
+    rows = sizing.size([entry("MA", width=25.0, step=2), entry("MB", width=25.0, step=4),
+                        entry("MC", width=8.0, step=2), entry("MD", width=25.0, step=1)], lookup_of(hand_table()))
+    assert [row.nf for row in rows] == [4, 4, 2, 3]
+    assert [row.w for row in rows] == [25.0, 25.0, 8.0, 25.005]
+
+
+def test_step_past_the_narrowest_finger_fails():
+    # 1.2 um in 4 fingers is 0.3 um a finger, in 6 it is 0.2 um
+    assert sizing.size([entry("MA", width=1.2, step=4)], lookup_of(hand_table()))[0].nf == 4
+    with pytest.raises(sizing.SizingError, match="MX: W = 1.2 um is below the narrowest finger of 0.3 um at nf = 6"):
+        sizing.size([entry("MX", width=1.2, step=6)], lookup_of(hand_table()))
+
+
+def test_unit_copies_take_whole_fingers_of_the_other_width():
+    budget = [entry("MREF", width=20.0, step=4), entry("MHALF", l=None, ratio=("MREF", 0.5), unit=True),
+              entry("MFIVE", l=None, ratio=("MREF", 5), unit=True), entry("MPLAIN", l=None, ratio=("MREF", 0.5))]
+    rows = {row.name: row for row in sizing.size(budget, lookup_of(hand_table()))}
+    assert (rows["MREF"].nf, rows["MREF"].w) == (4, 20.0)
+    assert (rows["MHALF"].nf, rows["MHALF"].w) == (2, 10.0)
+    assert (rows["MFIVE"].nf, rows["MFIVE"].w) == (20, 100.0)
+    assert rows["MPLAIN"].nf == 1
+
+
+@pytest.mark.parametrize("budget, message", [
+    ([entry("MA", width=20.0, step=4), entry("MB", l=None, ratio=("MA", 0.3), unit=True)],
+     "MB: 0.3 times the 4 fingers of MA is not a whole number of unit fingers"),
+    ([entry("MA", width=20.0, step=4), entry("MB", l=None, ratio=("MA", 0.125), unit=True)],
+     "MB: 0.125 times the 4 fingers of MA is not a whole number of unit fingers"),
+    ([entry("MA", width=20.0, step=4), entry("MB", l=None, ratio=("MA", 0.25), unit=True, step=2)],
+     "MB: 1 unit fingers are not a multiple of its step 2"),
+])
+def test_unit_copy_off_the_fingers_fails(budget, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.size(budget, lookup_of(hand_table()))
+
+
+@pytest.mark.parametrize("options", [{"width": 1.0, "step": 0}, {"width": 1.0, "step": -2}, {"width": 1.0, "step": 1.5},
+                                     {"width": 1.0, "step": True}, {"width": 1.0, "unit": True}])
+def test_step_and_unit_form_fails(options):
+    with pytest.raises(sizing.SizingError, match="MX"):
+        entry("MX", **options)
+
+
+def test_noise_fingers_keep_to_the_step():
+    found = sizing.noise_fingers("MN", "nmos", 20000, 1.0, 20e-3, 20e-3, 0.7, candidates=(2, 5, 8), step=2)
+    assert found[0] == 8
