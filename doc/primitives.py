@@ -1,4 +1,4 @@
-"""Types doc/primitives.md, the datasheet of the release 0.2 primitives (python doc/primitives.py)."""
+"""Types doc/primitives.md, the datasheet of the primitives and the cells of laven_opamp (python doc/primitives.py)."""
 
 import collections
 import csv
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from laven import mirror, runfolder, spice, taps, tech
+from laven import mirror, pair, runfolder, spice, taps, tech
 from laven.build import ROOT, cell_scripts, load_script, new_layout
 from laven.checks import CheckError, latchup, load, region, ring
 from laven.crossings import CrossingError, document_lines, kept_section
@@ -25,16 +25,31 @@ TARGET = ROOT / "doc" / "primitives.md"
 PAIRS = ("pair_n", "pair_p")
 MIRRORS = ("mirror_n", "mirror_p", "cascode_n", "cascode_p", "cascode_p_l065")
 ARRAYS = ("rppd_array", "cmim_array")
-MIRROR_RUNS = {
-    "mirror_n": "mirror_n",
-    "mirror_p": "mirror_p",
-    "cascode_n_1v2": "cascode_n at 1.2 V",
-    "cascode_n_2v7": "cascode_n at 2.7 V",
-    "cascode_p_1v2": "cascode_p at 1.2 V",
-    "cascode_p_2v7": "cascode_p at 2.7 V",
-    "cascode_p_l065_1v2": "cascode_p_l065 at 1.2 V",
-    "cascode_p_l065_2v7": "cascode_p_l065 at 2.7 V",
+RELEASE = PAIRS + MIRRORS + ARRAYS
+AMPLIFIER_PAIRS = ("pair_p_mp12", "matched_p_mp56")
+UNIT_MIRRORS = ("mirror_p_mb3", "cascode_n_mn36")
+SINGLES = ("rppd_rs", "cmim_cmn")
+SECTIONS = PAIRS + AMPLIFIER_PAIRS + MIRRORS + UNIT_MIRRORS + ARRAYS + SINGLES
+MIRROR_RUNS = {  # bench entry: cell, output pin, label
+    "mirror_n": ("mirror_n", "OUT", "mirror_n"),
+    "mirror_p": ("mirror_p", "OUT", "mirror_p"),
+    "cascode_n_1v2": ("cascode_n", "OUT", "cascode_n at 1.2 V"),
+    "cascode_n_2v7": ("cascode_n", "OUT", "cascode_n at 2.7 V"),
+    "cascode_p_1v2": ("cascode_p", "OUT", "cascode_p at 1.2 V"),
+    "cascode_p_2v7": ("cascode_p", "OUT", "cascode_p at 2.7 V"),
+    "cascode_p_l065_1v2": ("cascode_p_l065", "OUT", "cascode_p_l065 at 1.2 V"),
+    "cascode_p_l065_2v7": ("cascode_p_l065", "OUT", "cascode_p_l065 at 2.7 V"),
+    "mirror_p_mb3_nbb": ("mirror_p_mb3", "NBB", "mirror_p_mb3 NBB"),
+    "mirror_p_mb3_a1": ("mirror_p_mb3", "A1", "mirror_p_mb3 A1"),
+    "mirror_p_mb3_a2": ("mirror_p_mb3", "A2", "mirror_p_mb3 A2"),
+    "mirror_p_mb3_nbb2": ("mirror_p_mb3", "NBB2", "mirror_p_mb3 NBB2"),
+    "mirror_p_mb3_vabn": ("mirror_p_mb3", "VABN", "mirror_p_mb3 VABN"),
+    "mirror_p_mb3_vbnc": ("mirror_p_mb3", "VBNC", "mirror_p_mb3 VBNC"),
+    "cascode_n_mn36_1v2": ("cascode_n_mn36", "OUT", "cascode_n_mn36 at 1.2 V"),
+    "cascode_n_mn36_2v7": ("cascode_n_mn36", "OUT", "cascode_n_mn36 at 2.7 V"),
 }
+DECK_RATIO = re.compile(r"^let err_(\w+) = 100 \* \(i\(\w+\) / \((\S+) \* i\(\w+\)\) - 1\)", re.MULTILINE)
+SINGLE_FIGURES = {"rppd": "rs_kohm", "cmim": "cmn_pf"}
 OFFSETS = ("vos_n_mv", "vos_p_mv", "vos_mv")
 RATIOS = {
     "rppd": ("rppd_ratio", "r_a_ohm", "r_b_ohm"),
@@ -69,6 +84,31 @@ RPPD_PINS = {
     "RB1": "first end of RB",
     "RB2": "second end of RB",
     "VSS": "p+ substrate ring, and both ends of every dummy segment",
+}
+AMPLIFIER_PAIR_PINS = {
+    "INP": "gate of device A",
+    "INN": "gate of device B",
+    "G": "gate of both devices",
+    "DA": "drain of device A",
+    "DB": "drain of device B",
+    "TAIL": "source of both devices",
+    "SA": "source of device A",
+    "SB": "source of device B",
+    "VDD": "n-well guard ring and the ties between rows, the body of the PMOS devices",
+}
+UNIT_MIRROR_PINS = {
+    "REF": "reference current, at the drain of the reference (of its cascode where there is one) and the gates "
+           "of all mirror devices",
+    "CASC": "gates of the cascodes, biased from outside",
+    "VSS": "sources of the mirror devices and the p+ substrate ring",
+    "VDD": "sources of the mirror devices and the n-well guard ring",
+}
+SINGLE_PINS = {
+    "R1": "first end of RS, at the bottom of the first segment",
+    "R2": "second end of RS, at the far end of the last segment",
+    "TOP": "top plate of CMN, the TopMetal1 bus above the MIM",
+    "BOT": "bottom plate of CMN, the Metal4 header below the MIM",
+    "VSS": "p+ substrate ring, and both ends of every dummy segment of rppd_rs",
 }
 CMIM_PINS = {
     "CA_TOP": "top plate of CA, the TopMetal1 spine left of the array",
@@ -175,10 +215,27 @@ def largest(errors):
 
 
 # BENCHES
+def deck_ratios(path):
+    """The ratio by which the mirror deck divides the reference current of each entry."""
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    found = {}
+    for name, ratio in DECK_RATIO.findall(path.read_text()):
+        try:
+            found[name] = float(ratio)
+        except ValueError:
+            raise RunError(f"{path}: err_{name} takes the ratio {ratio!r}, not a number") from None
+    missing = [f"err_{name}" for name in MIRROR_RUNS if name not in found]
+    if missing:
+        raise RunError(f"{path}: no ratio for {', '.join(missing)}")
+    return found
+
+
 def mirror_results(run, corner_names, values):
     results = {}
     for corner in corner_names:
-        path = run / "spec" / "mirror" / corner / "run.log"
+        folder = run / "spec" / "mirror" / corner
+        path = folder / "run.log"
         found = log_figures(path, [f"err_{name}" for name in MIRROR_RUNS] + ["error_pct"])
         errors = {name: found[f"err_{name}"] for name in MIRROR_RUNS}
         worst = largest(errors)
@@ -186,7 +243,21 @@ def mirror_results(run, corner_names, values):
         row = row_value(values, "mirror_error", corner, run)
         agree(row, found["error_pct"], f"{run / 'spec' / 'values.csv'}: mirror_error at {corner} is not the "
                                        f"error_pct of {path}")
-        results[corner] = {"errors": errors, "worst": worst, "row": row}
+        results[corner] = {"errors": errors, "worst": worst, "row": row, "ratios": deck_ratios(folder / "run.sp")}
+    return results
+
+
+def single_results(run, corner_names):
+    """RS and CMN at each corner, as the rppd and cmim benches print them."""
+    results = {}
+    for corner in corner_names:
+        results[corner] = {}
+        for bench, name in SINGLE_FIGURES.items():
+            path = run / "spec" / bench / corner / "run.log"
+            value = log_figures(path, [name])[name]
+            if value <= 0:
+                raise RunError(f"{path}: {name} is {value:g}, not a positive value")
+            results[corner][name] = value
     return results
 
 
@@ -236,6 +307,7 @@ def run_results(run, cells, corners, samples):
         "mirror": mirror_results(run, names, values),
         "rppd": ratio_results(run, "rppd", names, values),
         "cmim": ratio_results(run, "cmim", names, values),
+        "single": single_results(run, names),
         "pair": pair_results(run, typical(corners), samples, values),
     }
     for row, bench in (("mirror_error", "mirror"), ("rppd_ratio", "rppd"), ("cap_ratio", "cmim")):
@@ -296,6 +368,26 @@ def layout_results(cells, paths):
         except CheckError as error:
             raise RunError(str(error)) from None
     return results
+
+
+def drawn_ratio(record, output):
+    """I_OUT / I_REF as drawn: the ratio of a plain or cascode mirror, or units of the output over those of REF."""
+    if isinstance(record, mirror.UnitMirrorRecord):
+        if output not in record.units or output == "REF":
+            raise RunError(f"{record.name} has no output {output}")
+        return record.units[output] / record.units["REF"]
+    return record.ratio
+
+
+def bench_ratios(cells, results):
+    """The drawn ratio of every entry of the mirror bench, which each corner's deck must take as its ratio."""
+    ratios = {}
+    for entry, (name, output, label) in MIRROR_RUNS.items():
+        ratios[entry] = drawn_ratio(cells[name][2], output)
+        for corner, found in results["mirror"].items():
+            agree(found["ratios"][entry], ratios[entry],
+                  f"the mirror deck at {corner} takes {label} against another ratio than the drawn one")
+    return ratios
 
 
 # TEXT
@@ -406,6 +498,58 @@ def pair_section(cells, results, rows):
     return lines
 
 
+def row_dummies(record):
+    """Where the end dummies of a pair in rows sit: rows take turns ABBA and BAAB, each end on its own net."""
+    nets = ("SA", "SB") if isinstance(record, pair.MatchedRecord) else ("DA", "DB")
+    found = collections.Counter(nets[index % 2] for index in range(record.rows) for _ in range(2))
+    return " and ".join(f"{count} on {net}" for net, count in found.items())
+
+
+def amplifier_pair_section(cells, results):
+    records = [cells[name][2] for name in AMPLIFIER_PAIRS]
+    lines = [
+        f"## Pairs of the amplifier {listed(AMPLIFIER_PAIRS)}",
+        "",
+        "pair_p_mp12 is the PMOS input pair MP1 and MP2 of laven_opamp, drawn by the draw function of "
+        "laven/pair.py with the pins and the A B B A groups of pair_p, but in several rows. matched_p_mp56 holds "
+        "the PMOS cascodes MP5 and MP6, drawn by draw_matched. Its devices A and B share the gate G but no "
+        "diffusion, so each has its own source (SA, SB) and drain (DA, DB). Its groups run A B B A as in the "
+        "pair, each two fingers of one device on an island of their own around their drain, and the lone finger "
+        "at each row end faces outward with its source, which carries the end dummy.",
+        "",
+        "In both cells the rows take turns A B B A and B A A B and are centred on one vertical axis, so that A and "
+        "B keep one centroid over the rows, and the first rows take the spare group where the groups do not "
+        "share out evenly. Each row has its own tracks, and Metal2 straps beside the rows join each net of every "
+        "row. A body tie runs across the cell between each two rows and joins the n-well guard ring on VDD in "
+        "Metal1, which keeps the middle rows near a tie (LU.a in the table of the guard rings).",
+        "",
+        *pin_table(AMPLIFIER_PAIRS, AMPLIFIER_PAIR_PINS),
+        "",
+        "| cell | devices | device | finger W (um) | L (um) | fingers of each device | W of each device (um) | rows | "
+        "groups in each row | dummies | ring | width x height (um) | area (um2) | wiring (fF) |",
+        "|" + "---|" * 14,
+    ]
+    for name, record in zip(AMPLIFIER_PAIRS, records):
+        if isinstance(record, pair.MatchedRecord):
+            kind = f"matched, gate {listed(dict.fromkeys(record.gates))}"
+        else:
+            kind = "differential pair, source TAIL"
+        groups = listed(str(count) for count in pair.spread(record.nf // 2, record.rows))
+        lines.append(f"| {name} | {kind} | {record.model} | {record.finger_width:g} | {record.l:g} | {record.nf} | "
+                     f"{record.w:g} | {record.rows} | {groups} | {row_dummies(record)} | "
+                     f"{RING_KINDS[record.ring]}, {record.supply} | {box(cells[name][1])} | "
+                     f"{figures_of(results, name)} |")
+    lines += [
+        "",
+        "No bench of laven_cells measures these two cells. Their centroids are held by laven.checks.centroid, "
+        "which `make test` runs through `python -m laven.checks` on every built cell whose record names matched "
+        "devices. It finds each device's fingers from the GDS and the extracted netlist, and asks that the "
+        f"centroids of A and B lie within one grid step ({tech.grid_nm()} nm) of each other and that the same "
+        "share of the fingers of A and of B have the source on the left.",
+    ]
+    return lines
+
+
 def stretch_text(row):
     if "min" not in row and "max" not in row:
         return "No limit applies to it."
@@ -452,27 +596,131 @@ def mirror_section(cells, results, corners, rows):
                      f"{'yes' if record.cascode else 'no'} | {dummy_text(record)} | "
                      f"{RING_KINDS[record.ring]}, {record.supply} | {box(cells[name][1])} | "
                      f"{figures_of(results, name)} |")
-    names = [corner["name"] for corner in corners]
+    entries = [entry for entry, (name, _, _) in MIRROR_RUNS.items() if name in MIRRORS]
     lines += [
         "",
         "The bench benches/mirror.sp feeds each NMOS mirror 10 uA and draws 5 uA from each PMOS mirror. It holds "
         "the output of a plain mirror at the drain voltage of its reference, and puts the output of a cascode "
         "mirror at 1.2 V and at 2.7 V with CASC 0.5 V above REF (NMOS) or 0.45 V below it (PMOS). The error is "
         "100 (I_OUT / (ratio I_REF) - 1) in %, positive where the output carries more than the drawn ratio, on "
-        f"the extracted cells at each corner. The row mirror_error holds its largest magnitude to "
-        f"{limit_text(rows['mirror_error'])}.",
+        "the extracted cells at each corner. The row mirror_error takes the largest magnitude of these errors "
+        "and of those of the unit-finger mirrors below, and its values follow that section.",
         "",
-        "| corner | " + " | ".join(f"{label} (%)" for label in MIRROR_RUNS.values())
-        + f" | mirror_error ({rows['mirror_error'].get('unit', '%')}) |",
-        "|" + "---|" * (len(MIRROR_RUNS) + 2),
+        "| corner | " + " | ".join(f"{MIRROR_RUNS[entry][2]} (%)" for entry in entries) + " |",
+        "|" + "---|" * (len(entries) + 1),
+    ]
+    for corner in corners:
+        errors = results["mirror"][corner["name"]]["errors"]
+        lines.append(f"| {corner['name']} | " + " | ".join(f"{errors[entry]:+.3f}" for entry in entries) + " |")
+    return lines
+
+
+def error_text(value):
+    """An error in % to three places, or to two digits where three places would show no digit."""
+    return f"{value:+.3f}" if value == 0 or abs(value) >= 0.0005 else f"{value:+.1e}"
+
+
+def unit_rows(record):
+    """(bottom rows, cascode row or None) of a unit-finger mirror, each row as islands of (gates, nets)."""
+    def bottom_net(net, kind):
+        return record.source if kind == "source" else record.drain(net)
+
+    def cascode_net(net, kind):
+        return record.cascode["middles"][net] if kind == "source" else net
+
+    bottoms = mirror.plan(record.units, bottom_net, record.rows)
+    cascodes = mirror.plan(record.cascode["units"], cascode_net)[0] if record.cascode else None
+    return bottoms, cascodes
+
+
+def end_nets(rows):
+    """Where the dummies at the two ends of each row sit, as a count on each net."""
+    found = collections.Counter()
+    for islands in rows:
+        found[islands[0][1][0]] += 1
+        found[islands[-1][1][-1]] += 1
+    return " and ".join(f"{count} on {net}" for net, count in found.items())
+
+
+def fingers_text(rows):
+    return listed(str(sum(len(gates) for gates, _ in islands)) for islands in rows)
+
+
+def unit_mirror_section(cells, results, corners, rows, ratios):
+    records = [cells[name][2] for name in UNIT_MIRRORS]
+    meanings = dict(UNIT_MIRROR_PINS)
+    for record in records:
+        meanings |= {net: f"output current of {count} units" for net, count in record.units.items() if net != "REF"}
+        if record.cascode:
+            meanings |= {middle: f"node between the mirror device of {net} and its cascode"
+                         for net, middle in record.cascode["middles"].items()}
+    lines = [
+        f"## Unit-finger mirrors {listed(UNIT_MIRRORS)}",
+        "",
+        f"{listed(UNIT_MIRRORS)} are current mirrors of laven_opamp, drawn by draw_units of laven/mirror.py. "
+        "Each device is a whole number of units of two fingers, so that the ratio of an output to the reference "
+        "is the ratio of their units. Each device's fingers are split evenly between the two halves of the row "
+        "and spread through them, and the second half is the mirror image of the first, so that every device has "
+        "its centroid on the middle. In two rows the mirror image lies above the first half. The gates of all "
+        "mirror devices join REF, the drain of the reference, which makes it the diode. The sources sit on the "
+        "supply, and a dummy at each row end sits on the diffusion it shares. In a "
+        "cascode mirror a row of cascodes of their own size lies above, each device under a cascode of its own, "
+        "and REF is the drain of the reference's cascode. The nodes between mirror devices and cascodes are "
+        "pins of the cell. Metal2 straps beside the rows join each net that appears in several rows. The NMOS "
+        "mirror sits inside a p+ substrate ring on VSS, the PMOS mirror inside an n-well guard ring on VDD.",
+        "",
+        *pin_table(UNIT_MIRRORS, meanings),
+        "",
+        "| cell | device | finger W (um) | L (um) | reference units | output units | rows | fingers in each row | "
+        "cascodes | dummies | ring | width x height (um) | area (um2) | wiring (fF) |",
+        "|" + "---|" * 14,
+    ]
+    for name, record in zip(UNIT_MIRRORS, records):
+        bottoms, cascodes = unit_rows(record)
+        outputs = ", ".join(f"{net} {count}" for net, count in record.units.items() if net != "REF")
+        if record.cascode:
+            cascode = record.cascode
+            units = ", ".join(f"{net} {count}" for net, count in cascode["units"].items())
+            cascode_text = (f"finger W {cascode['finger_width']:g} um, L {cascode['length']:g} um, units {units}, "
+                            f"{fingers_text([cascodes])} fingers, gate {cascode['gate']}")
+            dummies = f"{end_nets(bottoms)}, and {end_nets([cascodes])} in the cascode row"
+        else:
+            cascode_text = "no"
+            dummies = end_nets(bottoms)
+        lines.append(f"| {name} | {record.model} | {record.finger_width:g} | {record.l:g} | {record.units['REF']} | "
+                     f"{outputs} | {record.rows} | {fingers_text(bottoms)} | {cascode_text} | {dummies} | "
+                     f"{RING_KINDS[record.ring]}, {record.supply} | {box(cells[name][1])} | "
+                     f"{figures_of(results, name)} |")
+    entries = [entry for entry, (name, _, _) in MIRROR_RUNS.items() if name in UNIT_MIRRORS]
+    names = [corner["name"] for corner in corners]
+    lines += [
+        "",
+        "The bench benches/mirror.sp draws 4.5 uA from the reference of mirror_p_mb3 and holds each of its "
+        "outputs at the drain voltage of the reference. It feeds cascode_n_mn36 27.4 uA and puts its output at "
+        "1.2 V and at 2.7 V with CASC 0.5 V above REF and the middle nodes open. The error is that of the "
+        "mirrors above, against the drawn ratio of units.",
+        "",
+        "| cell | output | units | drawn I_OUT / I_REF | " + " | ".join(f"{corner} (%)" for corner in names) + " |",
+        "|" + "---|" * (len(names) + 4),
+    ]
+    for entry in entries:
+        name, output, label = MIRROR_RUNS[entry]
+        record = cells[name][2]
+        shown = label.removeprefix(f"{name} ")
+        errors = " | ".join(error_text(results["mirror"][corner]["errors"][entry]) for corner in names)
+        lines.append(f"| {name} | {shown} | {record.units[output]} | {ratios[entry]:g} | {errors} |")
+    lines += [
+        "",
+        f"The row mirror_error takes the largest magnitude of all {len(MIRROR_RUNS)} errors of the bench, those "
+        f"of the current mirrors above included, and holds it to {limit_text(rows['mirror_error'])}.",
+        "",
+        f"| corner | largest error (%) | output | mirror_error ({rows['mirror_error'].get('unit', '%')}) |",
+        "|---|---|---|---|",
     ]
     for corner in names:
         entry = results["mirror"][corner]
-        lines.append(f"| {corner} | " + " | ".join(f"{entry['errors'][run]:+.3f}" for run in MIRROR_RUNS)
-                     + f" | {entry['row']:.3f} |")
-    worst = [f"{results['mirror'][corner]['worst'][1]:+.3f} % at {corner} "
-             f"({MIRROR_RUNS[results['mirror'][corner]['worst'][0]]})" for corner in names]
-    lines += ["", f"The error of the largest magnitude is {listed(worst)}."]
+        lines.append(f"| {corner} | {entry['worst'][1]:+.3f} | {MIRROR_RUNS[entry['worst'][0]][2]} | "
+                     f"{entry['row']:.3f} |")
     return lines
 
 
@@ -488,21 +736,22 @@ def ring_section(cells, results, layouts):
         f"{taps.RING_METAL_MARGIN / 1000:g} um past the Activ on each side so that via stacks can land on it. The "
         "pairs and mirrors are ringed whole. An NMOS cell gets a p+ substrate ring in pSD, labelled VSS, and a "
         "PMOS cell an n-well guard ring inside an NWell over everything, labelled VDD. ThickGateOx covers the "
-        "ring and all it holds. The rppd and cap_cmim arrays carry a p+ substrate ring on VSS without thick "
+        "ring and all it holds. The rppd and cap_cmim cells carry a p+ substrate ring on VSS without thick "
         "oxide, as they hold no gate.",
         "",
         "laven.checks.ring finds the ring as the polygon of tie diffusion with one hole, and asks that every gate "
-        "finger of the cell lie in that hole, that the Metal1 over the ring form a loop of its own, and that no gap "
-        f"between neighbouring contacts along it exceed the {limit:g} um of {ring.GAP_RULE}.",
+        "finger, rppd body and MIM plate of the cell lie in that hole, that the Metal1 over the ring form a loop "
+        f"of its own, and that no gap between neighbouring contacts along it exceed the {limit:g} um of "
+        f"{ring.GAP_RULE}. The gate fingers include the dummies.",
         "",
-        "| cell | ring | gate fingers inside | longest contact gap (um) | result |",
+        "| cell | ring | devices inside | longest contact gap (um) | result |",
         "|---|---|---|---|---|",
     ]
     for name in guarded:
         found = layouts[name]["ring"]
         gap = f"{found.gap:.3f}" if found.gap is not None else "not measured"
         result = f"closed, gap within {found.limit:g} um" if found.passed else f"fails, {found.reason}"
-        lines.append(f"| {name} | {RING_KINDS[found.kind]}, {cells[name][2].supply} | {found.fingers} | {gap} | "
+        lines.append(f"| {name} | {RING_KINDS[found.kind]}, {cells[name][2].supply} | {held_text(found)} | {gap} | "
                      f"{result} |")
     rules = {rule: next(iter(layouts.values()))["latchup"][rule].limit for rule in ("LU.a", "LU.b")}
     lines += [
@@ -520,6 +769,13 @@ def ring_section(cells, results, layouts):
         lines.append(f"| {name} | " + " | ".join(latchup_text(layouts[name]["latchup"][rule])
                                                   for rule in ("LU.a", "LU.b")) + " |")
     return lines
+
+
+def held_text(found):
+    counts = [(found.fingers, "gate finger"), (found.bodies, "rppd body"), (found.plates, "MIM plate")]
+    held = [f"{count} {what}" if count == 1 else f"{count} {what.replace('body', 'bodie')}s"
+            for count, what in counts if count]
+    return listed(held) if held else "none"
 
 
 def latchup_text(measured):
@@ -624,6 +880,76 @@ def cmim_section(cells, results, corners, rows):
     return lines
 
 
+def runs_text(pattern):
+    """A row of segments as runs, DRRRD as "1 D, 3 R, 1 D"."""
+    runs, start = [], 0
+    for index in range(1, len(pattern) + 1):
+        if index == len(pattern) or pattern[index] != pattern[start]:
+            runs.append(f"{index - start} {pattern[start]}")
+            start = index
+    return ", ".join(runs)
+
+
+def single_section(cells, results, corners):
+    resistor, capacitor = (cells[name][2] for name in SINGLES)
+    plates = ("one square cap_cmim" if capacitor.units == 1 else
+              f"{capacitor.units} square cap_cmim units in parallel")
+    far_end = "top" if resistor.segments % 2 else "bottom"
+    nominal_r = resistor.resistance() / 1000
+    nominal_c = capacitor.capacitance() * 1e12
+    lines = [
+        f"## Single passives {listed(SINGLES)}",
+        "",
+        f"rppd_rs is RS of laven_opamp, one rppd resistor of {resistor.segments} segments in series, drawn by "
+        "draw_rppd_single of laven/passives.py as the series mode of the rppd array with a single resistor. The "
+        "segments are joined end to end in Metal1 at alternate ends, R1 at the bottom of the first and R2 at the "
+        f"{far_end} of the last. Dummy segments at both ends of the row have both ends on the substrate ring, "
+        "one SalBlock covers every body, and pSD and EXTBlock cover the whole row.",
+        "",
+        f"cmim_cmn is CMN of laven_opamp, {plates}, drawn by draw_cmim_single. The TopMetal1 plate reaches up to "
+        "a TopMetal1 bus above the MIM, which carries TOP, and the Metal5 bottom plate reaches down over a Metal4 "
+        "header below it, which carries BOT. It has no dummy units. Both cells sit inside a p+ substrate ring on "
+        "VSS.",
+        "",
+        *pin_table(SINGLES, SINGLE_PINS),
+        "",
+        "| cell | segment W (um) | segment L (um) | segments | row | nominal R (kOhm) | width x height (um) | "
+        "area (um2) | wiring (fF) |",
+        "|" + "---|" * 9,
+        f"| rppd_rs | {resistor.width:g} | {resistor.length:g} | {resistor.segments} | {runs_text(resistor.pattern)} | "
+        f"{nominal_r:.2f} | {box(cells['rppd_rs'][1])} | {figures_of(results, 'rppd_rs')} |",
+        "",
+        "| cell | MIM side (um) | units | MIM area (um2) | nominal C (pF) | width x height (um) | area (um2) | "
+        "wiring (fF) |",
+        "|" + "---|" * 8,
+        f"| cmim_cmn | {capacitor.side:g} | {capacitor.units} | {capacitor.area_um2:g} | {nominal_c:.3f} | "
+        f"{box(cells['cmim_cmn'][1])} | {figures_of(results, 'cmim_cmn')} |",
+        "",
+        "The row of rppd_rs lists its segments from left to right, dummies as D. The nominal R comes from the "
+        "targets of the process specification as for the array. The nominal C comes from the MIM area at the "
+        "target area capacitance and from the MIM perimeter at the target perimeter capacitance of the process "
+        "specification.",
+        "",
+        "The bench benches/rppd.sp puts 1 V across RS, from R1 down to R2, which sits at 0 V with VSS, and "
+        "reads RS (rs_kohm) from the current. The bench benches/cmim.sp drives TOP with 1 V AC at 1 MHz with BOT "
+        "and VSS at ground, as it does the top plate of CA, and reads CMN (cmn_pf) from the current, so that CMN "
+        "holds the wiring of TOP as well. Both run once at each corner on the extracted cells, beside the ratio "
+        "of the arrays, and no row of the specification holds them. The deviation is 100 (value / nominal - 1).",
+        "",
+        f"| corner | RS (kOhm) | RS against {nominal_r:.2f} kOhm (%) | CMN (pF) | CMN against {nominal_c:.3f} pF (%) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        found = results["single"][corner["name"]]
+        lines.append(f"| {corner['name']} | {found['rs_kohm']:.2f} | {deviation(found['rs_kohm'], nominal_r):+.2f} | "
+                     f"{found['cmn_pf']:.3f} | {deviation(found['cmn_pf'], nominal_c):+.2f} |")
+    return lines
+
+
+def deviation(value, nominal):
+    return 100 * (value / nominal - 1)
+
+
 def crossings_section(kept):
     return document_lines(
         "The benches of the binding rows (mirror, rppd and cmim) also run outside CI with `make crossings`, on "
@@ -637,30 +963,39 @@ def crossings_section(kept):
         kept)
 
 
-def markdown(cells, results, layouts, corners, rows, made, kept=None):
+def markdown(configured, cells, results, layouts, corners, rows, made, kept=None):
     report = results["report"]
+    ratios = bench_ratios(cells, results)
     lines = [
         "# Primitives of release 0.2",
         "",
-        f"Release 0.2 of LAVEN holds six primitives in {len(PAIRS + MIRRORS + ARRAYS)} cells. They are the "
-        "common-centroid differential "
+        f"The {len(RELEASE)} cells of release 0.2 of LAVEN hold its primitives: the common-centroid differential "
         "pairs, the plain and the low-voltage cascode current mirrors, the guard rings they sit in, the rppd "
-        "segment array and the cap_cmim array. Each cell is drawn by its script in cells/CELL/ with an xschem schematic beside "
-        f"it, and `{COMMAND}` signs them off together with the kit's DRC, LVS against the schematics, extraction "
-        "with wire resistance and the benches below on the extracted netlists, at the corners "
-        f"{listed(corner_text(corner) for corner in corners)}. The sizes are those of the records that the cell "
-        "scripts return. Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF, the wiring being "
-        "the capacitance of the extracted wires.",
+        "segment array and the cap_cmim array. Beside them, the same generators draw cells at the sizes of "
+        "laven_opamp: its input pair, a matched pair, two mirrors of unit fingers, a single rppd resistor and a "
+        f"single cap_cmim capacitor. The library holds {len(configured)} cells in all. Each cell is drawn by its "
+        "script in cells/CELL/ with an xschem schematic beside it (typed from the cell's record by laven.views "
+        f"for the cells of laven_opamp), and `{COMMAND}` signs them off together with the kit's DRC, LVS against "
+        "the schematics, extraction with wire resistance and the benches below on the extracted netlists, at the "
+        f"corners {listed(corner_text(corner) for corner in corners)}. The sizes are those of the records that "
+        "the cell scripts return. Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF, the "
+        "wiring being the capacitance of the extracted wires.",
         "",
         *pair_section(cells, results, rows),
         "",
+        *amplifier_pair_section(cells, results),
+        "",
         *mirror_section(cells, results, corners, rows),
+        "",
+        *unit_mirror_section(cells, results, corners, rows, ratios),
         "",
         *ring_section(cells, results, layouts),
         "",
         *rppd_section(cells, results, corners, rows),
         "",
         *cmim_section(cells, results, corners, rows),
+        "",
+        *single_section(cells, results, corners),
         "",
         *crossings_section(kept),
         "",
@@ -677,21 +1012,20 @@ def markdown(cells, results, layouts, corners, rows, made, kept=None):
 
 def main():
     try:
-        names, pattern = library()
-        sections = PAIRS + MIRRORS + ARRAYS
-        if sorted(names) != sorted(sections):
-            raise RunError(f"{CONFIG} lists {listed(names)}, where the document has sections for {listed(sections)}")
-        corners, rows = specification()
+        names, pattern = library(CONFIG)
+        if sorted(names) != sorted(SECTIONS):
+            raise RunError(f"{CONFIG} lists {listed(names)}, where the document has sections for {listed(SECTIONS)}")
+        corners, rows = specification(LIMITS)
         samples = rows.get("pair_offset_sigma", {}).get("samples")
         if isinstance(samples, bool) or not isinstance(samples, int):
             raise RunError(f"{LIMITS} gives no sample count for the row pair_offset_sigma")
-        results = run_results(RUN, sections, corners, samples)
-        paths = layout_paths(sections, pattern)
+        results = run_results(RUN, SECTIONS, corners, samples)
+        paths = layout_paths(SECTIONS, pattern)
         as_run(paths, RUN)
-        cells = drawn(sections)
+        cells = drawn(SECTIONS)
         layouts = layout_results(cells, paths)
         made = datetime.date.fromtimestamp((RUN / "report.json").stat().st_mtime).isoformat()
-        text = markdown(cells, results, layouts, corners, rows, made, kept_section(TARGET))
+        text = markdown(names, cells, results, layouts, corners, rows, made, kept_section(TARGET))
     except (RunError, CrossingError, tech.KitError) as error:
         print(f"primitives: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 # Primitives of release 0.2
 
-Release 0.2 of LAVEN holds six primitives in 9 cells. They are the common-centroid differential pairs, the plain and the low-voltage cascode current mirrors, the guard rings they sit in, the rppd segment array and the cap_cmim array. Each cell is drawn by its script in cells/CELL/ with an xschem schematic beside it, and `signoff run signoff/laven_cells.toml` signs them off together with the kit's DRC, LVS against the schematics, extraction with wire resistance and the benches below on the extracted netlists, at the corners tt (tt, 3.3 V, 27 C), ss_hot (ss, 3.3 V, 125 C, res and cap wcs) and ff_cold (ff, 3.3 V, -40 C, res and cap bcs). The sizes are those of the records that the cell scripts return. Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF, the wiring being the capacitance of the extracted wires.
+The 9 cells of release 0.2 of LAVEN hold its primitives: the common-centroid differential pairs, the plain and the low-voltage cascode current mirrors, the guard rings they sit in, the rppd segment array and the cap_cmim array. Beside them, the same generators draw cells at the sizes of laven_opamp: its input pair, a matched pair, two mirrors of unit fingers, a single rppd resistor and a single cap_cmim capacitor. The library holds 15 cells in all. Each cell is drawn by its script in cells/CELL/ with an xschem schematic beside it (typed from the cell's record by laven.views for the cells of laven_opamp), and `signoff run signoff/laven_cells.toml` signs them off together with the kit's DRC, LVS against the schematics, extraction with wire resistance and the benches below on the extracted netlists, at the corners tt (tt, 3.3 V, 27 C), ss_hot (ss, 3.3 V, 125 C, res and cap wcs) and ff_cold (ff, 3.3 V, -40 C, res and cap bcs). The sizes are those of the records that the cell scripts return. Area and wiring are signoff's figures CELL.area_um2 and CELL.wiring_fF, the wiring being the capacitance of the extracted wires.
 
 ## Differential pairs pair_n and pair_p
 
@@ -29,6 +29,31 @@ The bench benches/pair.sp gives each pair an ideal 20 uA tail and two 100 kOhm l
 | pair_p, vos_p_mv | 30 | 1.961 | -0.317 |
 | the larger, vos_mv (row pair_offset_sigma) | 30 | 3.978 | +0.037 |
 
+## Pairs of the amplifier pair_p_mp12 and matched_p_mp56
+
+pair_p_mp12 is the PMOS input pair MP1 and MP2 of laven_opamp, drawn by the draw function of laven/pair.py with the pins and the A B B A groups of pair_p, but in several rows. matched_p_mp56 holds the PMOS cascodes MP5 and MP6, drawn by draw_matched. Its devices A and B share the gate G but no diffusion, so each has its own source (SA, SB) and drain (DA, DB). Its groups run A B B A as in the pair, each two fingers of one device on an island of their own around their drain, and the lone finger at each row end faces outward with its source, which carries the end dummy.
+
+In both cells the rows take turns A B B A and B A A B and are centred on one vertical axis, so that A and B keep one centroid over the rows, and the first rows take the spare group where the groups do not share out evenly. Each row has its own tracks, and Metal2 straps beside the rows join each net of every row. A body tie runs across the cell between each two rows and joins the n-well guard ring on VDD in Metal1, which keeps the middle rows near a tie (LU.a in the table of the guard rings).
+
+| pin | direction | meaning |
+|---|---|---|
+| INP (pair_p_mp12) | input | gate of device A |
+| INN (pair_p_mp12) | input | gate of device B |
+| DA | output | drain of device A |
+| DB | output | drain of device B |
+| TAIL (pair_p_mp12) | inout | source of both devices |
+| VDD | inout | n-well guard ring and the ties between rows, the body of the PMOS devices |
+| G (matched_p_mp56) | input | gate of both devices |
+| SA (matched_p_mp56) | inout | source of device A |
+| SB (matched_p_mp56) | inout | source of device B |
+
+| cell | devices | device | finger W (um) | L (um) | fingers of each device | W of each device (um) | rows | groups in each row | dummies | ring | width x height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pair_p_mp12 | differential pair, source TAIL | sg13_hv_pmos | 9.905 | 1 | 62 | 614.11 | 4 | 8, 8, 8 and 7 | 4 on DA and 4 on DB | n-well guard ring, VDD | 55.70 x 58.08 | 3235.06 | 515.48 |
+| matched_p_mp56 | matched, gate G | sg13_hv_pmos | 9 | 2 | 18 | 162 | 3 | 3, 3 and 3 | 4 on SA and 2 on SB | n-well guard ring, VDD | 45.70 x 42.45 | 1939.96 | 278.66 |
+
+No bench of laven_cells measures these two cells. Their centroids are held by laven.checks.centroid, which `make test` runs through `python -m laven.checks` on every built cell whose record names matched devices. It finds each device's fingers from the GDS and the extracted netlist, and asks that the centroids of A and B lie within one grid step (5 nm) of each other and that the same share of the fingers of A and of B have the source on the left.
+
 ## Current mirrors mirror_n, mirror_p, cascode_n, cascode_p and cascode_p_l065
 
 mirror_n, mirror_p, cascode_n, cascode_p and cascode_p_l065 are current mirrors of sg13_hv devices, drawn by laven/mirror.py. The mirror row holds units of two fingers, R of the reference and O of the output, placed symmetric about the middle of the row. The units share the supply as their source, the gates of all mirror devices join REF, and a dummy at each row end sits on the supply. In a cascode mirror a second row above holds the cascodes in the same order, one island a unit, and REF is the drain of the reference cascode, a low-voltage cascode. Its gates CASC want a bias from outside near Vgs + Vdsat + 0.1 V from the supply, which keeps the mirror devices just in saturation. XR and XO are the nodes between mirror device and cascode of the reference and of the output. The NMOS mirrors sit inside a p+ substrate ring on VSS, the PMOS mirrors inside an n-well guard ring on VDD. cascode_p_l065 is drawn at L = 0.65 um, one of the lengths at which the Via1 cuts of the dummy-gate pads once filled the pad from edge to edge, so that the kit's DRC holds their enclosure in every run.
@@ -49,31 +74,83 @@ mirror_n, mirror_p, cascode_n, cascode_p and cascode_p_l065 are current mirrors 
 | cascode_p | sg13_hv_pmos | 1:1 | 2 | 1 | 4 | 4 | O R R O | yes | 2 on VDD, and 2 on XO in the cascode row | n-well guard ring, VDD | 22.46 x 15.10 | 339.15 | 32.83 |
 | cascode_p_l065 | sg13_hv_pmos | 1:2 | 4 | 0.65 | 2 | 4 | O R O | yes | 2 on VDD, and 2 on XO in the cascode row | n-well guard ring, VDD | 16.30 x 19.10 | 311.33 | 30.30 |
 
-The bench benches/mirror.sp feeds each NMOS mirror 10 uA and draws 5 uA from each PMOS mirror. It holds the output of a plain mirror at the drain voltage of its reference, and puts the output of a cascode mirror at 1.2 V and at 2.7 V with CASC 0.5 V above REF (NMOS) or 0.45 V below it (PMOS). The error is 100 (I_OUT / (ratio I_REF) - 1) in %, positive where the output carries more than the drawn ratio, on the extracted cells at each corner. The row mirror_error holds its largest magnitude to at most 2 %.
+The bench benches/mirror.sp feeds each NMOS mirror 10 uA and draws 5 uA from each PMOS mirror. It holds the output of a plain mirror at the drain voltage of its reference, and puts the output of a cascode mirror at 1.2 V and at 2.7 V with CASC 0.5 V above REF (NMOS) or 0.45 V below it (PMOS). The error is 100 (I_OUT / (ratio I_REF) - 1) in %, positive where the output carries more than the drawn ratio, on the extracted cells at each corner. The row mirror_error takes the largest magnitude of these errors and of those of the unit-finger mirrors below, and its values follow that section.
 
-| corner | mirror_n (%) | mirror_p (%) | cascode_n at 1.2 V (%) | cascode_n at 2.7 V (%) | cascode_p at 1.2 V (%) | cascode_p at 2.7 V (%) | cascode_p_l065 at 1.2 V (%) | cascode_p_l065 at 2.7 V (%) | mirror_error (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | +0.038 | +0.019 | +0.152 | +0.415 | +0.029 | +0.014 | +0.066 | +0.026 | 0.415 |
-| ss_hot | +0.030 | +0.016 | +0.160 | +0.446 | +0.038 | +0.001 | +0.081 | +0.013 | 0.446 |
-| ff_cold | +0.044 | +0.022 | +0.174 | +0.452 | +0.029 | +0.019 | +0.066 | +0.035 | 0.452 |
+| corner | mirror_n (%) | mirror_p (%) | cascode_n at 1.2 V (%) | cascode_n at 2.7 V (%) | cascode_p at 1.2 V (%) | cascode_p at 2.7 V (%) | cascode_p_l065 at 1.2 V (%) | cascode_p_l065 at 2.7 V (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | +0.038 | +0.019 | +0.152 | +0.415 | +0.029 | +0.014 | +0.066 | +0.026 |
+| ss_hot | +0.030 | +0.016 | +0.160 | +0.446 | +0.038 | +0.001 | +0.081 | +0.013 |
+| ff_cold | +0.044 | +0.022 | +0.174 | +0.452 | +0.029 | +0.019 | +0.066 | +0.035 |
 
-The error of the largest magnitude is +0.415 % at tt (cascode_n at 2.7 V), +0.446 % at ss_hot (cascode_n at 2.7 V) and +0.452 % at ff_cold (cascode_n at 2.7 V).
+## Unit-finger mirrors mirror_p_mb3 and cascode_n_mn36
+
+mirror_p_mb3 and cascode_n_mn36 are current mirrors of laven_opamp, drawn by draw_units of laven/mirror.py. Each device is a whole number of units of two fingers, so that the ratio of an output to the reference is the ratio of their units. Each device's fingers are split evenly between the two halves of the row and spread through them, and the second half is the mirror image of the first, so that every device has its centroid on the middle. In two rows the mirror image lies above the first half. The gates of all mirror devices join REF, the drain of the reference, which makes it the diode. The sources sit on the supply, and a dummy at each row end sits on the diffusion it shares. In a cascode mirror a row of cascodes of their own size lies above, each device under a cascode of its own, and REF is the drain of the reference's cascode. The nodes between mirror devices and cascodes are pins of the cell. Metal2 straps beside the rows join each net that appears in several rows. The NMOS mirror sits inside a p+ substrate ring on VSS, the PMOS mirror inside an n-well guard ring on VDD.
+
+| pin | direction | meaning |
+|---|---|---|
+| REF | input | reference current, at the drain of the reference (of its cascode where there is one) and the gates of all mirror devices |
+| NBB (mirror_p_mb3) | output | output current of 5 units |
+| A1 (mirror_p_mb3) | output | output current of 25 units |
+| A2 (mirror_p_mb3) | output | output current of 25 units |
+| NBB2 (mirror_p_mb3) | output | output current of 2 units |
+| VABN (mirror_p_mb3) | output | output current of 2 units |
+| VBNC (mirror_p_mb3) | output | output current of 2 units |
+| VDD (mirror_p_mb3) | inout | sources of the mirror devices and the n-well guard ring |
+| CASC (cascode_n_mn36) | input | gates of the cascodes, biased from outside |
+| OUT (cascode_n_mn36) | output | output current of 6 units |
+| B1 (cascode_n_mn36) | inout | node between the mirror device of REF and its cascode |
+| B2 (cascode_n_mn36) | inout | node between the mirror device of OUT and its cascode |
+| VSS (cascode_n_mn36) | inout | sources of the mirror devices and the p+ substrate ring |
+
+| cell | device | finger W (um) | L (um) | reference units | output units | rows | fingers in each row | cascodes | dummies | ring | width x height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mirror_p_mb3 | sg13_hv_pmos | 7.05 | 3 | 5 | NBB 5, A1 25, A2 25, NBB2 2, VABN 2, VBNC 2 | 2 | 66 and 66 | no | 2 on NBB and 2 on REF | n-well guard ring, VDD | 240.91 x 31.02 | 7473.03 | 1008.85 |
+| cascode_n_mn36 | sg13_hv_nmos | 9.7 | 3 | 6 | OUT 6 | 1 | 24 | finger W 6.725 um, L 2 um, units REF 3, OUT 3, 12 fingers, gate CASC | 2 on VSS, and 2 on OUT in the cascode row | p+ substrate ring, VSS | 94.09 x 26.52 | 2495.74 | 238.94 |
+
+The bench benches/mirror.sp draws 4.5 uA from the reference of mirror_p_mb3 and holds each of its outputs at the drain voltage of the reference. It feeds cascode_n_mn36 27.4 uA and puts its output at 1.2 V and at 2.7 V with CASC 0.5 V above REF and the middle nodes open. The error is that of the mirrors above, against the drawn ratio of units.
+
+| cell | output | units | drawn I_OUT / I_REF | tt (%) | ss_hot (%) | ff_cold (%) |
+|---|---|---|---|---|---|---|
+| mirror_p_mb3 | NBB | 5 | 1 | -1.5e-05 | -1.2e-05 | -1.8e-05 |
+| mirror_p_mb3 | A1 | 25 | 5 | -0.028 | -0.024 | -0.033 |
+| mirror_p_mb3 | A2 | 25 | 5 | -0.028 | -0.024 | -0.033 |
+| mirror_p_mb3 | NBB2 | 2 | 0.4 | -0.157 | -0.129 | -0.186 |
+| mirror_p_mb3 | VABN | 2 | 0.4 | -0.160 | -0.131 | -0.189 |
+| mirror_p_mb3 | VBNC | 2 | 0.4 | -0.157 | -0.129 | -0.186 |
+| cascode_n_mn36 | at 1.2 V | 6 | 1 | -0.021 | -0.009 | -0.022 |
+| cascode_n_mn36 | at 2.7 V | 6 | 1 | +0.070 | +0.079 | +0.078 |
+
+The row mirror_error takes the largest magnitude of all 16 errors of the bench, those of the current mirrors above included, and holds it to at most 2 %.
+
+| corner | largest error (%) | output | mirror_error (%) |
+|---|---|---|---|
+| tt | +0.415 | cascode_n at 2.7 V | 0.415 |
+| ss_hot | +0.446 | cascode_n at 2.7 V | 0.446 |
+| ff_cold | +0.452 | cascode_n at 2.7 V | 0.452 |
 
 ## Guard rings
 
-The rings are drawn by laven/taps.py and are signed off inside the cells they guard, not as cells of their own. A ring is one closed loop of tie Activ with contacts under Metal1, its inner edge 1 um outside the box of what it holds, and its Metal1 reaches 0.07 um past the Activ on each side so that via stacks can land on it. The pairs and mirrors are ringed whole. An NMOS cell gets a p+ substrate ring in pSD, labelled VSS, and a PMOS cell an n-well guard ring inside an NWell over everything, labelled VDD. ThickGateOx covers the ring and all it holds. The rppd and cap_cmim arrays carry a p+ substrate ring on VSS without thick oxide, as they hold no gate.
+The rings are drawn by laven/taps.py and are signed off inside the cells they guard, not as cells of their own. A ring is one closed loop of tie Activ with contacts under Metal1, its inner edge 1 um outside the box of what it holds, and its Metal1 reaches 0.07 um past the Activ on each side so that via stacks can land on it. The pairs and mirrors are ringed whole. An NMOS cell gets a p+ substrate ring in pSD, labelled VSS, and a PMOS cell an n-well guard ring inside an NWell over everything, labelled VDD. ThickGateOx covers the ring and all it holds. The rppd and cap_cmim cells carry a p+ substrate ring on VSS without thick oxide, as they hold no gate.
 
-laven.checks.ring finds the ring as the polygon of tie diffusion with one hole, and asks that every gate finger of the cell lie in that hole, that the Metal1 over the ring form a loop of its own, and that no gap between neighbouring contacts along it exceed the 6 um of LU.d.
+laven.checks.ring finds the ring as the polygon of tie diffusion with one hole, and asks that every gate finger, rppd body and MIM plate of the cell lie in that hole, that the Metal1 over the ring form a loop of its own, and that no gap between neighbouring contacts along it exceed the 6 um of LU.d. The gate fingers include the dummies.
 
-| cell | ring | gate fingers inside | longest contact gap (um) | result |
+| cell | ring | devices inside | longest contact gap (um) | result |
 |---|---|---|---|---|
-| pair_n | p+ substrate ring, VSS | 10 | 0.305 | closed, gap within 6 um |
-| pair_p | n-well guard ring, VDD | 10 | 0.305 | closed, gap within 6 um |
-| mirror_n | p+ substrate ring, VSS | 12 | 0.255 | closed, gap within 6 um |
-| mirror_p | n-well guard ring, VDD | 10 | 0.255 | closed, gap within 6 um |
-| cascode_n | p+ substrate ring, VSS | 16 | 0.330 | closed, gap within 6 um |
-| cascode_p | n-well guard ring, VDD | 20 | 0.330 | closed, gap within 6 um |
-| cascode_p_l065 | n-well guard ring, VDD | 16 | 0.290 | closed, gap within 6 um |
+| pair_n | p+ substrate ring, VSS | 10 gate fingers | 0.305 | closed, gap within 6 um |
+| pair_p | n-well guard ring, VDD | 10 gate fingers | 0.305 | closed, gap within 6 um |
+| pair_p_mp12 | n-well guard ring, VDD | 132 gate fingers | 0.400 | closed, gap within 6 um |
+| matched_p_mp56 | n-well guard ring, VDD | 42 gate fingers | 0.405 | closed, gap within 6 um |
+| mirror_n | p+ substrate ring, VSS | 12 gate fingers | 0.255 | closed, gap within 6 um |
+| mirror_p | n-well guard ring, VDD | 10 gate fingers | 0.255 | closed, gap within 6 um |
+| cascode_n | p+ substrate ring, VSS | 16 gate fingers | 0.330 | closed, gap within 6 um |
+| cascode_p | n-well guard ring, VDD | 20 gate fingers | 0.330 | closed, gap within 6 um |
+| cascode_p_l065 | n-well guard ring, VDD | 16 gate fingers | 0.290 | closed, gap within 6 um |
+| mirror_p_mb3 | n-well guard ring, VDD | 136 gate fingers | 0.300 | closed, gap within 6 um |
+| cascode_n_mn36 | p+ substrate ring, VSS | 40 gate fingers | 0.275 | closed, gap within 6 um |
+| rppd_array | p+ substrate ring, VSS | 10 rppd bodies | 0.400 | closed, gap within 6 um |
+| cmim_array | p+ substrate ring, VSS | 36 MIM plates | 0.360 | closed, gap within 6 um |
+| rppd_rs | p+ substrate ring, VSS | 23 rppd bodies | 0.315 | closed, gap within 6 um |
+| cmim_cmn | p+ substrate ring, VSS | 1 MIM plate | 0.260 | closed, gap within 6 um |
 
 laven.checks.latchup measures the distance from every point of P+ active in an n-well to the nearest contacted tie of that well (LU.a), and from every point of N+ active outside an n-well to the nearest contacted substrate tie (LU.b), channels under the gates included, and names the farthest point. The margin is the kit's maximum less the distance. A rule is not applicable to a cell that holds no such active.
 
@@ -81,13 +158,19 @@ laven.checks.latchup measures the distance from every point of P+ active in an n
 |---|---|---|
 | pair_n | not applicable, no P+ active in an n-well | 3.715 um, margin +16.285 um at (2.714, 1.104) |
 | pair_p | 3.715 um, margin +16.285 um at (2.534, 1.104) | not applicable, no N+ active outside an n-well |
+| pair_p_mp12 | 7.338 um, margin +12.662 um at (4.017, 46.292) | not applicable, no N+ active outside an n-well |
+| matched_p_mp56 | 6.835 um, margin +13.165 um at (3.514, 3.984) | not applicable, no N+ active outside an n-well |
 | mirror_n | not applicable, no P+ active in an n-well | 3.495 um, margin +16.505 um at (1.554, 1.324) |
 | mirror_p | 3.495 um, margin +16.505 um at (1.554, 1.324) | not applicable, no N+ active outside an n-well |
 | cascode_n | not applicable, no P+ active in an n-well | 4.820 um, margin +15.180 um at (3.840, 6.270) |
 | cascode_p | 4.820 um, margin +15.180 um at (3.540, 6.270) | not applicable, no N+ active outside an n-well |
 | cascode_p_l065 | 6.820 um, margin +13.180 um at (4.279, 8.270) | not applicable, no N+ active outside an n-well |
+| mirror_p_mb3 | 13.270 um, margin +6.730 um at (111.840, 13.740) | not applicable, no N+ active outside an n-well |
+| cascode_n_mn36 | not applicable, no P+ active in an n-well | 11.870 um, margin +8.130 um at (9.039, 9.699) |
 | rppd_array | not applicable, no P+ active in an n-well | not applicable, no N+ active outside an n-well |
 | cmim_array | not applicable, no P+ active in an n-well | not applicable, no N+ active outside an n-well |
+| rppd_rs | not applicable, no P+ active in an n-well | not applicable, no N+ active outside an n-well |
+| cmim_cmn | not applicable, no P+ active in an n-well | not applicable, no N+ active outside an n-well |
 
 ## rppd segment array rppd_array
 
@@ -144,6 +227,38 @@ The bench benches/cmim.sp measures each capacitor in its own copy of the array, 
 | ff_cold | 1164.71 | 1164.71 | +5.64e-11 | 5.64e-11 | 5.64e-11 |
 
 The largest ratio error is 6.99e-11 % at ss_hot. C_A and C_B agree to every printed digit at each corner. CB is drawn as CA turned half round, so the extraction meets the same shapes in both.
+
+## Single passives rppd_rs and cmim_cmn
+
+rppd_rs is RS of laven_opamp, one rppd resistor of 21 segments in series, drawn by draw_rppd_single of laven/passives.py as the series mode of the rppd array with a single resistor. The segments are joined end to end in Metal1 at alternate ends, R1 at the bottom of the first and R2 at the top of the last. Dummy segments at both ends of the row have both ends on the substrate ring, one SalBlock covers every body, and pSD and EXTBlock cover the whole row.
+
+cmim_cmn is CMN of laven_opamp, one square cap_cmim, drawn by draw_cmim_single. The TopMetal1 plate reaches up to a TopMetal1 bus above the MIM, which carries TOP, and the Metal5 bottom plate reaches down over a Metal4 header below it, which carries BOT. It has no dummy units. Both cells sit inside a p+ substrate ring on VSS.
+
+| pin | direction | meaning |
+|---|---|---|
+| R1 (rppd_rs) | inout | first end of RS, at the bottom of the first segment |
+| R2 (rppd_rs) | inout | second end of RS, at the far end of the last segment |
+| VSS | inout | p+ substrate ring, and both ends of every dummy segment of rppd_rs |
+| TOP (cmim_cmn) | inout | top plate of CMN, the TopMetal1 bus above the MIM |
+| BOT (cmim_cmn) | inout | bottom plate of CMN, the Metal4 header below the MIM |
+
+| cell | segment W (um) | segment L (um) | segments | row | nominal R (kOhm) | width x height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|---|
+| rppd_rs | 0.5 | 18.725 | 21 | 1 D, 21 R, 1 D | 204.99 | 23.44 x 23.48 | 550.49 | 55.38 |
+
+| cell | MIM side (um) | units | MIM area (um2) | nominal C (pF) | width x height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|---|---|
+| cmim_cmn | 50.475 | 1 | 2547.73 | 3.830 | 54.41 x 58.05 | 3159.06 | 42.05 |
+
+The row of rppd_rs lists its segments from left to right, dummies as D. The nominal R comes from the targets of the process specification as for the array. The nominal C comes from the MIM area at the target area capacitance and from the MIM perimeter at the target perimeter capacitance of the process specification.
+
+The bench benches/rppd.sp puts 1 V across RS, from R1 down to R2, which sits at 0 V with VSS, and reads RS (rs_kohm) from the current. The bench benches/cmim.sp drives TOP with 1 V AC at 1 MHz with BOT and VSS at ground, as it does the top plate of CA, and reads CMN (cmn_pf) from the current, so that CMN holds the wiring of TOP as well. Both run once at each corner on the extracted cells, beside the ratio of the arrays, and no row of the specification holds them. The deviation is 100 (value / nominal - 1).
+
+| corner | RS (kOhm) | RS against 204.99 kOhm (%) | CMN (pF) | CMN against 3.830 pF (%) |
+|---|---|---|---|---|
+| tt | 202.89 | -1.03 | 3.842 | +0.31 |
+| ss_hot | 227.12 | +10.80 | 4.225 | +10.33 |
+| ff_cold | 181.36 | -11.53 | 3.459 | -9.69 |
 
 ## Crossings of the operating range
 
