@@ -265,7 +265,7 @@ The bench benches/rppd.sp puts 1 V across RS, from R1 down to R2, which sits at 
 The benches of the binding rows (mirror, rppd and cmim) also run outside CI with `make crossings`, on the extracted cells, at five crossings of the operating range beyond the corners above. They are ss at -40 C, ff at 125 C with VDD = 3.0 V, tt at 125 C with rppd bcs, and ss and ff at 27 C with the rppd and MIM corners set against the MOS corner. The pair bench holds only a stretch row over mismatch samples, which the crossings do not run. At VDD = 3.0 V the PMOS cascode outputs held at 2.7 V sit only 0.3 V below VDD, at the edge of the cascode's compliance, so the mirror error of ff_hot_3v0 is the largest of the crossings and comes from cascode_p and cascode_p_l065 at 2.7 V. The section below is typed by that run and kept when this document is typed again.
 
 <!-- crossings, typed by laven/crossings.py -->
-Run on 2026-12-24 11:05 with signoff 1.6c: `python -m laven.crossings --config signoff/laven_cells.toml --range short --benches mirror,rppd,cmim --target doc/primitives.md`, 5 crossings of the short range, benches cmim, mirror, rppd on the extracted netlists through `signoff sim build/crossings/laven_cells/crossings.toml BENCH --corner C --samples 0 -j 1`, in 0.2 min on 4 workers.
+Run on 2026-12-24 13:57 with signoff 1.6c: `python -m laven.crossings --config signoff/laven_cells.toml --range short --benches mirror,rppd,cmim --target doc/primitives.md --workers 4`, 5 crossings of the short range, benches cmim, mirror, rppd on the extracted netlists through `signoff sim build/crossings/laven_cells/crossings.toml BENCH --corner C --samples 0 -j 1`, in 0.4 min on 4 workers.
 
 | crossing | MOS | rppd | MIM | temperature | VDD | corner |
 |---|---|---|---|---|---|---|
@@ -279,11 +279,11 @@ The figure of each binding row at each crossing follows, with a miss in bold.
 
 | crossing | mirror_error (<= 2 %) | cap_ratio (<= 0.5 %) | rppd_ratio (<= 0.5 %) |
 |---|---|---|---|
-| ss_cold | 0.4134 | 6.977e-11 | 0.00638 |
-| ff_hot_3v0 | 1.559 | 5.649e-11 | 0.007556 |
+| ss_cold | 0.4134 | 6.974e-11 | 0.00638 |
+| ff_hot_3v0 | 1.559 | 5.647e-11 | 0.007556 |
 | tt_hot_rbcs | 0.4642 | 6.315e-11 | 0.007556 |
-| ss_rbcs_cbcs | 0.3992 | 5.644e-11 | 0.00768 |
-| ff_rwcs_cwcs | 0.4339 | 6.986e-11 | 0.006333 |
+| ss_rbcs_cbcs | 0.3992 | 5.64e-11 | 0.00768 |
+| ff_rwcs_cwcs | 0.4339 | 6.988e-11 | 0.006333 |
 
 No device voltages were taken in this run.
 
