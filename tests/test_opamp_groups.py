@@ -66,3 +66,80 @@ def test_area_is_width_times_height_and_the_sum_adds_up():
     assert "| 10.00 x 20.00 | 200 |" in text and "| 3.00 x 4.00 | 12 |" in text
     assert "| sum | 4 devices | | | | 212 |" in text
     assert f"{40000 / 212:.2f} times" in text
+
+
+# REFUSED SIZES
+def resized(rows, name, **changes):
+    """A copy of the sizing rows with one device's row changed."""
+    changed = dict(rows)
+    changed[name] = type(rows[name])(**{**rows[name].__dict__, **changes})
+    return changed
+
+
+def group_named(name):
+    return next(group for group in GROUPS.GROUPS if group.name == name)
+
+
+@pytest.mark.parametrize("name, device, changes, message", [
+    ("pair_mn12", "MN1", {"nf": 11}, "differ in nf"),
+    ("pair_mn12", "MN2", {"nf": 11}, "differ in nf"),
+    ("pair_mn12", "MN1", {"w": 50.0, "nf": 4}, "differ in w"),
+    ("pair_mn12", "MN2", {"w": 100.0}, "differ in w"),
+    ("pair_mn12", "MN1", {"l": 0.65}, "differ in l"),
+    ("pair_mn12", "MN2", {"l": 0.65}, "differ in l"),
+    ("matched_mp56", "MP5", {"w": 171.0, "nf": 19}, "differ in w"),
+    ("matched_mp56", "MP6", {"l": 2.5}, "differ in l"),
+], ids=lambda value: str(value))
+def test_unequal_pair_devices_are_refused(sized, name, device, changes, message):
+    rows, items = sized
+    with pytest.raises(GROUPS.GroupError, match=message):
+        GROUPS.draw(build.new_layout(), group_named(name), sized=(resized(rows, device, **changes), items))
+
+
+def test_odd_pair_count_is_refused(sized):
+    rows, items = sized
+    odd = resized(resized(rows, "MN1", nf=11, w=89.045), "MN2", nf=11, w=89.045)
+    layout = build.new_layout()
+    with pytest.raises(GROUPS.GroupError, match="MN1 has 11 fingers"):
+        GROUPS.draw(layout, group_named("pair_mn12"), sized=(odd, items))
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("name, device, changes, message", [
+    ("mirror_mb3", "MP3", {"w": 360.0}, "MP3 has fingers of 7.2 by 3"),
+    ("mirror_mb3", "MBNS", {"w": 27.0}, "MBNS has fingers of 6.75 by 3"),
+    ("mirror_mb3", "MB4", {"l": 2.5}, "MB4 has fingers of 7.05 by 2.5"),
+    ("mirror_mpx", "MPX2", {"l": 2.5}, "MPX2 has fingers of 4.05 by 2.5"),
+    ("cascode_mn36", "MN4", {"w": 120.0}, "MN4 has fingers of 10 by 3"),
+    ("cascode_mn36", "MN6", {"l": 2.5}, "MN6 has fingers of 6.725 by 2.5"),
+], ids=lambda value: str(value))
+def test_mirror_outputs_of_another_finger_are_refused(sized, name, device, changes, message):
+    rows, items = sized
+    with pytest.raises(GROUPS.GroupError, match=message):
+        GROUPS.draw(build.new_layout(), group_named(name), sized=(resized(rows, device, **changes), items))
+
+
+# FINGER COUNTS OF THE GROUPS
+def test_group_netlist_carries_the_sizing_rows(sized):
+    rows, _ = sized
+    group = group_named("pair_mn12")
+    _, record = GROUPS.draw(build.new_layout(), group, sized=sized)
+    text = GROUPS.netlist(group, record, rows)
+    assert ".subckt pair_mn12 INP INN DA DB TAIL VSS" in text
+    assert f"XMN1 DA INP TAIL VSS sg13_hv_nmos w={rows['MN1'].w:g}u l={rows['MN1'].l:g}u ng={rows['MN1'].nf} m=1" in text
+    assert f"XMN2 DB INN TAIL VSS sg13_hv_nmos w={rows['MN2'].w:g}u" in text
+
+
+def test_group_netlist_of_a_single_device(sized):
+    rows, _ = sized
+    group = group_named("mos_mop")
+    _, record = GROUPS.draw(build.new_layout(), group, sized=sized)
+    text = GROUPS.netlist(group, record, rows)
+    assert ".subckt mos_mop D G S B" in text
+    assert f"XMOP D G S B sg13_hv_pmos w={rows['MOP'].w:g}u l={rows['MOP'].l:g}u ng={rows['MOP'].nf} m=1" in text
+
+
+def test_group_configuration_names_every_group(tmp_path):
+    text = GROUPS.config(["pair_mn12", "mos_mop"])
+    assert 'cells = ["pair_mn12", "mos_mop"]' in text
+    assert 'layout = "build/groups/gds/{cell}.gds"' in text and 'parasitics = "rc"' in text

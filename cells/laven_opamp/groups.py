@@ -1,9 +1,12 @@
 """The groups of laven_opamp, each drawn by one LAVEN generator at the sizing table's sizes."""
 
+import argparse
+import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from laven import mirror, mos, pair, passives
-from laven.build import load_script, new_layout
+from laven import mirror, mos, pair, passives, sizing
+from laven.build import ROOT, load_script, new_layout
 
 
 @dataclass
@@ -59,32 +62,68 @@ def sizes():
     return {row.name: row for row in module.rows()}, {item["name"]: item for item in module.PASSIVES}
 
 
+class GroupError(ValueError):
+    pass
+
+
 def finger(row):
     return round(row.w / row.nf, 6)
 
 
 def halves(row):
     if row.nf % 2:
-        raise ValueError(f"{row.name}: {row.nf} fingers cannot be split into units of one finger a half")
+        raise GroupError(f"{row.name}: {row.nf} fingers cannot be split into units of one finger a half")
     return row.nf // 2
 
 
+def matched(group, rows):
+    """Device A of a pair or matched pair, after B is found equal in W, L and nf and the count even."""
+    first, second = (rows[name] for name in group.devices)
+    for key, unit in (("w", " um"), ("l", " um"), ("nf", "")):
+        if getattr(first, key) != getattr(second, key):
+            raise GroupError(f"group {group.name}: {first.name} and {second.name} differ in {key} "
+                             f"({getattr(first, key):g}{unit} against {getattr(second, key):g}{unit}); "
+                             f"matched devices are drawn at one size")
+    if first.nf % 2:
+        raise GroupError(f"group {group.name}: {first.name} has {first.nf} fingers; a device of an ABBA pair "
+                         f"has an even count")
+    return first
+
+
+def same_finger(group, reference, others):
+    """Refuse a mirror device whose finger width or L differs from its reference's."""
+    for row in others:
+        if finger(row) != finger(reference) or row.l != reference.l:
+            raise GroupError(f"group {group.name}: {row.name} has fingers of {finger(row):g} by {row.l:g} um, "
+                             f"its reference {reference.name} {finger(reference):g} by {reference.l:g} um; "
+                             f"a mirror copies in whole units of one finger")
+
+
 def draw(layout, group, name=None, sized=None):
-    """Draw `group` into a new cell of `layout`, named `name` or the group's; returns (cell, record)."""
+    """Draw `group` into a new cell of `layout`, named `name` or the group's; returns (cell, record).
+
+    A pair's devices must match in W, L and an even nf, and a mirror's outputs must have the
+    finger width and L of their reference; anything else is refused with a GroupError.
+    """
     rows, items = sized or sizes()
     name = name or group.name
     first = rows.get(group.devices[0])
     if group.kind == "pair":
+        first = matched(group, rows)
         return pair.draw(layout, name, first.model, finger(first), first.l, groups=first.nf // 2, **group.options)
     if group.kind == "matched":
+        first = matched(group, rows)
         return pair.draw_matched(layout, name, first.model, finger(first), first.l, groups=first.nf // 2,
                                  **group.options)
     if group.kind == "mirror":
+        same_finger(group, first, [rows[device] for device in group.devices[1:]])
         outputs = {pin: halves(rows[device]) for pin, device in zip(group.pins, group.devices[1:])}
         return mirror.draw_units(layout, name, first.model, finger(first), first.l, reference=halves(first),
                                  outputs=outputs, **group.options)
     if group.kind == "cascode":
         bottom, output, top, top_output = (rows[device] for device in group.devices)
+        same_finger(group, bottom, [output])
+        same_finger(group, top, [top_output])
         cascode = {"finger_width": finger(top), "length": top.l, "units": {"REF": halves(top), "OUT": halves(top_output)},
                    "gate": "CASC", "middles": {"REF": "B1", "OUT": "B2"}}
         return mirror.draw_units(layout, name, bottom.model, finger(bottom), bottom.l, reference=halves(bottom),
@@ -99,7 +138,7 @@ def draw(layout, group, name=None, sized=None):
         return passives.draw_rppd_single(layout, name, width, length, item["segments"])
     if group.kind == "cmim":
         return passives.draw_cmim_single(layout, name, item["farad"])
-    raise ValueError(f"group {group.name}: kind {group.kind!r} is unknown")
+    raise GroupError(f"group {group.name}: kind {group.kind!r} is unknown")
 
 
 def areas():
@@ -112,3 +151,79 @@ def areas():
         box = cell.bbox()
         found.append((group, box.width() * layout.dbu, box.height() * layout.dbu))
     return found
+
+
+# FINGER COUNTS OF THE GROUPS
+# Each group with devices is drawn alone and netlisted with the sizing table's W, L and ng
+# on the group's own pins, so that `signoff extract` and laven.checks.fingers hold the drawn
+# fingers to the sizing table and not to the generator's own record.
+
+MOS_KINDS = ("pair", "matched", "mirror", "cascode", "mos")
+
+
+def netlist(group, record, rows):
+    """The group's subcircuit: the record's devices and pins, each device at its sizing row's size."""
+    if group.kind == "mos":
+        ports = ["D", "G", "S", "B"]
+        nets = [dict(zip("dgsb", ports))]
+    else:
+        typed = record.schematic()
+        ports = [net for net, _ in typed["ports"]]
+        nets = [device["nets"] for device in typed["devices"]]
+    if len(nets) != len(group.devices):
+        raise GroupError(f"group {group.name}: the drawn record holds {len(nets)} devices, the group "
+                         f"{len(group.devices)}")
+    lines = [f"* {group.name}: {', '.join(group.devices)} at the sizing table's sizes, typed by "
+             f"cells/laven_opamp/groups.py", f".subckt {group.name} {' '.join(ports)}"]
+    for name, pins in zip(group.devices, nets):
+        row = rows[name]
+        lines.append(f"X{name} {pins['d']} {pins['g']} {pins['s']} {pins['b']} {mos.DEVICES[row.model]} "
+                     f"w={sizing.um(row.w)}u l={sizing.um(row.l)}u ng={row.nf} m=1")
+    lines.append(f".ends {group.name}")
+    return "\n".join(lines) + "\n"
+
+
+def config(names, folder="build/groups"):
+    """A configuration that `signoff extract` reads: the groups, their GDS and their netlists under `folder`."""
+    cells = ", ".join(f'"{name}"' for name in names)
+    return ("# Typed by cells/laven_opamp/groups.py for signoff extract; no signoff run reads it\n"
+            'kind = "cells"\nkit = "ihp-sg13g2"\n\n[library]\n'
+            f"cells = [{cells}]\n"
+            f'layout = "{folder}/gds/{{cell}}.gds"\n'
+            f'schematic = "{folder}/netlist/{{cell}}.spice"\n'
+            'parasitics = "rc"\n')
+
+
+def write(out):
+    """Every group with devices as GDS and netlist under `out`, and the configuration; returns the names."""
+    sized = sizes()
+    rows, _ = sized
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "netlist").mkdir(parents=True, exist_ok=True)
+    names = []
+    for group in GROUPS:
+        if group.kind not in MOS_KINDS:
+            continue
+        layout = new_layout()
+        cell, record = draw(layout, group, sized=sized)
+        layout.write(str(out / "gds" / f"{group.name}.gds"))
+        (out / "netlist" / f"{group.name}.spice").write_text(netlist(group, record, rows))
+        names.append(group.name)
+    folder = out.resolve()
+    if folder.is_relative_to(ROOT):
+        folder = folder.relative_to(ROOT)
+    (out / "groups.toml").write_text(config(names, folder.as_posix()))
+    return names
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python cells/laven_opamp/groups.py")
+    parser.add_argument("--out", default=str(ROOT / "build" / "groups"), help="folder of the groups' GDS and netlists")
+    arguments = parser.parse_args(argv)
+    names = write(Path(arguments.out))
+    print(f"{len(names)} groups with devices written to {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,7 +1,8 @@
 """Own measurements of drawn cells: finger count, latch-up distance, wide-metal spacing, rings and centroids."""
 
+import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
@@ -83,10 +84,23 @@ def um(layout, value):
     return value * layout.dbu
 
 
-# EXTRACTED NETLIST
+# NETLISTS
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
+
+
+def spice_number(text):
+    """A SPICE number such as 614.11u, 1e-6 or 0.19p, in SI units; None when it is no finite number."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        return None
+    value = float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1)
+    return value if math.isfinite(value) else None
+
+
 @dataclass
 class Instance:
-    """One device line of an extracted netlist, with its nets as written."""
+    """One device line of a netlist, with its nets as written."""
 
     name: str
     drain: str
@@ -94,6 +108,15 @@ class Instance:
     source: str
     model: str
     multiplier: int
+    parameters: dict = field(default_factory=dict)  # lower-case key to the text after =
+
+    def size(self, key, path):
+        """A parameter in SI units; a missing or garbled one fails."""
+        text = self.parameters.get(key)
+        value = None if text is None else spice_number(text)
+        if value is None or value <= 0:
+            raise CheckError(f"{path}: {self.name} has no number for {key} ({text!r})")
+        return value
 
 
 def base_net(name):
@@ -102,7 +125,11 @@ def base_net(name):
 
 
 def instances(path, cell):
-    """Lines of the kit's HV devices in the subcircuit `cell` of a netlist that signoff extract wrote."""
+    """Lines of the kit's HV devices in the subcircuit `cell` of a netlist, extracted or typed.
+
+    The multiplier is the product of m, ng and nf, so a line of the extraction counts one finger
+    and a schematic line its whole device.
+    """
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} is missing")
@@ -130,19 +157,23 @@ def instances(path, cell):
         if not inside or keyword[0] != "x":
             continue
         positional = [word for word in words[1:] if "=" not in word]
+        if not positional or positional[-1] not in MODELS:
+            continue
         if len(positional) != 5:
             raise CheckError(f"{path}: instance line with {len(positional) - 1} nets: {line.strip()!r}")
         drain, gate, source, _, model = positional
-        if model not in MODELS:
-            continue
+        parameters = {}
         multiplier = 1
-        for word in words:
+        for word in words[1:]:
+            if "=" not in word:
+                continue
             key, _, value = word.partition("=")
+            parameters[key.lower()] = value
             if key.lower() in ("m", "ng", "nf"):
                 if not re.fullmatch(r"\d+", value):
                     raise CheckError(f"{path}: {key} = {value!r} is not a whole number in {line.strip()!r}")
                 multiplier *= int(value)
-        found.append(Instance(words[0], drain, gate, source, model, multiplier))
+        found.append(Instance(words[0], drain, gate, source, model, multiplier, parameters))
     if not seen:
         raise CheckError(f"{path} has no subcircuit {cell}")
     return found

@@ -1,4 +1,4 @@
-"""python -m laven.checks: finger count, ring, centroid, latch-up and wide-metal checks on every built cell."""
+"""python -m laven.checks: finger counts, ring, centroid, latch-up and wide-metal checks on every built cell."""
 
 import argparse
 import sys
@@ -17,21 +17,32 @@ def composite_records():
     return records
 
 
-def run(gds_folder, extracted_folder):
-    """Print a report line for each check of each cell; return the number of failures."""
+def run(gds_folder, extracted_folder, netlist_folder, only_fingers=False):
+    """Print a report line for each check of each cell; return the number of failures.
+
+    Every cell is held to the schematic netlist of its name in `netlist_folder`. With
+    `only_fingers` the finger counts alone run, on every cell that has a schematic there.
+    """
     paths = sorted(Path(gds_folder).glob("*.gds"))
     if not paths:
         raise CheckError(f"no GDS in {gds_folder}; run make build first")
-    finger_counts = {cell["name"]: cell["nf"] for cell in load_grid().cells()}
-    composites = composite_records()
+    schematics = fingers.subcircuits(netlist_folder)
+    if only_fingers:
+        finger_counts, composites = {}, {}
+    else:
+        finger_counts = {cell["name"]: cell["nf"] for cell in load_grid().cells()}
+        composites = composite_records()
     failures = 0
     for path in paths:
         name = path.stem
         try:
-            results = latchup.measure(path) + widemetal.measure(path)
             netlist = Path(extracted_folder) / f"{name}.spice"
+            if name not in schematics:
+                raise CheckError(f"no schematic netlist in {netlist_folder} holds the subcircuit {name}")
+            results = [] if only_fingers else latchup.measure(path) + widemetal.measure(path)
             if name in finger_counts:
                 results.append(fingers.count(path, netlist, finger_counts[name]))
+            results += fingers.compare(schematics[name], netlist, name)
             record = composites.get(name)
             if hasattr(record, "ring"):
                 results.append(ring.check(path, kind=record.ring))
@@ -44,7 +55,8 @@ def run(gds_folder, extracted_folder):
         for result in results:
             print(result.line())
             failures += not result.passed
-    missing = sorted((set(finger_counts) | set(composites)) - {path.stem for path in paths})
+    expected = set(schematics) if only_fingers else set(finger_counts) | set(composites)
+    missing = sorted(expected - {path.stem for path in paths})
     for name in missing:
         print(f"{name:16} ERROR no GDS in {gds_folder}")
     return failures + len(missing)
@@ -55,9 +67,13 @@ def main(argv=None):
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"), help="folder of built GDS files")
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"),
                         help="folder of the netlists that signoff extract wrote")
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
+                        help="folder of the schematic netlists, one subcircuit a cell")
+    parser.add_argument("--only-fingers", action="store_true",
+                        help="count fingers alone, on every cell with a schematic in --netlists")
     arguments = parser.parse_args(argv)
     try:
-        failures = run(arguments.gds, arguments.extracted)
+        failures = run(arguments.gds, arguments.extracted, arguments.netlists, arguments.only_fingers)
     except CheckError as error:
         print(f"checks: {error}", file=sys.stderr)
         return 1

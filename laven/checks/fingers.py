@@ -1,12 +1,14 @@
-"""Gate fingers of a drawn device against its nf, from the extracted netlist and from the GDS."""
+"""Gate fingers of drawn devices against the schematic's ng and w/ng, from the extracted netlist and the GDS."""
 
 import argparse
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from laven.checks import CheckError, base_net, instances, load, region, trace
 
 GATE_NET = "G"
+WIDTH_TOLERANCE = 0.5e-3  # um; drawn finger widths lie on the 5 nm grid
 
 
 @dataclass
@@ -55,6 +57,90 @@ def drawn_gates(layout, cell, gate_net=GATE_NET):
     return on_gate, gates.count()
 
 
+# EVERY DEVICE AGAINST THE SCHEMATIC
+# LVS merges parallel fingers, so a layout of 8 fingers passes against ng = 10 at the same W.
+# Each extracted finger is given to the schematic device with its gate and its pair of
+# diffusion nets; devices of the schematic on the same three nets are taken together.
+
+@dataclass
+class DeviceFingers:
+    cell: str
+    devices: str  # schematic names, or "none" for fingers that no device of the schematic has
+    nets: str  # gate: drain and source
+    nf: int  # fingers in the schematic, ng times m
+    extracted: int
+    widths: tuple  # um, each finger of the schematic, sorted
+    extracted_widths: tuple  # um, each extracted finger, sorted
+
+    @property
+    def passed(self):
+        if self.devices == "none" or self.extracted != self.nf:
+            return False
+        return all(abs(drawn - wanted) <= WIDTH_TOLERANCE for drawn, wanted in zip(self.extracted_widths, self.widths))
+
+    def line(self):
+        verdict = "pass" if self.passed else "FAIL"
+        wanted = "/".join(f"{width:g}" for width in sorted(set(self.widths))) or "-"
+        drawn = "/".join(f"{width:g}" for width in sorted(set(self.extracted_widths))) or "-"
+        return (f"{self.cell:16} fingers  {verdict} {self.devices} ({self.nets}): ng {self.nf} of {wanted} um, "
+                f"extracted {self.extracted} of {drawn} um")
+
+
+@dataclass
+class NoDevice:
+    cell: str
+    passed: bool = True
+
+    def line(self):
+        return f"{self.cell:16} fingers  not applicable: no MOS device in the schematic or the extraction"
+
+
+def fingers_of(device, path):
+    """(key, finger count, finger width in um) of a netlist line; the key is the gate and the diffusion nets."""
+    split = 1
+    for key in ("ng", "nf"):
+        if key in device.parameters:
+            split *= int(device.parameters[key])
+    width = device.size("w", path) * 1e6 / split
+    nets = sorted(base_net(net).lower() for net in (device.drain, device.source))
+    return (base_net(device.gate).lower(), *nets), device.multiplier, round(width, 6)
+
+
+def compare(schematic, extracted, cell):
+    """A DeviceFingers for every set of schematic devices on one gate and diffusion pair, dummies skipped."""
+    wanted, names = {}, {}
+    for device in instances(schematic, cell):
+        key, count, width = fingers_of(device, schematic)
+        wanted.setdefault(key, []).extend([width] * count)
+        names.setdefault(key, []).append(device.name)
+    drawn = {}
+    for device in instances(extracted, cell):
+        if base_net(device.drain) == base_net(device.gate) == base_net(device.source):
+            continue
+        key, count, width = fingers_of(device, extracted)
+        drawn.setdefault(key, []).extend([width] * count)
+    if not wanted and not drawn:
+        return [NoDevice(cell)]
+    results = []
+    for key in sorted(set(wanted) | set(drawn)):
+        gate, first, second = key
+        results.append(DeviceFingers(cell, "+".join(names.get(key, ["none"])), f"{gate}: {first} {second}",
+                                     len(wanted.get(key, [])), len(drawn.get(key, [])),
+                                     tuple(sorted(wanted.get(key, []))), tuple(sorted(drawn.get(key, [])))))
+    return results
+
+
+def subcircuits(folder):
+    """Every subcircuit name of the netlists in `folder`, to its file."""
+    found = {}
+    for path in sorted(Path(folder).glob("*.spice")):
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                found[words[1]] = path
+    return found
+
+
 def count(gds, netlist, nf, cell=None):
     layout, top = load(gds, cell)
     active, dummies = netlist_devices(netlist, top.name)
@@ -66,16 +152,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m laven.checks.fingers")
     parser.add_argument("gds", help="GDS of the cell")
     parser.add_argument("netlist", help="netlist that signoff extract wrote for the cell")
-    parser.add_argument("--nf", type=int, required=True, help="drawn finger count")
+    parser.add_argument("--nf", type=int, help="fingers on the gate G, counted in the GDS too (grid cells)")
+    parser.add_argument("--schematic", help="schematic netlist: every device's ng and w/ng against the extraction")
     parser.add_argument("--cell", help="cell name, when the GDS holds more than one top cell")
     arguments = parser.parse_args(argv)
+    if arguments.nf is None and arguments.schematic is None:
+        parser.error("give --nf, --schematic or both")
     try:
-        result = count(arguments.gds, arguments.netlist, arguments.nf, arguments.cell)
+        results = []
+        if arguments.nf is not None:
+            results.append(count(arguments.gds, arguments.netlist, arguments.nf, arguments.cell))
+        if arguments.schematic is not None:
+            _, top = load(arguments.gds, arguments.cell)
+            results += compare(arguments.schematic, arguments.netlist, top.name)
     except CheckError as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1
-    print(result.line())
-    return 0 if result.passed else 1
+    for result in results:
+        print(result.line())
+    return 0 if all(result.passed for result in results) else 1
 
 
 if __name__ == "__main__":
