@@ -190,3 +190,10 @@ def test_command_holds_every_device(tmp_path):
     assert fingers.main([str(gds), str(EXTRACTED), "--schematic", str(SCHEMATIC)]) == 0
     changed = schematic_copy(tmp_path, "XMO XO REF VSS VSS sg13_hv_nmos w=8u l=1u ng=4", "XMO XO REF VSS VSS sg13_hv_nmos w=8u l=1u ng=5")
     assert fingers.main([str(gds), str(EXTRACTED), "--schematic", str(changed)]) == 1
+
+
+@pytest.mark.parametrize("total, passes", [("8.0016u", True), ("8.0024u", False)],
+                         ids=["0.4 nm off passes", "0.6 nm off fails"])
+def test_finger_width_tolerance_is_half_a_nanometre(tmp_path, total, passes):
+    changed = schematic_copy(tmp_path, "XMO XO REF VSS VSS sg13_hv_nmos w=8u", f"XMO XO REF VSS VSS sg13_hv_nmos w={total}")
+    assert failing(fingers.compare(changed, EXTRACTED, "cascode_n")) == ([] if passes else ["XMO"])
