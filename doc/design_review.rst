@@ -467,3 +467,56 @@ until its part is built.
      - The buffer's figure is the VDD current less v(out)/RL, with a test
        that a bare resistor in place of the amplifier gives 0.
      - Not built. ``laven:next:reference-buffer`` in ``signoff/pending``.
+   * - V3
+     - serious
+     - signoff's LVS merges parallel fingers, so a pair whose schematic
+       says ng = 10 passed against a layout of 8 fingers of the same total
+       W. The own finger count covered only the single-device grid cells
+       and their gate G.
+     - ``laven.checks.fingers`` holds every device of every cell to its
+       schematic: each extracted finger is given to the schematic device on
+       its gate and diffusion nets, dummies skipped, and the count and the
+       finger width must equal ng and w/ng (within 0.5 nm). Fingers that no
+       device of the schematic has fail too.
+     - ``make test`` runs it on the 37 cells of laven_mos and laven_cells
+       and on the 29 amplifier groups with devices, each drawn alone by
+       ``cells/laven_opamp/groups.py`` and netlisted with the sizing
+       table's W, L and ng, so that a group is held to the sizing table and
+       not to its generator's own record. The fault ``finger_count`` of
+       ``signoff run signoff/laven_cells.toml`` gives MA of pair_p_mp12 64
+       fingers in its schematic at the same W: LVS passes and the finger
+       count fails (62 drawn of 9.905 um against 64 of 9.595 um).
+       ``tests/test_fingers.py`` holds one device given too many and too
+       few fingers, a width 0.6 nm off against 0.4 nm, fingers that match
+       no device, and a missing or garbled netlist. The amplifier itself is
+       held the same way once it is laid out.
+   * - V4
+     - serious
+     - ``groups.draw`` sized a pair from device A alone with nf // 2, so
+       MN1 at nf = 11 beside an MN2 of W = 50 um and nf = 4 drew 10
+       fingers of 80.95 um each without an error.
+     - A pair or matched pair whose devices differ in W, L or nf, or whose
+       count is odd, is refused with a ``GroupError`` naming both devices,
+       and so is a mirror output or cascode whose finger width or L differs
+       from its reference's. Nothing is drawn for a refused group.
+     - ``tests/test_opamp_groups.py``: each difference in W, L and nf with
+       either device the larger, an odd pair, and mirror outputs and
+       cascodes of another finger width or L. Every group at today's sizes
+       still draws, and its finger count against the sizing table passes
+       in ``make test`` (V3).
+   * - V8
+     - minor
+     - CMRR missed 70 dB in one of 30 mismatch samples (63.3 dB) on the
+       re-sized schematic. signoff prints a stretch row and gates nothing,
+       and ``signoff/pending`` did not list it.
+     - Each missed or unmeasured stretch row is listed in
+       ``signoff/pending`` as ``laven:stretch:NAME`` with its figure and
+       run, and dropped in the landing that meets it. ``.ci/run`` holds the
+       list to the runs with ``python -m laven.stretch``, which fails on a
+       stretch row missed and not listed, and on a listed row that no run
+       missed.
+     - ``laven:stretch:cmrr`` (63.3 dB, sample 29 of 30) and
+       ``laven:stretch:area`` (not measured, no layout) in
+       ``signoff/pending``. ``tests/test_stretch.py`` holds a miss not
+       listed, a listed row that is met, a row missed in one run and met
+       in another in both orders, and a missing or garbled report.
