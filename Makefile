@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: all build test signoff doc crossings mc $(addprefix signoff-,$(BLOCKS))
+.PHONY: all build test signoff doc crossings mc drawtime $(addprefix signoff-,$(BLOCKS))
 
 all: signoff
 
@@ -59,6 +59,10 @@ crossings: build
 mc: build
 	$(PYTHON) -m laven.montecarlo --config signoff/laven_opamp.toml --samples $(SAMPLES) --schematic \
 	  --target doc/opamp_design.md
+
+# DRAW TIME of the amplifier groups, and of the size grid against the kit's PCells, outside CI
+drawtime: $(PYTHON)
+	$(PYTHON) doc/draw_time.py --command 'make drawtime'
 
 # DOCUMENTS, typed from the last signoff run
 doc: $(PYTHON)

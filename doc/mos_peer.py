@@ -187,23 +187,32 @@ def peer_name(cell):
     return "peer_" + cell["name"].removeprefix("grid_")
 
 
+def pcell_parameters(cell):
+    """The PCell's parameters of a grid cell, as the strings that the kit's PCells take."""
+    return {"w": f"{cell['w']:g}u", "l": f"{cell['l']:g}u", "ng": str(cell["nf"])}
+
+
+def klayout_environment():
+    """The environment under which `klayout -zz` loads the kit's libraries."""
+    return dict(os.environ, KLAYOUT_PATH=str(tech.kit_root() / "libs.tech" / "klayout"))
+
+
 def draw_pcells(cells, folder=DRAWN):
     """Each size as the kit's PCell alone, in its own GDS, by KLayout with the kit's libraries loaded."""
     folder.mkdir(parents=True, exist_ok=True)
     jobs = [{
         "name": peer_name(cell),
         "pcell": PCELLS[cell["device"]],
-        "parameters": {"w": f"{cell['w']:g}u", "l": f"{cell['l']:g}u", "ng": str(cell["nf"])},
+        "parameters": pcell_parameters(cell),
         "path": str(folder / f"{peer_name(cell)}.gds"),
     } for cell in cells]
     for job in jobs:
         Path(job["path"]).unlink(missing_ok=True)
     (folder / "jobs.json").write_text(json.dumps(jobs, indent=1))
     (folder / "draw.py").write_text(KLAYOUT_SCRIPT)
-    environment = dict(os.environ, KLAYOUT_PATH=str(tech.kit_root() / "libs.tech" / "klayout"))
     try:
         result = subprocess.run(["klayout", "-zz", "-rd", f"jobs={folder / 'jobs.json'}", "-r", str(folder / "draw.py")],
-                                env=environment, capture_output=True, text=True, check=False)
+                                env=klayout_environment(), capture_output=True, text=True, check=False)
     except FileNotFoundError:
         raise RunError("klayout is not on PATH") from None
     (folder / "draw.log").write_text(result.stdout + result.stderr)

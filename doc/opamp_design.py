@@ -64,12 +64,12 @@ RunError = runfolder.RunError
 
 
 # MARKERS
-def markers(name):
-    return f"<!-- {name}, typed by doc/opamp_design.py -->", f"<!-- end of {name} -->"
+def markers(name, script="doc/opamp_design.py"):
+    return f"<!-- {name}, typed by {script} -->", f"<!-- end of {name} -->"
 
 
-def fill(text, name, body):
-    start, end = markers(name)
+def fill(text, name, body, script="doc/opamp_design.py"):
+    start, end = markers(name, script)
     if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
         raise RunError(f"the target must hold {start!r} once, followed by {end!r} once")
     head, rest = text.split(start)

@@ -17,7 +17,13 @@ class KitError(RuntimeError):
 
 
 def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
+    return _kit_root(os.environ.get("PDK_ROOT"))
+
+
+# Lookups are cached by the value of PDK_ROOT, so that a changed PDK_ROOT is read afresh while a
+# repeated lookup touches no file. Failures are not cached and are checked again on the next call.
+@lru_cache(maxsize=None)
+def _kit_root(pdk_root):
     if not pdk_root:
         raise KitError("PDK_ROOT is not set; it must name the folder that holds " + KIT)
     root = Path(pdk_root) / KIT
@@ -26,8 +32,8 @@ def kit_root():
     return root
 
 
-def _kit_file(relative):
-    path = kit_root() / relative
+def _kit_file(root, relative):
+    path = root / relative
     if not path.is_file():
         raise KitError(f"the kit file {path} is missing")
     return path
@@ -35,7 +41,7 @@ def _kit_file(relative):
 
 @lru_cache(maxsize=None)
 def _rule_table(root):
-    path = _kit_file(RULE_TABLE)
+    path = _kit_file(root, RULE_TABLE)
     try:
         table = json.loads(path.read_text())["drc_rules"]
     except (ValueError, KeyError, TypeError) as error:
@@ -45,7 +51,7 @@ def _rule_table(root):
 
 @lru_cache(maxsize=None)
 def _layer_table(root):
-    path = _kit_file(LAYER_TABLE)
+    path = _kit_file(root, LAYER_TABLE)
     try:
         tree = ElementTree.parse(path)
     except ElementTree.ParseError as error:
@@ -60,10 +66,10 @@ def _layer_table(root):
     return table
 
 
-def rule(name):
-    """A rule value in um (or um2, or a count) by its name in the layout rules, such as 'Cnt.a'."""
+@lru_cache(maxsize=None)
+def _rule(pdk_root, name):
     key = name.replace(".", "_")
-    table = _rule_table(str(kit_root()))
+    table = _rule_table(_kit_root(pdk_root))
     if key not in table:
         raise KitError(f"rule {name} is not in the kit's rule table {RULE_TABLE}")
     value = table[key]
@@ -72,18 +78,32 @@ def rule(name):
     return value
 
 
+@lru_cache(maxsize=None)
+def _rule_nm(pdk_root, name):
+    return round(_rule(pdk_root, name) / DBU)
+
+
+@lru_cache(maxsize=None)
+def _layer(pdk_root, key):
+    table = _layer_table(_kit_root(pdk_root))
+    if key not in table:
+        raise KitError(f"layer {key} is not in the kit's layer table {LAYER_TABLE}")
+    return table[key]
+
+
+def rule(name):
+    """A rule value in um (or um2, or a count) by its name in the layout rules, such as 'Cnt.a'."""
+    return _rule(os.environ.get("PDK_ROOT"), name)
+
+
 def rule_nm(name):
     """A length rule in database units (nm)."""
-    return round(rule(name) / DBU)
+    return _rule_nm(os.environ.get("PDK_ROOT"), name)
 
 
 def layer(name, purpose="drawing"):
     """The GDS (layer, datatype) of a kit layer, such as layer('Metal1', 'pin')."""
-    key = f"{name}.{purpose}"
-    table = _layer_table(str(kit_root()))
-    if key not in table:
-        raise KitError(f"layer {key} is not in the kit's layer table {LAYER_TABLE}")
-    return table[key]
+    return _layer(os.environ.get("PDK_ROOT"), f"{name}.{purpose}")
 
 
 def grid_nm():

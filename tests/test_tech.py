@@ -52,6 +52,40 @@ def test_wrong_kit(tmp_path, monkeypatch):
         tech.layer("Metal1")
 
 
+
+# CACHED LOOKUPS
+def kit_copy(tmp_path):
+    kit = tmp_path / tech.KIT
+    for relative in (tech.RULE_TABLE, tech.LAYER_TABLE):
+        (kit / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit_file(relative), kit / relative)
+    return kit
+
+
+def test_changed_pdk_root_seen(tmp_path, monkeypatch):
+    kit = kit_copy(tmp_path)
+    table = json.loads((kit / tech.RULE_TABLE).read_text())
+    table["drc_rules"]["Cnt_a"] += 1
+    (kit / tech.RULE_TABLE).write_text(json.dumps(table))
+
+    kept = tech.rule("Cnt.a")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert tech.kit_root() == kit
+    assert tech.rule("Cnt.a") == kept + 1
+    assert tech.rule_nm("Cnt.a") == round((kept + 1) * 1000)
+    monkeypatch.undo()
+    assert tech.rule("Cnt.a") == kept
+
+
+def test_pdk_root_without_kit_after_lookup(tmp_path, monkeypatch):
+    assert tech.layer("Metal1") and tech.rule("Cnt.a") > 0
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(tech.KitError, match=f"{tech.KIT} does not exist"):
+        tech.layer("Metal1")
+    with pytest.raises(tech.KitError, match=f"{tech.KIT} does not exist"):
+        tech.rule_nm("Cnt.a")
+
+
 # KIT FILES
 def test_rule_table_missing(tmp_path, monkeypatch):
     fake_kit(tmp_path, monkeypatch)
