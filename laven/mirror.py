@@ -51,14 +51,15 @@ def units(ratio):
     return ["O"] * ratio + ["R", "R"] + ["O"] * ratio
 
 
-def validate(device, finger_width, length, ratio):
+def validate(device, finger_width, length, ratio, cascode=False):
+    if device not in SUPPLY:
+        raise MirrorError(f"device {device!r} is unknown; the legal devices are {', '.join(SUPPLY)}")
     low, high = RATIOS
     if isinstance(ratio, bool) or not isinstance(ratio, int) or not low <= ratio <= high:
         raise MirrorError(f"ratio 1:{ratio!r} is illegal; a mirror has a ratio of 1:{low} to 1:{high}")
-    try:
-        mos.validate(device, finger_width, length, 1)
-    except mos.MosError as error:
-        raise MirrorError(str(error)) from None
+    if not isinstance(cascode, bool):
+        raise MirrorError(f"cascode = {cascode!r} is illegal; it is True or False")
+    check_size(device, finger_width, length)
 
 
 def bottom_row(device, finger_width, length, order, drains, supply, y=0):
@@ -109,8 +110,12 @@ def draw(layout, name, device, finger_width, length, ratio, cascode=False):
     The gates of the mirror devices join REF. In the cascode mirror REF is the drain of the reference
     cascode (the low-voltage cascode), so the cascode gates want an outside bias CASC near
     Vgs + Vdsat + 0.1 V from the supply, which keeps the mirror devices just in saturation.
+
+    A bad parameter raises MirrorError before the cell is made. The limits are those of laven.mos
+    for finger_width (0.3 to 10 um, the model range) and length (Gat.a3 or Gat.a4 up to 100 um),
+    both on the 5 nm grid, and a ratio of 1:1 to 1:8, which keeps the output within 16 fingers.
     """
-    validate(device, finger_width, length, ratio)
+    validate(device, finger_width, length, ratio, cascode)
     supply = SUPPLY[device]
     order = units(ratio)
     cell = layout.create_cell(name)
@@ -322,24 +327,22 @@ class UnitMirrorRecord:
         return {"title": title, "ports": ports, "devices": devices}
 
 
-def whole(value):
-    return isinstance(value, int) and not isinstance(value, bool) and value >= 1
+def most_units(device):
+    """Units of one device at most: two fingers a unit within the PCell's maxNG."""
+    return mos.max_fingers(device) // 2
+
+
+def whole(value, most):
+    return isinstance(value, int) and not isinstance(value, bool) and 1 <= value <= most
 
 
 def check_size(device, finger_width, length, prefix=""):
-    """Finger width and length inside the model range, each refused under its own name."""
-    for key, value in (("finger_width", finger_width), ("length", length)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise MirrorError(f"{prefix}{key} = {value!r} is illegal; it is a number of um")
-    legal_length = tech.rule_nm(mos.MIN_LENGTH[device]) / 1000
+    """Finger width and length inside the range of laven.mos, each refused under its own name."""
     try:
-        mos.validate(device, finger_width, legal_length, 1)
+        mos.finger_width_nm(finger_width, f"{prefix}finger_width")
+        mos.length_nm(device, length, f"{prefix}length")
     except mos.MosError as error:
-        raise MirrorError(f"{prefix}finger_width = {finger_width} um is illegal: {error}") from None
-    try:
-        mos.validate(device, 1.0, length, 1)
-    except mos.MosError as error:
-        raise MirrorError(f"{prefix}length = {length} um is illegal: {error}") from None
+        raise MirrorError(str(error)) from None
 
 
 def validate_units(device, finger_width, length, reference, outputs, source, rows, cascode):
@@ -347,14 +350,16 @@ def validate_units(device, finger_width, length, reference, outputs, source, row
     if device not in SUPPLY:
         raise MirrorError(f"device {device!r} is unknown; the legal devices are {', '.join(SUPPLY)}")
     check_size(device, finger_width, length)
-    if not whole(reference):
-        raise MirrorError(f"reference = {reference!r} units is illegal; it must be a whole number of 1 or more")
+    most = most_units(device)
+    legal = f"it must be a whole number of 1 to {most}, two fingers a unit within the PCell's maxNG"
+    if not whole(reference, most):
+        raise MirrorError(f"reference = {reference!r} units is illegal; {legal}")
     if not isinstance(outputs, dict) or not outputs:
         raise MirrorError(f"outputs = {outputs!r} is illegal; a mirror has at least one output, pin name to units")
     for net, count in outputs.items():
-        if not whole(count):
-            raise MirrorError(f"outputs[{net!r}] = {count!r} units is illegal; it must be a whole number of 1 or more")
-    if isinstance(rows, bool) or rows not in ROWS:
+        if not whole(count, most):
+            raise MirrorError(f"outputs[{net!r}] = {count!r} units is illegal; {legal}")
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows not in ROWS:
         raise MirrorError(f"rows = {rows!r} is illegal; a mirror has {' or '.join(map(str, ROWS))} rows")
 
     supply = SUPPLY[device]
@@ -405,9 +410,8 @@ def validate_units(device, finger_width, length, reference, outputs, source, row
     for net in units:
         if net not in counts:
             raise MirrorError(f"cascode units lack {net!r}; every device of the mirror has a cascode")
-        if not whole(counts[net]):
-            raise MirrorError(f"cascode units[{net!r}] = {counts[net]!r} is illegal; "
-                              f"it must be a whole number of 1 or more")
+        if not whole(counts[net], most):
+            raise MirrorError(f"cascode units[{net!r}] = {counts[net]!r} is illegal; {legal}")
     filled["units"] = {net: counts[net] for net in units}
     for net in units:
         if net[:1].upper() == "C" and net[1:].upper() in {other.upper() for other in units}:
@@ -436,6 +440,11 @@ def draw_units(layout, name, device, finger_width, length, reference, outputs, s
     mirror's), gate (default CASC) and middles (pin to the name of the middle node pin, default
     X and the pin, as XREF). REF is then the drain of the reference's cascode and joins the
     bottom gates, the low-voltage cascode of draw().
+
+    A bad parameter raises MirrorError before the cell is made. The limits are those of laven.mos
+    for each finger_width (0.3 to 10 um, the model range) and length (Gat.a3 or Gat.a4 up to
+    100 um), all on the 5 nm grid, and 1 to 50 units for every device and cascode, which keeps
+    each device within the PCells' maxNG of 100 fingers. The rows are 1 or 2.
     """
     units, source, cascode = validate_units(device, finger_width, length, reference, outputs, source, rows, cascode)
     supply = SUPPLY[device]

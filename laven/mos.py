@@ -1,16 +1,22 @@
 """Multi-finger sg13_hv_nmos and sg13_hv_pmos with gate straps, dummies and a body tie."""
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from laven import shapes, taps, tech
+from laven import pcell, shapes, taps, tech
 from laven.shapes import contacts, rect, vias1
 
 DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 MIN_LENGTH = {"nmos": "Gat.a3", "pmos": "Gat.a4"}
 CONTACT_STYLES = ("one", "two")
 FINGER_WIDTH_NM = (300, 10000)  # model range of the HV devices
+
+# Neither the PSP model card nor the layout rules bound L, and the kit's PCell stops at 10 um.
+# The start-up pull-up MS3 of laven_opamp is drawn at 80 um, so 100 um is the generators' longest.
+MAX_LENGTH_NM = 100000
 
 BAR_HEIGHT = 600  # nm, Metal2 drain and source bars
 STRIP_WIDTH = 290  # nm, Metal1 and Metal2 over each diffusion, wide enough for Via1 endcaps
@@ -47,8 +53,49 @@ def dummy_nets(nf):
     return ["S", "S" if nf % 2 == 0 else "D"]
 
 
-def _nm(value_um):
-    return round(value_um * 1000)
+def max_fingers(device):
+    """Gate fingers of one device at most: the maxNG of the kit's nmosHV or pmosHV PCell."""
+    return pcell.count(f"{PCELLS[device]}_maxNG")
+
+
+def number(value):
+    """An int, or a float that stays finite in nm; a bool is no number here."""
+    if isinstance(value, bool):
+        return False
+    return isinstance(value, int) or isinstance(value, float) and math.isfinite(value * 1000)
+
+
+def size_nm(key, value, legal):
+    """`value` um in nm; MosError naming `key` and `legal` unless it is a finite number above 0 on the grid."""
+    grid = tech.grid_nm()
+    if not number(value) or value <= 0:
+        raise MosError(f"{key} = {value!r} is illegal; {legal}")
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % grid:
+        raise MosError(f"{key} = {value} um is off the {grid} nm grid; {legal}")
+    return nm
+
+
+def length_nm(device, length, key="l"):
+    """The gate length in nm, from the device's minimum (Gat.a3 or Gat.a4) to MAX_LENGTH_NM."""
+    low, high = tech.rule_nm(MIN_LENGTH[device]), MAX_LENGTH_NM
+    legal = f"{key} is {low / 1000:g} to {high / 1000:g} um on the {tech.grid_nm()} nm grid"
+    l_nm = size_nm(key, length, legal)
+    if l_nm < low:
+        raise MosError(f"{key} = {length} um is below the {DEVICES[device]} minimum of {low / 1000} um; {legal}")
+    if l_nm > high:
+        raise MosError(f"{key} = {length} um is above the longest gate that the generators draw; {legal}")
+    return l_nm
+
+
+def finger_width_nm(finger_width, key="finger width"):
+    """One finger's width in nm, inside the model range FINGER_WIDTH_NM."""
+    low, high = FINGER_WIDTH_NM
+    legal = f"a finger width is {low / 1000:g} to {high / 1000:g} um (model range) on the {tech.grid_nm()} nm grid"
+    wf_nm = size_nm(key, finger_width, legal)
+    if not low <= wf_nm <= high:
+        raise MosError(f"{key} = {finger_width} um is outside the model range; {legal}")
+    return wf_nm
 
 
 def validate(device, w, l, nf, contacts="one"):
@@ -57,28 +104,35 @@ def validate(device, w, l, nf, contacts="one"):
         raise MosError(f"device {device!r} is unknown; the legal devices are {', '.join(DEVICES)}")
     if contacts not in CONTACT_STYLES:
         raise MosError(f"contacts {contacts!r} is unknown; the legal styles are {', '.join(CONTACT_STYLES)}")
-    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
-        raise MosError(f"nf = {nf!r} is illegal; nf must be a whole number of 1 or more")
+    most = max_fingers(device)
+    if not isinstance(nf, int) or isinstance(nf, bool) or not 1 <= nf <= most:
+        raise MosError(f"nf = {nf!r} is illegal; nf must be a whole number of 1 to {most} (the PCell's maxNG)")
     grid = tech.grid_nm()
-    w_nm, l_nm = _nm(w), _nm(l)
-    if abs(w_nm - w * 1000) > 1e-6 or w_nm % grid:
-        raise MosError(f"w = {w} um is off the {grid} nm grid")
-    if abs(l_nm - l * 1000) > 1e-6 or l_nm % grid:
-        raise MosError(f"l = {l} um is off the {grid} nm grid")
-    l_min = tech.rule_nm(MIN_LENGTH[device])
-    if l_nm < l_min:
-        raise MosError(f"l = {l} um is below the {DEVICES[device]} minimum of {l_min / 1000} um")
     low, high = FINGER_WIDTH_NM
+    legal = (f"w is nf times a finger width of {low / 1000:g} to {high / 1000:g} um (model range), "
+             f"{nf * low / 1000:g} to {nf * high / 1000:g} um at nf = {nf}, on the {grid} nm grid")
+    w_nm = size_nm("w", w, legal)
+    l_nm = length_nm(device, l)
     if w_nm % nf or (w_nm // nf) % grid:
-        raise MosError(f"finger width w/nf = {w}/{nf} um is off the {grid} nm grid")
+        raise MosError(f"finger width w/nf = {w}/{nf} um is off the {grid} nm grid; {legal}")
     wf_nm = w_nm // nf
     if not low <= wf_nm <= high:
-        raise MosError(f"finger width w/nf = {wf_nm / 1000} um is outside the model range {low / 1000} to {high / 1000} um")
+        raise MosError(f"w = {w} um gives a finger width w/nf of {wf_nm / 1000} um, outside the model range; {legal}")
     return w_nm, l_nm, wf_nm
 
 
 def draw(layout, name, device, w, l, nf, contacts="one", dummies=False, tie=True):
-    """Draw one device into a new cell of `layout`; return (cell, MosRecord)."""
+    """Draw one device into a new cell of `layout`; return (cell, MosRecord).
+
+    A bad parameter raises MosError before the cell is made. The limits:
+    - finger width w/nf of 0.3 to 10 um, the model range of sg13_hv_nmos and sg13_hv_pmos and
+      the maxW of the kit's nmosHV and pmosHV PCells
+    - l from Gat.a3 (NMOS) or Gat.a4 (PMOS) of the layout rules up to 100 um. Neither the PSP
+      model card nor the layout rules bound L and the PCells stop at 10 um, but the start-up
+      pull-up MS3 of laven_opamp is drawn at 80 um.
+    - nf of 1 to 100, the PCells' maxNG
+    - w and l on the 5 nm grid
+    """
     w_nm, l_nm, wf = validate(device, w, l, nf, contacts)
     cell = layout.create_cell(name)
     record = MosRecord(name, device, DEVICES[device], w_nm / 1000, l_nm / 1000, nf, contacts, dummies, tie)

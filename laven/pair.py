@@ -94,29 +94,41 @@ class Placed:
 
 
 # VALIDATION
-def counts(groups, rows):
-    if isinstance(groups, bool) or not isinstance(groups, int) or groups < 1:
-        raise PairError(f"groups = {groups!r} is illegal; a pair has a whole number of 1 or more groups of ABBA")
+def counts(device, groups, rows):
+    """Groups of 1 to half the PCell's maxNG, as each device has two fingers a group; rows of 1 to groups."""
+    most = mos.max_fingers(device) // 2
+    if isinstance(groups, bool) or not isinstance(groups, int) or not 1 <= groups <= most:
+        raise PairError(f"groups = {groups!r} is illegal; a pair has a whole number of 1 to {most} groups of ABBA, "
+                        f"each device {2 * most} fingers at most (the PCell's maxNG)")
     if isinstance(rows, bool) or not isinstance(rows, int) or not 1 <= rows <= groups:
         raise PairError(f"rows = {rows!r} is illegal; {groups} groups lie in 1 to {groups} rows")
 
 
 def finger(device, finger_width, length):
+    """The finger width and the length, each refused under its own name."""
     try:
-        mos.validate(device, finger_width, length, 1)
+        mos.finger_width_nm(finger_width, "finger_width")
+        mos.length_nm(device, length, "length")
     except mos.MosError as error:
         raise PairError(str(error)) from None
+
+
+def known(device):
+    if device not in mos.DEVICES:
+        raise PairError(f"device {device!r} is unknown; the legal devices are {', '.join(mos.DEVICES)}")
 
 
 def validate(device, finger_width, length, groups, pattern, rows=1):
     if pattern not in PATTERNS:
         raise PairError(f"pattern {pattern!r} is unknown; the legal patterns are {', '.join(PATTERNS)}")
-    counts(groups, rows)
+    known(device)
+    counts(device, groups, rows)
     finger(device, finger_width, length)
 
 
 def validate_matched(device, finger_width, length, groups, rows, shared_gate):
-    counts(groups, rows)
+    known(device)
+    counts(device, groups, rows)
     if not isinstance(shared_gate, bool):
         raise PairError(f"shared_gate = {shared_gate!r} is illegal; it is True or False")
     finger(device, finger_width, length)
@@ -243,6 +255,11 @@ def draw(layout, name, device, finger_width, length, groups=2, pattern="ABBA", r
     is A B B A with the tail between A and B. Rows take turns A B B A and B A A B, and the dummy at
     each row end sits on the drain it shares. Straps beside the rows join the nets of all rows, and a
     body tie runs between each two rows.
+
+    A bad parameter raises PairError before the cell is made. The limits are those of laven.mos for
+    finger_width (0.3 to 10 um, the model range) and length (Gat.a3 or Gat.a4 up to 100 um), both on
+    the 5 nm grid, and groups of 1 to 50, so that each device stays within the PCells' maxNG of 100
+    fingers. The rows are 1 to groups.
     """
     validate(device, finger_width, length, groups, pattern, rows)
     cell = layout.create_cell(name)
@@ -262,6 +279,7 @@ def draw_matched(layout, name, device, finger_width, length, groups, rows=1, sha
 
     The fingers run A B B A in each group, as in the pair, but each device keeps its own source
     and drain, so every two fingers of one device sit on an island of their own around their drain.
+    The limits are those of draw().
     """
     validate_matched(device, finger_width, length, groups, rows, shared_gate)
     cell = layout.create_cell(name)

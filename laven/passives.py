@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from laven import taps, tech
+from laven import pcell, taps, tech
 from laven.shapes import contacts, pin, rect, row_positions, snap_down, vias, vias1
 
 
@@ -13,9 +13,16 @@ class PassiveError(ValueError):
     pass
 
 
+def number(value):
+    """An int, or a float that stays finite in nm; a bool is no number here."""
+    if isinstance(value, bool):
+        return False
+    return isinstance(value, int) or isinstance(value, float) and math.isfinite(value * 1000)
+
+
 def whole_nm(value):
     """`value` um in nm when it is a number on the kit's grid; None otherwise."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if not number(value):
         return None
     nm = round(value * 1000)
     if abs(value * 1000 - nm) > 1e-6 or nm % tech.grid_nm():
@@ -102,18 +109,22 @@ def whole_in(value, low, high):
 
 
 def rppd_width_nm(width):
-    width_nm = whole_nm(width)
-    if width_nm is None or width_nm < tech.rule_nm("Rppd.a"):
+    """A segment's width in nm, from Rppd.a of the layout rules to the maxW of the kit's rppd PCell."""
+    width_nm, most = whole_nm(width), pcell.length_nm("rppd_maxW")
+    if width_nm is None or not tech.rule_nm("Rppd.a") <= width_nm <= most:
         raise PassiveError(f"width = {width!r} um is illegal; an rppd segment is at least {tech.rule('Rppd.a'):g} um "
-                           f"wide (Rppd.a), on the {tech.grid_nm()} nm grid")
+                           f"wide (Rppd.a), on the {tech.grid_nm()} nm grid, and at most {most / 1000:g} um "
+                           f"(the PCell's maxW)")
     return width_nm
 
 
 def rppd_length_nm(length):
-    length_nm = whole_nm(length)
-    if length_nm is None or length_nm < tech.rule_nm("Rppd.e"):
+    """A segment's length in nm, from Rppd.e of the layout rules to the maxL of the kit's rppd PCell."""
+    length_nm, most = whole_nm(length), pcell.length_nm("rppd_maxL")
+    if length_nm is None or not tech.rule_nm("Rppd.e") <= length_nm <= most:
         raise PassiveError(f"length = {length!r} um is illegal; an rppd segment's SalBlock is at least "
-                           f"{tech.rule('Rppd.e'):g} um long (Rppd.e), on the {tech.grid_nm()} nm grid")
+                           f"{tech.rule('Rppd.e'):g} um long (Rppd.e), on the {tech.grid_nm()} nm grid, and at most "
+                           f"{most / 1000:g} um (the PCell's maxL)")
     return length_nm
 
 
@@ -186,6 +197,12 @@ def draw_rppd(layout, name, width, length, segments, connection="series", dummie
     RA runs from RA1 to RA2 and RB from RB1 to RB2. In series RA1 and RB1 are at the bottom of the
     row, and RA2 and RB2 too when `segments` is even; otherwise they are at the top. Both ends of
     every dummy join the ring, so each dummy is a resistor shorted to VSS.
+
+    A bad parameter raises PassiveError before the cell is made. The limits:
+    - width from Rppd.a of the layout rules to 1 mm, the maxW of the kit's rppd PCell
+    - length from Rppd.e of the layout rules to 1 mm, the PCell's maxL
+    - width and length on the 5 nm grid
+    - segments of 1 to 16 a resistor and dummies of 0 to 4 at each end (RPPD_SEGMENTS, RPPD_DUMMIES)
     """
     width_nm, length_nm = validate_rppd(width, length, segments, connection, dummies)
     cell = layout.create_cell(name)
@@ -330,21 +347,31 @@ def check_single_segments(segments):
 
 
 def plan_rppd_single(resistance, width, segments):
-    """The segment length in um on the grid whose drawn resistance, heads included, is nearest to `resistance` ohms."""
+    """The segment length in um on the grid whose drawn resistance, heads included, is nearest to `resistance` ohms.
+
+    The resistance lies between `segments` segments of the least length (Rppd.e) and of the
+    longest (1 mm, the maxL of the kit's rppd PCell); width and segments are as in draw_rppd_single().
+    """
     width_nm = rppd_width_nm(width)
     check_single_segments(segments)
     width = width_nm / 1000
-    least_length = tech.rule_nm("Rppd.e") / 1000
+    least_length, longest_length = tech.rule_nm("Rppd.e") / 1000, pcell.length_nm("rppd_maxL") / 1000
     least = segments * rppd_segment_resistance(width, least_length)
-    if isinstance(resistance, bool) or not isinstance(resistance, (int, float)) or not math.isfinite(resistance):
-        raise PassiveError(f"resistance = {resistance!r} ohm is no finite number")
+    most = segments * rppd_segment_resistance(width, longest_length)
+    legal = f"the legal range is {least:.1f} to {most:.4g} ohm"
+    if not number(resistance):
+        raise PassiveError(f"resistance = {resistance!r} ohm is no finite number; {legal}")
     if resistance < least:
         raise PassiveError(f"resistance = {resistance!r} ohm is below {segments} segment(s) of the least length "
-                           f"{least_length:g} um (Rppd.e) at {width:g} um wide, {least:.1f} ohm")
+                           f"{least_length:g} um (Rppd.e) at {width:g} um wide, {least:.1f} ohm; {legal}")
+    if resistance > most:
+        raise PassiveError(f"resistance = {resistance!r} ohm is above {segments} segment(s) of the longest length "
+                           f"{longest_length:g} um (the PCell's maxL) at {width:g} um wide; {legal}")
     body = resistance / segments - 2 * RPPD_HEAD / width
     length = body * (width + RPPD_WIDTH_DELTA) / RPPD_SHEET
     grid = tech.grid_nm()
-    length_nm = max(round(length * 1000 / grid) * grid, tech.rule_nm("Rppd.e"))
+    length_nm = round(length * 1000 / grid) * grid
+    length_nm = min(max(length_nm, tech.rule_nm("Rppd.e")), pcell.length_nm("rppd_maxL"))
     return length_nm / 1000
 
 
@@ -353,6 +380,10 @@ def draw_rppd_single(layout, name, width, length, segments, dummies=1):
 
     R1 is at the bottom of the first segment, R2 at the far end of the last: at the top when
     `segments` is odd, at the bottom otherwise.
+
+    A bad parameter raises PassiveError before the cell is made. The limits of width and length
+    are those of draw_rppd(), with segments of 1 to 64 (RPPD_SINGLE_SEGMENTS) and dummies of 0 to 4
+    at each end.
     """
     width_nm, length_nm = rppd_width_nm(width), rppd_length_nm(length)
     check_single_segments(segments)
@@ -387,6 +418,9 @@ CMIM_LINE_WIDTH = 2000  # nm, Metal4 lines of the bottom plates, narrow where th
 CMIM_SUPPLY = "VSS"
 CMIM_PINS = ("CA_TOP", "CA_BOT", "CB_TOP", "CB_BOT", CMIM_SUPPLY)
 CMIM_ROWS = ("ABBA", "BAAB")
+CMIM_INNER_ROWS = (2, 16)
+CMIM_INNER_COLUMNS = (4, 16)
+CMIM_DUMMY_RINGS = (0, 4)
 
 
 class CmimError(PassiveError):
@@ -425,7 +459,7 @@ class CmimRecord:
 
 def cmim_length_nm(value):
     """`value` um in nm when it is a number on the kit's grid; None otherwise."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not number(value):
         return None
     nm = round(value * 1000)
     if abs(value * 1000 - nm) > 1e-6 or nm % tech.grid_nm():
@@ -452,6 +486,9 @@ def cmim_validate(unit, rows, columns, dummy_ring):
     unit_nm = cmim_length_nm(unit)
     if unit_nm is None:
         raise CmimError(f"unit = {unit!r} um is off the {tech.grid_nm()} nm grid or no number; {legal}")
+    if unit_nm > largest:
+        raise CmimError(f"unit = {unit} um gives {unit ** 2:g} um2, above the MIM area Mim.g of "
+                        f"{tech.rule('Mim.g'):g} um2; {legal}")
     if unit_nm < least:
         raise CmimError(f"unit = {unit} um is below the minimum of {least / 1000:g} um set by {reason}; {legal}")
     area = unit ** 2
@@ -461,14 +498,18 @@ def cmim_validate(unit, rows, columns, dummy_ring):
     if area > tech.rule("Mim.g"):
         raise CmimError(f"unit = {unit} um gives {area:g} um2, above the MIM area Mim.g of {tech.rule('Mim.g'):g} um2; "
                         f"{legal}")
-    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 2 or rows % 2:
-        raise CmimError(f"rows = {rows!r} is illegal; rows is an even whole number of 2 or more, "
-                        f"as {' and '.join(CMIM_ROWS)} take turns")
-    if isinstance(columns, bool) or not isinstance(columns, int) or columns < 4 or columns % 4:
-        raise CmimError(f"columns = {columns!r} is illegal; columns is a whole multiple of 4 (4, 8, ...), "
-                        f"a row being groups of {CMIM_ROWS[0]}")
-    if isinstance(dummy_ring, bool) or not isinstance(dummy_ring, int) or dummy_ring < 0:
-        raise CmimError(f"dummy_ring = {dummy_ring!r} is illegal; dummy_ring is a whole number of 0 or more")
+    low, high = CMIM_INNER_ROWS
+    if not whole_in(rows, low, high) or rows % 2:
+        raise CmimError(f"rows = {rows!r} is illegal; rows is an even whole number of {low} or more, "
+                        f"at most {high}, as {' and '.join(CMIM_ROWS)} take turns")
+    low, high = CMIM_INNER_COLUMNS
+    if not whole_in(columns, low, high) or columns % 4:
+        raise CmimError(f"columns = {columns!r} is illegal; columns is a whole multiple of 4 (4, 8, ...) "
+                        f"up to {high}, a row being groups of {CMIM_ROWS[0]}")
+    low, high = CMIM_DUMMY_RINGS
+    if not whole_in(dummy_ring, low, high):
+        raise CmimError(f"dummy_ring = {dummy_ring!r} is illegal; dummy_ring is a whole number of {low} or more, "
+                        f"at most {high}")
     return unit_nm
 
 
@@ -652,6 +693,11 @@ def draw_cmim(layout, name, unit, rows, columns, dummy_ring=1):
     `unit` is the side in um of every square MIM, `rows` and `columns` count the inner units,
     half of them CA's, and `dummy_ring` the rings of dummy units around them. The top plate is
     the first terminal of the kit's cap_cmim, as in the schematic.
+
+    A bad parameter raises CmimError before the cell is made. The unit runs from the largest of
+    Mim.a, TM1.a and the root of Mim.f up to the root of Mim.g (75 um), all of the layout rules and
+    well inside the 1 mm maxLW of the kit's cmim PCell, on the 5 nm grid. rows, columns and
+    dummy_ring are whole counts within CMIM_INNER_ROWS, CMIM_INNER_COLUMNS and CMIM_DUMMY_RINGS.
     """
     unit_nm = cmim_validate(unit, rows, columns, dummy_ring)
     grid = CmimGrid(unit_nm, rows, columns, dummy_ring)
@@ -741,20 +787,23 @@ def plan_cmim_single(capacitance, units=None):
     """(side in um on the grid, unit count) whose nominal capacitance is nearest to `capacitance` farads.
 
     Without `units`, one plate is drawn when it stays within Mim.g, and otherwise the fewest
-    equal units that do.
+    equal units that do. The capacitance lies between one unit of the least side (the largest of
+    Mim.a, TM1.a and the root of Mim.f) and CMIM_UNITS' most units of the largest side, the root
+    of Mim.g, all of the layout rules.
     """
     least, largest, reason = cmim_unit_range()
     low, high = CMIM_UNITS
     smallest = cmim_unit_capacitance(least)
     biggest = cmim_unit_capacitance(largest)
-    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) or not math.isfinite(capacitance):
-        raise CmimError(f"capacitance = {capacitance!r} F is no finite number")
+    legal = f"the legal range is {smallest:.3g} to {high * biggest:.4g} F"
+    if not number(capacitance):
+        raise CmimError(f"capacitance = {capacitance!r} F is no finite number; {legal}")
     if capacitance < smallest:
         raise CmimError(f"capacitance = {capacitance!r} F is below one unit of the least side {least / 1000:g} um "
-                        f"set by {reason}, {smallest:.3g} F")
+                        f"set by {reason}, {smallest:.3g} F; {legal}")
     if capacitance > high * biggest:
         raise CmimError(f"capacitance = {capacitance!r} F is above {high} units of the largest side "
-                        f"{largest / 1000:g} um set by the MIM area Mim.g, {high * biggest:.4g} F")
+                        f"{largest / 1000:g} um set by the MIM area Mim.g, {high * biggest:.4g} F; {legal}")
     if units is None:
         units = math.ceil(capacitance / biggest)
     elif not whole_in(units, low, high):
@@ -781,6 +830,9 @@ def draw_cmim_single(layout, name, capacitance, units=None):
 
     TOP is the top plate, the first terminal of the kit's cap_cmim, on a TopMetal1 bus above
     the MIM; BOT is the bottom plate, on a Metal4 header below it. Returns (cell, CmimSingleRecord).
+
+    A bad parameter raises CmimError before the cell is made; the limits of capacitance and units
+    are those of plan_cmim_single().
     """
     side, units = plan_cmim_single(capacitance, units)
     side_nm = round(side * 1000)
