@@ -583,13 +583,17 @@ def cmim_capacitor_a(grid):
                                                         via_size, via_space)]
 
     # TOP PLATE BUSES AND SPINE
+    # Without a dummy column CB's spine stands only a clearance beyond the last column, so the
+    # buses stop TM1.b short of it; they still reach the right edge of the last column's plate.
     first, last = grid.inner(0, 0), grid.inner(grid.rows - 1, grid.columns - 1)
     spine_right = grid.mim(0, 0).left - grid.clearance
     spine_left = spine_right - grid.bus
+    other_spine = grid.span_x - spine_right
+    bus_right = min(last.right, other_spine - tech.rule_nm("TM1.b"))
     buses = []
     for row in range(grid.rows):
         bottom = grid.inner(row, 0).top + grid.clearance
-        buses.append(kdb.Box(spine_left, bottom, last.right, bottom + grid.bus))
+        buses.append(kdb.Box(spine_left, bottom, bus_right, bottom + grid.bus))
     spine = kdb.Box(spine_left, buses[0].bottom, spine_right, buses[-1].top)
     shapes += [("TopMetal1", bus) for bus in buses] + [("TopMetal1", spine)]
 
