@@ -4,6 +4,9 @@ Design review
 The architecture was checked before any design work (findings R1 to R9),
 read a second time (cases S1 to S4) and checked once more after those
 changes (cases T1 to T6), as "Design review of the LAVEN plan" sets out.
+Its fourth review (V1 to V8) and the review of the changed plan (W1 to
+W4) followed the amplifier-size generators; V1, V3, V4 and V8 are
+repaired in the rows below, and the others come with the next repairs.
 Each finding changed the architecture as its fix says, and no limit was
 eased. These tables give every finding with the test or signoff run that
 holds it.
@@ -467,6 +470,26 @@ until its part is built.
      - The buffer's figure is the VDD current less v(out)/RL, with a test
        that a bare resistor in place of the amplifier gives 0.
      - Not built. ``laven:next:reference-buffer`` in ``signoff/pending``.
+   * - V1
+     - serious
+     - ``passives.draw_cmim(unit=9.325, rows=2, columns=4, dummy_ring=0)``
+       broke TM1.b (TopMetal1 space, 1.64 um) with two markers at the array
+       edge: without the ring the top-plate buses of CA ran to the edge of
+       the last column, 0.6 um from the spine of CB. A DRC run of the
+       drawing at 2e9a30c gave the same two markers at units of 1.65, 5,
+       9.325 and 75 um unringed and none with one ring.
+     - The top-plate buses end TM1.b short of the other capacitor's spine
+       and still reach the last column's top plate, so the two capacitors
+       keep the same wiring turned half round. The unringed array
+       ``cmim_array_bare`` (8 units of 9.325 um each a capacitor, no dummy
+       units) is a laven_cells cell.
+     - ``signoff run signoff/laven_cells.toml`` (drc, lvs and pex on
+       cmim_array_bare). A DRC and LVS sweep of 30 arrays (units 1.645 to
+       75 um; 2 by 4, 4 by 4 and 2 by 8 units unringed, and 2 by 4 in one
+       ring) through ``signoff run --only drc,lvs`` on a configuration
+       outside the repository passed LVS on all 30 and gave no marker but
+       MIM.gR, the recommended MIM area of a whole chip, which the 30
+       arrays together exceed. The sweep is not part of CI.
    * - V3
      - serious
      - signoff's LVS merges parallel fingers, so a pair whose schematic

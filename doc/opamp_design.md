@@ -149,46 +149,46 @@ Drawn by cells/laven_opamp/groups.py from the sizing table, each group alone wit
 
 ## Draw time
 
-The groups are drawn by the generators in plain Python, and most of their calls are rule and layer lookups. laven.tech keeps every lookup in memory under the value of PDK_ROOT, so a drawing reads the kit only on the first lookup of each name, and a changed PDK_ROOT is read afresh.
+The groups are drawn by the generators in plain Python, and most of their calls are rule and layer lookups. laven.tech keeps every lookup in memory under the value of PDK_ROOT, so a drawing reads the kit only on the first lookup of each name, and a changed PDK_ROOT is read afresh. Before this cache, a profile of the 34 groups' draw found about three quarters of its 3.1 to 3.3 s in `tech.kit_root()`, called 244,000 times (the fourth review, main at 2e9a30c). The timing loop of `make drawtime` run once on a checkout of 2e9a30c and once on the tree with the cache, one after the other on 2026-12-24, gave medians of 7 of 2.24 s and 0.42 s for the 34 groups.
 
 `make drawtime` times the 34 groups in the project's Python, and the size grid both in the project's Python and in one `klayout -zz` process beside the kit's SG13_dev PCells of the same sizes (nmosHV or pmosHV with the same w, l and ng). The PCells can only be drawn there, and timing laven.mos in the same process keeps the interpreter and klayout.db the same for both sides. Each set is drawn a fixed number of times and the median is typed. A PCell is timed from a new layout to its drawn variant, and a grid cell from a new layout to the return of mos.draw, and no GDS is written on either side. The PCell draws the device alone, where laven.mos also draws the gate strap, the Metal2 over the strips, the body tie and, in some cells, dummies, so the ratio compares unequal amounts of layout.
 
 <!-- draw time, typed by doc/draw_time.py -->
 | drawn | process | cells | median of 7 (ms) |
 |---|---|---|---|
-| amplifier groups, LAVEN generators | project Python | 34 | 677.2 |
-| size grid, laven.mos | project Python | 22 | 77.2 |
-| size grid, laven.mos | KLayout | 22 | 96.5 |
-| size grid, SG13_dev PCells | KLayout | 22 | 51.4 |
+| amplifier groups, LAVEN generators | project Python | 34 | 426.1 |
+| size grid, laven.mos | project Python | 22 | 40.9 |
+| size grid, laven.mos | KLayout | 22 | 55.9 |
+| size grid, SG13_dev PCells | KLayout | 22 | 24.7 |
 
-In the KLayout process laven.mos took 1.88 times the PCells' time over the size grid.
+In the KLayout process laven.mos took 2.27 times the PCells' time over the size grid.
 
 | cell | device | W (um) | L (um) | nf | laven.mos (ms) | PCell (ms) | ratio |
 |---|---|---|---|---|---|---|---|
-| grid_n01 | nmosHV | 0.3 | 0.45 | 1 | 0.83 | 1.50 | 0.55 |
-| grid_n02 | nmosHV | 0.6 | 1 | 2 | 1.72 | 1.32 | 1.31 |
-| grid_n03 | nmosHV | 0.9 | 10 | 3 | 6.20 | 1.32 | 4.69 |
-| grid_n04 | nmosHV | 16 | 0.45 | 16 | 5.17 | 6.18 | 0.84 |
-| grid_n05 | nmosHV | 2 | 0.45 | 2 | 1.00 | 1.44 | 0.70 |
-| grid_n06 | nmosHV | 1 | 10 | 1 | 2.14 | 0.86 | 2.50 |
-| grid_n07 | nmosHV | 10 | 0.45 | 1 | 2.23 | 1.60 | 1.40 |
-| grid_n08 | nmosHV | 30 | 1 | 3 | 6.14 | 3.07 | 2.00 |
-| grid_n09 | nmosHV | 20 | 10 | 2 | 10.28 | 2.35 | 4.37 |
-| grid_n10 | nmosHV | 17 | 1 | 17 | 5.30 | 5.64 | 0.94 |
-| grid_n11 | nmosHV | 4 | 1.05 | 4 | 2.59 | 1.73 | 1.50 |
-| grid_p01 | pmosHV | 0.3 | 0.4 | 1 | 0.75 | 0.99 | 0.75 |
-| grid_p02 | pmosHV | 0.6 | 1 | 2 | 1.79 | 1.15 | 1.55 |
-| grid_p03 | pmosHV | 0.9 | 10 | 3 | 7.45 | 1.50 | 4.98 |
-| grid_p04 | pmosHV | 16 | 0.4 | 16 | 5.96 | 5.03 | 1.18 |
-| grid_p05 | pmosHV | 2 | 0.4 | 2 | 1.06 | 1.25 | 0.85 |
-| grid_p06 | pmosHV | 1 | 10 | 1 | 2.11 | 0.95 | 2.22 |
-| grid_p07 | pmosHV | 10 | 0.4 | 1 | 2.29 | 1.72 | 1.33 |
-| grid_p08 | pmosHV | 30 | 1 | 3 | 6.42 | 2.97 | 2.16 |
-| grid_p09 | pmosHV | 20 | 10 | 2 | 11.67 | 2.39 | 4.88 |
-| grid_p10 | pmosHV | 17 | 1 | 17 | 5.29 | 5.20 | 1.02 |
-| grid_p11 | pmosHV | 4 | 1.46 | 4 | 2.94 | 1.74 | 1.69 |
+| grid_n01 | nmosHV | 0.3 | 0.45 | 1 | 0.54 | 0.79 | 0.69 |
+| grid_n02 | nmosHV | 0.6 | 1 | 2 | 1.02 | 0.56 | 1.84 |
+| grid_n03 | nmosHV | 0.9 | 10 | 3 | 3.92 | 0.59 | 6.63 |
+| grid_n04 | nmosHV | 16 | 0.45 | 16 | 3.01 | 2.46 | 1.23 |
+| grid_n05 | nmosHV | 2 | 0.45 | 2 | 0.57 | 0.59 | 0.97 |
+| grid_n06 | nmosHV | 1 | 10 | 1 | 1.22 | 0.47 | 2.61 |
+| grid_n07 | nmosHV | 10 | 0.45 | 1 | 1.29 | 0.87 | 1.48 |
+| grid_n08 | nmosHV | 30 | 1 | 3 | 3.69 | 1.60 | 2.30 |
+| grid_n09 | nmosHV | 20 | 10 | 2 | 5.77 | 1.18 | 4.91 |
+| grid_n10 | nmosHV | 17 | 1 | 17 | 2.79 | 2.43 | 1.15 |
+| grid_n11 | nmosHV | 4 | 1.05 | 4 | 1.58 | 0.78 | 2.03 |
+| grid_p01 | pmosHV | 0.3 | 0.4 | 1 | 0.41 | 0.48 | 0.87 |
+| grid_p02 | pmosHV | 0.6 | 1 | 2 | 0.95 | 0.52 | 1.83 |
+| grid_p03 | pmosHV | 0.9 | 10 | 3 | 3.61 | 0.65 | 5.54 |
+| grid_p04 | pmosHV | 16 | 0.4 | 16 | 2.67 | 2.48 | 1.08 |
+| grid_p05 | pmosHV | 2 | 0.4 | 2 | 0.61 | 0.62 | 0.99 |
+| grid_p06 | pmosHV | 1 | 10 | 1 | 1.27 | 0.43 | 2.97 |
+| grid_p07 | pmosHV | 10 | 0.4 | 1 | 1.35 | 0.91 | 1.49 |
+| grid_p08 | pmosHV | 30 | 1 | 3 | 3.64 | 1.60 | 2.28 |
+| grid_p09 | pmosHV | 20 | 10 | 2 | 5.72 | 1.23 | 4.65 |
+| grid_p10 | pmosHV | 17 | 1 | 17 | 2.77 | 2.55 | 1.09 |
+| grid_p11 | pmosHV | 4 | 1.46 | 4 | 1.61 | 0.94 | 1.71 |
 
-Typed by `make drawtime` on Thu Dec 24 16:42:14 UTC 2026, on a machine with 8 cores that other jobs shared, so the times are noisy. The groups were timed in this project's Python 3.11.7, the grid and the PCells in one `klayout -zz` process (KLayout 0.30.8, Python 3.13.5).
+Typed by `make drawtime` on Thu Dec 24 17:01:44 UTC 2026, on a machine with 8 cores that other jobs shared, so the times are noisy. The groups were timed in this project's Python 3.11.7, the grid and the PCells in one `klayout -zz` process (KLayout 0.30.8, Python 3.13.5).
 <!-- end of draw time -->
 
 ## Current budget
