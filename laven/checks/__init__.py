@@ -110,11 +110,11 @@ class Instance:
     multiplier: int
     parameters: dict = field(default_factory=dict)  # lower-case key to the text after =
 
-    def size(self, key, path):
-        """A parameter in SI units; a missing or garbled one fails."""
+    def size(self, key, path, zero=False):
+        """A parameter in SI units; a missing, garbled or negative one fails, and so does zero unless allowed."""
         text = self.parameters.get(key)
         value = None if text is None else spice_number(text)
-        if value is None or value <= 0:
+        if value is None or value < 0 or (value == 0 and not zero):
             raise CheckError(f"{path}: {self.name} has no number for {key} ({text!r})")
         return value
 

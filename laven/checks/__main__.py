@@ -1,4 +1,4 @@
-"""python -m laven.checks: finger counts, ring, centroid, latch-up and wide-metal checks on every built cell."""
+"""python -m laven.checks: finger counts, ring, centroid, balance, latch-up and wide-metal checks on every built cell."""
 
 import argparse
 import sys
@@ -48,6 +48,8 @@ def run(gds_folder, extracted_folder, netlist_folder, only_fingers=False):
                 results.append(ring.check(path, kind=record.ring))
             if hasattr(record, "matched"):
                 results.append(centroid.check(path, netlist, record.matched))
+            if hasattr(record, "balanced"):
+                results.append(centroid.balance(path, netlist, record.balanced))
         except CheckError as error:
             print(f"{name:16} ERROR {error}")
             failures += 1

@@ -1,6 +1,7 @@
-"""Common centroid and finger orientation of matched devices, from the GDS and the extracted netlist."""
+"""Common centroid, finger orientation and balance of matched devices, from the GDS and the extracted netlist."""
 
 import argparse
+import math
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -9,7 +10,7 @@ from itertools import combinations
 import klayout.db as kdb
 
 from laven import tech
-from laven.checks import CheckError, base_net, instances, load, region, trace
+from laven.checks import NUMBER, SCALES, CheckError, base_net, instances, load, region, trace
 
 UNLABELLED = "?"
 
@@ -31,6 +32,7 @@ class Finger:
     gate: object  # a label, or a tuple for an unlabelled net
     left: object
     right: object
+    span: tuple = ()  # (bottom, top) of the gate in nm; fingers of one row share it
 
     @property
     def dummy(self):
@@ -169,7 +171,7 @@ def drawn_fingers(layout, top):
                 raise CheckError(f"{top.name}: the gate finger at {where} has no diffusion on its {side}; "
                                  f"the check reads rows of vertical fingers")
             nets.append(net.name or ("drawn", net.cluster_id))
-        fingers.append(Finger(x, y, box.area() * nm * nm, *nets))
+        fingers.append(Finger(x, y, box.area() * nm * nm, *nets, span=(box.bottom * nm, box.top * nm)))
 
     circuit = extractor.netlist().circuit_by_name(top.name)
     labels = {part for net in circuit.each_net() for part in net.name.split(",") if part}
@@ -278,24 +280,199 @@ def check(gds, netlist, groups, cell=None):
     return result
 
 
+# BALANCE
+# Magic keeps the diffusion of each finger on its own terminal: a strip between two fingers
+# is halved, an end strip goes whole to its finger. A finger with source and drain on one
+# net keeps one side only and reads 0 on the other, so a dummy counts the strip on its left.
+# ext2spice writes a figure to five decimals of its SI prefix, after a C float.
+FIGURES = {"area": ("ad", "as", 1e12, "um2"), "perimeter": ("pd", "ps", 1e6, "um")}
+FLOAT = 2.0 ** -24  # relative rounding of a C float
+
+
+@dataclass
+class Total:
+    value: float = 0.0  # um2 or um
+    bound: float = 0.0  # how far the written figures can lie from Magic's own, summed
+
+
+@dataclass
+class Comparison:
+    first: str
+    second: str
+    figure: str  # "drain area", "source perimeter", "row ends" and so on
+    values: tuple  # of the first and of the second
+    tolerance: float
+    unit: str = ""
+
+    @property
+    def difference(self):
+        return self.values[1] - self.values[0]
+
+    @property
+    def passed(self):
+        return abs(self.difference) <= self.tolerance + 1e-9
+
+    @property
+    def excess(self):
+        """The difference as a multiple of the tolerance."""
+        if self.tolerance > 0:
+            return abs(self.difference) / self.tolerance
+        return math.inf if self.difference else 0.0
+
+    def text(self):
+        if self.figure == "row ends":
+            return (f"row ends of {self.first} {self.values[0]} and {self.second} {self.values[1]}, "
+                    f"difference {self.difference:+d} against max 0")
+        difference = round(self.difference, 9) + 0.0  # no "-0.00000" from rounding noise
+        return (f"{self.figure} of {self.first} {self.values[0]:.5f} and {self.second} {self.values[1]:.5f} "
+                f"{self.unit}, difference {difference:+.5f} {self.unit} against max {self.tolerance:.5f}")
+
+
+@dataclass
+class BalanceResult:
+    cell: str
+    comparisons: list = field(default_factory=list)
+
+    @property
+    def worst(self):
+        return max(self.comparisons, key=lambda comparison: comparison.excess)
+
+    @property
+    def passed(self):
+        return all(comparison.passed for comparison in self.comparisons)
+
+    def line(self):
+        if self.passed:
+            return f"{self.cell:16} balance  pass, nearest its limit the {self.worst.text()}"
+        failing = "; ".join(comparison.text() for comparison in self.comparisons if not comparison.passed)
+        return f"{self.cell:16} balance  FAIL {failing}"
+
+
+def written(text, value):
+    """How far a figure that ext2spice wrote as `text` can lie from Magic's own, in SI units."""
+    if value == 0:
+        return 0.0
+    prefix = NUMBER.fullmatch(text).group(2) or ""
+    return 0.5e-5 * SCALES.get(prefix.lower(), 1) + FLOAT * value
+
+
+def diffusion_totals(path, cell):
+    """Drain and source figures of every line, dummies included, summed by net as {(net, "area"): Total}."""
+    totals = defaultdict(Total)
+    for device in instances(path, cell):
+        if device.multiplier != 1:
+            raise CheckError(f"{path}: {device.name} stands for {device.multiplier} fingers; the balance reads "
+                             f"one finger a line, as signoff extract writes them")
+        for figure, (drain_key, source_key, scale, _) in FIGURES.items():
+            for net, key in ((device.drain, drain_key), (device.source, source_key)):
+                value = device.size(key, path, zero=True)
+                total = totals[base_net(net), figure]
+                total.value += value * scale
+                total.bound += written(device.parameters[key], value) * scale
+    return totals
+
+
+def extracted_nets(lines):
+    """Each net of the device signatures, to the netlist nets it stands for."""
+    _, names = signatures([triple for triple, _ in lines])
+    nets = defaultdict(set)
+    for triple, _ in lines:
+        for net in triple:
+            nets[names.get(net, net)].add(net if isinstance(net, str) else net[1])
+    return nets
+
+
+def row_ends(fingers):
+    """Ids of the first and the last finger but the dummies of each row; a row is the fingers of one gate span."""
+    rows = defaultdict(list)
+    for finger in fingers:
+        if not finger.dummy:
+            rows[finger.span].append(finger)
+    ends = set()
+    for row in rows.values():
+        row.sort(key=lambda finger: finger.x)
+        ends.update((id(row[0]), id(row[-1])))
+    return ends
+
+
+def balance(gds, netlist, pairs, cell=None):
+    """Diffusion figures and row-end fingers of each pair of balanced devices, keyed as in check().
+
+    The drain nets of the two devices are compared, and their source nets where these differ.
+    """
+    pairs = [tuple(checked_key(key) for key in pair) for pair in pairs]
+    if not pairs:
+        raise CheckError("no pair of balanced devices given")
+    for pair in pairs:
+        if len(pair) != 2:
+            raise CheckError(f"balanced devices {', '.join(map(key_text, pair))} are not two")
+
+    layout, top = load(gds, cell)
+    totals = diffusion_totals(netlist, top.name)
+    fingers, labels = drawn_fingers(layout, top)
+    lines = extracted_fingers(netlist, top.name, labels)
+    found, _ = devices(fingers, lines)
+    nets = extracted_nets(lines)
+    ends = row_ends(fingers)
+    result = BalanceResult(top.name)
+
+    for pair in pairs:
+        first, second = map(key_text, pair)
+        resolved = [resolve(key, found) for key in pair]
+        if resolved[0][0] == resolved[1][0]:
+            raise CheckError(f"balanced devices {first} and {second} are one device")
+        sides = [("drain", [drain for _, drain, _ in resolved])]
+        sources = [source for _, _, source in resolved]
+        if sources[0] != sources[1]:
+            sides.append(("source", sources))
+
+        # diffusion
+        for side, both in sides:
+            for figure, (_, _, _, unit) in FIGURES.items():
+                sums = [Total() for _ in both]
+                for net, total in zip(both, sums):
+                    for name in nets[net]:
+                        part = totals[name, figure]
+                        total.value += part.value
+                        total.bound += part.bound
+                result.comparisons.append(Comparison(first, second, f"{side} {figure}",
+                                                     tuple(total.value for total in sums),
+                                                     sum(total.bound for total in sums), unit))
+
+        # row ends
+        counts = tuple(sum(id(finger) in ends for finger in found[device]) for device, _, _ in resolved)
+        result.comparisons.append(Comparison(first, second, "row ends", counts, 0))
+    return result
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m laven.checks.centroid")
     parser.add_argument("gds", help="GDS of the cell")
     parser.add_argument("netlist", help="netlist that signoff extract wrote for the cell")
-    parser.add_argument("--group", action="append", required=True,
+    parser.add_argument("--group", action="append", default=[],
                         help="matched devices as GATE:DRAIN keys, comma-separated, such as INP:DA,INN:DB; "
                              "a drain written GATE:DRAIN is the source of that device")
+    parser.add_argument("--balanced", action="append", default=[],
+                        help="two devices, keyed as in --group, whose diffusion and row ends must be equal")
     parser.add_argument("--cell", help="cell name, when the GDS holds more than one top cell")
     arguments = parser.parse_args(argv)
+    if not arguments.group and not arguments.balanced:
+        parser.error("give --group, --balanced or both")
     try:
-        groups = [[parse_key(key) for key in group.split(",")] for group in arguments.group]
-        result = check(arguments.gds, arguments.netlist, groups, arguments.cell)
+        results = []
+        if arguments.group:
+            groups = [[parse_key(key) for key in group.split(",")] for group in arguments.group]
+            results.append(check(arguments.gds, arguments.netlist, groups, arguments.cell))
+        if arguments.balanced:
+            pairs = [[parse_key(key) for key in pair.split(",")] for pair in arguments.balanced]
+            results.append(balance(arguments.gds, arguments.netlist, pairs, arguments.cell))
     except (CheckError, tech.KitError) as error:
         print(f"centroid: {error}", file=sys.stderr)
         return 1
-    print(result.line())
-    return 0 if result.passed else 1
+    for result in results:
+        print(result.line())
+    return 0 if all(result.passed for result in results) else 1
 
 
 if __name__ == "__main__":
