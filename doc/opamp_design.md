@@ -147,6 +147,26 @@ Drawn by cells/laven_opamp/groups.py from the sizing table, each group alone wit
 
 <!-- end of groups -->
 
+## Balance of matched devices
+
+Matched devices must see the same surroundings, not only share a centroid. The centroid check therefore also compares two balanced devices on their extracted diffusion and on their fingers at the row ends. The rule covers A and B of every pair and matched pair (MP1/MP2, MN1/MN2, MP5/MP6, MABP/MFP and MABN/MFN) and the equal halves of the summing circuit (MN3/MN4, MN5/MN6 and MP3/MP4). A cell's record lists its balanced devices in the property `balanced`, and `python -m laven.checks` runs the check on every cell whose record has one. A single cell is checked by `python -m laven.checks.centroid GDS NETLIST --balanced INP:DA,INN:DB`.
+
+- Diffusion: ad, as, pd and ps of the netlist that `signoff extract` writes, summed over every finger on a net, dummies included. The drain nets of the two devices are compared, and their source nets where these differ. A pair's TAIL and a mirror's supply are one net and are not compared.
+- Row ends: how many of each device's fingers are the first or the last finger of a row, dummies left out. A row is the fingers whose gates span the same y in the GDS. The counts must be equal.
+
+Magic keeps the diffusion beside each finger on that finger's own terminal. A strip between two fingers is halved between them, and an end strip goes whole to its finger. The perimeter is that of the strip, gate edges included, so a 2 um finger beside a 0.38 um strip gets 0.38 um2 and 2.38 um. A finger whose source and drain are one net, as a dummy is, keeps the strip on one side only and writes 0 for the other. In our rows it keeps the strip on its left, so a dummy at the left end of a row counts the end strip (0.68 um2 in pair_n) and one at the right end half an inner strip (0.38 um2). Every extracted simulation uses these figures, so the rule compares them as written. A net with more dummies at left row ends than at right ones therefore fails against one with the opposite, even where the two are drawn as mirror images.
+
+ext2spice writes each figure with five decimals in its SI prefix (p for areas, u for perimeters, up to 100 of either), after rounding it to a C float. Two totals over equal drawn strips are sums of the same figures and can differ only by that rounding. The tolerance is therefore the sum, over every figure of both totals, of half a unit in the fifth decimal of the figure's prefix plus 2^-24 of the figure. It comes to 0.00068 um2 and 0.00074 um on the drain nets of pair_p_mp12 (about 130 figures a net) and to 0.00005 um2 on pair_n. A strip one 5 nm grid step longer on the narrowest finger of 0.3 um adds 0.0015 um2 to its net, more than twice the largest of these.
+
+Mirrors of three or more equal one-unit devices (MNM1 to MNM3, and MBN with MQPS and MCPS) are exempt. Each of their devices has one finger in each half of the mirror, and the second half is drawn as the mirror image of the first. The row ends then go to the device at the outer end of a half and, in two rows, to the one at the middle, and the third device holds none in any order.
+
+Measured at 849c0a3 by `make build`, `signoff extract signoff/laven_cells.toml` and `python -m laven.checks.centroid build/gds/CELL.gds build/extracted/CELL.spice --balanced INP:DA,INN:DB`:
+
+| cell | drain area of A and B (um2) | drain perimeter of A and B (um) | row ends of A and B | verdict |
+|---|---|---|---|---|
+| pair_p_mp12 (4 rows, ABBA over BAAB) | 127.18020 and 127.18020 | 699.22000 and 699.22000 | 4 and 4 | pass |
+| pair_n (one row of two ABBA groups) | 2.58000 and 1.52000 | 16.58000 and 9.52000 | 2 and 0 | fail |
+
 ## Draw time
 
 The groups are drawn by the generators in plain Python, and most of their calls are rule and layer lookups. laven.tech keeps every lookup in memory under the value of PDK_ROOT, so a drawing reads the kit only on the first lookup of each name, and a changed PDK_ROOT is read afresh. Before this cache, a profile of the 34 groups' draw found about three quarters of its 3.1 to 3.3 s in `tech.kit_root()`, called 244,000 times (the fourth review, main at 2e9a30c). The timing loop of `make drawtime` run once on a checkout of 2e9a30c and once on the tree with the cache, one after the other on 2026-12-24, gave medians of 7 of 2.24 s and 0.42 s for the 34 groups.
