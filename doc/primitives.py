@@ -459,11 +459,12 @@ def pair_section(cells, results, rows):
         "## Differential pairs pair_n and pair_p",
         "",
         "pair_n and pair_p are common-centroid differential pairs of sg13_hv devices, drawn by laven/pair.py. "
-        "Device A (gate INP, drain DA) and device B (gate INN, drain DB) share the source TAIL. Their fingers lie "
-        f"in one row as {listed(str(count) for count in sorted(groups))} groups of A B B A with the tail between A "
-        "and B, so that both devices have one centroid, and a dummy at each row end sits on DA, the diffusion it "
-        "shares. The NMOS pair sits inside a p+ substrate ring on VSS, the PMOS pair inside an n-well guard ring "
-        "on VDD.",
+        "Device A (gate INP, drain DA) and device B (gate INN, drain DB) share the source TAIL. Their "
+        f"{listed(str(count) for count in sorted(groups))} groups lie in one row, half of them A B B A on one "
+        "island and half B A A B on a second, with the tail between A and B, so that both devices have one "
+        "centroid. The dummy at each island end sits on the drain it shares, so A and B have the same dummies, "
+        "drain diffusion and row ends. The NMOS pair sits inside a p+ substrate ring on VSS, the PMOS pair inside "
+        "an n-well guard ring on VDD.",
         "",
         *pin_table(PAIRS, PAIR_PINS),
         "",
@@ -472,9 +473,9 @@ def pair_section(cells, results, rows):
         "|" + "---|" * 12,
     ]
     for name, record in zip(PAIRS, records):
-        row = "D " + " ".join([record.pattern] * (record.nf // 2)) + " D"
+        row = ", ".join(pair.order_text(record.plan))
         lines.append(f"| {name} | {record.model} | {record.finger_width:g} | {record.l:g} | {record.nf} | "
-                     f"{record.w:g} | {row} | 2 on {record.dummy_net} | {RING_KINDS[record.ring]}, {record.supply} | "
+                     f"{record.w:g} | {row} | {row_dummies(record)} | {RING_KINDS[record.ring]}, {record.supply} | "
                      f"{box(cells[name][1])} | {figures_of(results, name)} |")
     lines += [
         "",
@@ -499,10 +500,8 @@ def pair_section(cells, results, rows):
 
 
 def row_dummies(record):
-    """Where the end dummies of a pair in rows sit: rows take turns ABBA and BAAB, each end on its own net."""
-    nets = ("SA", "SB") if isinstance(record, pair.MatchedRecord) else ("DA", "DB")
-    found = collections.Counter(nets[index % 2] for index in range(record.rows) for _ in range(2))
-    return " and ".join(f"{count} on {net}" for net, count in found.items())
+    """Where the end dummies of a pair sit, each island end on its own net."""
+    return " and ".join(f"{count} on {net}" for net, count in record.dummies.items())
 
 
 def amplifier_pair_section(cells, results):
@@ -517,9 +516,9 @@ def amplifier_pair_section(cells, results):
         "pair, each two fingers of one device on an island of their own around their drain, and the lone finger "
         "at each row end faces outward with its source, which carries the end dummy.",
         "",
-        "In both cells the rows take turns A B B A and B A A B and are centred on one vertical axis, so that A and "
-        "B keep one centroid over the rows, and the first rows take the spare group where the groups do not "
-        "share out evenly. Each row has its own tracks, and Metal2 straps beside the rows join each net of every "
+        "In both cells an even number of rows take turns A B B A and B A A B and are centred on one vertical "
+        "axis, so that A and B keep one centroid and the ends of half the rows each, and the first rows take the "
+        "spare group where the groups do not share out evenly. Each row has its own tracks, and Metal2 straps beside the rows join each net of every "
         "row. A body tie runs across the cell between each two rows and joins the n-well guard ring on VDD in "
         "Metal1, which keeps the middle rows near a tie (LU.a in the table of the guard rings).",
         "",
@@ -534,7 +533,7 @@ def amplifier_pair_section(cells, results):
             kind = f"matched, gate {listed(dict.fromkeys(record.gates))}"
         else:
             kind = "differential pair, source TAIL"
-        groups = listed(str(count) for count in pair.spread(record.nf // 2, record.rows))
+        groups = listed(str(sum(count for _, count in islands)) for islands in record.plan)
         lines.append(f"| {name} | {kind} | {record.model} | {record.finger_width:g} | {record.l:g} | {record.nf} | "
                      f"{record.w:g} | {record.rows} | {groups} | {row_dummies(record)} | "
                      f"{RING_KINDS[record.ring]}, {record.supply} | {box(cells[name][1])} | "

@@ -40,13 +40,25 @@ class TwoDevices:
 class PairRecord(TwoDevices):
     pattern: str = "ABBA"
     supply: str = "VSS"
-    dummy_net: str = "DA"
     rows: int = 1
 
     @property
     def matched(self):
         """Matched devices as (gate net, drain net) keys of the centroid check."""
         return [["INP:DA", "INN:DB"]]
+
+    @property
+    def balanced(self):
+        """Devices whose diffusion and row ends must match, keyed as in matched."""
+        return self.matched
+
+    @property
+    def plan(self):
+        return plan(self.nf // 2, self.rows)
+
+    @property
+    def dummies(self):
+        return dummy_count(self.plan, "D")
 
     def schematic(self):
         devices = [{"name": name, "model": self.device, "w": self.w, "l": self.l, "nf": self.nf,
@@ -75,6 +87,19 @@ class MatchedRecord(TwoDevices):
         first, second = self.gates
         return [[f"{first}:DA", f"{second}:DB"]]
 
+    @property
+    def balanced(self):
+        """Devices whose diffusion and row ends must match, keyed as in matched."""
+        return self.matched
+
+    @property
+    def plan(self):
+        return plan(self.nf // 2, self.rows)
+
+    @property
+    def dummies(self):
+        return dummy_count(self.plan, "S")
+
     def schematic(self):
         devices = [{"name": f"M{side}", "model": self.device, "w": self.w, "l": self.l, "nf": self.nf,
                     "nets": {"d": f"D{side}", "g": gate, "s": f"S{side}", "b": self.supply}}
@@ -94,14 +119,32 @@ class Placed:
 
 
 # VALIDATION
+def legal_rows(groups):
+    """Row counts that give A and B the same row ends and diffusion: one row only for an even count of groups."""
+    if groups == 1:
+        return [2]
+    return ([1] if groups % 2 == 0 else []) + list(range(2, groups + 1, 2))
+
+
 def counts(device, groups, rows):
-    """Groups of 1 to half the PCell's maxNG, as each device has two fingers a group; rows of 1 to groups."""
+    """Groups of 1 to half the PCell's maxNG, as each device has two fingers a group, in rows that balance them."""
     most = mos.max_fingers(device) // 2
     if isinstance(groups, bool) or not isinstance(groups, int) or not 1 <= groups <= most:
         raise PairError(f"groups = {groups!r} is illegal; a pair has a whole number of 1 to {most} groups of ABBA, "
                         f"each device {2 * most} fingers at most (the PCell's maxNG)")
-    if isinstance(rows, bool) or not isinstance(rows, int) or not 1 <= rows <= groups:
-        raise PairError(f"rows = {rows!r} is illegal; {groups} groups lie in 1 to {groups} rows")
+    legal = legal_rows(groups)
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows not in legal:
+        if groups == 1:
+            raise PairError(f"rows = {rows!r} is illegal for 1 group; no single row gives A and B equal row ends, "
+                            f"so one group is drawn as A B over B A and the legal rows are 2")
+        raise PairError(f"rows = {rows!r} is illegal for {groups} groups; of the 1 to {groups} rows they could lie "
+                        f"in, only an even number of rows, or one row of an even number of groups, gives A and B "
+                        f"equal row ends, so the legal rows are {listed(legal)}")
+
+
+def listed(values):
+    values = [str(value) for value in values]
+    return values[0] if len(values) == 1 else ", ".join(values[:-1]) + " and " + values[-1]
 
 
 def finger(device, finger_width, length):
@@ -139,27 +182,61 @@ def spread(groups, rows):
     return [groups // rows + (index < groups % rows) for index in range(rows)]
 
 
+# ARRANGEMENT
+# Every row holds A and B alike, so the two centroids meet. Either the rows take turns
+# ABBA and BAAB, which gives each device the ends of half the rows, or one row holds
+# ABBA and BAAB halves on islands of their own. A single group goes AB over BA.
+def plan(groups, rows):
+    """Each row as (pattern, groups) islands, for a count that legal_rows allows."""
+    if groups == 1:
+        return [[("AB", 1)], [("BA", 1)]]
+    if rows == 1:
+        return [[("ABBA", groups // 2), ("BAAB", groups // 2)]]
+    return [[("BAAB" if index % 2 else "ABBA", count)] for index, count in enumerate(spread(groups, rows))]
+
+
+def dummy_count(rows, kind):
+    """End dummies by net; each island carries one on the kind (D or S) of its first and last device."""
+    found = {}
+    for islands in rows:
+        for pattern, _ in islands:
+            for side in (pattern[0], pattern[-1]):
+                net = f"{kind}{side}"
+                found[net] = found.get(net, 0) + 1
+    return dict(sorted(found.items()))
+
+
+def order_text(rows):
+    """The rows as text, with a dummy D at each island end and | at each diffusion break."""
+    return [" | ".join("D " + " ".join([pattern] * count) + " D" for pattern, count in islands) for islands in rows]
+
+
 # ROWS
-def pair_row(device, finger_width, length, groups, flipped):
-    """A B B A groups with the tail between A and B, or B A A B; a dummy at each end on the end drain."""
-    if flipped:
-        drain, gates, nets = "DB", ("INN", "INP", "INP", "INN"), ["TAIL", "DA", "TAIL", "DB"]
-    else:
-        drain, gates, nets = "DA", ("INP", "INN", "INN", "INP"), ["TAIL", "DB", "TAIL", "DA"]
-    fingers = [row.Finger(drain, "dummy")] + [row.Finger(gate) for gate in gates] * groups
-    fingers.append(row.Finger(drain, "dummy"))
+def pair_island(pattern, count):
+    """Fingers of pattern repeated; the tail between A and B, the drain between two of one side, a dummy at each end."""
+    sides = pattern * count
+    gate = {"A": "INP", "B": "INN"}
+    nets = [f"D{sides[0]}"]
+    for before, after in zip(sides, sides[1:]):
+        nets.append(f"D{before}" if before == after else "TAIL")
+    nets.append(f"D{sides[-1]}")
+    first, last = nets[0], nets[-1]
+    fingers = [row.Finger(first, "dummy")] + [row.Finger(gate[side]) for side in sides] + [row.Finger(last, "dummy")]
+    return row.Island(fingers, [first] + nets + [last])
+
+
+def pair_row(device, finger_width, length, islands):
     return row.Row(device, round(finger_width * 1000), round(length * 1000),
-                   [row.Island(fingers, [drain, drain] + nets * groups + [drain])], ["INP", "INN"])
+                   [pair_island(pattern, count) for pattern, count in islands], ["INP", "INN"])
 
 
-def matched_row(device, finger_width, length, groups, flipped, gates):
-    """Islands A | BB | AA | ... | A, or B | AA | ... | B; the drain in the middle of each pair of fingers.
+def matched_islands(pattern, count, gates):
+    """Islands A | BB | AA | ... | A of pattern repeated; the drain in the middle of each pair of fingers.
 
-    The lone fingers at the row ends face outward with their source, which carries the end dummy.
+    The lone fingers at the ends face outward with their source, which carries the end dummy.
     """
-    order = "BAAB" if flipped else "ABBA"
     gate = dict(zip("AB", gates))
-    runs = [(side, len(list(run))) for side, run in groupby(order * groups)]
+    runs = [(side, len(list(run))) for side, run in groupby(pattern * count)]
     islands = []
     for index, (side, size) in enumerate(runs):
         source, drain = f"S{side}", f"D{side}"
@@ -169,7 +246,12 @@ def matched_row(device, finger_width, length, groups, flipped, gates):
             islands.append(row.Island([row.Finger(source, "dummy"), row.Finger(gate[side])], [source, source, drain]))
         else:
             islands.append(row.Island([row.Finger(gate[side]), row.Finger(source, "dummy")], [drain, source, source]))
-    return row.Row(device, round(finger_width * 1000), round(length * 1000), islands, list(dict.fromkeys(gates)))
+    return islands
+
+
+def matched_row(device, finger_width, length, islands, gates):
+    found = [item for pattern, count in islands for item in matched_islands(pattern, count, gates)]
+    return row.Row(device, round(finger_width * 1000), round(length * 1000), found, list(dict.fromkeys(gates)))
 
 
 def stack(cell, rows, above, below):
@@ -252,25 +334,30 @@ def draw(layout, name, device, finger_width, length, groups=2, pattern="ABBA", r
     """Draw the pair into a new cell; pins INP INN DA DB TAIL and the ring's VSS (NMOS) or VDD (PMOS).
 
     Device A (gate INP, drain DA) and device B (gate INN, drain DB) share the source TAIL. Each group
-    is A B B A with the tail between A and B. Rows take turns A B B A and B A A B, and the dummy at
-    each row end sits on the drain it shares. Straps beside the rows join the nets of all rows, and a
+    is A B B A with the tail between A and B. In an even number of rows the rows take turns A B B A
+    and B A A B, and the groups need not share out evenly. One row holds A B B A groups on one island
+    and as many B A A B groups on a second, so it takes an even number of groups. A single group is
+    drawn as A B over B A. The dummy at each island end sits on the drain it shares, so A and B have
+    the same dummies, diffusion and row ends. Straps beside the rows join the nets of all rows, and a
     body tie runs between each two rows.
+
+    The least counts that balance are 2 fingers a device (one group in two rows), and 4 fingers a
+    device (two groups) in one row.
 
     A bad parameter raises PairError before the cell is made. The limits are those of laven.mos for
     finger_width (0.3 to 10 um, the model range) and length (Gat.a3 or Gat.a4 up to 100 um), both on
     the 5 nm grid, and groups of 1 to 50, so that each device stays within the PCells' maxNG of 100
-    fingers. The rows are 1 to groups.
+    fingers. The rows are 1 for an even number of groups, or an even number up to groups, or 2 for
+    a single group.
     """
     validate(device, finger_width, length, groups, pattern, rows)
     cell = layout.create_cell(name)
-    shapes = [pair_row(device, finger_width, length, count, index % 2 == 1)
-              for index, count in enumerate(spread(groups, rows))]
+    shapes = [pair_row(device, finger_width, length, islands) for islands in plan(groups, rows)]
     placed = stack(cell, shapes, ["DA", "DB"], ["TAIL"])
     join(cell, placed, ["INP", "DA", "TAIL"], ["INN", "DB", "TAIL"])
     ties = tie_rows(cell, device, placed)
     supply = finish(cell, device, placed, ["INP", "INN"], ["DA", "DB", "TAIL"], ties)
-    record = PairRecord(name, device, mos.DEVICES[device], finger_width, length, 2 * groups, pattern, supply,
-                        "DA" if rows == 1 else "DA and DB", rows)
+    record = PairRecord(name, device, mos.DEVICES[device], finger_width, length, 2 * groups, pattern, supply, rows)
     return cell, record
 
 
@@ -279,13 +366,13 @@ def draw_matched(layout, name, device, finger_width, length, groups, rows=1, sha
 
     The fingers run A B B A in each group, as in the pair, but each device keeps its own source
     and drain, so every two fingers of one device sit on an island of their own around their drain.
-    The limits are those of draw().
+    The rows, the halves of one row and the single group in two rows follow draw(), and so do the
+    least counts that balance (2 fingers a device in two rows, 4 in one row) and the limits.
     """
     validate_matched(device, finger_width, length, groups, rows, shared_gate)
     cell = layout.create_cell(name)
     gates = ("G", "G") if shared_gate else ("GA", "GB")
-    shapes = [matched_row(device, finger_width, length, count, index % 2 == 1, gates)
-              for index, count in enumerate(spread(groups, rows))]
+    shapes = [matched_row(device, finger_width, length, islands, gates) for islands in plan(groups, rows)]
     placed = stack(cell, shapes, ["DA", "DB"], ["SA", "SB"])
     join(cell, placed, [gates[0], "DA", "SA"], [gates[1], "DB", "SB"])
     ties = tie_rows(cell, device, placed)

@@ -68,11 +68,13 @@ def test_mirror_units_share_their_centre(ratio):
 
 def test_pair_fingers_and_dummies():
     layout = build.new_layout()
-    cell, record = pair.draw(layout, "dut", "nmos", 2.0, 1.0, groups=3)
+    cell, record = pair.draw(layout, "dut", "nmos", 2.0, 1.0, groups=4)
     fingers = gates(cell)
-    assert len(fingers) == 2 * record.nf + 2 == 14
-    pitches = {second.left - first.left for first, second in zip(fingers, fingers[1:])}
-    assert len(pitches) == 1  # dummies sit at the poly pitch of the active fingers
+    assert len(fingers) == 2 * record.nf + 4 == 20
+    steps = [second.left - first.left for first, second in zip(fingers, fingers[1:])]
+    widest = steps.index(max(steps))
+    assert widest == 9  # the diffusion break between the halves
+    assert len(set(steps[:widest] + steps[widest + 1:])) == 1  # dummies sit at the poly pitch of the active fingers
 
 
 def test_cascode_mirror_has_two_rows():

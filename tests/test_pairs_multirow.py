@@ -8,7 +8,7 @@ import pytest
 from laven import build, pair, views, xschem
 from laven.checks import centroid
 
-CASES = Path(__file__).resolve().parent / "cases" / "pairs"
+CASES = Path(__file__).resolve().parent / "cases" / "pair_balance"
 FAULT = Path(__file__).resolve().parent / "faults" / "row_finger_moved.patch"
 LIMITS = build.ROOT / "signoff" / "laven_cells.limits.toml"
 
@@ -41,7 +41,7 @@ def write(tmp_path, layout, name):
     ({"groups": 2.0}, "groups = 2.0 is illegal"),
     ({"rows": 0}, "rows = 0 is illegal"),
     ({"rows": -1}, "rows = -1 is illegal"),
-    ({"rows": 4}, "rows = 4 is illegal; 3 groups lie in 1 to 3 rows"),
+    ({"rows": 4}, "rows = 4 is illegal for 3 groups; of the 1 to 3 rows"),
     ({"rows": 1.5}, "rows = 1.5 is illegal"),
     ({"rows": True}, "rows = True is illegal"),
 ])
@@ -73,7 +73,7 @@ def test_bad_matched_pair_fails_and_draws_nothing(arguments, message):
 # ONE ROW
 @pytest.mark.parametrize("name", ["pair_n", "pair_p"])
 def test_one_row_is_unchanged(name):
-    """The shapes of pair_n and pair_p as drawn before rows were added."""
+    """The shapes of pair_n and pair_p as signed off in halves ABBA and BAAB."""
     script = build.load_script(f"cells/{name}/{name}.py", name)
     layout = build.new_layout()
     cell, record = script.draw(layout)
@@ -92,7 +92,7 @@ def centroids(layout, cell, sides):
     return found
 
 
-@pytest.mark.parametrize("groups, rows", [(5, 3), (4, 2), (31, 4)])
+@pytest.mark.parametrize("groups, rows", [(5, 2), (4, 2), (4, 1), (1, 2), (31, 4)])
 def test_pair_rows_share_one_centroid(groups, rows):
     layout = build.new_layout()
     cell, record = pair.draw(layout, "dut", "nmos", 2.0, 1.0, groups=groups, rows=rows)
@@ -104,7 +104,7 @@ def test_pair_rows_share_one_centroid(groups, rows):
 
 def test_matched_rows_share_one_centroid():
     layout = build.new_layout()
-    cell, record = pair.draw_matched(layout, "dut", "pmos", 3.0, 1.0, 5, rows=3)
+    cell, record = pair.draw_matched(layout, "dut", "pmos", 3.0, 1.0, 5, rows=4)
     found = centroids(layout, cell, {side: lambda finger, side=side: f"D{side}" in (finger.left, finger.right)
                                                for side in "AB"})
     assert found["A"][0] == found["B"][0] == record.nf == 10
@@ -113,13 +113,13 @@ def test_matched_rows_share_one_centroid():
 
 def test_rows_take_turns():
     layout = build.new_layout()
-    cell, _ = pair.draw(layout, "dut", "nmos", 2.0, 1.0, groups=3, rows=3)
+    cell, _ = pair.draw(layout, "dut", "nmos", 2.0, 1.0, groups=4, rows=4)
     fingers, _ = centroid.drawn_fingers(layout, cell)
     rows = {}
     for finger in sorted(fingers, key=lambda finger: finger.x):
         rows.setdefault(finger.y, []).append(finger)
     firsts = [(row[0].gate, row[1].gate) for _, row in sorted(rows.items())]
-    assert firsts == [("DA", "INP"), ("DB", "INN"), ("DA", "INP")]
+    assert firsts == [("DA", "INP"), ("DB", "INN"), ("DA", "INP"), ("DB", "INN")]
 
 
 # CENTROID CHECK ON EXTRACTED NETLISTS

@@ -22,10 +22,10 @@ class Group:
 GROUPS = [
     # INPUT PAIRS AND MATCHED DEVICES
     Group("pair_mp12", "pair", ("MP1", "MP2"), {"rows": 4}, cell="pair_p_mp12"),
-    Group("pair_mn12", "pair", ("MN1", "MN2"), {"rows": 1}),
-    Group("matched_mp56", "matched", ("MP5", "MP6"), {"rows": 3}, cell="matched_p_mp56"),
-    Group("matched_mabp", "matched", ("MABP", "MFP"), {"rows": 1}),
-    Group("matched_mabn", "matched", ("MABN", "MFN"), {"rows": 1}),
+    Group("pair_mn12", "pair", ("MN1", "MN2"), {"rows": 2}),
+    Group("matched_mp56", "matched", ("MP5", "MP6"), {"rows": 2}, cell="matched_p_mp56"),
+    Group("matched_mabp", "matched", ("MABP", "MFP"), {"rows": 2}),
+    Group("matched_mabn", "matched", ("MABN", "MFN"), {"rows": 2}),
 
     # MIRRORS
     Group("mirror_mb3", "mirror", ("MB3", "MB4", "MP3", "MP4", "MBNS", "MQNS", "MCNS"), {"rows": 2},

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {laven_cells matched_p_mp56: matched PMOS devices A and B, 18 fingers each in 3 rows, dummies left out, typed by laven.views from its record} 0 -160 0 0 0.4 0.4 {}
+T {laven_cells matched_p_mp56: matched PMOS devices A and B, 18 fingers each in 2 rows, dummies left out, typed by laven.views from its record} 0 -160 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 0 -80 0 0 {name=p1 lab=G}
 C {devices/opin.sym} 240 -80 0 0 {name=p2 lab=DA}
 C {devices/opin.sym} 480 -80 0 0 {name=p3 lab=DB}

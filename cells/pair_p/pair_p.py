@@ -1,4 +1,4 @@
-"""Draws pair_p: the PMOS differential pair, two ABBA groups of 2 um by 1 um fingers."""
+"""Draws pair_p: the PMOS differential pair of 2 um by 1 um fingers, ABBA and BAAB halves in one row."""
 
 from laven import pair
 
