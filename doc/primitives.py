@@ -473,7 +473,7 @@ def pair_section(cells, results, rows):
         "|" + "---|" * 12,
     ]
     for name, record in zip(PAIRS, records):
-        row = ", ".join(pair.order_text(record.plan))
+        row = ", ".join(record.order)
         lines.append(f"| {name} | {record.model} | {record.finger_width:g} | {record.l:g} | {record.nf} | "
                      f"{record.w:g} | {row} | {row_dummies(record)} | {RING_KINDS[record.ring]}, {record.supply} | "
                      f"{box(cells[name][1])} | {figures_of(results, name)} |")

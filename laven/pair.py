@@ -60,6 +60,10 @@ class PairRecord(TwoDevices):
     def dummies(self):
         return dummy_count(self.plan, "D")
 
+    @property
+    def order(self):
+        return order_text(self.plan)
+
     def schematic(self):
         devices = [{"name": name, "model": self.device, "w": self.w, "l": self.l, "nf": self.nf,
                     "nets": {"d": drain, "g": gate, "s": "TAIL", "b": self.supply}}
@@ -99,6 +103,10 @@ class MatchedRecord(TwoDevices):
     @property
     def dummies(self):
         return dummy_count(self.plan, "S")
+
+    @property
+    def order(self):
+        return order_text(self.plan)
 
     def schematic(self):
         devices = [{"name": f"M{side}", "model": self.device, "w": self.w, "l": self.l, "nf": self.nf,
@@ -207,8 +215,8 @@ def dummy_count(rows, kind):
 
 
 def order_text(rows):
-    """The rows as text, with a dummy D at each island end and | at each diffusion break."""
-    return [" | ".join("D " + " ".join([pattern] * count) + " D" for pattern, count in islands) for islands in rows]
+    """The rows as text, with a dummy D at each island end and a slash at each diffusion break."""
+    return [" / ".join("D " + " ".join([pattern] * count) + " D" for pattern, count in islands) for islands in rows]
 
 
 # ROWS

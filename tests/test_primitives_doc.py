@@ -236,7 +236,7 @@ def test_rings_and_latchup_on_the_drawn_cells(layouts):
     cells, paths, run = layouts
     DOC.as_run(paths, run)
     found = DOC.layout_results(cells, paths)
-    assert found["pair_n"]["ring"].passed and found["pair_n"]["ring"].fingers == 10
+    assert found["pair_n"]["ring"].passed and found["pair_n"]["ring"].fingers == 12
     assert found["pair_n"]["latchup"]["LU.a"].value is None
     assert found["pair_p"]["latchup"]["LU.a"].value > 0
     assert found["cmim_array"]["ring"].passed and found["cmim_array"]["ring"].plates == 36
@@ -276,7 +276,9 @@ def test_document_names_the_run(tmp_path, layouts):
     assert "| pair_n | not applicable, no P+ active in an n-well | 3.715 um, margin +16.285 um" in text
     assert ("| pair_p_mp12 | differential pair, source TAIL | sg13_hv_pmos | 9.905 | 1 | 62 | 614.11 | 4 | "
             "8, 8, 8 and 7 | 4 on DA and 4 on DB |") in text
-    assert "| matched_p_mp56 | matched, gate G | sg13_hv_pmos | 9 | 2 | 18 | 162 | 3 | 3, 3 and 3 | 4 on SA" in text
+    assert ("| matched_p_mp56 | matched, gate G | sg13_hv_pmos | 9 | 2 | 18 | 162 | 2 | 5 and 4 | 2 on SA and 2 on SB "
+            "|") in text
+    assert "| pair_n | sg13_hv_nmos | 2 | 1 | 4 | 8 | D ABBA D / D BAAB D | 2 on DA and 2 on DB |" in text
     assert "No bench of laven_cells measures these two cells." in text
     assert "| mirror_p_mb3 | NBB | 5 | 1 | -1.5e-05 | -1.2e-05 | -1.8e-05 |" in text
     assert "| mirror_p_mb3 | VABN | 2 | 0.4 | -0.160 | -0.131 | -0.189 |" in text
