@@ -40,6 +40,20 @@ def cell_gds(tmp_path, name):
     return path
 
 
+def one_row_pair_n(tmp_path):
+    """pair_n as drawn at 849c0a3, two ABBA groups on one island, which pair.draw now refuses to draw."""
+    from laven import pair
+
+    layout = build.new_layout()
+    cell = layout.create_cell("pair_n")
+    shapes = [pair.pair_row("nmos", 2.0, 1.0, [("ABBA", 2)])]
+    placed = pair.stack(cell, shapes, ["DA", "DB"], ["TAIL"])
+    pair.finish(cell, "nmos", placed, ["INP", "INN"], ["DA", "DB", "TAIL"], [])
+    path = tmp_path / "pair_n.gds"
+    layout.write(str(path))
+    return path
+
+
 def netlist_copy(tmp_path, name, old, new, count=1):
     """The extracted netlist of `name` with the first `count` places of `old` changed."""
     text = (CASES / f"{name}.spice").read_text()
@@ -101,7 +115,7 @@ def test_balanced_pair_passes(tmp_path):
 
 
 def test_one_row_pair_fails(tmp_path):
-    result = centroid.balance(cell_gds(tmp_path, "pair_n"), CASES / "pair_n.spice", PAIR)
+    result = centroid.balance(one_row_pair_n(tmp_path), CASES / "pair_n.spice", PAIR)
     assert not result.passed
     found = figures(result)
     assert found["drain area"] == pytest.approx((2.58, 1.52), abs=1e-6)
@@ -115,7 +129,7 @@ def test_one_row_pair_fails(tmp_path):
 
 def test_drain_area_matches_the_drawn_strips(tmp_path):
     """DB of pair_n is the two strips between the INN fingers of each group, each finger width by strip length."""
-    gds = cell_gds(tmp_path, "pair_n")
+    gds = one_row_pair_n(tmp_path)
     layout, top = centroid.load(gds)
     fingers, _ = centroid.drawn_fingers(layout, top)
     own = sorted((finger for finger in fingers if finger.gate == "INN"), key=lambda finger: finger.x)
@@ -231,7 +245,7 @@ def test_nearest_the_limit_is_reported(tmp_path, area, perimeter, worst, keys):
                                          (["INN:TAIL", "INP:TAIL"], (1.52, 2.58))], ids=["A first", "B first"])
 def test_sources_are_compared_where_they_differ(tmp_path, keys, areas):
     """pair_n keyed by TAIL as the drain, so that DA and DB are the sources and TAIL the one drain net."""
-    result = centroid.balance(cell_gds(tmp_path, "pair_n"), CASES / "pair_n.spice", [keys])
+    result = centroid.balance(one_row_pair_n(tmp_path), CASES / "pair_n.spice", [keys])
     found = figures(result)
     assert found["source area"] == pytest.approx(areas, abs=1e-6)
     assert found["drain area"][0] == found["drain area"][1]
@@ -251,7 +265,7 @@ def test_written_bound(text, value, bound):
 # BAD INPUT
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(CheckError, match="missing"):
-        centroid.balance(cell_gds(tmp_path, "pair_n"), tmp_path / "none.spice", PAIR)
+        centroid.balance(one_row_pair_n(tmp_path), tmp_path / "none.spice", PAIR)
 
 
 @pytest.mark.parametrize("old, new, message", [("ad=0.38p", "ad=wide", "no number for ad"),
@@ -263,7 +277,7 @@ def test_missing_extraction_fails(tmp_path):
 def test_bad_line_fails(tmp_path, old, new, message):
     netlist = netlist_copy(tmp_path, "pair_n", old, new)
     with pytest.raises(CheckError, match=message):
-        centroid.balance(cell_gds(tmp_path, "pair_n"), netlist, PAIR)
+        centroid.balance(one_row_pair_n(tmp_path), netlist, PAIR)
 
 
 @pytest.mark.parametrize("pairs, message", [([["INP:DB", "INN:DB"]], "no device of gate INP on DB"),
@@ -273,12 +287,12 @@ def test_bad_line_fails(tmp_path, old, new, message):
                                             ([], "no pair")])
 def test_bad_keys_fail(tmp_path, pairs, message):
     with pytest.raises(CheckError, match=message):
-        centroid.balance(cell_gds(tmp_path, "pair_n"), CASES / "pair_n.spice", pairs)
+        centroid.balance(one_row_pair_n(tmp_path), CASES / "pair_n.spice", pairs)
 
 
 # COMMAND LINE
 def test_command_exit_codes(tmp_path):
-    good, bad = str(cell_gds(tmp_path, "pair_p_mp12")), str(cell_gds(tmp_path, "pair_n"))
+    good, bad = str(cell_gds(tmp_path, "pair_p_mp12")), str(one_row_pair_n(tmp_path))
     assert centroid.main([good, str(CASES / "pair_p_mp12.spice"), "--balanced", "INP:DA,INN:DB"]) == 0
     assert centroid.main([bad, str(CASES / "pair_n.spice"), "--balanced", "INP:DA,INN:DB"]) == 1
     assert centroid.main([bad, str(CASES / "pair_n.spice"), "--group", "INP:DA,INN:DB"]) == 0
@@ -313,7 +327,7 @@ def test_every_check_runs_the_balance_of_a_record(tmp_path, monkeypatch, capsys,
     folders = {name: tmp_path / name for name in ("gds", "extracted", "netlist")}
     for folder in folders.values():
         folder.mkdir()
-    cell_gds(folders["gds"], "pair_n")
+    one_row_pair_n(folders["gds"])
     (folders["extracted"] / "pair_n.spice").write_text((CASES / "pair_n.spice").read_text())
     (folders["netlist"] / "pair_n.spice").write_text((CASES / "pair_n_schematic.spice").read_text())
     monkeypatch.setattr(every_check, "composite_records", lambda: {"pair_n": record})
