@@ -37,7 +37,7 @@ These figures come from `signoff run signoff/laven_mos.toml`. `make crossings` r
 
 `laven/noise.py` holds the two noise models of the sizing: van der Ziel's excess noise factor with hot electrons, and the gate resistance of nf fingers contacted on one or both ends, with the finger choice that keeps the gate-resistance noise below a stated share of the channel noise. The gamma bench reads the channel thermal noise of the extracted cell grid_n07 from `.noise` at 0.1, 0.2, 0.3 and 0.5 V of overdrive and prints it beside the model. The same arithmetic on a 10 kOhm resistor gives 1.0000 at every corner (row gamma_arithmetic, 0.99 to 1.01).
 
-The composite primitives of `laven_cells` are common-centroid differential pairs (`laven/pair.py`, fingers ABBA ABBA in one row, a dummy at each end on DA) and plain and low-voltage cascode current mirrors (`laven/mirror.py`, ratios 1:1 to 1:8, reference and output units interleaved about the middle), each inside its own p+ substrate ring (NMOS) or n-well guard ring (PMOS) from `laven/taps.py`, and two passive arrays (`laven/passives.py`): an rppd segment array of two matched series resistors, ABBA with grounded dummy segments, and a cap_cmim array of two matched capacitors, rows ABBA over BAAB in a ring of dummy units, the second capacitor drawn as the first turned half round so that both top plates see the same wiring. Sixteen cells are drawn by the scripts in `cells/<cell>/`, with xschem schematics beside them: pair_n, pair_p, mirror_n (1:4), mirror_p (1:1), cascode_n (1:2), cascode_p (1:1), cascode_p_l065 (1:2 at L = 0.65 um, a length of the same Via1 fault), rppd_array, cmim_array and cmim_array_bare (8 units of 9.325 um a capacitor with no dummy ring), and six drawn at the amplifier's sizes by the generators' extensions: pair_p_mp12 (the input pair MP1/MP2, 31 ABBA groups in four rows, ABBA over BAAB), matched_p_mp56 (the cascodes MP5/MP6 as a matched pair of independent devices, `pair.draw_matched`), mirror_p_mb3 (MB3 feeding six outputs in unit fingers, `mirror.draw_units`, two rows), cascode_n_mn36 (MN3 to MN6, a cascode row of its own size with the middle nodes b1 and b2 as pins), rppd_rs (RS, 21 segments in series, `passives.draw_rppd_single`) and cmim_cmn (CMN, one plate, `passives.draw_cmim_single`). The six carry typed views (`python -m laven.views`). `signoff run signoff/laven_cells.toml` passes drc, lvs and pex on all sixteen, meets every binding row and catches the faults finger_moved, ring_removed, ring_opened and finger_count (SIGNOFF PASS). The largest mirror error (row mirror_error, limit 2 %) is 0.41 % at tt, 0.45 % at ss_hot and 0.45 % at ff_cold (cascode_n at 2.7 V is the worst), and the pair offset over 30 mismatch samples has a sigma of 3.98 mV (stretch row, printed). The ratio error of the two resistors (row rppd_ratio, limit 0.5 %) is at most 0.0077 %, and that of the two capacitors (row cap_ratio) is below 1e-9 %, because both extract with the same wiring and the corner runs hold no mismatch. At the same five crossings of `make crossings` every row of the mirror, rppd and cmim benches is met. The mirror error is largest, 1.56 %, at ff and 125 C with VDD = 3.0 V, where the PMOS cascode outputs held at 2.7 V sit only 0.3 V below VDD. `doc/primitives.md` is the datasheet of these primitives, typed from the same run. It also holds the crossings table of that run.
+The composite primitives of `laven_cells` are common-centroid differential pairs and matched pairs (`laven/pair.py`), balanced so that A and B see the same diffusion, dummies and row ends: an even number of rows taking turns ABBA and BAAB, or one row of ABBA groups beside as many BAAB groups on a second island, or a single group as AB over BA, with a dummy at each island end on its drain and plain and low-voltage cascode current mirrors (`laven/mirror.py`, ratios 1:1 to 1:8, reference and output units interleaved about the middle), each inside its own p+ substrate ring (NMOS) or n-well guard ring (PMOS) from `laven/taps.py`, and two passive arrays (`laven/passives.py`): an rppd segment array of two matched series resistors, ABBA with grounded dummy segments, and a cap_cmim array of two matched capacitors, rows ABBA over BAAB in a ring of dummy units, the second capacitor drawn as the first turned half round so that both top plates see the same wiring. Sixteen cells are drawn by the scripts in `cells/<cell>/`, with xschem schematics beside them: pair_n, pair_p, mirror_n (1:4), mirror_p (1:1), cascode_n (1:2), cascode_p (1:1), cascode_p_l065 (1:2 at L = 0.65 um, a length of the same Via1 fault), rppd_array, cmim_array and cmim_array_bare (8 units of 9.325 um a capacitor with no dummy ring), and six drawn at the amplifier's sizes by the generators' extensions: pair_p_mp12 (the input pair MP1/MP2, 31 ABBA groups in four rows, ABBA over BAAB), matched_p_mp56 (the cascodes MP5/MP6 as a matched pair of independent devices, `pair.draw_matched`), mirror_p_mb3 (MB3 feeding six outputs in unit fingers, `mirror.draw_units`, two rows), cascode_n_mn36 (MN3 to MN6, a cascode row of its own size with the middle nodes b1 and b2 as pins), rppd_rs (RS, 21 segments in series, `passives.draw_rppd_single`) and cmim_cmn (CMN, one plate, `passives.draw_cmim_single`). The six carry typed views (`python -m laven.views`). `signoff run signoff/laven_cells.toml` passes drc, lvs and pex on all sixteen, meets every binding row and catches the faults finger_moved, ring_removed, ring_opened and finger_count (SIGNOFF PASS). The largest mirror error (row mirror_error, limit 2 %) is 0.41 % at tt, 0.45 % at ss_hot and 0.45 % at ff_cold (cascode_n at 2.7 V is the worst), and the pair offset over 30 mismatch samples has a sigma of 3.98 mV (stretch row, printed). The ratio error of the two resistors (row rppd_ratio, limit 0.5 %) is at most 0.0077 %, and that of the two capacitors (row cap_ratio) is below 1e-9 %, because both extract with the same wiring and the corner runs hold no mismatch. At the same five crossings of `make crossings` every row of the mirror, rppd and cmim benches is met. The mirror error is largest, 1.56 %, at ff and 125 C with VDD = 3.0 V, where the PMOS cascode outputs held at 2.7 V sit only 0.3 V below VDD. `doc/primitives.md` is the datasheet of these primitives, typed from the same run. It also holds the crossings table of that run.
 
 `make test` runs our own checks on every built cell (`python -m laven.checks`): the finger count and finger width of every device of every cell against its schematic's ng and w (signoff's LVS merges parallel fingers, so it does not see them), the ring and the centroid of each composite, and the latch-up distance (LU.a, LU.b) and the wide-metal spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with their margins and locations. These measure the kit's rules, and the verdict on them stays signoff's. It also draws each of the 29 amplifier groups with devices alone (`cells/laven_opamp/groups.py`), extracts them and holds their finger counts to the sizing table; a group whose pair devices differ in W, L or nf, or whose mirror outputs differ from the reference in finger width or L, is refused. Every generator refuses a bad number (zero, negative, NaN, infinite, not a number, or above the largest size that the kit's models, layout rules or PCells allow, as each docstring gives) with its own error naming the parameter, and `python -m laven mos` exits 2 with that message. `.ci/run` also runs `python -m laven.stretch`, which fails when a stretch row missed by a signoff run is not listed in `signoff/pending` as `laven:stretch:NAME`, or a listed one is met.
 
