@@ -75,6 +75,8 @@ MIRROR_PINS = {
            "mirror) and the gates of all mirror devices",
     "OUT": "output current, the drain of the output devices or of the output cascode",
     "CASC": "gates of the cascodes, biased from outside",
+    "XR": "node between the reference device and its cascode",
+    "XO": "node between the output device and its cascode",
     "VSS": "sources of the mirror devices, the end dummies of the mirror row and the p+ substrate ring",
     "VDD": "sources of the mirror devices, the end dummies of the mirror row and the n-well guard ring",
 }
@@ -371,12 +373,12 @@ def layout_results(cells, paths):
 
 
 def drawn_ratio(record, output):
-    """I_OUT / I_REF as drawn: the ratio of a plain or cascode mirror, or units of the output over those of REF."""
-    if isinstance(record, mirror.UnitMirrorRecord):
-        if output not in record.units or output == "REF":
-            raise RunError(f"{record.name} has no output {output}")
-        return record.units[output] / record.units["REF"]
-    return record.ratio
+    """I_OUT / I_REF as drawn: units of the output over those of REF."""
+    if not isinstance(record, mirror.UnitMirrorRecord):
+        raise RunError(f"{record.name} is no mirror")
+    if output not in record.units or output == "REF":
+        raise RunError(f"{record.name} has no output {output}")
+    return record.units[output] / record.units["REF"]
 
 
 def bench_ratios(cells, results):
@@ -556,44 +558,38 @@ def stretch_text(row):
     return f"It is printed against {limit_text(row)} and gates nothing."
 
 
-def dummy_text(record):
-    """Where the end dummies of each row of a mirror sit."""
-    text = f"2 on {record.supply}"
-    if record.cascode:
-        order = mirror.units(record.ratio)
-        middles = collections.Counter({"R": "XR", "O": "XO"}[unit] for unit in (order[0], order[-1]))
-        text += ", and " + " and ".join(f"{count} on {net}" for net, count in sorted(middles.items()))
-        text += " in the cascode row"
-    return text
-
-
 def mirror_section(cells, results, corners, rows):
     records = [cells[name][2] for name in MIRRORS]
     lines = [
         f"## Current mirrors {listed(MIRRORS)}",
         "",
-        f"{listed(MIRRORS)} are current mirrors of sg13_hv devices, drawn by "
-        "laven/mirror.py. The mirror row holds units of two fingers, R of the reference and O of the output, "
-        "placed symmetric about the middle of the row. The units share the supply as their source, the gates of "
-        "all mirror devices join REF, and a dummy at each row end sits on the supply. In a cascode mirror a second "
-        "row above holds the cascodes in the same order, one island a unit, and REF is the drain of the reference "
-        "cascode, a low-voltage cascode. Its gates CASC want a bias from outside near Vgs + Vdsat + 0.1 V from the "
-        "supply, which keeps the mirror devices just in saturation. XR and XO are the nodes between mirror device "
-        "and cascode of the reference and of the output. The NMOS mirrors sit inside a p+ substrate ring on VSS, "
-        "the PMOS mirrors inside an n-well guard ring on VDD. cascode_p_l065 is drawn at L = 0.65 um, one of the "
-        "lengths at which the Via1 cuts of the dummy-gate pads once filled the pad from edge to edge, so that the "
-        "kit's DRC holds their enclosure in every run.",
+        f"{listed(MIRRORS)} are current mirrors of sg13_hv devices, drawn by draw of laven/mirror.py, which "
+        "calls draw_units with one reference unit of two fingers for an even ratio and two for an odd one. "
+        "Each device's units are split between the two halves of the row and spread through them, and the second "
+        "half is the mirror image of the first, so that every centroid sits on the middle. The units share the "
+        "supply as their source, the gates of all mirror devices join REF, and a dummy at each row end sits on "
+        "the diffusion it shares. In a cascode mirror a second row above holds the cascodes, and REF is the drain "
+        "of the reference cascode, a low-voltage cascode. Its gates CASC want a bias from outside near "
+        "Vgs + Vdsat + 0.1 V from the supply, which keeps the mirror devices just in saturation. XR and XO, the "
+        "nodes between mirror device and cascode of the reference and of the output, are pins. The NMOS mirrors "
+        "sit inside a p+ substrate ring on VSS, the PMOS mirrors inside an n-well guard ring on VDD. "
+        "cascode_p_l065 is drawn at L = 0.65 um, one of the lengths at which the Via1 cuts of the dummy-gate pads "
+        "once filled the pad from edge to edge, so that the kit's DRC holds their enclosure in every run.",
         "",
         *pin_table(MIRRORS, MIRROR_PINS),
         "",
-        "| cell | device | ratio | finger W (um) | L (um) | reference fingers | output fingers | units | cascodes | "
-        "dummies | ring | width x height (um) | area (um2) | wiring (fF) |",
+        "| cell | device | ratio | finger W (um) | L (um) | reference fingers | output fingers | fingers in each row | "
+        "cascodes | dummies | ring | width x height (um) | area (um2) | wiring (fF) |",
         "|" + "---|" * 14,
     ]
     for name, record in zip(MIRRORS, records):
-        lines.append(f"| {name} | {record.model} | 1:{record.ratio} | {record.finger_width:g} | {record.l:g} | "
-                     f"{record.reference_fingers} | {record.output_fingers} | {' '.join(mirror.units(record.ratio))} | "
-                     f"{'yes' if record.cascode else 'no'} | {dummy_text(record)} | "
+        bottoms, cascodes = unit_rows(record)
+        fingers = record.fingers
+        rows_text = fingers_text(bottoms + ([cascodes] if cascodes else []))
+        dummies = end_nets(bottoms) + (f", and {end_nets([cascodes])} in the cascode row" if cascodes else "")
+        lines.append(f"| {name} | {record.model} | 1:{drawn_ratio(record, 'OUT'):g} | {record.finger_width:g} | "
+                     f"{record.l:g} | {fingers['REF']} | {fingers['OUT']} | {rows_text} | "
+                     f"{'yes' if record.cascode else 'no'} | {dummies} | "
                      f"{RING_KINDS[record.ring]}, {record.supply} | {box(cells[name][1])} | "
                      f"{figures_of(results, name)} |")
     entries = [entry for entry, (name, _, _) in MIRROR_RUNS.items() if name in MIRRORS]
@@ -622,15 +618,7 @@ def error_text(value):
 
 def unit_rows(record):
     """(bottom rows, cascode row or None) of a unit-finger mirror, each row as islands of (gates, nets)."""
-    def bottom_net(net, kind):
-        return record.source if kind == "source" else record.drain(net)
-
-    def cascode_net(net, kind):
-        return record.cascode["middles"][net] if kind == "source" else net
-
-    bottoms = mirror.plan(record.units, bottom_net, record.rows)
-    cascodes = mirror.plan(record.cascode["units"], cascode_net)[0] if record.cascode else None
-    return bottoms, cascodes
+    return record.bottom_plan(), record.cascode_plan()
 
 
 def end_nets(rows):
@@ -640,6 +628,19 @@ def end_nets(rows):
         found[islands[0][1][0]] += 1
         found[islands[-1][1][-1]] += 1
     return " and ".join(f"{count} on {net}" for net, count in found.items())
+
+
+def pairs_text(record):
+    return listed(f"{first} and {second}" for first, second in record.pairs) if record.pairs else "none"
+
+
+def row_ends(rows):
+    """The active fingers at the row ends, as a count on each device."""
+    found = collections.Counter()
+    for islands in rows:
+        found[islands[0][0][0]] += 1
+        found[islands[-1][0][-1]] += 1
+    return ", ".join(f"{count} {device}" for device, count in found.items())
 
 
 def fingers_text(rows):
@@ -661,7 +662,11 @@ def unit_mirror_section(cells, results, corners, rows, ratios):
         "Each device is a whole number of units of two fingers, so that the ratio of an output to the reference "
         "is the ratio of their units. Each device's fingers are split evenly between the two halves of the row "
         "and spread through them, and the second half is the mirror image of the first, so that every device has "
-        "its centroid on the middle. In two rows the mirror image lies above the first half. The gates of all "
+        "its centroid on the middle. In two rows the mirror image lies above the first half. In four rows, "
+        "rows 1 and 4, and rows 2 and 3, are half-turn images of each other about the centre of the cell, so "
+        "every centroid sits on the centre, and a body tie runs between each two rows. The devices of a balanced "
+        "pair trade places in the mirror image of every row, so that they see the same diffusions and the same "
+        "row ends, and in one row the first half puts both on one centroid by itself. The gates of all "
         "mirror devices join REF, the drain of the reference, which makes it the diode. The sources sit on the "
         "supply, and a dummy at each row end sits on the diffusion it shares. In a "
         "cascode mirror a row of cascodes of their own size lies above, each device under a cascode of its own, "
@@ -672,8 +677,8 @@ def unit_mirror_section(cells, results, corners, rows, ratios):
         *pin_table(UNIT_MIRRORS, meanings),
         "",
         "| cell | device | finger W (um) | L (um) | reference units | output units | rows | fingers in each row | "
-        "cascodes | dummies | ring | width x height (um) | area (um2) | wiring (fF) |",
-        "|" + "---|" * 14,
+        "cascodes | balanced pairs | row ends | dummies | ring | width x height (um) | area (um2) | wiring (fF) |",
+        "|" + "---|" * 16,
     ]
     for name, record in zip(UNIT_MIRRORS, records):
         bottoms, cascodes = unit_rows(record)
@@ -688,7 +693,8 @@ def unit_mirror_section(cells, results, corners, rows, ratios):
             cascode_text = "no"
             dummies = end_nets(bottoms)
         lines.append(f"| {name} | {record.model} | {record.finger_width:g} | {record.l:g} | {record.units['REF']} | "
-                     f"{outputs} | {record.rows} | {fingers_text(bottoms)} | {cascode_text} | {dummies} | "
+                     f"{outputs} | {record.rows} | {fingers_text(bottoms)} | {cascode_text} | "
+                     f"{pairs_text(record)} | {row_ends(bottoms + ([cascodes] if cascodes else []))} | {dummies} | "
                      f"{RING_KINDS[record.ring]}, {record.supply} | {box(cells[name][1])} | "
                      f"{figures_of(results, name)} |")
     entries = [entry for entry, (name, _, _) in MIRROR_RUNS.items() if name in UNIT_MIRRORS]

@@ -28,14 +28,16 @@ GROUPS = [
     Group("matched_mabn", "matched", ("MABN", "MFN"), {"rows": 1}),
 
     # MIRRORS
-    Group("mirror_mb3", "mirror", ("MB3", "MB4", "MP3", "MP4", "MBNS", "MQNS", "MCNS"), {"rows": 2},
+    Group("mirror_mb3", "mirror", ("MB3", "MB4", "MP3", "MP4", "MBNS", "MQNS", "MCNS"),
+          {"rows": 4, "ends": ("A1", "A2", "REF", "NBB"), "balanced": [("A1", "A2")]},
           ("NBB", "A1", "A2", "NBB2", "VABN", "VBNC"), cell="mirror_p_mb3"),
     Group("mirror_ma3", "mirror", ("MA3", "MA4", "MTP"), {"rows": 1}, ("VNA", "TAILP")),
     Group("mirror_mnm1", "mirror", ("MNM1", "MNM2", "MNM3"), {"rows": 1}, ("TAILN", "PX")),
     Group("mirror_mpx", "mirror", ("MPX", "MPX1", "MPX2"), {"rows": 1}, ("A1", "A2")),
     Group("mirror_mbn", "mirror", ("MBN", "MQPS", "MCPS"), {"rows": 1}, ("VABP", "VBPC")),
     Group("mirror_ma1", "mirror", ("MA1", "MVS3"), {"rows": 1}, ("VSW",)),
-    Group("cascode_mn36", "cascode", ("MN3", "MN4", "MN5", "MN6"), cell="cascode_n_mn36"),
+    Group("cascode_mn36", "cascode", ("MN3", "MN4", "MN5", "MN6"), {"balanced": [("REF", "OUT")]},
+          cell="cascode_n_mn36"),
 
     # SINGLE DEVICES
     # The start-up devices and the kick carry no matched current, so they go without dummies.
@@ -127,7 +129,7 @@ def draw(layout, group, name=None, sized=None):
         cascode = {"finger_width": finger(top), "length": top.l, "units": {"REF": halves(top), "OUT": halves(top_output)},
                    "gate": "CASC", "middles": {"REF": "B1", "OUT": "B2"}}
         return mirror.draw_units(layout, name, bottom.model, finger(bottom), bottom.l, reference=halves(bottom),
-                                 outputs={"OUT": halves(output)}, cascode=cascode)
+                                 outputs={"OUT": halves(output)}, cascode=cascode, **group.options)
     if group.kind == "mos":
         contacts = "two" if first.gate_share is not None else "one"
         return mos.draw(layout, name, first.model, first.w, first.l, first.nf, contacts=contacts, **group.options)
