@@ -57,13 +57,13 @@ def test_island_net_count_fails():
 
 # PATTERNS
 @pytest.mark.parametrize("ratio", range(1, 9))
-def test_mirror_units_share_their_centre(ratio):
-    order = mirror.units(ratio)
-    positions = {unit: [index for index, name in enumerate(order) if name == unit] for unit in "RO"}
-    assert len(positions["O"]) == ratio * len(positions["R"])
-    centre = (len(order) - 1) / 2
-    for unit in "RO":
-        assert sum(positions[unit]) / len(positions[unit]) == centre
+def test_ratio_mirror_is_drawn_in_whole_units(ratio):
+    layout = build.new_layout()
+    cell, record = mirror.draw(layout, "dut", "nmos", 2.0, 1.0, ratio)
+    assert isinstance(record, mirror.UnitMirrorRecord)
+    assert record.units["OUT"] == ratio * record.units["REF"]
+    assert record.units["REF"] == (1 if ratio % 2 == 0 else 2)
+    assert len(gates(cell)) == sum(record.fingers.values()) + 2
 
 
 def test_pair_fingers_and_dummies():
@@ -80,4 +80,5 @@ def test_cascode_mirror_has_two_rows():
     cell, record = mirror.draw(layout, "dut", "nmos", 2.0, 1.0, 3, cascode=True)
     rows = {box.bottom for box in gates(cell)}
     assert len(rows) == 2
-    assert record.output_fingers == 3 * record.reference_fingers == 12
+    assert record.fingers == {"REF": 4, "OUT": 12}
+    assert record.cascode["middles"] == {"REF": "XR", "OUT": "XO"}
