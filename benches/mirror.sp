@@ -45,48 +45,48 @@ VVBNC_MB vbnc_mb hold_mb 0
 * 0.45 V below it for PMOS. On kit devices of these sizes, every device then keeps its Vds at least
 * 80 mV above the model's saturation voltage at tt, ss 125 C and ff -40 C, at both output levels.
 
-* CASCODE_N, 1:2, output at 1.2 V and at 2.7 V, XR and XO left open
+* CASCODE_N, 1:2, output at 1.2 V and at 2.7 V
 IREF_CN12 vdd src_cn12 10u
 VREF_CN12 src_cn12 ref_cn12 0
 VCASC_CN12 casc_cn12 ref_cn12 0.5
-Xcascode_n_1v2 ref_cn12 casc_cn12 out_cn12 xr_cn12 xo_cn12 0 cascode_n
+Xcascode_n_1v2 ref_cn12 out_cn12 casc_cn12 0 cascode_n
 VLEV_CN12 lev_cn12 0 1.2
 VOUT_CN12 lev_cn12 out_cn12 0
 
 IREF_CN27 vdd src_cn27 10u
 VREF_CN27 src_cn27 ref_cn27 0
 VCASC_CN27 casc_cn27 ref_cn27 0.5
-Xcascode_n_2v7 ref_cn27 casc_cn27 out_cn27 xr_cn27 xo_cn27 0 cascode_n
+Xcascode_n_2v7 ref_cn27 out_cn27 casc_cn27 0 cascode_n
 VLEV_CN27 lev_cn27 0 2.7
 VOUT_CN27 lev_cn27 out_cn27 0
 
-* CASCODE_P, 1:1, output at 1.2 V and at 2.7 V, XR and XO left open
+* CASCODE_P, 1:1, output at 1.2 V and at 2.7 V
 IREF_CP12 src_cp12 0 5u
 VREF_CP12 ref_cp12 src_cp12 0
 VCASC_CP12 ref_cp12 casc_cp12 0.45
-Xcascode_p_1v2 ref_cp12 casc_cp12 out_cp12 xr_cp12 xo_cp12 vdd cascode_p
+Xcascode_p_1v2 ref_cp12 out_cp12 casc_cp12 vdd cascode_p
 VLEV_CP12 lev_cp12 0 1.2
 VOUT_CP12 out_cp12 lev_cp12 0
 
 IREF_CP27 src_cp27 0 5u
 VREF_CP27 ref_cp27 src_cp27 0
 VCASC_CP27 ref_cp27 casc_cp27 0.45
-Xcascode_p_2v7 ref_cp27 casc_cp27 out_cp27 xr_cp27 xo_cp27 vdd cascode_p
+Xcascode_p_2v7 ref_cp27 out_cp27 casc_cp27 vdd cascode_p
 VLEV_CP27 lev_cp27 0 2.7
 VOUT_CP27 out_cp27 lev_cp27 0
 
-* CASCODE_P_L065, 1:2 at L = 0.65 um, output at 1.2 V and at 2.7 V, XR and XO left open
+* CASCODE_P_L065, 1:2 at L = 0.65 um, output at 1.2 V and at 2.7 V
 IREF_CS12 src_cs12 0 5u
 VREF_CS12 ref_cs12 src_cs12 0
 VCASC_CS12 ref_cs12 casc_cs12 0.45
-Xcascode_p_l065_1v2 ref_cs12 casc_cs12 out_cs12 xr_cs12 xo_cs12 vdd cascode_p_l065
+Xcascode_p_l065_1v2 ref_cs12 out_cs12 casc_cs12 vdd cascode_p_l065
 VLEV_CS12 lev_cs12 0 1.2
 VOUT_CS12 out_cs12 lev_cs12 0
 
 IREF_CS27 src_cs27 0 5u
 VREF_CS27 ref_cs27 src_cs27 0
 VCASC_CS27 ref_cs27 casc_cs27 0.45
-Xcascode_p_l065_2v7 ref_cs27 casc_cs27 out_cs27 xr_cs27 xo_cs27 vdd cascode_p_l065
+Xcascode_p_l065_2v7 ref_cs27 out_cs27 casc_cs27 vdd cascode_p_l065
 VLEV_CS27 lev_cs27 0 2.7
 VOUT_CS27 out_cs27 lev_cs27 0
 

@@ -75,8 +75,6 @@ MIRROR_PINS = {
            "mirror) and the gates of all mirror devices",
     "OUT": "output current, the drain of the output devices or of the output cascode",
     "CASC": "gates of the cascodes, biased from outside",
-    "XR": "node between the reference device and its cascode",
-    "XO": "node between the output device and its cascode",
     "VSS": "sources of the mirror devices, the end dummies of the mirror row and the p+ substrate ring",
     "VDD": "sources of the mirror devices, the end dummies of the mirror row and the n-well guard ring",
 }
@@ -570,8 +568,8 @@ def mirror_section(cells, results, corners, rows):
         "supply as their source, the gates of all mirror devices join REF, and a dummy at each row end sits on "
         "the diffusion it shares. In a cascode mirror a second row above holds the cascodes, and REF is the drain "
         "of the reference cascode, a low-voltage cascode. Its gates CASC want a bias from outside near "
-        "Vgs + Vdsat + 0.1 V from the supply, which keeps the mirror devices just in saturation. XR and XO, the "
-        "nodes between mirror device and cascode of the reference and of the output, are pins. The NMOS mirrors "
+        "Vgs + Vdsat + 0.1 V from the supply, which keeps the mirror devices just in saturation. The nodes between "
+        "mirror device and cascode are no pins. The NMOS mirrors "
         "sit inside a p+ substrate ring on VSS, the PMOS mirrors inside an n-well guard ring on VDD. "
         "cascode_p_l065 is drawn at L = 0.65 um, one of the lengths at which the Via1 cuts of the dummy-gate pads "
         "once filled the pad from edge to edge, so that the kit's DRC holds their enclosure in every run.",

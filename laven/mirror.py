@@ -12,7 +12,7 @@ RATIOS = (1, 8)
 LINK_SPACE = 600  # nm, from the rows to the first Metal2 strap beside them
 RING_PAD = 400  # nm, Metal2 of the via stack from the source track down to the ring, wide enough for M2.d
 PIN_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
-CASCODE_KEYS = ("finger_width", "length", "units", "gate", "middles")
+CASCODE_KEYS = ("finger_width", "length", "units", "gate", "middles", "pins")
 ROWS = (1, 2, 4)
 CORE = 6  # fingers next to the middle of a balanced row that holds a pair of odd units
 
@@ -41,7 +41,7 @@ def draw(layout, name, device, finger_width, length, ratio, cascode=False):
     the row hold whole units of each device. In the cascode mirror REF is the drain of the
     reference cascode (the low-voltage cascode), so the cascode gates want an outside bias CASC
     near Vgs + Vdsat + 0.1 V from the supply, which keeps the mirror devices just in saturation.
-    XR and XO are the nodes between the mirror devices and their cascodes.
+    XR and XO, the nodes between the mirror devices and their cascodes, are no pins.
 
     A bad parameter raises MirrorError before the cell is made. The ratio is 1:1 to 1:8, which
     keeps the output within 16 units; the other limits are those of draw_units.
@@ -52,7 +52,7 @@ def draw(layout, name, device, finger_width, length, ratio, cascode=False):
     if not isinstance(cascode, bool):
         raise MirrorError(f"cascode = {cascode!r} is illegal; it is True or False")
     reference = 1 if ratio % 2 == 0 else 2
-    middles = {"middles": {"REF": "XR", "OUT": "XO"}} if cascode else None
+    middles = {"middles": {"REF": "XR", "OUT": "XO"}, "pins": False} if cascode else None
     return draw_units(layout, name, device, finger_width, length, reference, {"OUT": ratio * reference},
                       cascode=middles)
 
@@ -306,7 +306,7 @@ class UnitMirrorRecord:
     source: str
     supply: str
     rows: int
-    cascode: dict | None = None  # finger_width, length, units, gate, middles
+    cascode: dict | None = None  # finger_width, length, units, gate, middles, pins
     ends: tuple | None = None  # four rows: the devices at the left and right ends of rows 1 and 2
     pairs: tuple = ()  # balanced pairs of devices, by pin
 
@@ -322,10 +322,16 @@ class UnitMirrorRecord:
         """The net a bottom device drives: its pin, or the middle node under its cascode."""
         return self.cascode["middles"][net] if self.cascode else net
 
+    def bottom_key(self, net):
+        """A bottom device as a key of the centroid check; an unlabelled middle node is named by its cascode."""
+        if self.cascode and not self.cascode["pins"]:
+            return f"REF:{self.cascode['gate']}:{net}"
+        return f"REF:{self.drain(net)}"
+
     @property
     def matched(self):
         """Matched devices as GATE:DRAIN keys of the centroid check, the bottom row, then the cascodes."""
-        groups = [[f"REF:{self.drain(net)}" for net in self.units]]
+        groups = [[self.bottom_key(net) for net in self.units]]
         if self.cascode:
             groups.append([f"{self.cascode['gate']}:{net}" for net in self.cascode["units"]])
         return groups
@@ -333,7 +339,7 @@ class UnitMirrorRecord:
     @property
     def balanced(self):
         """Balanced pairs as keys of `matched`, the bottom devices, then their cascodes."""
-        found = [[f"REF:{self.drain(net)}" for net in pair] for pair in self.pairs]
+        found = [[self.bottom_key(net) for net in pair] for pair in self.pairs]
         if self.cascode:
             found += [[f"{self.cascode['gate']}:{net}" for net in pair] for pair in self.pairs]
         return found
@@ -359,7 +365,7 @@ class UnitMirrorRecord:
         if self.cascode:
             ports.append((self.cascode["gate"], "in"))
         ports += [(net, "out") for net in self.units if net != "REF"]
-        if self.cascode:
+        if self.cascode and self.cascode["pins"]:
             ports += [(self.cascode["middles"][net], "inout") for net in self.units]
         if self.source != self.supply:
             ports.append((self.source, "inout"))
@@ -527,7 +533,7 @@ def check_cascode(cascode, device, finger_width, length, units, most, legal, cla
     if unknown:
         raise MirrorError(f"cascode key {unknown[0]!r} is unknown; the legal keys are {', '.join(CASCODE_KEYS)}")
     filled = {"finger_width": finger_width, "length": length, "units": dict(units), "gate": "CASC",
-              "middles": {net: f"X{net}" for net in units}}
+              "middles": {net: f"X{net}" for net in units}, "pins": True}
     filled.update({key: value for key, value in cascode.items() if key != "middles"})
     middles = cascode.get("middles", {})
     if not isinstance(middles, dict):
@@ -537,6 +543,8 @@ def check_cascode(cascode, device, finger_width, length, units, most, legal, cla
             raise MirrorError(f"cascode middles name {net!r}, which is no device of the mirror ({', '.join(units)})")
     filled["middles"].update(middles)
     check_size(device, filled["finger_width"], filled["length"], "cascode ")
+    if not isinstance(filled["pins"], bool):
+        raise MirrorError(f"cascode pins = {filled['pins']!r} is illegal; it is True or False")
     counts = filled["units"]
     if not isinstance(counts, dict):
         raise MirrorError(f"cascode units = {counts!r} is illegal; it maps each device's pin to units")
@@ -622,8 +630,9 @@ def draw_units(layout, name, device, finger_width, length, reference, outputs, s
     `cascode`, a dict, adds a row of cascodes above, each device its own cascode with the keys:
     finger_width and length (um, default those of the mirror), units (pin to units, default the
     mirror's), gate (default CASC) and middles (pin to the name of the middle node pin, default
-    X and the pin, as XREF). REF is then the drain of the reference's cascode and joins the
-    bottom gates, a low-voltage cascode. Four rows take no cascode.
+    X and the pin, as XREF), and pins (default True; False leaves the middle nodes unlabelled).
+    REF is then the drain of the reference's cascode and joins the bottom gates, a low-voltage
+    cascode. Four rows take no cascode.
 
     A bad parameter raises MirrorError before the cell is made. The limits are those of laven.mos
     for each finger_width (0.3 to 10 um, the model range) and length (Gat.a3 or Gat.a4 up to
@@ -685,7 +694,7 @@ def draw_units(layout, name, device, finger_width, length, reference, outputs, s
         for tracks in (middles, top):
             for net, box in tracks.items():
                 pieces.setdefault(net, []).append(("Metal3", box))
-        signals = {**drain_tracks[0], **top}
+        signals = {**(drain_tracks[0] if cascode["pins"] else {}), **top}
         pin(cell, "Metal1", cascode["gate"], cascodes.gate_tracks[cascode["gate"]])
     else:
         signals = drain_tracks[0]

@@ -81,4 +81,5 @@ def test_cascode_mirror_has_two_rows():
     rows = {box.bottom for box in gates(cell)}
     assert len(rows) == 2
     assert record.fingers == {"REF": 4, "OUT": 12}
-    assert record.cascode["middles"] == {"REF": "XR", "OUT": "XO"}
+    assert not record.cascode["pins"]
+    assert record.matched == [["REF:CASC:REF", "REF:CASC:OUT"], ["CASC:REF", "CASC:OUT"]]

@@ -104,6 +104,7 @@ def test_legal_four_rows_pass(changes):
      r"2 pairs have an odd number of units"),
     ({"cascode": {"units": {"REF": 2, "OUT": 3}}}, r"has cascode units 2 and 3"),
     ({"cascode": {"units": {"REF": 1, "OUT": 1}}}, r"has cascode units 1; one row balances"),
+    ({"cascode": {"pins": "no"}}, r"cascode pins = 'no' is illegal"),
 ])
 def test_bad_balanced_pairs_fail_and_draw_nothing(changes, message):
     refused({**ONE, **changes}, message)
@@ -112,7 +113,7 @@ def test_bad_balanced_pairs_fail_and_draw_nothing(changes, message):
 @pytest.mark.parametrize("changes", [
     {}, {"reference": 3, "outputs": {"OUT": 3}}, {"outputs": {"OUT": 2, "B": 3}},
     {"reference": 3, "outputs": {"OUT": 3, "B": 2, "C": 2}, "balanced": [("REF", "OUT"), ("B", "C")]},
-    {"cascode": {"units": {"REF": 2, "OUT": 2}}}, {"balanced": [("OUT", "REF")]},
+    {"cascode": {"units": {"REF": 2, "OUT": 2}}}, {"balanced": [("OUT", "REF")]}, {"cascode": {"pins": False}},
 ])
 def test_legal_balanced_pairs_pass(changes):
     assert record_of({**ONE, **changes}).pairs
@@ -227,7 +228,8 @@ def test_older_cells_are_drawn_by_the_one_generator(name):
     assert record.units == {"REF": reference, "OUT": output}
     assert (record.cascode is not None) == cascode
     if cascode:
-        assert record.cascode["middles"] == {"REF": "XR", "OUT": "XO"}
+        assert not record.cascode["pins"]
+        assert [net for net, _ in record.schematic()["ports"]] == ["REF", "CASC", "OUT", record.supply]
 
 
 def test_amplifier_mirrors_name_their_pairs():

@@ -2,8 +2,6 @@
 
 from laven import mirror
 
-TYPED_VIEWS = True
-
 
 def draw(layout):
     return mirror.draw(layout, "cascode_n", "nmos", finger_width=2.0, length=1.0, ratio=2, cascode=True)

@@ -4,14 +4,31 @@ K {}
 V {}
 S {}
 E {}
-T {cascode_p: PMOS cascode mirror of unit fingers, typed by laven.views} 0 -160 0 0 0.4 0.4 {}
-C {devices/ipin.sym} 0 -80 0 0 {name=p1 lab=REF}
-C {devices/ipin.sym} 240 -80 0 0 {name=p2 lab=CASC}
-C {devices/opin.sym} 480 -80 0 0 {name=p3 lab=OUT}
-C {devices/iopin.sym} 720 -80 0 0 {name=p4 lab=XR}
-C {devices/iopin.sym} 960 -80 0 0 {name=p5 lab=XO}
-C {devices/iopin.sym} 1200 -80 0 0 {name=p6 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MREF
+T {laven_cells cascode_p: PMOS cascode current mirror 1:1, dummies left out} -180 340 0 0 0.3 0.3 {}
+N -20 150 -20 260 {lab=REF}
+N 220 150 220 260 {lab=OUT}
+N 20 120 100 120 {lab=CASC}
+N 100 120 180 120 {lab=CASC}
+N 100 120 100 200 {lab=CASC}
+N -20 30 -20 90 {lab=XR}
+N 220 30 220 90 {lab=XO}
+N 20 0 100 0 {lab=REF}
+N 100 0 180 0 {lab=REF}
+N 100 0 100 40 {lab=REF}
+N -20 -80 -20 -30 {lab=VDD}
+N 220 -80 220 -30 {lab=VDD}
+N -20 -80 100 -80 {lab=VDD}
+N 100 -80 220 -80 {lab=VDD}
+N 100 -140 100 -80 {lab=VDD}
+N -100 120 -20 120 {lab=VDD}
+N 220 120 300 120 {lab=VDD}
+N -100 0 -20 0 {lab=VDD}
+N 220 0 300 0 {lab=VDD}
+C {devices/ipin.sym} -20 260 3 0 {name=p1 lab=REF}
+C {devices/opin.sym} 220 260 1 0 {name=p2 lab=OUT}
+C {devices/ipin.sym} 100 200 3 0 {name=p3 lab=CASC}
+C {devices/iopin.sym} 100 -140 3 0 {name=p4 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 1 {name=MR
 l=1u
 w=8u
 ng=4
@@ -19,15 +36,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 20 170 20 130 {lab=VDD}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l1 sig_type=std_logic lab=VDD}
-N -20 200 -60 200 {lab=REF}
-C {devices/lab_pin.sym} -60 200 0 0 {name=l2 sig_type=std_logic lab=REF}
-N 20 230 20 270 {lab=XR}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l3 sig_type=std_logic lab=XR}
-N 20 200 60 200 {lab=VDD}
-C {devices/lab_pin.sym} 60 200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 200 0 0 {name=MOUT
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MO
 l=1u
 w=8u
 ng=4
@@ -35,15 +44,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 260 170 260 130 {lab=VDD}
-C {devices/lab_pin.sym} 260 130 0 1 {name=l5 sig_type=std_logic lab=VDD}
-N 220 200 180 200 {lab=REF}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=REF}
-N 260 230 260 270 {lab=XO}
-C {devices/lab_pin.sym} 260 270 0 1 {name=l7 sig_type=std_logic lab=XO}
-N 260 200 300 200 {lab=VDD}
-C {devices/lab_pin.sym} 300 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 200 0 0 {name=MCREF
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 1 {name=MCR
 l=1u
 w=8u
 ng=4
@@ -51,15 +52,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 500 170 500 130 {lab=XR}
-C {devices/lab_pin.sym} 500 130 0 1 {name=l9 sig_type=std_logic lab=XR}
-N 460 200 420 200 {lab=CASC}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l10 sig_type=std_logic lab=CASC}
-N 500 230 500 270 {lab=REF}
-C {devices/lab_pin.sym} 500 270 0 1 {name=l11 sig_type=std_logic lab=REF}
-N 500 200 540 200 {lab=VDD}
-C {devices/lab_pin.sym} 540 200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 200 0 0 {name=MCOUT
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 120 0 0 {name=MCO
 l=1u
 w=8u
 ng=4
@@ -67,11 +60,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 740 170 740 130 {lab=XO}
-C {devices/lab_pin.sym} 740 130 0 1 {name=l13 sig_type=std_logic lab=XO}
-N 700 200 660 200 {lab=CASC}
-C {devices/lab_pin.sym} 660 200 0 0 {name=l14 sig_type=std_logic lab=CASC}
-N 740 230 740 270 {lab=OUT}
-C {devices/lab_pin.sym} 740 270 0 1 {name=l15 sig_type=std_logic lab=OUT}
-N 740 200 780 200 {lab=VDD}
-C {devices/lab_pin.sym} 780 200 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 40 0 0 {name=l1 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} -20 60 0 1 {name=l2 sig_type=std_logic lab=XR}
+C {devices/lab_pin.sym} 220 60 0 0 {name=l3 sig_type=std_logic lab=XO}
+C {devices/lab_pin.sym} -100 120 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 120 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 0 0 1 {name=l7 sig_type=std_logic lab=VDD}

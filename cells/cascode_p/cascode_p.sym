@@ -7,27 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -90 -60 90 -60 {}
-L 4 90 -60 90 60 {}
-L 4 -90 60 90 60 {}
-L 4 -90 -60 -90 60 {}
-L 4 -110 -20 -90 -20 {}
-B 5 -112.5 -22.5 -107.5 -17.5 {name=REF dir=in}
-L 4 -110 20 -90 20 {}
-B 5 -112.5 17.5 -107.5 22.5 {name=CASC dir=in}
-L 4 90 -20 110 -20 {}
-B 5 107.5 -22.5 112.5 -17.5 {name=OUT dir=out}
-L 4 -40 60 -40 80 {}
-B 5 -42.5 77.5 -37.5 82.5 {name=XR dir=inout}
-L 4 0 60 0 80 {}
-B 5 -2.5 77.5 2.5 82.5 {name=XO dir=inout}
-L 4 40 60 40 80 {}
-B 5 37.5 77.5 42.5 82.5 {name=VDD dir=inout}
-T {REF} -85 -26 0 0 0.2 0.2 {}
-T {CASC} -85 14 0 0 0.2 0.2 {}
-T {OUT} 85 -26 0 1 0.2 0.2 {}
-T {XR} -40 40 3 1 0.2 0.2 {}
-T {XO} 0 40 3 1 0.2 0.2 {}
-T {VDD} 40 40 3 1 0.2 0.2 {}
-T {@symname} 0 -54 0 0 0.25 0.25 {hcenter=true}
-T {@name} 95 -80 0 0 0.2 0.2 {}
+L 4 -70 -60 70 -60 {}
+L 4 70 -60 70 60 {}
+L 4 -70 60 70 60 {}
+L 4 -70 -60 -70 60 {}
+L 4 -90 -20 -70 -20 {}
+L 4 -90 20 -70 20 {}
+L 4 70 0 90 0 {}
+L 4 0 -80 0 -60 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=REF dir=in}
+B 5 87.5 -2.5 92.5 2.5 {name=OUT dir=out}
+B 5 -92.5 17.5 -87.5 22.5 {name=CASC dir=in}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+T {REF} -65 -26 0 0 0.2 0.2 {}
+T {CASC} -65 14 0 0 0.2 0.2 {}
+T {OUT} 65 -6 0 1 0.2 0.2 {}
+T {VDD} 0 -56 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 36 0 0 0.25 0.25 {hcenter=true}
+T {@name} 75 -80 0 0 0.2 0.2 {}

@@ -2,8 +2,6 @@
 
 from laven import mirror
 
-TYPED_VIEWS = True
-
 
 def draw(layout):
     return mirror.draw(layout, "cascode_p_l065", "pmos", finger_width=4.0, length=0.65, ratio=2, cascode=True)

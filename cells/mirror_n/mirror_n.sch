@@ -4,11 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {mirror_n: NMOS mirror of unit fingers, typed by laven.views} 0 -160 0 0 0.4 0.4 {}
-C {devices/ipin.sym} 0 -80 0 0 {name=p1 lab=REF}
-C {devices/opin.sym} 240 -80 0 0 {name=p2 lab=OUT}
-C {devices/iopin.sym} 480 -80 0 0 {name=p3 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MREF
+T {laven_cells mirror_n: NMOS current mirror 1:4, dummies left out} -140 220 0 0 0.3 0.3 {}
+N -20 -140 -20 -60 {lab=REF}
+N -20 -60 -20 -30 {lab=REF}
+N -20 -60 100 -60 {lab=REF}
+N 100 -60 100 0 {lab=REF}
+N 20 0 100 0 {lab=REF}
+N 100 0 180 0 {lab=REF}
+N 220 -140 220 -30 {lab=OUT}
+N -20 30 -20 80 {lab=VSS}
+N 220 30 220 80 {lab=VSS}
+N -20 80 100 80 {lab=VSS}
+N 100 80 220 80 {lab=VSS}
+N 100 80 100 140 {lab=VSS}
+N -100 0 -20 0 {lab=VSS}
+N 220 0 300 0 {lab=VSS}
+C {devices/ipin.sym} -20 -140 1 0 {name=p1 lab=REF}
+C {devices/opin.sym} 220 -140 3 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} 100 140 1 0 {name=p3 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 1 {name=MR
 l=1u
 w=4u
 ng=2
@@ -16,15 +30,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 20 170 20 130 {lab=REF}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l1 sig_type=std_logic lab=REF}
-N -20 200 -60 200 {lab=REF}
-C {devices/lab_pin.sym} -60 200 0 0 {name=l2 sig_type=std_logic lab=REF}
-N 20 230 20 270 {lab=VSS}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l3 sig_type=std_logic lab=VSS}
-N 20 200 60 200 {lab=VSS}
-C {devices/lab_pin.sym} 60 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 200 0 0 {name=MOUT
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MO
 l=1u
 w=16u
 ng=8
@@ -32,11 +38,5 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 260 170 260 130 {lab=OUT}
-C {devices/lab_pin.sym} 260 130 0 1 {name=l5 sig_type=std_logic lab=OUT}
-N 220 200 180 200 {lab=REF}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=REF}
-N 260 230 260 270 {lab=VSS}
-C {devices/lab_pin.sym} 260 270 0 1 {name=l7 sig_type=std_logic lab=VSS}
-N 260 200 300 200 {lab=VSS}
-C {devices/lab_pin.sym} 300 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 0 0 1 {name=l2 sig_type=std_logic lab=VSS}

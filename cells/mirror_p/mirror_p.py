@@ -2,8 +2,6 @@
 
 from laven import mirror
 
-TYPED_VIEWS = True
-
 
 def draw(layout):
     return mirror.draw(layout, "mirror_p", "pmos", finger_width=2.0, length=1.0, ratio=1, cascode=False)

@@ -11,14 +11,14 @@ XMR REF REF VDD VDD sg13_hv_pmos w=8u l=1u ng=4
 XMO OUT REF VDD VDD sg13_hv_pmos w=8u l=1u ng=4
 .ends mirror_p
 
-.subckt cascode_n REF CASC OUT XR XO VSS
+.subckt cascode_n REF OUT CASC VSS
 XMR XR REF VSS VSS sg13_hv_nmos w=4u l=1u ng=2
 XMO XO REF VSS VSS sg13_hv_nmos w=8u l=1u ng=4
 XMCR REF CASC XR VSS sg13_hv_nmos w=4u l=1u ng=2
 XMCO OUT CASC XO VSS sg13_hv_nmos w=8u l=1u ng=4
 .ends cascode_n
 
-.subckt cascode_p REF CASC OUT XR XO VDD
+.subckt cascode_p REF OUT CASC VDD
 XMR XR REF VDD VDD sg13_hv_pmos w=8u l=1u ng=4
 XMO XO REF VDD VDD sg13_hv_pmos w=8u l=1u ng=4
 XMCR REF CASC XR VDD sg13_hv_pmos w=8u l=1u ng=4
@@ -26,7 +26,7 @@ XMCO OUT CASC XO VDD sg13_hv_pmos w=8u l=1u ng=4
 .ends cascode_p
 
 * finger width 4 um, L = 0.65 um
-.subckt cascode_p_l065 REF CASC OUT XR XO VDD
+.subckt cascode_p_l065 REF OUT CASC VDD
 XMR XR REF VDD VDD sg13_hv_pmos w=8u l=0.65u ng=2
 XMO XO REF VDD VDD sg13_hv_pmos w=16u l=0.65u ng=4
 XMCR REF CASC XR VDD sg13_hv_pmos w=8u l=0.65u ng=2
