@@ -283,14 +283,24 @@ def plan(units, net, rows=1, reference="REF", pairs=(), ends=None):
     return [first[:-1] + [(gates + mirror_gates, nets + mirror_nets[1:])] + second[1:]]
 
 
-def unit_row(device, finger_width, length, planned, gate, x=0, y=0):
-    """A row of the planned islands, every finger on `gate`, with a dummy at each end on the diffusion it shares."""
+def unit_row(device, finger_width, length, planned, gate, x=0, y=0, apart=False):
+    """A row of the planned islands, every finger on `gate`, with a dummy at each end on the diffusion it shares.
+
+    With `apart` each end dummy stands on an island of its own, on the net of the end diffusion.
+    """
     built = [[[row.Finger(gate) for _ in gates], list(nets)] for gates, nets in planned]
     first, last = built[0], built[-1]
-    first[0].insert(0, row.Finger(first[1][0], "dummy"))
-    first[1].insert(0, first[1][0])
-    last[0].append(row.Finger(last[1][-1], "dummy"))
-    last[1].append(last[1][-1])
+    if apart:
+        # Magic writes only the left diffusion of a dummy whose sides are one net, so a dummy that shares
+        # the end strip reads larger at the left end than at the right. A lone dummy reads one end strip
+        # at either end, and the end finger keeps its whole end strip.
+        built.insert(0, [[row.Finger(first[1][0], "dummy")], [first[1][0]] * 2])
+        built.append([[row.Finger(last[1][-1], "dummy")], [last[1][-1]] * 2])
+    else:
+        first[0].insert(0, row.Finger(first[1][0], "dummy"))
+        first[1].insert(0, first[1][0])
+        last[0].append(row.Finger(last[1][-1], "dummy"))
+        last[1].append(last[1][-1])
     return row.Row(device, round(finger_width * 1000), round(length * 1000),
                    [row.Island(fingers, nets) for fingers, nets in built], [gate], x=x, y=y)
 
@@ -644,11 +654,14 @@ def draw_units(layout, name, device, finger_width, length, reference, outputs, s
     supply = SUPPLY[device]
     record = UnitMirrorRecord(name, device, mos.DEVICES[device], finger_width, length, units, source, supply,
                               rows, cascode, ends, pairs)
-    bottoms = [unit_row(device, finger_width, length, planned, "REF") for planned in record.bottom_plan()]
+    # a balanced row whose ends lie on the pair's own nets keeps its end dummies apart
+    apart = bool(record.pairs) and record.rows == 1
+    bottoms = [unit_row(device, finger_width, length, planned, "REF", apart=apart and planned[0][1][0] != source)
+               for planned in record.bottom_plan()]
     cascodes = None
     if cascode:
         cascodes = unit_row(device, cascode["finger_width"], cascode["length"], record.cascode_plan(),
-                            cascode["gate"])
+                            cascode["gate"], apart=apart)
     cell = layout.create_cell(name)
     grid = 2 * tech.grid_nm()
 

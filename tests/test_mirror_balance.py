@@ -241,3 +241,31 @@ def test_amplifier_mirrors_name_their_pairs():
     assert mn36.pairs == (("REF", "OUT"),)
     box = cells["mirror_p_mb3"][0].dbbox()
     assert box.width() < 200
+
+
+# END DUMMIES OF A BALANCED ROW
+def row_of(options, cascode=False):
+    """The drawn islands of the bottom row, or of the cascode row, as (gate kinds, nets)."""
+    layout = build.new_layout()
+    record = mirror.draw_units(layout, "dut", **options)[1]
+    planned = record.cascode_plan() if cascode else record.bottom_plan()[0]
+    width, length = (options["cascode"].get("finger_width", 2.0), 1.0) if cascode else (2.0, 1.0)
+    gate = "CASC" if cascode else "REF"
+    drawn = mirror.unit_row("nmos", width, length, planned, gate,
+                            apart=bool(record.pairs) and (cascode or planned[0][1][0] != record.source))
+    return [([finger.kind for finger in island.fingers], list(island.nets)) for island in drawn.islands]
+
+
+@pytest.mark.parametrize("cascode", [False, True], ids=["bottom row", "cascode row"])
+def test_balanced_row_keeps_its_end_dummies_apart(cascode):
+    islands = row_of({**ONE, "reference": 6, "outputs": {"OUT": 6}, "cascode": CASCODE}, cascode)
+    for island in (islands[0], islands[-1]):
+        kinds, nets = island
+        assert kinds == ["dummy"] and len(set(nets)) == 1
+    assert islands[0][1][0] != islands[-1][1][0]
+    assert "dummy" not in islands[1][0] + islands[-2][0]
+
+
+def test_plain_row_shares_its_end_strips_with_the_dummies():
+    kinds, _ = row_of({**ONE, "balanced": None})[0]
+    assert kinds[0] == "dummy" and len(kinds) > 1

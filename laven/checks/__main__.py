@@ -48,7 +48,7 @@ def run(gds_folder, extracted_folder, netlist_folder, only_fingers=False):
                 results.append(ring.check(path, kind=record.ring))
             if hasattr(record, "matched"):
                 results.append(centroid.check(path, netlist, record.matched))
-            if hasattr(record, "balanced"):
+            if getattr(record, "balanced", None):  # a mirror of unequal devices names no pair
                 results.append(centroid.balance(path, netlist, record.balanced))
         except CheckError as error:
             print(f"{name:16} ERROR {error}")
