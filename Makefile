@@ -27,7 +27,7 @@ build: $(PYTHON)
 	$(PYTHON) -m laven.build --out build
 
 # TESTS, with the finger counts and the rule measurements on every built cell, and the finger
-# counts of every amplifier group drawn alone against the sizing table
+# counts, centroids and balance of every amplifier group drawn alone against the sizing table
 test: build
 	signoff extract signoff/laven_mos.toml --out build/extract/laven_mos > build/extract.txt
 	signoff extract signoff/laven_cells.toml --out build/extract/laven_cells >> build/extract.txt
@@ -35,7 +35,7 @@ test: build
 	$(PYTHON) cells/laven_opamp/groups.py --out build/groups
 	signoff extract build/groups/groups.toml --out build/extract/groups --to build/groups/extracted >> build/extract.txt
 	$(PYTHON) -m laven.checks
-	$(PYTHON) -m laven.checks --only-fingers --gds build/groups/gds --extracted build/groups/extracted \
+	$(PYTHON) -m laven.checks --only-fingers --groups --gds build/groups/gds --extracted build/groups/extracted \
 	  --netlists build/groups/netlist
 	$(PYTHON) -m pytest -q
 

@@ -143,3 +143,24 @@ def test_group_configuration_names_every_group(tmp_path):
     text = GROUPS.config(["pair_mn12", "mos_mop"])
     assert 'cells = ["pair_mn12", "mos_mop"]' in text
     assert 'layout = "build/groups/gds/{cell}.gds"' in text and 'parasitics = "rc"' in text
+
+
+# CENTROID AND BALANCE OF THE GROUPS
+def test_group_records_name_the_balanced_pairs():
+    from laven.checks import __main__ as every_check
+
+    records = every_check.group_records()
+    assert records["pair_mn12"].balanced == [["INP:DA", "INN:DB"]]
+    assert records["matched_mabp"].balanced == [["G:DA", "G:DB"]]
+    assert records["mirror_mb3"].balanced == [["REF:A1", "REF:A2"]]
+    assert records["cascode_mn36"].balanced == [["REF:B1", "REF:B2"], ["CASC:REF", "CASC:OUT"]]
+    assert not getattr(records["mirror_mnm1"], "balanced", None)
+    assert "rppd_ra" not in records
+
+
+def test_groups_option_needs_only_fingers(capsys):
+    from laven.checks import __main__ as every_check
+
+    with pytest.raises(SystemExit):
+        every_check.main(["--groups"])
+    assert "--groups goes with --only-fingers" in capsys.readouterr().err

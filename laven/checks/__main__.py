@@ -17,18 +17,27 @@ def composite_records():
     return records
 
 
-def run(gds_folder, extracted_folder, netlist_folder, only_fingers=False):
+def group_records():
+    """The record of every amplifier group with devices, each drawn alone by cells/laven_opamp/groups.py."""
+    groups = load_script("cells/laven_opamp/groups.py", "laven_opamp_groups")
+    sized = groups.sizes()
+    return {group.name: groups.draw(new_layout(), group, sized=sized)[1]
+            for group in groups.GROUPS if group.kind in groups.MOS_KINDS}
+
+
+def run(gds_folder, extracted_folder, netlist_folder, only_fingers=False, records=None):
     """Print a report line for each check of each cell; return the number of failures.
 
     Every cell is held to the schematic netlist of its name in `netlist_folder`. With
-    `only_fingers` the finger counts alone run, on every cell that has a schematic there.
+    `only_fingers` the finger counts alone run, on every cell that has a schematic there,
+    and the ring, centroid and balance of each cell that `records` holds.
     """
     paths = sorted(Path(gds_folder).glob("*.gds"))
     if not paths:
         raise CheckError(f"no GDS in {gds_folder}; run make build first")
     schematics = fingers.subcircuits(netlist_folder)
     if only_fingers:
-        finger_counts, composites = {}, {}
+        finger_counts, composites = {}, dict(records or {})
     else:
         finger_counts = {cell["name"]: cell["nf"] for cell in load_grid().cells()}
         composites = composite_records()
@@ -73,9 +82,14 @@ def main(argv=None):
                         help="folder of the schematic netlists, one subcircuit a cell")
     parser.add_argument("--only-fingers", action="store_true",
                         help="count fingers alone, on every cell with a schematic in --netlists")
+    parser.add_argument("--groups", action="store_true",
+                        help="with --only-fingers, also the ring, centroid and balance of the amplifier groups")
     arguments = parser.parse_args(argv)
+    if arguments.groups and not arguments.only_fingers:
+        parser.error("--groups goes with --only-fingers")
     try:
-        failures = run(arguments.gds, arguments.extracted, arguments.netlists, arguments.only_fingers)
+        records = group_records() if arguments.groups else None
+        failures = run(arguments.gds, arguments.extracted, arguments.netlists, arguments.only_fingers, records)
     except CheckError as error:
         print(f"checks: {error}", file=sys.stderr)
         return 1
