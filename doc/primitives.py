@@ -29,7 +29,8 @@ RELEASE = PAIRS + MIRRORS + ARRAYS
 AMPLIFIER_PAIRS = ("pair_p_mp12", "matched_p_mp56")
 UNIT_MIRRORS = ("mirror_p_mb3", "cascode_n_mn36")
 SINGLES = ("rppd_rs", "cmim_cmn")
-SECTIONS = PAIRS + AMPLIFIER_PAIRS + MIRRORS + UNIT_MIRRORS + ARRAYS + SINGLES
+BARE = ("cmim_array_bare",)
+SECTIONS = PAIRS + AMPLIFIER_PAIRS + MIRRORS + UNIT_MIRRORS + ARRAYS + BARE + SINGLES
 MIRROR_RUNS = {  # bench entry: cell, output pin, label
     "mirror_n": ("mirror_n", "OUT", "mirror_n"),
     "mirror_p": ("mirror_p", "OUT", "mirror_p"),
@@ -880,7 +881,29 @@ def cmim_section(cells, results, corners, rows):
     if all(entry["a"] == entry["b"] for entry in results["cmim"].values()):
         lines[-1] += (" C_A and C_B agree to every printed digit at each corner. CB is drawn as CA turned half "
                       "round, so the extraction meets the same shapes in both.")
-    return lines
+    return lines + bare_section(cells, results)
+
+
+def bare_section(cells, results):
+    name = BARE[0]
+    record = cells[name][2]
+    return [
+        "",
+        f"### Without a dummy ring: {name}",
+        "",
+        f"{name} is drawn by the same generator with dummy_ring = 0, for a place where the block around it "
+        "gives the outer units their surroundings. Without the ring the top-plate buses of CA stop short of "
+        "CB's spine by the TopMetal1 space TM1.b, and still reach the top plates of the last column. The cmim "
+        "bench does not measure it.",
+        "",
+        *pin_table([name], {**CMIM_PINS, "VSS": "p+ substrate ring"}),
+        "",
+        "| unit (um) | inner rows x columns | rows from the bottom | units of each capacitor | "
+        "nominal C of each capacitor (pF) | width x height (um) | area (um2) | wiring (fF) |",
+        "|" + "---|" * 8,
+        f"| {record.unit:g} x {record.unit:g} | {record.rows} x {record.columns} | {' '.join(record.arrangement)} | "
+        f"{record.units} | {record.capacitance() * 1e12:.3f} | {box(cells[name][1])} | {figures_of(results, name)} |",
+    ]
 
 
 def runs_text(pattern):
@@ -975,8 +998,9 @@ def markdown(configured, cells, results, layouts, corners, rows, made, kept=None
         f"The {len(RELEASE)} cells of release 0.2 of LAVEN hold its primitives: the common-centroid differential "
         "pairs, the plain and the low-voltage cascode current mirrors, the guard rings they sit in, the rppd "
         "segment array and the cap_cmim array. Beside them, the same generators draw cells at the sizes of "
-        "laven_opamp: its input pair, a matched pair, two mirrors of unit fingers, a single rppd resistor and a "
-        f"single cap_cmim capacitor. The library holds {len(configured)} cells in all. Each cell is drawn by its "
+        "laven_opamp: its input pair, a matched pair, two mirrors of unit fingers, a single rppd resistor, a "
+        "single cap_cmim capacitor, and the cap_cmim array without its ring of dummy units. "
+        f"The library holds {len(configured)} cells in all. Each cell is drawn by its "
         "script in cells/CELL/ with an xschem schematic beside it (typed from the cell's record by laven.views "
         f"for the cells of laven_opamp), and `{COMMAND}` signs them off together with the kit's DRC, LVS against "
         "the schematics, extraction with wire resistance and the benches below on the extracted netlists, at the "

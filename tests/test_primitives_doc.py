@@ -271,7 +271,7 @@ def test_document_names_the_run(tmp_path, layouts):
     assert f"| pair_p, vos_p_mv | 3 | {sigma:.3f} |" in text
     assert "| the larger, vos_mv (row pair_offset_sigma) | 3 | 3.581 |" in text
     assert "No limit applies to it." in text
-    assert "The library holds 15 cells in all." in text
+    assert "The library holds 16 cells in all." in text
     assert "| tt | +0.038 | +0.019 | +0.152 | +0.415 | +0.029 | +0.014 | +0.066 | +0.026 |\n" in text
     assert "| pair_n | not applicable, no P+ active in an n-well | 3.715 um, margin +16.285 um" in text
     assert ("| pair_p_mp12 | differential pair, source TAIL | sg13_hv_pmos | 9.905 | 1 | 62 | 614.11 | 4 | "

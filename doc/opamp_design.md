@@ -108,17 +108,17 @@ The layout is drawn from LAVEN cells, one a group of devices that the generators
 | group | devices | generator | laven_cells cell | box (um) | area (um2) |
 |---|---|---|---|---|---|
 | pair_mp12 | MP1, MP2 | pair.draw | pair_p_mp12 | 55.70 x 58.08 | 3235 |
-| pair_mn12 | MN1, MN2 | pair.draw | - | 25.00 x 14.67 | 367 |
-| matched_mp56 | MP5, MP6 | pair.draw_matched | matched_p_mp56 | 45.70 x 42.45 | 1940 |
-| matched_mabp | MABP, MFP | pair.draw_matched | - | 13.98 x 11.47 | 160 |
-| matched_mabn | MABN, MFN | pair.draw_matched | - | 12.92 x 8.80 | 114 |
-| mirror_mb3 | MB3, MB4, MP3, MP4, MBNS, MQNS, MCNS | mirror.draw_units | mirror_p_mb3 | 240.91 x 31.02 | 7473 |
+| pair_mn12 | MN1, MN2 | pair.draw | - | 21.86 x 26.49 | 579 |
+| matched_mp56 | MP5, MP6 | pair.draw_matched | matched_p_mp56 | 67.14 x 29.48 | 1979 |
+| matched_mabp | MABP, MFP | pair.draw_matched | - | 14.90 x 19.40 | 289 |
+| matched_mabn | MABN, MFN | pair.draw_matched | - | 14.26 x 14.76 | 210 |
+| mirror_mb3 | MB3, MB4, MP3, MP4, MBNS, MQNS, MCNS | mirror.draw_units | mirror_p_mb3 | 135.15 x 60.30 | 8150 |
 | mirror_ma3 | MA3, MA4, MTP | mirror.draw_units | - | 44.54 x 11.58 | 516 |
 | mirror_mnm1 | MNM1, MNM2, MNM3 | mirror.draw_units | - | 24.62 x 10.71 | 264 |
 | mirror_mpx | MPX, MPX1, MPX2 | mirror.draw_units | - | 29.06 x 11.56 | 336 |
 | mirror_mbn | MBN, MQPS, MCPS | mirror.draw_units | - | 24.62 x 8.79 | 216 |
 | mirror_ma1 | MA1, MVS3 | mirror.draw_units | - | 18.66 x 8.13 | 152 |
-| cascode_mn36 | MN3, MN4, MN5, MN6 | mirror.draw_units | cascode_n_mn36 | 94.09 x 26.53 | 2496 |
+| cascode_mn36 | MN3, MN4, MN5, MN6 | mirror.draw_units | cascode_n_mn36 | 96.78 x 26.53 | 2567 |
 | mos_ms1 | MS1 | mos.draw | - | 2.22 x 3.85 | 9 |
 | mos_ms2 | MS2 | mos.draw | - | 2.22 x 4.85 | 11 |
 | mos_ms3 | MS3 | mos.draw | - | 81.92 x 3.70 | 303 |
@@ -141,9 +141,9 @@ The layout is drawn from LAVEN cells, one a group of devices that the generators
 | rppd_rb | RB | passives.draw_rppd_single | - | 20.74 x 20.71 | 429 |
 | cmim_cmn | CMN | passives.draw_cmim_single | cmim_cmn | 54.41 x 58.05 | 3159 |
 | cmim_cmp | CMP | passives.draw_cmim_single | - | 20.62 x 24.26 | 500 |
-| sum | 57 devices | | | | 23903 |
+| sum | 57 devices | | | | 25128 |
 
-Drawn by cells/laven_opamp/groups.py from the sizing table, each group alone with its ring or tie, typed by doc/opamp_design.py. The area row (stretch, at most 40000 um2) leaves 1.67 times the sum of the groups for their placement and routing.
+Drawn by cells/laven_opamp/groups.py from the sizing table, each group alone with its ring or tie, typed by doc/opamp_design.py. The area row (stretch, at most 40000 um2) leaves 1.59 times the sum of the groups for their placement and routing.
 
 <!-- end of groups -->
 
