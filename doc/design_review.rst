@@ -5,8 +5,8 @@ The architecture was checked before any design work (findings R1 to R9),
 read a second time (cases S1 to S4) and checked once more after those
 changes (cases T1 to T6), as "Design review of the LAVEN plan" sets out.
 Its fourth review (V1 to V8) and the review of the changed plan (W1 to
-W4) followed the amplifier-size generators; V1, V3, V4 and V8 are
-repaired in the rows below, and the others come with the next repairs.
+W4) followed the amplifier-size generators, and each is repaired in the
+rows below.
 Each finding changed the architecture as its fix says, and no limit was
 eased. These tables give every finding with the test or signoff run that
 holds it.
@@ -490,6 +490,40 @@ until its part is built.
        outside the repository passed LVS on all 30 and gave no marker but
        MIM.gR, the recommended MIM area of a whole chip, which the 30
        arrays together exceed. The sweep is not part of CI.
+   * - V2
+     - serious
+     - The centroids of A and B coincided, but an odd number of rows or
+       one row of ABBA gave A more row ends, dummies and diffusion:
+       matched_p_mp56 in three rows had SA 4 dummies and 7.64 um of
+       diffusion against SB's 2 and 6.88 um, and the one-row pair_mn12
+       had both dummies and 2.96 um of DA against 1.90 um of DB. The
+       balance check read pair_n (one row) at 2.58 against 1.52 um2 of
+       drain area and 2 against 0 row ends.
+     - ``pair.draw`` and ``pair.draw_matched`` draw an even number of
+       rows taking turns ABBA and BAAB, or one row of ABBA groups beside
+       as many BAAB groups on a second island, or a single group as AB
+       over BA, and refuse every other count by name. In a balanced
+       mirror row the two devices trade places in the mirror image, and
+       the end dummies stand on islands of their own, because Magic
+       writes only the left diffusion of a dummy whose sides are one net.
+       The centroid check also compares balanced devices on their
+       extracted drain and source areas and perimeters, dummies
+       included, and on their row-end fingers; the tolerance and its
+       reason are in the design note, section Balance of matched
+       devices.
+     - ``make test``: ``python -m laven.checks`` runs the balance on
+       every cell whose record names pairs (pair_n, pair_p, pair_p_mp12,
+       matched_p_mp56, mirror_p_mb3, cascode_n_mn36), and ``--groups`` on
+       the amplifier groups (pair_mn12, matched_mabp, matched_mabn,
+       matched_mp56, mirror_mb3, cascode_mn36); all pass with equal
+       figures. ``tests/test_balance.py`` holds a balanced pair, the
+       one-row pair_n of 849c0a3, a row-end finger given to the other
+       device, A larger than B and B larger than A, a hand calculation of
+       a drain area, and missing or garbled netlists.
+       ``tests/test_pair_balance.py`` and ``tests/test_mirror_balance.py``
+       hold the refusals on both sides. The fault ``one_island`` of
+       ``signoff run signoff/laven_cells.toml`` draws a one-row pair on
+       one island, and the balance fails.
    * - V3
      - serious
      - signoff's LVS merges parallel fingers, so a pair whose schematic
@@ -527,6 +561,50 @@ until its part is built.
        cascodes of another finger width or L. Every group at today's sizes
        still draws, and its finger count against the sizing table passes
        in ``make test`` (V3).
+   * - V5
+     - serious
+     - A 60 nm nudge of one finger of pair_p_mp12 (62 fingers a device)
+       moved its centroid by 0.97 nm, under the check's 5 nm, and the
+       fault was planted only on a 4-finger pair and a one-row mirror.
+     - The plant is a trade that keeps the netlist: a two-finger unit of
+       A traded with the neighbouring unit of B, gates and drain strip
+       together, on pair_p_mp12; two neighbouring pieces of MP3 and MP4
+       trading drains in one row of mirror_p_mb3; two neighbouring
+       cascode islands of MN5 and MN6 on cascode_n_mn36.
+     - The faults ``pair_trade``, ``mirror_trade`` and ``cascode_trade``
+       of ``signoff run signoff/laven_cells.toml``. Each command extracts
+       the copy first, so it must pass LVS, and then fails the centroid
+       check: 178.1 nm on pair_p_mp12, 540.8 nm on MP3/MP4 and 993.3 nm on
+       MN5/MN6 (runs on copies on 2026-12-24). None passes the check, so
+       no trade stands as a listed miss.
+   * - V6
+     - minor
+     - ``mirror.draw`` and ``mirror.draw_units`` kept two placement codes,
+       two records, two cascode routings and two dummy rules for one job.
+     - ``mirror.draw`` is a thin call of ``draw_units`` (one reference
+       unit for an even ratio, two for an odd one), and the older path is
+       gone. The older cells keep their pins and schematics; their
+       cascode middle nodes stay unlabelled.
+     - ``signoff run signoff/laven_cells.toml``: mirror_n, mirror_p,
+       cascode_n, cascode_p and cascode_p_l065 pass drc, lvs and pex and
+       the row mirror_error (largest 0.452 % at ff_cold, cascode_n at
+       2.7 V). ``tests/test_mirror_balance.py`` draws every older cell
+       through ``draw_units``.
+   * - V7
+     - serious
+     - mirror_p_mb3 was 241 by 31 um in two rows (aspect 7.8), wider than
+       the block of about 200 um.
+     - ``draw_units`` draws four rows, rows 4 and 3 the half-turn images
+       of rows 1 and 2 about the cell's centre, with the row ends given
+       one image pair each to four named devices and body ties between
+       the rows; other four-row arrangements are refused. mirror_p_mb3 is
+       drawn in four rows: 135.15 by 60.30 um, aspect 2.24.
+     - ``signoff run signoff/laven_cells.toml`` (drc, lvs, pex, the
+       mirror bench's MB3 outputs within 0.061 %); the centroid check
+       gives 0.0 nm for every output in ``make test``.
+       ``tests/test_mirror_balance.py`` holds the half-turn images, one
+       image pair of row ends to each end device, every centroid on the
+       centre and the refusals on both sides.
    * - V8
      - minor
      - CMRR missed 70 dB in one of 30 mismatch samples (63.3 dB) on the
@@ -543,3 +621,46 @@ until its part is built.
        ``signoff/pending``. ``tests/test_stretch.py`` holds a miss not
        listed, a listed row that is met, a row missed in one run and met
        in another in both orders, and a missing or garbled report.
+   * - W1
+     - blocker
+     - MABP/MFP and MABN/MFN have two fingers a device. Drawn A|BB|A,
+       MABP's drain had 2.69 um2 against MFP's 1.50 um2, and no one-row
+       pattern of 2 and 2 fingers is both common-centroid and balanced.
+     - A single group is drawn as AB over BA in two rows; each
+       generator's docstring gives the least finger count it can balance
+       (``pair``: 2 fingers a device in two rows, 4 in one row).
+     - ``make test`` (``laven.checks --groups``): matched_mabp and
+       matched_mabn pass centroid and balance (drain 2.693 and 1.353 um2
+       on each side). ``tests/test_pair_balance.py``.
+   * - W2
+     - serious
+     - A finger moved by a whole pitch lands on its neighbour's poly,
+       shorts DA to TAIL and fails LVS, so the centroid check measures
+       nothing.
+     - The plants trade whole units and keep the netlist, and each fault
+       command extracts before it measures.
+     - The faults ``pair_trade``, ``mirror_trade`` and ``cascode_trade``
+       (V5): each copy passes LVS in ``signoff extract`` before the
+       centroid fails.
+   * - W3
+     - serious
+     - The mirror generator drew no tie between rows, so the inner rows
+       of four would sit 23 to 27 um from the ring, past LU.a's 20 um,
+       and two stacked two-row copies would put MB3's centroid 2.85 um
+       from MBNS's.
+     - The four-row arrangement of V7, with a body tie between each two
+       rows.
+     - ``make test``: LU.a of mirror_p_mb3 is 7.37 um at most (margin
+       12.63 um), and every centroid offset is 0.0 nm;
+       ``signoff run signoff/laven_cells.toml`` passes drc and lvs.
+   * - W4
+     - serious
+     - cascode_n_mn36 had two rows, yet MN3 held both bottom-row ends and
+       MN6 both cascode-row ends; MN3/MN4 weigh 1.68 times the input pair
+       in the offset.
+     - MN3/MN4, MN5/MN6 and MP3/MP4 are balanced pairs of their mirrors
+       (``draw_units(balanced=...)``). Mirrors of three or more equal
+       one-unit devices are exempt, with the reason in the design note.
+     - ``make test``: cascode_n_mn36 and cascode_mn36 pass the balance
+       (drain and source figures equal, one row end each), mirror_p_mb3
+       and mirror_mb3 likewise for MP3/MP4.
