@@ -635,7 +635,8 @@ def draw_units(layout, name, device, finger_width, length, reference, outputs, s
 
     `balanced`, a list of pairs of device pins, draws each pair traded in the mirror image of each
     row, cascodes included, so the two see the same diffusions and row ends. One row balances a
-    pair of 2 units a device or more, and at most one pair of odd units a row.
+    pair of 2 units a device or more, and at most one pair of odd units a row. Where such a row ends
+    on a net of its own devices, the end dummies stand on islands of their own.
 
     `cascode`, a dict, adds a row of cascodes above, each device its own cascode with the keys:
     finger_width and length (um, default those of the mirror), units (pin to units, default the

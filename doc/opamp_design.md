@@ -154,7 +154,7 @@ Matched devices must see the same surroundings, not only share a centroid. The c
 - Diffusion: ad, as, pd and ps of the netlist that `signoff extract` writes, summed over every finger on a net, dummies included. The drain nets of the two devices are compared, and their source nets where these differ. A pair's TAIL and a mirror's supply are one net and are not compared.
 - Row ends: how many of each device's fingers are the first or the last finger of a row, dummies left out. A row is the fingers whose gates span the same y in the GDS. The counts must be equal.
 
-Magic keeps the diffusion beside each finger on that finger's own terminal. A strip between two fingers is halved between them, and an end strip goes whole to its finger. The perimeter is that of the strip, gate edges included, so a 2 um finger beside a 0.38 um strip gets 0.38 um2 and 2.38 um. A finger whose source and drain are one net, as a dummy is, keeps the strip on one side only and writes 0 for the other. In our rows it keeps the strip on its left, so a dummy at the left end of a row counts the end strip (0.68 um2 in pair_n) and one at the right end half an inner strip (0.38 um2). Every extracted simulation uses these figures, so the rule compares them as written. A net with more dummies at left row ends than at right ones therefore fails against one with the opposite, even where the two are drawn as mirror images.
+Magic keeps the diffusion beside each finger on that finger's own terminal. A strip between two fingers is halved between them, and an end strip goes whole to its finger. The perimeter is that of the strip, gate edges included, so a 2 um finger beside a 0.38 um strip gets 0.38 um2 and 2.38 um. A finger whose source and drain are one net, as a dummy is, keeps the strip on one side only and writes 0 for the other. In our rows it keeps the strip on its left, so a dummy at the left end of a row counts the end strip (0.68 um2 in pair_n) and one at the right end half an inner strip (0.38 um2). Every extracted simulation uses these figures, so the rule compares them as written. A net with more dummies at left row ends than at right ones therefore fails against one with the opposite, even where the two are drawn as mirror images. The generators keep each net's end dummies alike at both ends: a pair's rows give each drain net the dummies at both ends of its own rows or islands, and a balanced mirror row whose ends lie on the pair's own nets draws its end dummies on islands of their own, each read as one whole end strip at either end. cascode_n_mn36 failed by 2.46 um2 on B1 against B2 before this, with the dummies sharing the end strips.
 
 ext2spice writes each figure with five decimals in its SI prefix (p for areas, u for perimeters, up to 100 of either), after rounding it to a C float. Two totals over equal drawn strips are sums of the same figures and can differ only by that rounding. The tolerance is therefore the sum, over every figure of both totals, of half a unit in the fifth decimal of the figure's prefix plus 2^-24 of the figure. It comes to 0.00068 um2 and 0.00074 um on the drain nets of pair_p_mp12 (about 130 figures a net) and to 0.00005 um2 on pair_n. A strip one 5 nm grid step longer on the narrowest finger of 0.3 um adds 0.0015 um2 to its net, more than twice the largest of these.
 
