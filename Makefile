@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: all build test signoff doc crossings mc drawtime $(addprefix signoff-,$(BLOCKS))
+.PHONY: all build test signoff doc picture crossings mc drawtime $(addprefix signoff-,$(BLOCKS))
 
 all: signoff
 
@@ -81,3 +81,7 @@ doc: $(PYTHON)
 	$(PYTHON) doc/opamp_design.py
 	xschem -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --svg \
 	  --plotfile doc/laven_opamp.svg cells/laven_opamp/laven_opamp.sch > /dev/null
+
+# LAYOUT PICTURE of the amplifier, kept out of doc until build/gds/laven_opamp.gds is drawn
+picture: $(PYTHON)
+	$(PYTHON) doc/layout_picture.py build/gds/laven_opamp.gds doc/pictures/laven_opamp.png

@@ -3,7 +3,9 @@
 import argparse
 import os
 import sys
+import struct
 import tempfile
+import zlib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -89,6 +91,16 @@ def show_layers(view):
         node.next()
 
 
+def with_comment(data, text):
+    """The PNG bytes with a tEXt chunk of key Comment placed after the IHDR chunk."""
+    if data[:len(PNG_SIGNATURE)] != PNG_SIGNATURE or data[12:16] != b"IHDR":
+        raise PictureError("KLayout wrote no PNG")
+    end = len(PNG_SIGNATURE) + 12 + struct.unpack(">I", data[8:12])[0]
+    body = b"tEXt" + b"Comment\0" + text.encode("latin-1", errors="replace")
+    chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body))
+    return data[:end] + chunk + data[end:]
+
+
 def draw(gds, png, cell_name=None, width=WIDTH):
     """Write the picture and return its (width, height) in pixels; nothing is written on an error."""
     if not 16 <= width <= MOST_WIDTH:
@@ -120,9 +132,9 @@ def draw(gds, png, cell_name=None, width=WIDTH):
     os.close(handle)
     try:
         view.save_image_with_options(temporary, width, height, 0, 0, 0, frame, False)
-        with open(temporary, "rb") as written:
-            if written.read(len(PNG_SIGNATURE)) != PNG_SIGNATURE:
-                raise PictureError(f"KLayout wrote no PNG for cell {cell.name}")
+        comment = f"Drawn by doc/layout_picture.py from {Path(gds).name}, cell {cell.name}"
+        Path(temporary).write_bytes(with_comment(Path(temporary).read_bytes(), comment))
+        os.chmod(temporary, 0o644)
         os.replace(temporary, png)
     finally:
         if os.path.exists(temporary):
