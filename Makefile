@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(CONFIGS)))
 
-.PHONY: all build test signoff doc crossings mc drawtime $(addprefix signoff-,$(BLOCKS))
+.PHONY: all build test signoff doc crossings mc drawtime fullbenches $(addprefix signoff-,$(BLOCKS))
 
 all: signoff
 
@@ -65,6 +65,26 @@ crossings: build
 mc: build
 	$(PYTHON) -m laven.montecarlo --config signoff/laven_opamp.toml --samples $(SAMPLES) --schematic \
 	  --target doc/opamp_design.md
+
+# FULL FORMS of the gm and ripple benches beside the short forms that CI runs, each form timed on its
+# own, on the schematic and, once the configuration names a layout, on the extracted netlist (outside CI)
+FULL_CORNERS ?= tt
+fullbenches: build
+	mkdir -p build/logs
+	netlists=schematic; \
+	if $(PYTHON) -c 'import sys, tomllib; \
+	  sys.exit(not tomllib.load(open("signoff/laven_opamp.toml", "rb"))["library"]["layout"])'; then \
+	  netlists="schematic extracted"; \
+	fi; \
+	for netlist in $$netlists; do \
+	  for form in short full; do \
+	    benches="gm ripple"; [ $$form = short ] || benches="gm_full ripple_full"; \
+	    flag=--schematic; [ $$netlist = schematic ] || flag=; \
+	    TIMEFORMAT="$$form forms on the $$netlist: %U s user, %S s system, %R s wall"; \
+	    time signoff sim signoff/laven_opamp.toml $$benches $$flag --corner $(FULL_CORNERS) -j 2 \
+	      --out build/fullbenches/$$netlist-$$form; \
+	  done; \
+	done 2>&1 | tee build/logs/fullbenches.txt
 
 # DRAW TIME of the amplifier groups, and of the size grid against the kit's PCells, outside CI
 drawtime: $(PYTHON)

@@ -1,4 +1,4 @@
-* gm: variation of the input-stage gm over the common mode from VSS to VDD, loaded unity-gain follower with its output held at mid-supply
+* gm: variation of the input-stage gm over the common mode from VSS to VDD at both rails and across the takeover, loaded unity-gain follower with its output held at mid-supply
 * written by hand
 
 * SUPPLY
@@ -33,6 +33,18 @@ CL out mid 10p
 * the one pair left, with the tail current the current switch gives it. An amplifier whose input stage
 * gives out before a rail loses its loop there, and the bench prints no figure.
 
+* POINTS
+* This short form measures the two rails and the band from VDD - 1.9 V to VDD - 0.9 V in 0.1 V steps, 13
+* of the 34 points of gm_full.sp at 3.3 V. The current switch's gate is referenced to VDD, so the band
+* follows VDD. Between the band and each rail one pair works alone and its crossover runs monotonically,
+* so the least and the most lie in the band or at a rail. Each point is the same analysis as in
+* gm_full.sp, so the short form can only miss an extreme, and then it reads low.
+
+* SOLVER
+* KLU ran this bench 2.3 times faster on the extracted groups. It is set here rather than for every
+* bench because ngspice 45 refuses .noise under KLU.
+.option klu
+
 .control
 * The sweep's own vectors live in the const plot, which every analysis plot reads. They are made there
 * first, because let writes const.NAME only when NAME already exists in it.
@@ -47,19 +59,28 @@ let least_hz = 0
 let most_hz = 0
 let least_at_v = 0
 let most_at_v = 0
+let band_first = 0
+let band_last = 0
+let wanted = 0
 op
 let const.supply = v(vdd)
 let const.steps = floor(supply / 0.1 + 0.5)
 let top = steps * 0.1
+let const.band_first = steps - 19
+let const.band_last = steps - 9
+let const.wanted = band_last - band_first + 3
+if band_first < 1
+  echo "gm: VDD of $&supply V leaves no room for the band below it"
+  let const.steps = -2
+end
 
 * OPERATING POINTS
 * One DC sweep gives out at every common mode; a step counts only where out sits within 50 mV of VDD/2.
 dc vcm 0 $&top 0.1
 set sweep_plot = $curplot
 let points = length(v(out))
-let wanted = steps + 1
-if points <> wanted
-  echo "gm: the DC sweep gave $&points points, not $&wanted"
+if points <> steps + 1
+  echo "gm: the DC sweep gave $&points points, not one a step"
   let const.steps = -2
 end
 
@@ -103,11 +124,19 @@ while step <= steps
   end
   destroy $voltage_plot
   destroy $curplot
-  let const.step = step + 1
+  if step = 0
+    let const.step = band_first
+  else
+    if step = band_last
+      let const.step = steps
+    else
+      let const.step = step + 1
+    end
+  end
 end
 
 * FIGURES
-if counted = steps + 1
+if counted = wanted
   let least_mhz = least_hz / 1e6
   let most_mhz = most_hz / 1e6
   let variation_pct = 100 * (most_hz - least_hz) / least_hz
@@ -117,7 +146,7 @@ if counted = steps + 1
   echo "most_at_v = $&most_at_v"
   echo "variation_pct = $&variation_pct"
 else
-  echo "gm: $&counted common modes measured, not every one, no variation_pct"
+  echo "gm: $&counted of $&wanted common modes measured, no variation_pct"
 end
 .endc
 

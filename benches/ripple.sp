@@ -20,6 +20,11 @@ Xdut inp out out vdd shared laven_opamp
 RL out mid 10k
 CL out mid 10p
 
+* SOLVER
+* KLU ran this bench 2.3 times faster on the extracted groups. It is set here rather than for every
+* bench because ngspice 45 refuses .noise under KLU.
+.option klu
+
 .control
 * FOLLOWING
 * An absent or dead follower leaves out at VDD/2 through the load, which reads as no ripple. So the figure
@@ -32,11 +37,10 @@ set check_plot = $curplot
 
 * PULSES
 * The time step is held at 10 ps, a twentieth of an edge; 20 ps moves the figure by 3 %. The pulses start
-* at 10 ns and the output settles within 100 ns, so the window takes 150 to 250 ns, ten pulses, and a
-* window from 1 to 1.5 us gives the same figure within 0.1 %. The run stops at 250 ns for CI: its 25000
-* steps take about 16 s of one core.
-tran 10p 250n 0 10p
-meas tran out_pp_v pp v(out) from = 150n to = 250n
+* at 10 ns, and the peak-to-peak of a single period from 45 to 55 ns, the fifth pulse, reads within 0.4 %
+* of the ten settled pulses of ripple_full.sp at all six corners. An earlier period strays by up to 0.6 %.
+tran 10p 55n 0 10p
+meas tran out_pp_v pp v(out) from = 45n to = 55n
 let gain = {$check_plot}.gain
 if gain > 0.9 and gain < 1.1
   let out_pp_mv = 1000 * out_pp_v

@@ -8,20 +8,26 @@ from laven import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "opamp"
-BENCHES = {name: (ROOT / "benches" / f"{name}.sp").read_text() for name in ("noise", "cmrr", "gm", "slew", "ripple")}
+NAMES = ("noise", "cmrr", "gm", "gm_full", "slew", "ripple", "ripple_full")
+BENCHES = {name: (ROOT / "benches" / f"{name}.sp").read_text() for name in NAMES}
 INSTANCES = {
     "noise": "Xdut inp out out vdd 0 laven_opamp\n",
     "cmrr": "Xdut inp inn out vdd 0 laven_opamp\n",
     "gm": "Xdut inp fb out vdd 0 laven_opamp\n",
+    "gm_full": "Xdut inp fb out vdd 0 laven_opamp\n",
     "slew": "Xdut inp out out vdd 0 laven_opamp\n",
     "ripple": "Xdut inp out out vdd shared laven_opamp\n",
+    "ripple_full": "Xdut inp out out vdd shared laven_opamp\n",
 }
+GM_FIGURES = {"least_mhz", "least_at_v", "most_mhz", "most_at_v", "variation_pct"}
 FIGURES = {
     "noise": {"vn_100k_nv"},
     "cmrr": {"dc_db"},
-    "gm": {"least_mhz", "least_at_v", "most_mhz", "most_at_v", "variation_pct"},
+    "gm": GM_FIGURES,
+    "gm_full": GM_FIGURES,
     "slew": {"rise_vus", "fall_vus", "rate_vus"},
     "ripple": {"out_pp_mv"},
+    "ripple_full": {"out_pp_mv"},
 }
 STAND_IN = (CASES / "stand_in.spice").read_text()
 TWO_POLE = (CASES / "two_pole.spice").read_text()
@@ -78,8 +84,9 @@ def test_stand_in_cmrr(tmp_path):
     assert 80 < found["dc_db"] < 110
 
 
-def test_stand_in_gm(tmp_path):
-    output, found = simulate(tmp_path, BENCHES["gm"])
+@pytest.mark.parametrize("bench", ["gm", "gm_full"])
+def test_stand_in_gm(tmp_path, bench):
+    output, found = simulate(tmp_path, BENCHES[bench])
     assert not spice.errors(output)
     assert 5 < found["least_mhz"] < found["most_mhz"] < 10
     assert 20 < found["variation_pct"] < 40
@@ -94,8 +101,9 @@ def test_stand_in_slew(tmp_path):
     assert found["rate_vus"] == min(found["rise_vus"], found["fall_vus"])
 
 
-def test_stand_in_ripple(tmp_path):
-    output, found = simulate(tmp_path, BENCHES["ripple"])
+@pytest.mark.parametrize("bench", ["ripple", "ripple_full"])
+def test_stand_in_ripple(tmp_path, bench):
+    output, found = simulate(tmp_path, BENCHES[bench])
     assert not spice.errors(output)
     assert 0.5 < found["out_pp_mv"] < 2
 
@@ -125,7 +133,7 @@ def test_cmrr_from_a_known_mismatch(tmp_path):
 def test_gm_step_gives_the_closed_form_crossovers(tmp_path, gm, least, most):
     # The first stage's gm follows the common mode; the loop is perturbed at inn alone, so its gain is -gm exactly.
     cells = changed(TWO_POLE, "G1 vss n1 inp inn 1m", f"B1 vss n1 I = v(inp, inn) * {gm}")
-    output, found = simulate(tmp_path, BENCHES["gm"], cells)
+    output, found = simulate(tmp_path, BENCHES["gm_full"], cells)
     assert not spice.errors(output)
     low, high = crossover_hz(least[0]), crossover_hz(most[0])
     assert found["least_mhz"] == pytest.approx(low / 1e6, rel=0.005)
@@ -133,6 +141,40 @@ def test_gm_step_gives_the_closed_form_crossovers(tmp_path, gm, least, most):
     assert found["least_at_v"] == pytest.approx(least[1], abs=1e-6)
     assert found["most_at_v"] == pytest.approx(most[1], abs=1e-6)
     assert found["variation_pct"] == pytest.approx(100 * (high - low) / low, abs=0.2)
+
+
+# The short form sees the rails and the band from VDD - 1.9 V to VDD - 0.9 V, so a step is found at the
+# band's first point and a bump just outside the band is not found at all.
+@pytest.mark.parametrize("gm, least, most, vdd", [
+    ("(1m + 0.25m * (v(inp, vss) > 1.05))", (1e-3, 0.0), (1.25e-3, 1.4), 3.3),
+    ("(1.25m - 0.25m * (v(inp, vss) > 1.05))", (1e-3, 1.4), (1.25e-3, 0.0), 3.3),
+    ("(1m + 0.25m * (v(inp, vss) > 1.45) * (v(inp, vss) < 1.85))", (1e-3, 0.0), (1.25e-3, 1.5), 3.3),
+    ("(1m + 0.25m * (v(inp, vss) > 3.25))", (1e-3, 0.0), (1.25e-3, 3.3), 3.3),
+    ("(1m + 0.25m * (v(inp, vss) > 1.35) * (v(inp, vss) < 1.45))", (1e-3, 0.0), (1.25e-3, 1.4), 3.3),
+    ("(1m + 0.25m * (v(inp, vss) > 2.35) * (v(inp, vss) < 2.45))", (1e-3, 0.0), (1.25e-3, 2.4), 3.3),
+    ("(1m + 0.25m * (v(inp, vss) > 1.05) * (v(inp, vss) < 1.15))", (1e-3, 0.0), (1.25e-3, 1.1), 3.0),
+], ids=["rising", "falling", "bump", "top_rail", "band_first", "band_last", "band_at_3v0"])
+def test_gm_short_form_gives_the_closed_form_crossovers(tmp_path, gm, least, most, vdd):
+    cells = changed(TWO_POLE, "G1 vss n1 inp inn 1m", f"B1 vss n1 I = v(inp, inn) * {gm}")
+    output, found = simulate(tmp_path, BENCHES["gm"], cells, vdd=vdd)
+    assert not spice.errors(output)
+    low, high = crossover_hz(least[0]), crossover_hz(most[0])
+    assert found["least_mhz"] == pytest.approx(low / 1e6, rel=0.005)
+    assert found["most_mhz"] == pytest.approx(high / 1e6, rel=0.005)
+    assert found["least_at_v"] == pytest.approx(least[1], abs=1e-6)
+    assert found["most_at_v"] == pytest.approx(most[1], abs=1e-6)
+    assert found["variation_pct"] == pytest.approx(100 * (high - low) / low, abs=0.2)
+
+
+@pytest.mark.parametrize("low, high", [(1.25, 1.35), (2.45, 2.55)], ids=["below_band", "above_band"])
+def test_gm_short_form_misses_a_bump_outside_its_band(tmp_path, low, high):
+    cells = changed(TWO_POLE, "G1 vss n1 inp inn 1m",
+                    f"B1 vss n1 I = v(inp, inn) * (1m + 0.25m * (v(inp, vss) > {low}) * (v(inp, vss) < {high}))")
+    output, short = simulate(tmp_path / "short", BENCHES["gm"], cells)
+    output, full = simulate(tmp_path / "full", BENCHES["gm_full"], cells)
+    assert short["variation_pct"] == pytest.approx(0, abs=0.01)
+    assert full["variation_pct"] > 10
+    assert full["most_at_v"] == pytest.approx((low + high) / 2, abs=1e-6)
 
 
 @pytest.mark.parametrize("charging, discharging", [(10e-6, 5e-6), (5e-6, 10e-6)], ids=["slower_fall", "slower_rise"])
@@ -149,9 +191,10 @@ def test_slew_limited_amplifier_gives_its_current_over_its_capacitor(tmp_path, c
     assert found["rate_vus"] == pytest.approx(2.5, rel=1e-3)
 
 
-def test_ripple_is_a_tenth_of_the_shared_ground(tmp_path):
+@pytest.mark.parametrize("bench", ["ripple", "ripple_full"])
+def test_ripple_is_a_tenth_of_the_shared_ground(tmp_path, bench):
     # The shared ground reaches 0.5 ohm x 5 mA + 1 nH x 5 mA / 0.2 ns on the rising edge, -25 mV on the falling one.
-    output, found = simulate(tmp_path, BENCHES["ripple"], case("ground_ripple"))
+    output, found = simulate(tmp_path, BENCHES[bench], case("ground_ripple"))
     assert not spice.errors(output)
     highest, lowest = 0.5 * 5e-3 + 1e-9 * 5e-3 / 0.2e-9, -1e-9 * 5e-3 / 0.2e-9
     assert found["out_pp_mv"] == pytest.approx(0.1 * 1e3 * (highest - lowest), rel=1e-3)
@@ -179,27 +222,55 @@ def test_noise_of_a_follower_with_half_gain_prints_no_figure(tmp_path):
     assert "does not follow its input" in output
 
 
-def test_gm_input_stage_that_stops_short_of_vss_prints_no_figure(tmp_path):
+@pytest.mark.parametrize("bench, last_missed, measured", [
+    ("gm_full", "0.2", "31 common modes measured, not every one"),
+    ("gm", "0", "12 of 13 common modes measured"),
+])
+def test_gm_input_stage_that_stops_short_of_vss_prints_no_figure(tmp_path, bench, last_missed, measured):
     cells = changed(TWO_POLE, "G1 vss n1 inp inn 1m", "B1 vss n1 I = v(inp, inn) * 1m * (v(inp, vss) > 0.25)")
-    output, found = simulate(tmp_path, BENCHES["gm"], cells)
-    assert not FIGURES["gm"] & set(found)
-    assert "with its inputs at 0.2 V" in output and "with its inputs at 0.3 V" not in output
-    assert "31 common modes measured, not every one" in output
+    output, found = simulate(tmp_path, BENCHES[bench], cells)
+    assert not GM_FIGURES & set(found)
+    assert f"with its inputs at {last_missed} V" in output and "with its inputs at 0.3 V" not in output
+    assert measured in output
 
 
-def test_gm_follower_off_its_level_prints_no_figure(tmp_path):
+@pytest.mark.parametrize("bench, measured", [
+    ("gm_full", "31 common modes measured, not every one"),
+    ("gm", "12 of 13 common modes measured"),
+])
+def test_gm_follower_off_its_level_prints_no_figure(tmp_path, bench, measured):
     # Below 0.25 V the first stage carries a 0.2 V offset, so out settles 0.2 V above VDD/2 with its loop intact.
     cells = changed(TWO_POLE, "G1 vss n1 inp inn 1m", "B1 vss n1 I = 1m * (v(inp, inn) + 0.2 * (v(inp, vss) < 0.25))")
-    output, found = simulate(tmp_path, BENCHES["gm"], cells)
-    assert not FIGURES["gm"] & set(found)
-    assert "31 common modes measured, not every one" in output
+    output, found = simulate(tmp_path, BENCHES[bench], cells)
+    assert not GM_FIGURES & set(found)
+    assert measured in output
 
 
-def test_gm_with_the_inputs_swapped_prints_no_figure(tmp_path):
+@pytest.mark.parametrize("bench, measured", [
+    ("gm_full", "0 common modes measured, not every one"),
+    ("gm", "0 of 13 common modes measured"),
+])
+def test_gm_with_the_inputs_swapped_prints_no_figure(tmp_path, bench, measured):
     cells = changed(TWO_POLE, "G1 vss n1 inp inn 1m", "G1 vss n1 inn inp 1m")
-    output, found = simulate(tmp_path, BENCHES["gm"], cells)
-    assert not FIGURES["gm"] & set(found)
-    assert "0 common modes measured, not every one" in output
+    output, found = simulate(tmp_path, BENCHES[bench], cells)
+    assert not GM_FIGURES & set(found)
+    assert measured in output
+
+
+@pytest.mark.parametrize("vdd, printed", [(2.0, True), (1.9, False)])
+def test_gm_short_form_needs_room_for_its_band_above_vss(tmp_path, vdd, printed):
+    output, found = simulate(tmp_path, BENCHES["gm"], TWO_POLE, vdd=vdd)
+    assert ("variation_pct" in found) == printed
+    assert ("leaves no room for the band below it" in output) != printed
+
+
+@pytest.mark.parametrize("bench", ["ripple", "ripple_full"])
+@pytest.mark.parametrize("gain, printed", [(1.09, True), (1.11, False), (0.91, True), (0.89, False)])
+def test_ripple_needs_a_gain_within_a_tenth_of_one(tmp_path, bench, gain, printed):
+    cells = changed(case("ground_ripple"), "E1 out 0 shifted inn 1meg", f"E1 out 0 shifted 0 {gain}")
+    output, found = simulate(tmp_path, BENCHES[bench], cells)
+    assert not spice.errors(output)
+    assert ("out_pp_mv" in found) == printed
 
 
 def test_slew_output_that_stops_short_of_the_upper_level_prints_no_figure(tmp_path):
