@@ -38,7 +38,7 @@ set check_plot = $curplot
 * PULSES
 * The time step is held at 10 ps, a twentieth of an edge; 20 ps moves the figure by 3 %. The pulses start
 * at 10 ns, and the peak-to-peak of a single period from 45 to 55 ns, the fifth pulse, reads within 0.4 %
-* of the ten settled pulses of ripple_full.sp at all six corners. An earlier period strays by up to 0.6 %.
+* of the ten settled pulses of ripple_full.sp at all six corners. The period before it strays by 0.6 %.
 tran 10p 55n 0 10p
 meas tran out_pp_v pp v(out) from = 45n to = 55n
 let gain = {$check_plot}.gain

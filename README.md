@@ -19,6 +19,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt
 | `make doc` | types the tables of `doc/` from the last signoff run and a fresh extraction |
 | `make crossings` | runs the grid bench and the mirror, rppd and cmim benches on the extracted cells at five crossings of the operating range, and every amplifier bench with a binding row on the schematic at 14 crossings with its device voltages, and types each table into `doc/mos_grid.md`, `doc/primitives.md` and `doc/opamp_design.md` (outside CI) |
 | `make mc SAMPLES=N` | runs every amplifier figure of a row with samples (dc.vos_mv, dc.iq_ua and cmrr.dc_db) on the schematic over N fixed-seed mismatch samples and types the spreads into `doc/opamp_design.md` (outside CI) |
+| `make fullbenches` | runs the short forms of the gm and ripple benches that CI runs beside their full forms (`gm_full`, `ripple_full`) at tt (`FULL_CORNERS` for more), on the schematic and, once the configuration names a layout, on the extracted netlist, and prints both forms' figures and the CPU time of each (outside CI) |
 | `make drawtime` | times the drawing of the 34 amplifier groups, and of the size grid against the kit's SG13_dev PCells of the same sizes, and types the medians and their ratio into `doc/opamp_design.md` (outside CI) |
 
 `signoff` is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every part of the specification that is not built or not met yet.

@@ -481,6 +481,37 @@ Inside the takeover the offset is the mix of the two pairs' offsets, weighted by
 
 The gm_variation row (stretch, at most 15 %) is met at all six corners, from 9.5 % to 13.9 % (ff_cold), in the same signoff run. At the first sizing it was 10.7 % to 15.55 %, missed at ff_cold. The gm bench reads the loop's crossover with the output held at VDD/2 while the common mode runs from VSS to VDD, so its figure follows the pairs' gm. In the first sizing's run the least crossover lay at 1.4 V and the most at 1.7 V at tt and ff_cold, both inside the takeover. With the takeover moved above 1.75 V, the extremes are set by the takeover near 2 V and by the two ends.
 
+## Short forms of the gm and ripple benches
+
+On the extracted netlist the gm and ripple benches would take most of the amplifier's simulation time, so CI runs short forms of both and the full forms run outside CI with `make fullbenches`. Both forms print the same figure names, and signoff runs only the short forms, because no row reads `gm_full` or `ripple_full`.
+
+- **ripple** runs the transient to 55 ns and takes the peak-to-peak of one logic period, 45 to 55 ns, which holds the fifth pulse. `ripple_full` runs to 250 ns and takes ten settled pulses from 150 to 250 ns. The time step stays at 10 ps in both. A copy of `ripple_full` run to 300 ns with a window for each period (not kept) put the period's peak-to-peak up to 2.7 % from the settled value at the second pulse, 1.0 % at the third and 0.6 % at the fourth, so the fifth is the first that reads within the tolerance below at every corner.
+- **gm** measures both rails and the band from VDD - 1.9 V to VDD - 0.9 V in 0.1 V steps, 13 common modes at 3.3 V against the 34 of `gm_full`. The current switch's gate is referenced to VDD, so the band follows VDD. On the schematic the least crossover lies at 1.6 to 1.8 V, just below the takeover, and the most at 2.0 to 2.1 V inside it, or at VDD (fs). Between the band and each rail the crossover runs monotonically.
+- All four decks set ngspice's KLU solver themselves. It is not set for every bench in the configuration, because ngspice 45 refuses `.noise` under KLU, and the noise bench then prints no figure. The gm and ripple figures are the same to every printed digit with KLU and without it at all six corners.
+
+We hold the short forms to these tolerances:
+
+- The ripple short form must read within 0.5 % of the full form. Doubling the time step moves the figure by 3 %, so the short window adds less than a sixth of the error that the bench's own step already carries. The row is printed only.
+- The gm short form must read the same as the full form to every printed digit. Each of its points is the same analysis as the full form's point at that common mode, so it can differ only by missing an extreme, and then it reads low, towards passing the row.
+
+| corner | gm variation_pct, short | full | ripple out_pp_mv, short | full | difference |
+|---|---|---|---|---|---|
+| tt | 12.749 | 12.749 | 1.2430 | 1.2422 | +0.06 % |
+| ss_hot | 11.67 | 11.67 | 1.4683 | 1.4628 | +0.38 % |
+| ff_cold | 13.906 | 13.906 | 1.0959 | 1.0977 | -0.16 % |
+| ff_hot | 9.4906 | 9.4906 | 1.4559 | 1.4558 | +0.01 % |
+| sf | 12.334 | 12.334 | 1.2290 | 1.2282 | +0.07 % |
+| fs | 13.852 | 13.852 | 1.2591 | 1.2583 | +0.06 % |
+
+The figures come from `make fullbenches FULL_CORNERS=tt,ss_hot,ff_cold,ff_hot,sf,fs` on the schematic at commit a75ffe8 (signoff 1.6c). The short forms also locate the same least and most common modes as the full form at every corner. CPU times are the user and system time of each ngspice run, re-run on one thread from its run folder, summed over the six corners. They vary by about 20 % with the load of the machine.
+
+| bench | short form | full form | ratio |
+|---|---|---|---|
+| gm | 24.9 s | 55.9 s | 2.2 |
+| ripple | 22.5 s | 91.0 s | 4.0 |
+
+In the whole `signoff run signoff/laven_opamp.toml` on the schematic, measured the same way at 9aa548e and at a75ffe8, gm fell from 58.2 to 20.1 s and ripple from 94.9 to 19.6 s, and the amplifier's simulations from 247.9 to 128.2 s, with the same verdict. KLU makes no difference to the time on the schematic. Once the configuration names the layout, `make fullbenches` runs both forms on the extracted netlist too, and the tolerances above are checked again there before the short forms are trusted.
+
 ## The output_pmos_long fault
 
 output_pmos_long doubles the length of the output PMOS MOP in a copy. signoff cannot catch it yet, because spec:swing_high waits for the layout, and the fault stays in `signoff/pending`. On the schematic the fault makes both gaps smaller, not larger. `signoff sim signoff/laven_opamp.toml swing --schematic` on the patched copy gives a largest high gap of 0.127 V (ff_hot) and a largest low gap of 0.143 V (ss_hot), against 0.154 V and 0.170 V for the design. The class-AB stacks set the gate voltage of MOP from the drop of its replica MQP1, which the patch leaves alone, so the longer MOP idles at less current. The mid-supply open-loop gain falls with it, 35 629 against 52 734 at tt. The gap is taken where the gain is 6 dB below that mid-supply value, so both gaps move outward. The design rows of the review's case T3 come with the first extracted run. On this evidence they must catch a change in the gap in either direction, or be taken on the mid-supply gain.
