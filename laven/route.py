@@ -246,9 +246,10 @@ def access(obstacles, pin_box, pin_layer, top, columns, pitch, rows_origin, towa
     side = tech.rule_nm("V1.c") if low == 0 else tech.rule_nm("Vn.c")
     allowed = kdb.Region()
     for dx, dy in ((half + below, half + side), (half + side, half + below)):
-        shrunk = kdb.Box(pin_box.left + dx, pin_box.bottom + dy, pin_box.right - dx, pin_box.top - dy)
-        if shrunk.left <= shrunk.right and shrunk.bottom <= shrunk.top:
-            allowed.insert(shrunk.enlarged(0, 0) if shrunk.area() else shrunk.enlarged(1, 1))
+        # kdb.Box orders its corners, so a pin too small for the cut is caught before the box is made
+        left, bottom, right, top_edge = pin_box.left + dx, pin_box.bottom + dy, pin_box.right - dx, pin_box.top - dy
+        if left <= right and bottom <= top_edge:
+            allowed.insert(kdb.Box(left, bottom, max(right, left + 1), max(top_edge, bottom + 1)))
     allowed.merge()
     for level in range(low + 1, high + 1):
         layer = METALS[level]

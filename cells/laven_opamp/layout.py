@@ -204,11 +204,25 @@ class Router:
     def add(self, net, layer, column, row):
         self.nodes.setdefault(net, []).append((layer, column, row))
 
+    @staticmethod
+    def landing(x, y, column_x, row_y):
+        half = route.PAD // 2
+        return kdb.Box(min(x, column_x) - half, min(y, row_y) - half, max(x, column_x) + half, max(y, row_y) + half)
+
+    def lands(self, net, x, y, column_x, row_y):
+        """Whether the Metal4 landing keeps its space from every pad drawn so far, on a node free for `net`."""
+        grid = self.grid
+        column, row = grid.node(column_x, row_y)
+        if grid.owner(0, column, row) not in (route.FREE, grid.net_number(net)):
+            return False
+        space = route.least_space("Metal4")
+        near = self.drawn["Metal4"] & route.region_of([self.landing(x, y, column_x, row_y).enlarged(space - 1, space - 1)])
+        return near.is_empty()
+
     def pad(self, net, x, y, column_x, row_y):
         """The Metal4 landing of a stack at (x, y), carried to the grid node at (column_x, row_y)."""
-        half = route.PAD // 2
-        landing = route.box(self.top, "Metal4", min(x, column_x) - half, min(y, row_y) - half,
-                            max(x, column_x) + half, max(y, row_y) + half)
+        drawn = self.landing(x, y, column_x, row_y)
+        landing = route.box(self.top, "Metal4", drawn.left, drawn.bottom, drawn.right, drawn.top)
         self.drawn["Metal4"].insert(landing)
         self.grid.claim("Metal4", landing, net)
         column, row = self.grid.node(column_x, row_y)
@@ -225,8 +239,7 @@ class Router:
             columns = self.columns_of(piece.enlarged(PITCH // 2, 0))
             for x, y, column_x, row_y in route.access(obstacles, piece, piece_metal, "Metal4", columns, PITCH,
                                                       grid.origin[1], toward):
-                column, row = grid.node(column_x, row_y)
-                if grid.owner(0, column, row) != route.FREE:
+                if not self.lands(net, x, y, column_x, row_y):
                     continue
                 cuts = route.via_stack(self.top, x, y, piece_metal, "Metal4")
                 for level in range(route.metal_level(piece_metal) + 1, 3):
@@ -242,8 +255,7 @@ class Router:
                 continue
             for x, y, column_x, row_y in route.access(obstacles, escape, piece_metal, "Metal4",
                                                       self.columns_of(escape.enlarged(PITCH // 2, 0)), PITCH, grid.origin[1], toward):
-                column, row = grid.node(column_x, row_y)
-                if grid.owner(0, column, row) != route.FREE:
+                if not self.lands(net, x, y, column_x, row_y):
                     continue
                 route.box(self.top, piece_metal, escape.left, escape.bottom, escape.right, escape.top)
                 self.drawn[piece_metal].insert(escape)
