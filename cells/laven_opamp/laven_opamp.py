@@ -154,6 +154,20 @@ class Placer:
             shift = kdb.Trans(nm(x) - box.left, nm(y) - box.bottom)
             self.top.insert(kdb.CellInstArray(cell.cell_index(), shift))
             self.placed[name] = (cell, record, shift)
+        self.check_gaps()
+
+    def check_gaps(self):
+        """Every two groups keep NW.b1 between their boxes, so that no two n-wells come closer."""
+        gap = tech.rule_nm("NW.b1")
+        boxes = sorted(((cell.bbox().transformed(shift), name) for name, (cell, _, shift) in self.placed.items()),
+                       key=lambda item: item[0].left)
+        for index, (first, first_name) in enumerate(boxes):
+            for second, second_name in boxes[index + 1:]:
+                if second.left >= first.right + gap:
+                    break
+                if first.enlarged(gap - 1, gap - 1).overlaps(second):
+                    raise LayoutError(f"groups {first_name} and {second_name} are closer than NW.b1 "
+                                      f"({gap / 1000:g} um)")
 
     def terminals(self):
         """(net, group, pin, metal, box in the top cell) of every group pin that PINS names."""
@@ -404,7 +418,7 @@ class Record:
 
 
 def config(layout_path="build/layout/laven_opamp.gds"):
-    return ("# Typed by cells/laven_opamp/layout.py for signoff extract and signoff run --only drc,lvs\n"
+    return ("# Typed by cells/laven_opamp/laven_opamp.py for signoff extract and signoff run --only drc,lvs\n"
             'kind = "analog"\nkit = "ihp-sg13g2"\n\n[library]\n'
             f'cells = ["{CELL}"]\n'
             f'layout = "{layout_path}"\n'
