@@ -281,6 +281,17 @@ class Router:
                 return cuts
         raise LayoutError(f"no via stack fits on pin {pin} of {name} (net {net})")
 
+    def neighbours(self, name, metal, area):
+        """Whether a shape of `metal` in another group meets `area`."""
+        layer = shapes.layer_index(self.top.layout(), metal)
+        for other, (cell, _, shift) in self.placer.placed.items():
+            if other == name or not cell.bbox().transformed(shift).overlaps(area):
+                continue
+            inside = area.transformed(shift.inverted())
+            if not cell.begin_shapes_rec_touching(layer, inside).at_end():
+                return True
+        return False
+
     def columns_of(self, box):
         grid = self.grid
         first = max(0, -(-(box.left - grid.origin[0]) // PITCH))
@@ -302,8 +313,9 @@ class Router:
                 reach = kdb.Box(end, piece.bottom, piece.left, piece.top)
             else:
                 reach = kdb.Box(piece.right, piece.bottom, end, piece.top)
-            clear = others & route.region_of([reach.enlarged(space - 1, space - 1)])
-            if clear.is_empty():
+            halo = reach.enlarged(space - 1, space - 1)
+            clear = others & route.region_of([halo])
+            if clear.is_empty() and not self.neighbours(name, metal, halo):
                 return reach
         return None
 
