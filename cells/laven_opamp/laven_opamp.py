@@ -329,14 +329,17 @@ class Router:
         x = grid.origin[0] + column * PITCH
         low = box.bottom + above + half
         high = box.top - above - half
-        plate_top = box.bottom
-        least_row = plate_top + route.least_space("Metal5") + WIDTH // 2 + 10
+        pad_half = half + below
+        layers, _ = self.group_obstacles(name)
+        plate_top = layers["Metal5"].bbox().top
+        least_row = plate_top + route.least_space("Metal5") + max(pad_half, WIDTH // 2)
         row = -(-(least_row - grid.origin[1]) // PITCH)
         row_y = grid.origin[1] + row * PITCH
         y = min(max(row_y, low), high)
         y -= y % tech.grid_nm()
+        if y - pad_half < least_row - pad_half or y > high or y < low:
+            raise LayoutError(f"no TopVia1 of {name} fits between its bus and its bottom plates")
         route.via(self.top, "Metal5", "TopMetal1", x, y)
-        pad_half = half + below
         landing = route.box(self.top, "Metal5", x - pad_half, min(y, row_y) - pad_half, x + pad_half,
                             max(y, row_y) + pad_half)
         self.grid.claim("Metal5", landing, net)
