@@ -11,7 +11,7 @@ from laven.build import ROOT, load_script, new_layout
 CELL = "laven_opamp"
 PITCH = 600  # nm, routing grid on Metal4 and Metal5
 WIDTH = 300  # nm, routed wires
-MARGIN = 3000  # nm, routing grid past the groups on every side
+MARGIN = 1200  # nm, routing grid past the groups on every side
 HEADER_REACH = 1200  # nm, a capacitor's bottom-plate header carried past its ring
 ESCAPE = 1500  # nm, a pin carried past its group's side where no stack fits inside
 
