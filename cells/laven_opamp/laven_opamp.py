@@ -2,6 +2,7 @@
 
 import sys
 import time
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
@@ -243,43 +244,44 @@ class Router:
         self.add(net, "Metal4", column, row)
 
     def stack(self, net, name, pin, metal, box, toward):
-        grid = self.grid
+        """A via stack up to a Metal4 landing, from the pin or from a shape joined to it inside its group.
+
+        Where no stack fits inside the group, a Metal1 or Metal2 piece of the pin is carried past the
+        group's side and the stack stands there.
+        """
         layers, raw = self.group_obstacles(name)
         obstacles = {layer: region + self.drawn[layer] for layer, region in layers.items()}
         pieces = route.joined(raw, metal, box)
         candidates = [(piece_metal, piece) for piece_metal in reversed(route.METALS[:3])
                       for piece in pieces.get(piece_metal, [])]
         for piece_metal, piece in candidates:
-            columns = self.columns_of(piece.enlarged(PITCH // 2, 0))
-            for x, y, column_x, row_y in route.access(obstacles, piece, piece_metal, "Metal4", columns, PITCH,
-                                                      grid.origin[1], toward):
-                if not self.lands(net, x, y, column_x, row_y):
-                    continue
-                cuts = route.via_stack(self.top, x, y, piece_metal, "Metal4")
-                for level in range(route.metal_level(piece_metal) + 1, 3):
-                    half = route.PAD // 2
-                    self.drawn[route.METALS[level]].insert(kdb.Box(x - half, y - half, x + half, y + half))
-                self.pad(net, x, y, column_x, row_y)
-                return cuts
+            if self.land(net, obstacles, piece_metal, piece, toward):
+                return
         for piece_metal, piece in candidates:
             if piece_metal == "Metal3":
                 continue
-            escape = self.escape(name, piece_metal, piece, pieces, toward)
-            if escape is None:
-                continue
-            for x, y, column_x, row_y in route.access(obstacles, escape, piece_metal, "Metal4",
-                                                      self.columns_of(escape.enlarged(PITCH // 2, 0)), PITCH, grid.origin[1], toward):
-                if not self.lands(net, x, y, column_x, row_y):
-                    continue
-                route.box(self.top, piece_metal, escape.left, escape.bottom, escape.right, escape.top)
-                self.drawn[piece_metal].insert(escape)
-                cuts = route.via_stack(self.top, x, y, piece_metal, "Metal4")
-                for level in range(route.metal_level(piece_metal) + 1, 3):
-                    half = route.PAD // 2
-                    self.drawn[route.METALS[level]].insert(kdb.Box(x - half, y - half, x + half, y + half))
-                self.pad(net, x, y, column_x, row_y)
-                return cuts
+            carried = self.escape(name, piece_metal, piece, pieces, toward)
+            if carried is not None and self.land(net, obstacles, piece_metal, carried, toward, carried=True):
+                return
         raise LayoutError(f"no via stack fits on pin {pin} of {name} (net {net})")
+
+    def land(self, net, obstacles, metal, piece, toward, carried=False):
+        """The stack on `piece` at the best place whose landing fits; False where none does."""
+        columns = self.columns_of(piece.enlarged(PITCH // 2, 0))
+        for x, y, column_x, row_y in route.access(obstacles, piece, metal, "Metal4", columns, PITCH,
+                                                  self.grid.origin[1], toward):
+            if not self.lands(net, x, y, column_x, row_y):
+                continue
+            if carried:
+                route.box(self.top, metal, piece.left, piece.bottom, piece.right, piece.top)
+                self.drawn[metal].insert(piece)
+            route.via_stack(self.top, x, y, metal, "Metal4")
+            half = route.PAD // 2
+            for level in range(route.metal_level(metal) + 1, 3):
+                self.drawn[route.METALS[level]].insert(kdb.Box(x - half, y - half, x + half, y + half))
+            self.pad(net, x, y, column_x, row_y)
+            return True
+        return False
 
     def neighbours(self, name, metal, area):
         """Whether a shape of `metal` in another group meets `area`."""
@@ -407,6 +409,18 @@ class Router:
         return wires
 
 
+@dataclass
+class Record:
+    name: str
+    groups: list  # names of the placed groups
+    wires: dict  # net to its routed Metal4 and Metal5 boxes
+    box_um: tuple  # width and height of the block
+
+    @property
+    def area_um2(self):
+        return self.box_um[0] * self.box_um[1]
+
+
 def draw(layout):
     """The whole amplifier in a new top cell of `layout`; returns (cell, record)."""
     placer = Placer(layout)
@@ -415,21 +429,8 @@ def draw(layout):
     router.block_capacitors()
     terminals = placer.terminals()
     wires = router.connect(terminals)
-    record = {"name": CELL, "groups": sorted(placer.placed), "wires": wires,
-              "box_um": (placer.top.bbox().width() / 1000, placer.top.bbox().height() / 1000)}
-    return placer.top, Record(**record)
-
-
-class Record:
-    def __init__(self, name, groups, wires, box_um):
-        self.name = name
-        self.groups = groups
-        self.wires = wires
-        self.box_um = box_um
-
-    @property
-    def area_um2(self):
-        return self.box_um[0] * self.box_um[1]
+    box = placer.top.dbbox()
+    return placer.top, Record(CELL, sorted(placer.placed), wires, (box.width(), box.height()))
 
 
 def config(layout_path="build/layout/laven_opamp.gds"):
