@@ -471,6 +471,37 @@ class Grid:
                     heapq.heappush(queue, (total + estimate(following), total, following))
         return None
 
+    def second_vias(self, net, paths):
+        """A second via beside each via of `net`'s paths where a neighbouring node is free on both layers.
+
+        The neighbour is joined on both layers by a one-step jog, so the two cuts share the current.
+        Returns (node, neighbour) pairs as (column, row); draw them with draw_second_vias().
+        """
+        number = self.net_number(net)
+        found = []
+        for steps in paths:
+            for before, after in zip(steps, steps[1:]):
+                if before[1:] != after[1:]:
+                    continue
+                column, row = before[1:]
+                for step_column, step_row in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                    beside = (column + step_column, row + step_row)
+                    if not (0 <= beside[0] < self.columns and 0 <= beside[1] < self.rows):
+                        continue
+                    if all(self.owner(level, *beside) in (FREE, number) for level in range(len(self.layers))):
+                        for level in range(len(self.layers)):
+                            self.set_owner(level, *beside, number)
+                        found.append(((column, row), beside))
+                        break
+        return found
+
+    def draw_second_vias(self, cell, pairs):
+        for node, beside in pairs:
+            points = [self.point(*node), self.point(*beside)]
+            for layer in self.layers:
+                path(cell, layer, points, self.width)
+            via(cell, self.layers[0], self.layers[1], *points[1])
+
     def draw(self, cell, paths):
         """Each path as runs of wire on its layers and a via wherever it changes layer; returns the wire boxes."""
         drawn = []

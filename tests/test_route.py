@@ -176,3 +176,27 @@ def test_grid_terminal_of_another_net_fails():
     grid.route("a", [("Metal4", 0, 2), ("Metal4", 5, 2)])
     with pytest.raises(route.RouteError, match="is taken"):
         grid.route("b", [("Metal4", 3, 2), ("Metal4", 3, 8)])
+
+
+def test_second_vias_stand_beside_free_vias_only(cell):
+    grid = route.Grid((0, 0), 10, 10, 600, 300)
+    found = grid.route("a", [("Metal4", 0, 2), ("Metal5", 5, 8)])
+    vias = [before for steps in found for before, after in zip(steps, steps[1:]) if before[1:] == after[1:]]
+    assert len(vias) == 1
+    pairs = grid.second_vias("a", found)
+    assert len(pairs) == 1
+    node, beside = pairs[0]
+    assert abs(node[0] - beside[0]) + abs(node[1] - beside[1]) == 1
+    grid.draw(cell, found)
+    grid.draw_second_vias(cell, pairs)
+    assert len(boxes(cell, "Via4")) == 2
+
+    walled = route.Grid((0, 0), 10, 10, 600, 300)
+    found = walled.route("a", [("Metal4", 0, 2), ("Metal5", 5, 8)])
+    (column, row), = [before[1:] for steps in found for before, after in zip(steps, steps[1:])
+                      if before[1:] == after[1:]]
+    for step_column, step_row in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        x, y = walled.point(column + step_column, row + step_row)
+        if walled.owner(0, column + step_column, row + step_row) == route.FREE:
+            walled.block("Metal5", kdb.Box(x - 10, y - 10, x + 10, y + 10))
+    assert walled.second_vias("a", found) == []

@@ -402,10 +402,15 @@ class Router:
         order = [net for net in FIRST if net in self.nodes]
         order += sorted(net for net in self.nodes if net not in FIRST and net not in SUPPLIES)
         order += [net for net in SUPPLIES if net in self.nodes]
-        wires = {}
+        wires, routed = {}, {}
         for net in order:
-            paths = self.grid.route(net, self.nodes[net])
-            wires[net] = self.grid.draw(self.top, paths)
+            routed[net] = self.grid.route(net, self.nodes[net])
+            wires[net] = self.grid.draw(self.top, routed[net])
+
+        # The supplies and out carry up to about 0.5 mA, more than one Via4 is rated for, so each of their
+        # vias gets a second one wherever a neighbouring node is left free.
+        for net in SUPPLIES + ("out",):
+            self.grid.draw_second_vias(self.top, self.grid.second_vias(net, routed[net]))
         return wires
 
 
