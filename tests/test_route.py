@@ -197,6 +197,7 @@ def test_second_vias_stand_beside_free_vias_only(cell):
                       if before[1:] == after[1:]]
     for step_column, step_row in ((1, 0), (-1, 0), (0, 1), (0, -1)):
         x, y = walled.point(column + step_column, row + step_row)
-        if walled.owner(1, column + step_column, row + step_row) == route.FREE:
-            walled.block("Metal5", kdb.Box(x - 10, y - 10, x + 10, y + 10))
+        for level, layer in enumerate(walled.layers):
+            if walled.owner(level, column + step_column, row + step_row) == route.FREE:
+                walled.block(layer, kdb.Box(x - 10, y - 10, x + 10, y + 10))
     assert walled.second_vias("a", found) == []
