@@ -33,13 +33,15 @@ let closed = deriv(v(out))
 * A dead or absent amplifier also passes VDD/2 on the output, so the figures count only where the
 * closed-loop gain at VDD/2 lies within 10 % of -1. The gap is the first 6 dB point going outward, and a
 * side whose gain never falls 6 dB has no crossing and prints nothing.
+* The gap is taken where the gain falls through the floor. On the extracted netlist the derivative at the
+* first point of a sweep once read below the floor, and a crossing of either sense put the gap at VDD/2.
 let closed_mid = 0
 meas dc closed_mid find closed when v(out) = $&half cross = 1
 if closed_mid < -0.9 and closed_mid > -1.1
   meas dc gain_mid find gain when v(out) = $&half cross = 1
   let floor = gain_mid * 10^(-6 / 20)
   let out_high = -1
-  meas dc out_high find v(out) when gain = $&floor cross = 1
+  meas dc out_high find v(out) when gain = $&floor fall = 1
   if out_high >= 0
     let high_gap_v = top - out_high
     echo "high_gap_v = $&high_gap_v"
@@ -64,7 +66,7 @@ if closed_mid_low < -0.9 and closed_mid_low > -1.1
   meas dc gain_mid_low find gain when v(out) = $&half cross = 1
   let floor = gain_mid_low * 10^(-6 / 20)
   let out_low = -1
-  meas dc out_low find v(out) when gain = $&floor cross = 1
+  meas dc out_low find v(out) when gain = $&floor fall = 1
   if out_low >= 0
     let low_gap_v = out_low
     echo "low_gap_v = $&low_gap_v"
