@@ -100,6 +100,7 @@ doc: $(PYTHON)
 	$(PYTHON) doc/mos_peer.py
 	$(PYTHON) doc/primitives.py
 	$(PYTHON) doc/opamp_design.py
+	$(PYTHON) doc/layout_picture.py build/gds/laven_opamp.gds doc/pictures/laven_opamp.png
 	xschem -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --svg \
 	  --plotfile doc/laven_opamp.svg cells/laven_opamp/laven_opamp.sch > /dev/null
 

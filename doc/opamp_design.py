@@ -103,13 +103,23 @@ def read_report(run):
     return runfolder.read_report(run, COMMAND)
 
 
+class Values(dict):
+    """(row, where) to value, from one netlist: "schematic", or "layout" for the extracted layout."""
+
+    netlist = "schematic"
+
+
 def read_values(run, specs):
-    """Every schematic row of spec/values.csv as (row, where) to value, each checked against its limits row."""
+    """Every row of spec/values.csv as (row, where) to value, each checked against its limits row.
+
+    A run on the layout gives the extracted figures, and a run without one the schematic's.
+    """
     path = run / "spec" / "values.csv"
     if not path.is_file():
         raise RunError(f"{path} is missing")
     by_name = {spec["name"]: spec for spec in specs}
-    table = {}
+    tables = {"schematic": Values(), "layout": Values()}
+    tables["layout"].netlist = "layout"
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
@@ -130,14 +140,16 @@ def read_values(run, specs):
             if line["unit"] != unit:
                 raise RunError(f"{path}: row {line['row']} at {line['where']} is in {line['unit']!r}, "
                                f"its limits in {unit!r}")
-            if line["netlist"] == "schematic":
-                table[(line["row"], line["where"])] = value
-    return table
+            if line["netlist"] not in tables:
+                raise RunError(f"{path}: line {number} is on the netlist {line['netlist']!r}, not schematic or layout")
+            tables[line["netlist"]][(line["row"], line["where"])] = value
+    return tables["layout"] or tables["schematic"]
 
 
 def simulated(values, row, where=TYPICAL, run=RUN):
     if (row, where) not in values:
-        raise RunError(f"{run / 'spec' / 'values.csv'}: no row {row} at {where} on the schematic")
+        netlist = "extracted layout" if getattr(values, "netlist", "") == "layout" else "schematic"
+        raise RunError(f"{run / 'spec' / 'values.csv'}: no row {row} at {where} on the {netlist}")
     return values[(row, where)]
 
 
@@ -555,8 +567,9 @@ def rows_table(specs, values, corner_names, report, made):
         name = f"{spec['name']} (stretch)" if spec.get("stretch") else spec["name"]
         lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells[corner] for corner in corner_names)
                      + " |")
+    netlist = "extracted layout" if getattr(values, "netlist", "") == "layout" else "schematic"
     lines += ["", f"From `{COMMAND}` (signoff {report['version']}, verdict {report['verdict']}) of {made}, on the "
-                  f"schematic, typed by doc/opamp_design.py."]
+                  f"{netlist}, typed by doc/opamp_design.py."]
     return "\n".join(lines)
 
 

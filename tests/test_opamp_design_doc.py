@@ -374,3 +374,31 @@ def test_main_fills_a_scratch_copy(tmp_path, monkeypatch, rows, netlist, capsys)
     assert DOC.main([str(target)]) == 1
     assert "absent.spice is missing; run `make build` first" in capsys.readouterr().err
     assert target.read_text() == text
+
+
+def test_rows_table_of_a_layout_run(tmp_path):
+    run = copy(tmp_path)
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace(",schematic\n", ",layout\n"))
+    corners, limit_rows = DOC.specification()
+    report, made = DOC.read_report(run)
+    values = DOC.read_values(run, limit_rows)
+    assert values.netlist == "layout" and values[("dc_gain", "tt")] == pytest.approx(103.856)
+    text = DOC.rows_table(limit_rows, values, [corner["name"] for corner in corners], report, made)
+    assert "| dc_gain | at least 80 dB | 103.9 |" in text
+    assert f"of {made}, on the extracted layout, typed by doc/opamp_design.py." in text
+
+
+def test_layout_figures_come_before_schematic_ones(tmp_path):
+    run = copy(tmp_path)
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text() + "dc_gain,tt,90.5,dB,layout\n")
+    values = DOC.read_values(run, specs())
+    assert values.netlist == "layout" and values == {("dc_gain", "tt"): 90.5}
+
+
+def test_values_on_an_unknown_netlist_fail(tmp_path):
+    run = copy(tmp_path)
+    edit(run / "spec" / "values.csv", "dc_gain,tt,103.856,dB,schematic", "dc_gain,tt,103.856,dB,joined")
+    with pytest.raises(DOC.RunError, match="netlist 'joined'"):
+        DOC.read_values(run, specs())
