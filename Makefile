@@ -31,7 +31,8 @@ build: $(PYTHON)
 test: build
 	signoff extract signoff/laven_mos.toml --out build/extract/laven_mos > build/extract.txt
 	signoff extract signoff/laven_cells.toml --out build/extract/laven_cells >> build/extract.txt
-	signoff extract signoff/laven_opamp.toml --out build/extract/laven_opamp >> build/extract.txt
+	$(PYTHON) cells/laven_opamp/laven_opamp.py
+	signoff extract build/layout/laven_opamp.toml --out build/extract/laven_opamp --to build/extracted >> build/extract.txt
 	rm -rf build/groups
 	$(PYTHON) cells/laven_opamp/groups.py --out build/groups
 	signoff extract build/groups/groups.toml --out build/extract/groups --to build/groups/extracted >> build/extract.txt

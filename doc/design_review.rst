@@ -392,8 +392,10 @@ until its part is built.
        headroom_high and headroom_low sit at 1.2 times the worst extracted
        figure. output_pmos_long names spec:headroom_high, and a second
        entry with the same patch names spec:phase_margin.
-     - Not built. The headroom rows come with the first extracted run, so
-       ``laven_opamp:faults:output_pmos_long`` stays in
+     - Not built. The first extracted run (``signoff run
+       signoff/laven_opamp.toml`` on the layout, .ci/run at 4c8dcf8) met
+       every row, and the headroom bench and its rows come with the next
+       issue, so ``laven_opamp:faults:output_pmos_long`` stays in
        ``signoff/pending``. On the schematic the fault makes both gaps
        smaller (high 0.127 V against 0.154 V at tt), as the case says.
    * - T8
@@ -453,8 +455,15 @@ until its part is built.
        forms of the ripple and gm benches with the full forms outside CI,
        and the first extracted run measures every bench's CPU time and
        restates the CI table.
-     - Not built. The short forms come before the layout is named in the
-       configuration, and the extracted runs with the layout.
+     - The short forms run in CI (``benches/gm.sp``, ``benches/ripple.sp``)
+       and the full forms in ``make fullbenches``; the design note gives
+       both at the six corners on the schematic (gm identical, ripple
+       within 0.38 %). The first ``signoff run signoff/laven_opamp.toml``
+       on the extracted layout (.ci/run on a clean clone of 4c8dcf8)
+       ran the spec in CPU_SPEC and the whole run in CPU_RUN; the
+       headroom deck comes with the next issue, and the per-bench CPU
+       times on the extracted netlist are not yet measured (signoff
+       writes no per-bench time).
    * - U2
      - serious
      - The reference buffer with tripled Miller capacitors and 1 mA of DC

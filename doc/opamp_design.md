@@ -147,6 +147,61 @@ Drawn by cells/laven_opamp/groups.py from the sizing table, each group alone wit
 
 <!-- end of groups -->
 
+## Layout
+
+![laven_opamp layout](pictures/laven_opamp.png)
+
+The top cell is drawn by `cells/laven_opamp/laven_opamp.py` in `make build`. It places each of the 34 groups as a sub-cell drawn by its generator at the sizing table's sizes (the table above), and routes every net on a grid of Metal4 (along x) and Metal5 (along y) at 0.6 um pitch with 0.3 um wires, drawn by the generic helpers of `laven/route.py`. The groups already use Metal1 to Metal3 for their own tracks, so the routing runs over them. Every via of vdd, vss and out has a second cut beside it where there is room. The picture is drawn from the GDS by `doc/layout_picture.py` in `make doc`.
+
+| region | groups |
+|---|---|
+| PMOS, top row | pair_mp12, mirror_mb3 |
+| PMOS, second row | mirror_ma3, mirror_mpx, mos_msw, matched_mp56, matched_mabp with MQP2 beside it, mos_mvs1, mos_mcp, mos_mbk |
+| NMOS, middle | cascode_mn36, pair_mn12, matched_mabn with MQN2 beside it |
+| bias, left and bottom | rppd_rs, rppd_rb, rppd_ra, then a row of mirror_ma1 with MA2 beside it, mirror_mnm1, mirror_mbn, MB1, MB2, MCN, MS1, MS2; MS3 along the bottom edge |
+| right edge | MQP1 and MOP at the top, CMN and CMP below them, MQN1 and MON beside CMP |
+
+The pins are Metal4 pads on the block's edge: inp and inn on the left, out on the right, vdd at the top and vss at the bottom. Each replica sits beside the device it biases in the same orientation, and each input pair keeps its own ring. The block is 252.4 by 151.6 um, 38,264 um2, against the area row's 40,000 um2 (stretch). The groups alone take 25,128 um2. The top cell draws in 1.9 to 3.4 s, against a goal of 10 s, and a whole `make build` takes about 5 s.
+
+The wiring capacitance of the nets the rows feel, with coupling, from `signoff extract` with "rc" of the top cell and of each group alone (at 9b681f3, the layout's last commit before it was named in the configuration):
+
+| net | whole block (fF) | groups alone (fF) | routing (fF) |
+|---|---|---|---|
+| a2 | 386.3 | 332.7 | 53.6 |
+| b2 | 276.8 | 203.8 | 73.0 |
+| gp | 166.7 | 136.1 | 30.6 |
+| gn | 114.5 | 79.2 | 35.3 |
+| lt | 86.7 | 59.8 | 26.8 |
+| inp | 231.0 | 200.8 | 30.1 |
+| inn | 232.2 | 203.9 | 28.4 |
+| out | 143.8 | 112.4 | 31.3 |
+
+gn and lt stay under 200 fF with the groups' own tracks counted. The routing adds 353 fF to the eleven nets of the wiring budget together (a1, a2, b1, b2, gp, gn, lt, lb, tailp, tailn and out), under its 1 pF. With the groups' own Metal3 tracks counted they carry 1,665 fF, most of it inside mirror_mb3 and cascode_mn36. The budget was set by adding capacitance on the schematic, and the extracted rows below are what holds the design.
+
+### Rows after extraction
+
+Every row of the specification is met on the extracted layout at all six corners. Each cell gives the extracted figure, with the schematic's in brackets. The extracted figures come from the first `signoff run signoff/laven_opamp.toml` on the layout (signoff 1.6c, .ci/run on a clean clone of 4c8dcf8, 2026-12-24), and the schematic's from the schematic run of the same day typed in the section Rows at every corner at 9aa548e.
+
+| row | tt | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|
+| dc_gain | 94.66 (95.85) | 90.54 (91.53) | 96.52 (97.84) | 88.61 (89.7) | 95.38 (96.58) | 93.88 (95.06) |
+| unity_gain_bandwidth | 7.483 (7.528) | 5.78 (5.811) | 10.26 (10.25) | 8.721 (8.672) | 7.616 (7.66) | 7.347 (7.393) |
+| phase_margin | 68.25 (68.93) | 68.27 (69.08) | 63.56 (64.36) | 58.08 (59.71) | 68.27 (68.95) | 68.2 (68.88) |
+| psrr_vdd | 56.3 (56.35) | 54.11 (54.41) | 59.07 (58.97) | 57.73 (58.01) | 56.56 (56.48) | 56.04 (56.21) |
+| swing_low | 0.179 (0.1649) | 0.1896 (0.1747) | 0.1637 (0.1495) | 0.1873 (0.1711) | 0.1815 (0.1674) | 0.1763 (0.1621) |
+| swing_high | 0.1464 (0.1241) | 0.1585 (0.1368) | 0.1358 (0.1134) | 0.1772 (0.1545) | 0.1477 (0.1252) | 0.1451 (0.1228) |
+| quiescent_current | 172.8 (178.9) | 159.3 (163.9) | 177.3 (183.6) | 177.4 (183.2) | 177.8 (184.1) | 167.7 (173.5) |
+| input_noise | 25.4 (25.45) | 29.93 (29.94) | 20.16 (20.22) | 24.58 (24.56) | 25.27 (25.32) | 25.52 (25.57) |
+| startup | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| gm_variation | 13.59 (12.75) | 12.55 (11.67) | 15.31 (13.91) | 12.27 (9.491) | 13.29 (12.33) | 14.85 (13.85) |
+| slew_rate | 3.654 (3.813) | 3.855 (4.011) | 3.922 (4.092) | 6.038 (6.286) | 3.691 (3.85) | 3.62 (3.779) |
+| psrr_vss | 38.7 (38.75) | 36.51 (36.56) | 41.45 (41.51) | 40.5 (40.57) | 38.84 (38.9) | 38.55 (38.6) |
+| logic_ripple | 2.559 (1.242) | 2.714 (1.463) | 2.442 (1.098) | 2.655 (1.456) | 2.554 (1.228) | 2.564 (1.258) |
+
+Over 30 mismatch samples at tt the extracted quiescent current is at most 190.0 uA (schematic 199.8), the offset sigma 1.28 mV (0.84) and the least CMRR 67.5 dB (63.3), both in sample 29. The stretch rows cmrr and gm_variation (15.31 % at ff_cold against at most 15 %) are missed and listed in `signoff/pending`. The area row is met at 38,264 um2.
+
+The extraction costs 1.0 to 1.3 dB of DC gain and 0.7 to 1.6 deg of phase margin, and adds 14 to 16 mV to the low swing gap and 22 to 23 mV to the high one (ff_hot high gap 0.177 V against 0.2 V, the least margin of any binding row). The logic ripple at the output doubles, 2.56 against 1.24 mV at tt, as the groups joined without routing did in the plan's CI study (section Verification flow), because the extraction adds the substrate and tie resistances that carry the shared ground's bounce.
+
 ## Balance of matched devices
 
 Matched devices must see the same surroundings, not only share a centroid. The centroid check therefore also compares two balanced devices on their extracted diffusion and on their fingers at the row ends. The rule covers A and B of every pair and matched pair (MP1/MP2, MN1/MN2, MP5/MP6, MABP/MFP and MABN/MFN) and the equal halves of the summing circuit (MN3/MN4, MN5/MN6 and MP3/MP4). A cell's record lists its balanced devices in the property `balanced`, and `python -m laven.checks` runs the check on every cell whose record has one. A single cell is checked by `python -m laven.checks.centroid GDS NETLIST --balanced INP:DA,INN:DB`.
