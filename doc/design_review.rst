@@ -393,8 +393,8 @@ until its part is built.
        figure. output_pmos_long names spec:headroom_high, and a second
        entry with the same patch names spec:phase_margin.
      - Not built. The first extracted run (``signoff run
-       signoff/laven_opamp.toml`` on the layout, .ci/run at 4c8dcf8) met
-       every row, and the headroom bench and its rows come with the next
+       signoff/laven_opamp.toml`` with the layout named, .ci/run at
+       4c8dcf8) met every row, and the headroom bench and its rows come with the next
        issue, so ``laven_opamp:faults:output_pmos_long`` stays in
        ``signoff/pending``. On the schematic the fault makes both gaps
        smaller (high 0.127 V against 0.154 V at tt), as the case says.
@@ -460,10 +460,12 @@ until its part is built.
        both at the six corners on the schematic (gm identical, ripple
        within 0.38 %). The first ``signoff run signoff/laven_opamp.toml``
        on the extracted layout (.ci/run on a clean clone of 4c8dcf8)
-       ran the spec in CPU_SPEC and the whole run in CPU_RUN; the
-       headroom deck comes with the next issue, and the per-bench CPU
-       times on the extracted netlist are not yet measured (signoff
-       writes no per-bench time).
+       met every row; its spec took 1,555 s of wall time on 8 cores, and
+       its faults on extracted copies (miller_quarter's loop bench corner
+       by corner) were still running when .ci/run passed 60 minutes, so
+       the configuration holds the schematic again. Still open: the
+       headroom deck (next issue), per-bench CPU times on the extracted
+       netlist (signoff writes none), and a fault run that fits CI.
    * - U2
      - serious
      - The reference buffer with tripled Miller capacitors and 1 mA of DC

@@ -180,7 +180,7 @@ gn and lt stay under 200 fF with the groups' own tracks counted. The routing add
 
 ### Rows after extraction
 
-Every row of the specification is met on the extracted layout at all six corners. Each cell gives the extracted figure, with the schematic's in brackets. The extracted figures come from the first `signoff run signoff/laven_opamp.toml` on the layout (signoff 1.6c, .ci/run on a clean clone of 4c8dcf8, 2026-12-24), and the schematic's from the schematic run of the same day typed in the section Rows at every corner at 9aa548e.
+Every row of the specification is met on the extracted layout at all six corners. The run's spec took 1,555 s of wall time on 8 cores, and its faults on extracted copies were still running when .ci/run passed 60 minutes, so the configuration holds the schematic again until the extracted run fits CI. Each cell gives the extracted figure, with the schematic's in brackets. The extracted figures come from the first `signoff run signoff/laven_opamp.toml` on the layout (signoff 1.6c, .ci/run on a clean clone of 4c8dcf8, 2026-12-24), and the schematic's from the schematic run of the same day typed in the section Rows at every corner at 9aa548e.
 
 | row | tt | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
