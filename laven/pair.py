@@ -35,18 +35,6 @@ class TwoDevices:
     def ring(self):
         return "p" if self.device == "nmos" else "n"
 
-
-@dataclass
-class PairRecord(TwoDevices):
-    pattern: str = "ABBA"
-    supply: str = "VSS"
-    rows: int = 1
-
-    @property
-    def matched(self):
-        """Matched devices as (gate net, drain net) keys of the centroid check."""
-        return [["INP:DA", "INN:DB"]]
-
     @property
     def balanced(self):
         """Devices whose diffusion and row ends must match, keyed as in matched."""
@@ -58,11 +46,25 @@ class PairRecord(TwoDevices):
 
     @property
     def dummies(self):
-        return dummy_count(self.plan, "D")
+        """End dummies by net: on the drains of a pair, on the sources of a matched pair."""
+        return dummy_count(self.plan, self.dummy_kind)
 
     @property
     def order(self):
         return order_text(self.plan)
+
+
+@dataclass
+class PairRecord(TwoDevices):
+    dummy_kind = "D"
+    pattern: str = "ABBA"
+    supply: str = "VSS"
+    rows: int = 1
+
+    @property
+    def matched(self):
+        """Matched devices as (gate net, drain net) keys of the centroid check."""
+        return [["INP:DA", "INN:DB"]]
 
     def schematic(self):
         devices = [{"name": name, "model": self.device, "w": self.w, "l": self.l, "nf": self.nf,
@@ -77,6 +79,7 @@ class PairRecord(TwoDevices):
 
 @dataclass
 class MatchedRecord(TwoDevices):
+    dummy_kind = "S"
     shared_gate: bool = True
     supply: str = "VSS"
     rows: int = 1
@@ -90,23 +93,6 @@ class MatchedRecord(TwoDevices):
         """Matched devices as (gate net, drain net) keys of the centroid check."""
         first, second = self.gates
         return [[f"{first}:DA", f"{second}:DB"]]
-
-    @property
-    def balanced(self):
-        """Devices whose diffusion and row ends must match, keyed as in matched."""
-        return self.matched
-
-    @property
-    def plan(self):
-        return plan(self.nf // 2, self.rows)
-
-    @property
-    def dummies(self):
-        return dummy_count(self.plan, "S")
-
-    @property
-    def order(self):
-        return order_text(self.plan)
 
     def schematic(self):
         devices = [{"name": f"M{side}", "model": self.device, "w": self.w, "l": self.l, "nf": self.nf,

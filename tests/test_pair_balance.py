@@ -1,13 +1,13 @@
-import subprocess
 from collections import Counter, defaultdict
 
 import klayout.db as kdb
 import pytest
 
-from laven import build, pair, views, xschem
+from laven import build, pair
 from laven.checks import base_net, centroid, instances, region, spice_number, trace
 
-LIMITS = build.ROOT / "signoff" / "laven_cells.limits.toml"
+from extraction import extract
+
 GENERATORS = {"pair": (pair.draw, "nmos"), "matched": (pair.draw_matched, "pmos")}
 SIDES = {"pair": {"A": ("DA",), "B": ("DB",)}, "matched": {"A": ("DA", "SA"), "B": ("DB", "SB")}}
 DUMMY_NETS = {"pair": ("DA", "DB"), "matched": ("SA", "SB")}
@@ -154,21 +154,9 @@ def extracted_sums(tmp_path, kind, groups, rows):
     name = f"{kind}_{groups}_{rows}"
     layout, _, record = drawn(kind, groups, rows, name=name)
     layout.write(str(tmp_path / f"{name}.gds"))
-    folder = tmp_path / name
-    folder.mkdir()
-    schematic, symbol = views.typed(record)
-    (folder / f"{name}.sch").write_text(schematic)
-    (folder / f"{name}.sym").write_text(symbol)
-    xschem.netlist(folder, tmp_path / "netlist" / f"{name}.spice")
-    config = tmp_path / f"{name}.toml"
-    config.write_text(f'include = "{LIMITS}"\n\n[library]\ncells = ["{name}"]\n'
-                      f'layout = "{tmp_path}/{{cell}}.gds"\nschematic = "{tmp_path}/netlist/{{cell}}.spice"\n'
-                      'parasitics = "rc"\n')
-    run = subprocess.run(["signoff", "extract", str(config), name, "-j", "1", "--out", str(tmp_path / "logs"),
-                          "--to", str(tmp_path / "extracted")], cwd=build.ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
+    netlist = extract(tmp_path, name, record)
     sums = defaultdict(lambda: [0.0, 0.0])
-    devices = instances(tmp_path / "extracted" / f"{name}.spice", name)
+    devices = instances(netlist, name)
     assert devices
     for device in devices:
         for net, area, perimeter in ((device.drain, "ad", "pd"), (device.source, "as", "ps")):

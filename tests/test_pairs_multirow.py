@@ -5,12 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from laven import build, pair, views, xschem
+from laven import build, pair
 from laven.checks import centroid
+
+from extraction import extract
 
 CASES = Path(__file__).resolve().parent / "cases" / "pair_balance"
 FAULT = Path(__file__).resolve().parent / "faults" / "row_finger_moved.patch"
-LIMITS = build.ROOT / "signoff" / "laven_cells.limits.toml"
 
 
 def listing(cell):
@@ -128,20 +129,8 @@ def extracted(tmp_path, module, name):
     layout = build.new_layout()
     _, record = module.draw(layout, name, "nmos", 2.0, 1.0, groups=3, rows=2)
     gds = write(tmp_path, layout, name)
-    folder = tmp_path / name
-    folder.mkdir()
-    schematic, symbol = views.typed(record)
-    (folder / f"{name}.sch").write_text(schematic)
-    (folder / f"{name}.sym").write_text(symbol)
-    xschem.netlist(folder, tmp_path / "netlist" / f"{name}.spice")
-    config = tmp_path / f"{name}.toml"
-    config.write_text(f'include = "{LIMITS}"\n\n[library]\ncells = ["{name}"]\n'
-                      f'layout = "{tmp_path}/{{cell}}.gds"\nschematic = "{tmp_path}/netlist/{{cell}}.spice"\n'
-                      'parasitics = "rc"\n')
-    run = subprocess.run(["signoff", "extract", str(config), name, "-j", "1", "--out", str(tmp_path / "logs"),
-                          "--to", str(tmp_path / "extracted")], cwd=build.ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return centroid.check(gds, tmp_path / "extracted" / f"{name}.spice", record.matched)
+    netlist = extract(tmp_path, name, record)
+    return centroid.check(gds, netlist, record.matched)
 
 
 def test_two_row_pair_passes_the_centroid_check(tmp_path):

@@ -200,7 +200,7 @@ Every row of the specification is met on the extracted layout at all six corners
 
 Over 30 mismatch samples at tt the extracted quiescent current is at most 190.0 uA (schematic 199.8), the offset sigma 1.28 mV (0.84) and the least CMRR 67.5 dB (63.3), both in sample 29. The stretch rows cmrr and gm_variation (15.31 % at ff_cold against at most 15 %) are missed and listed in `signoff/pending`. The area row is met at 38,264 um2.
 
-The extraction costs 1.0 to 1.3 dB of DC gain and 0.7 to 1.6 deg of phase margin, and adds 14 to 16 mV to the low swing gap and 22 to 23 mV to the high one (ff_hot high gap 0.177 V against 0.2 V, the least margin of any binding row). The logic ripple at the output doubles, 2.56 against 1.24 mV at tt, as the groups joined without routing did in the plan's CI study (section Verification flow), because the extraction adds the substrate and tie resistances that carry the shared ground's bounce.
+The extraction costs 1.0 to 1.3 dB of DC gain and 0.7 to 1.6 deg of phase margin, and adds 14 to 16 mV to the low swing gap and 22 to 23 mV to the high one (ff_hot high gap 0.177 V against 0.2 V). The least margin of any binding row is the phase margin at ff_hot, 58.1 deg against 55 deg. The logic ripple at the output doubles, 2.56 against 1.24 mV at tt, as the groups joined without routing did in the plan's CI study (section Verification flow), because the extraction adds the substrate and tie resistances that carry the shared ground's bounce.
 
 ## Balance of matched devices
 
