@@ -675,3 +675,9 @@ until its part is built.
      - ``make test``: cascode_n_mn36 and cascode_mn36 pass the balance
        (drain and source figures equal, one row end each), mirror_p_mb3
        and mirror_mb3 likewise for MP3/MP4.
+   * - X1
+     - serious
+     - 10 kOhm to VSS: the follower oscillates at high output, and the
+       low swing gap exceeds 0.2 V.
+     - Unsupported; the documents name the VDD/2 return.
+     - No bench loads VSS.

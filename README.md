@@ -42,7 +42,7 @@ The composite primitives of `laven_cells` are common-centroid differential pairs
 
 `make test` runs our own checks on every built cell (`python -m laven.checks`): the finger count and finger width of every device of every cell against its schematic's ng and w (signoff's LVS merges parallel fingers, so it does not see them), the ring and the centroid of each composite, the balance of matched devices (equal extracted drain and source areas and perimeters, dummies included, and equal row-end fingers), and the latch-up distance (LU.a, LU.b) and the wide-metal spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) with their margins and locations. These measure the kit's rules, and the verdict on them stays signoff's. It also draws each of the 29 amplifier groups with devices alone (`cells/laven_opamp/groups.py`), extracts them and holds their finger counts to the sizing table, and their rings, centroids and balance; a group whose pair devices differ in W, L or nf, or whose mirror outputs differ from the reference in finger width or L, is refused. Every generator refuses a bad number (zero, negative, NaN, infinite, not a number, or above the largest size that the kit's models, layout rules or PCells allow, as each docstring gives) with its own error naming the parameter, and `python -m laven mos` exits 2 with that message. `.ci/run` also runs `python -m laven.stretch`, which fails when a stretch row missed by a signoff run is not listed in `signoff/pending` as `laven:stretch:NAME`, or a listed one is met.
 
-The amplifier `laven_opamp` is designed on its schematic (`cells/laven_opamp/`), a rail-to-rail class-AB buffer of complementary input pairs with a current switch, a folded-cascode summing circuit, floating class-AB control and common-source outputs, compensated by cascoded Miller capacitors with 90 % of the capacitance on the VSS side. `laven/sizing.py` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos on the kit models and turns the budget of `cells/laven_opamp/design.py` into W, L and nf, with even finger counts for matched devices and whole unit fingers for mirror outputs; `cells/laven_opamp/schematic.py` types the xschem schematic from that table, with the resistors and capacitors as the single cells draw them. `cells/laven_opamp/groups.py` names the generator that draws each group of devices; drawn alone at the schematic's sizes the groups add up to 25,128 um2. `signoff run signoff/laven_opamp.toml` holds the schematic to the specification at six corners, with the worst corner of each row: DC gain at least 89.7 dB (ff_hot), unity-gain bandwidth at least 5.81 MHz (ss_hot), phase margin at least 59.7 deg (ff_hot), PSRR from VDD at 100 kHz at least 54.4 dB (ss_hot), swing gaps at most 0.175 V to VSS (ss_hot) and 0.155 V to VDD (ff_hot), quiescent current at most 184.1 uA (sf) and 199.8 uA over 30 mismatch samples, input noise at 100 kHz at most 29.9 nV/rtHz (ss_hot), and start-up within the supply ramp at every corner. Of the stretch rows measured on the schematic, offset sigma (0.84 mV), gm variation (at most 13.9 %) and slew rate (at least 3.78 V/us) are met, and CMRR is missed by one of the 30 samples (63.3 dB), listed as `laven:stretch:cmrr` in `signoff/pending`; the area row waits for the layout and is listed as `laven:stretch:area`. The faults miller_quarter and startup_removed are caught; output_pmos_long is not, because the 6 dB gap shrinks with it, and it stays listed until the headroom rows of the next issue. These are the schematic's figures. The amplifier is laid out by `cells/laven_opamp/laven_opamp.py` from the groups, routed on Metal4 and Metal5 with `laven/route.py`, 252.4 by 151.6 um (38,264 um2, the area row's stretch limit being 40,000 um2), and it passes the kit's DRC and LVS against the schematic. A `signoff run signoff/laven_opamp.toml` with the layout named in the configuration (in .ci/run at 4c8dcf8) passed drc, lvs and pex and met every binding row on the extracted netlist with wire resistance at all six corners, the least margins being the high swing gap (0.177 V at ff_hot) and the phase margin (58.1 deg at ff_hot), and it missed the stretch rows cmrr (67.5 dB in one of 30 samples) and gm_variation (15.31 % at ff_cold). Its faults on extracted copies were still running when .ci/run passed 60 minutes, so the configuration holds the schematic again and `signoff/pending` keeps every row of the amplifier. The faults tail_short (LVS) and well_spacing (DRC) run on the drawn top cell, and miller_quarter and startup_removed change layout and schematic together. `doc/opamp_design.md` gives the layout, its wiring and every row extracted beside the schematic. `make crossings` met every binding row at all 14 crossings (3.0 and 3.3 V, ss and ff at -40 and 125 C, and the passive corners), with no device past 3.3 V; `make mc SAMPLES=300` gave an offset sigma of 1.02 mV, a largest quiescent current of 207.6 uA, and 14 of the 300 samples below 70 dB of CMRR (least 49.3 dB). `doc/opamp_design.md` is the design note.
+The amplifier `laven_opamp` is designed on its schematic (`cells/laven_opamp/`), a rail-to-rail class-AB buffer of complementary input pairs with a current switch, a folded-cascode summing circuit, floating class-AB control and common-source outputs, compensated by cascoded Miller capacitors with 90 % of the capacitance on the VSS side. `laven/sizing.py` sweeps gm/ID tables of sg13_hv_nmos and sg13_hv_pmos on the kit models and turns the budget of `cells/laven_opamp/design.py` into W, L and nf, with even finger counts for matched devices and whole unit fingers for mirror outputs; `cells/laven_opamp/schematic.py` types the xschem schematic from that table, with the resistors and capacitors as the single cells draw them. `cells/laven_opamp/groups.py` names the generator that draws each group of devices; drawn alone at the schematic's sizes the groups add up to 25,128 um2. `signoff run signoff/laven_opamp.toml` holds the schematic to the specification at six corners, with the worst corner of each row: DC gain at least 89.7 dB (ff_hot), unity-gain bandwidth at least 5.81 MHz (ss_hot), phase margin at least 59.7 deg (ff_hot), PSRR from VDD at 100 kHz at least 54.4 dB (ss_hot), swing gaps at most 0.175 V to VSS (ss_hot) and 0.155 V to VDD (ff_hot), quiescent current at most 184.1 uA (sf) and 199.8 uA over 30 mismatch samples, input noise at 100 kHz at most 29.9 nV/rtHz (ss_hot), and start-up within the supply ramp at every corner. Every row, on the schematic and after extraction, is measured with the 10 kOhm and the 10 pF of the load returned to VDD/2, as every amplifier bench returns them, and every binding row holds with that load. With the 10 kOhm returned to VSS the follower oscillates at high output levels, where it sources the load current, and the low swing gap exceeds 0.2 V, so that load is not supported. Of the stretch rows measured on the schematic, offset sigma (0.84 mV), gm variation (at most 13.9 %) and slew rate (at least 3.78 V/us) are met, and CMRR is missed by one of the 30 samples (63.3 dB), listed as `laven:stretch:cmrr` in `signoff/pending`; the area row waits for the layout and is listed as `laven:stretch:area`. The faults miller_quarter and startup_removed are caught; output_pmos_long is not, because the 6 dB gap shrinks with it, and it stays listed until the headroom rows of the next issue. These are the schematic's figures. The amplifier is laid out by `cells/laven_opamp/laven_opamp.py` from the groups, routed on Metal4 and Metal5 with `laven/route.py`, 252.4 by 151.6 um (38,264 um2, the area row's stretch limit being 40,000 um2), and it passes the kit's DRC and LVS against the schematic. A `signoff run signoff/laven_opamp.toml` with the layout named in the configuration (in .ci/run at 4c8dcf8) passed drc, lvs and pex and met every binding row on the extracted netlist with wire resistance at all six corners, the least margins being the high swing gap (0.177 V at ff_hot) and the phase margin (58.1 deg at ff_hot), and it missed the stretch rows cmrr (67.5 dB in one of 30 samples) and gm_variation (15.31 % at ff_cold). Its faults on extracted copies were still running when .ci/run passed 60 minutes, so the configuration holds the schematic again and `signoff/pending` keeps every row of the amplifier. The faults tail_short (LVS) and well_spacing (DRC) run on the drawn top cell, and miller_quarter and startup_removed change layout and schematic together. `doc/opamp_design.md` gives the layout, its wiring and every row extracted beside the schematic. `make crossings` met every binding row at all 14 crossings (3.0 and 3.3 V, ss and ff at -40 and 125 C, and the passive corners), with no device past 3.3 V; `make mc SAMPLES=300` gave an offset sigma of 1.02 mV, a largest quiescent current of 207.6 uA, and 14 of the 300 samples below 70 dB of CMRR (least 49.3 dB). `doc/opamp_design.md` is the design note.
 
 ## Documents
 
