@@ -180,9 +180,9 @@ gn and lt stay under 200 fF with the groups' own tracks counted. The routing add
 
 ### Rows after extraction
 
-Every row below is measured with the 10 kOhm and the 10 pF of the load returned to VDD/2, as every amplifier bench returns them, and every binding row holds with that load. With the 10 kOhm returned to VSS the follower oscillates at high output levels, where it sources the load current, and the low swing gap exceeds 0.2 V, so that load is not supported.
+Every row below is measured with the 10 kOhm and the 10 pF of the load returned to VDD/2, as every amplifier bench returns them, and with that load every binding row of the specification is met on the extracted layout at all six corners. With the 10 kOhm returned to VSS the follower oscillates at high output levels, where it sources the load current, and the low swing gap exceeds 0.2 V, so that load is not supported.
 
-Every row of the specification is met on the extracted layout at all six corners. The run's spec took 1,555 s of wall time on 8 cores, and its faults on extracted copies were still running when .ci/run passed 60 minutes, so the configuration holds the schematic again until the extracted run fits CI. Each cell gives the extracted figure, with the schematic's in brackets. The extracted figures come from the first `signoff run signoff/laven_opamp.toml` on the layout (signoff 1.6c, .ci/run on a clean clone of 4c8dcf8, 2026-12-24), and the schematic's from the schematic run of the same day typed in the section Rows at every corner at 9aa548e.
+The extracted figures come from the first `signoff run signoff/laven_opamp.toml` on the layout (signoff 1.6c, .ci/run on a clean clone of 4c8dcf8, 2026-12-24), and the schematic's from the schematic run of the same day typed in the section Rows at every corner at 9aa548e. Each cell gives the extracted figure, with the schematic's in brackets. That run's spec took 1,555 s of wall time on 8 cores, and its faults on extracted copies were still running when .ci/run passed 60 minutes, so the configuration holds the schematic again until the extracted run fits CI.
 
 | row | tt | ss_hot | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
@@ -324,7 +324,7 @@ The input noise is the thermal channel noise of the input pairs and of MP4, MN4 
 
 ## Rows at every corner
 
-Every row below is measured with the 10 kOhm and the 10 pF of the load returned to VDD/2, as every amplifier bench returns them, and every binding row holds with that load. With the 10 kOhm returned to VSS the follower oscillates at high output levels, where it sources the load current, and the low swing gap exceeds 0.2 V, so that load is not supported.
+Every row below is measured with the 10 kOhm and the 10 pF returned to VDD/2, and every binding row holds with that load; a load returned to VSS is not supported (section Rows after extraction).
 
 The rows below come from `signoff run signoff/laven_opamp.toml` on the schematic, which holds each row at the six corners of the specification and the dc bench over 30 mismatch samples. The layout rows wait for the layout.
 
